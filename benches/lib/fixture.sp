@@ -1,0 +1,40 @@
+* ============================================================================
+* fixture.sp  supplies, sources and load around the macro
+* ============================================================================
+
+* ---------------------------------------------------------------- supplies
+* Every bench powers up in transient: the operating point of the macro does
+* not converge with the HBTs' self-heating, so no analysis starts from one.
+* The supplies ramp over 1.5 ns, because a sharper corner stopped one
+* mismatch sample with a timestep too small.
+vvcc  vcc  0 pwl(0 0 1.5n {vdd+dvcc*dstep})
+* A supply step goes toward mid-supply: 3.0 V up to 3.1 V, the others down.
+.param dvcc=0 dstep={vdd < 3.15 ? 0.1 : -0.1}
+vvdig vdig 0 pwl(0 0 1.5n {vdig})
+iiref vcc iref pwl(0 0 1.5n 50u)
+
+* ---------------------------------------------------------------- RF source
+* 100 ohm differential, 0 dBm available: 0.894 V peak EMF
+vrfp rfs_p 0 sin(0 {arf/2} {frf})
+vrfn rfs_n 0 sin(0 {-arf/2} {frf})
+rrfp rfs_p rf_in_p 50
+rrfn rfs_n rf_in_n 50
+
+* ---------------------------------------------------------------- next stage
+* An npn13G2 pair behind 200 fF coupling capacitors
+xcl_p rf_out_p ld_p cap_cmim w=11.5u l=11.5u
+xcl_n rf_out_n ld_n cap_cmim w=11.5u l=11.5u
+xrl_p ld_p vld 0 rppd w=0.5u l=10u
+xrl_n ld_n vld 0 rppd w=0.5u l=10u
+vvld vld vcc -1.2
+xql_p vcc ld_p tl 0 npn13G2 Nx=2
+xql_n vcc ld_n tl 0 npn13G2 Nx=2
+itl tl 0 1m
+
+* ---------------------------------------------------------------- macro
+xdut rf_in_p rf_in_n rf_out_p rf_out_n vta_p vta_n vtb_p vtb_n iref dc_test
++ inv_a inv_b sel_b test_en mux_sel0 mux_sel1 vcc vdig 0 comet_shift
+
+* ---------------------------------------------------------------- tester load
+rtest dc_test 0 1meg
+ctest dc_test 0 10p

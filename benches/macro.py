@@ -1,0 +1,89 @@
+# ============================================================================
+# macro.py  deck assembly and ngspice runs for command benches
+# ============================================================================
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+ERRORS = re.compile(r"(?im)^(?:error|.*\bfatal\b|.*timestep too small|.*no such vector).*$")
+
+
+# ============================================================================
+# Corner and run folder
+# ============================================================================
+
+def corner():
+    """The corner that signoff hands to a command bench."""
+    try:
+        return {
+            "name": os.environ["SIGNOFF_CORNER"],
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "vdig": float(os.environ["SIGNOFF_VDIG"]),
+            "folder": Path(os.environ["SIGNOFF_DIR"]),
+            "header": Path(os.environ["SIGNOFF_HEADER"]),
+            "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+        }
+    except KeyError as missing:
+        raise SystemExit(f"not run by signoff: {missing} is not set")
+
+
+# ============================================================================
+# Deck text
+# ============================================================================
+
+def deck_head(title, run):
+    """Title, models, cells and the macro's upper levels, as a command deck needs them."""
+    return "\n".join([
+        title,
+        f'.include "{run["header"]}"',
+        f'.include "{run["netlist"]}"',
+        f'.include "{ROOT}/design/path.sp"',
+        f'.include "{ROOT}/design/comet_shift.sp"',
+        f'.include "{ROOT}/benches/lib/fixture.sp"',
+    ]) + "\n"
+
+
+def sequencer(run):
+    """The sequencer harness, with its RTL object linked into the run folder.
+
+    ngspice lowers the case of a path in sim_args, so the object is linked
+    under a lower-case name beside the deck.
+    """
+    source = ROOT / "build/logic/sequencer.vvp"
+    if not source.is_file():
+        raise SystemExit(f"{source} is missing: run make first")
+    link = run["folder"] / "sequencer.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(source)
+    text = (ROOT / "benches/lib/sequencer_io.sp").read_text()
+    return text.replace("$ROOT/build/logic/sequencer.vvp", "./sequencer.vvp")
+
+
+def pwl(name, plus, minus, times, values):
+    """A PWL voltage source over (time, value) points."""
+    points = " ".join(f"{time:.5e} {value:.6f}" for time, value in zip(times, values))
+    return f"{name} {plus} {minus} pwl({points})\n"
+
+
+# ============================================================================
+# Running ngspice
+# ============================================================================
+
+def run_deck(run, name, text, minutes):
+    """Write and run one deck in the run folder; raise on any ngspice error."""
+    deck = run["folder"] / f"{name}.sp"
+    log = run["folder"] / f"{name}.log"
+    deck.write_text(text)
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=run["folder"], capture_output=True,
+                              text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise SystemExit(f"{deck}: ngspice ran past {minutes} minutes")
+    log.write_text(done.stdout + done.stderr)
+    found = ERRORS.findall(done.stdout + done.stderr)
+    if done.returncode != 0 or found:
+        raise SystemExit(f"{deck}: ngspice failed ({found[:2] or done.returncode}); see {log}")
+    return done.stdout

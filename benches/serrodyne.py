@@ -1,0 +1,182 @@
+# ============================================================================
+# serrodyne.py  full-period serrodyne run and its tone margin
+# ============================================================================
+
+import sys
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+
+import macro
+sys.path.insert(0, str(macro.ROOT))
+from cometshift.measure import read_waveforms, tone_phasor, period_spectrum, tone_margin
+
+CARRIER = 7.5e9
+OFFSET = 10e6
+PERIOD = 1 / OFFSET
+OCTANT = PERIOD / 8
+SETTLE = 14e-9
+CODES = np.linspace(-0.3, 0.3, 9)
+STEP = 1.8e-9
+EDGE = 1e-9
+STAIRCASE = 256
+SPAN = 0.5e9
+
+# Octant table of the sequencer: sel_b, inv_a, inv_b
+TABLE = [(0, 0, 0), (0, 0, 1), (1, 0, 1), (1, 1, 1), (0, 1, 1), (0, 1, 0), (1, 1, 0), (1, 0, 0)]
+
+LOGIC_LEVELS = """vlog lg0 0 0
+rinva lg0 inv_a 300
+rinvb lg0 inv_b 300
+rselb lg0 sel_b 300
+rten  lg0 test_en 300
+rms0  lg0 mux_sel0 300
+rms1  lg0 mux_sel1 300
+"""
+
+
+# ============================================================================
+# Tune sources
+# ============================================================================
+
+def tune_sources(path, times, codes):
+    """Differential tune from a 1 kohm source, common mode VCC - 1.0 V."""
+    text = macro.pwl(f"vt{path}p", f"vt{path}p_s", "vcc", times, -1.0 + codes / 2)
+    text += macro.pwl(f"vt{path}n", f"vt{path}n_s", "vcc", times, -1.0 - codes / 2)
+    text += f"rt{path}p vt{path}p_s vt{path}_p 1k\nrt{path}n vt{path}n_s vt{path}_n 1k\n"
+    return text
+
+
+def law_steps():
+    """Times and codes of the stepped law run, 1 ns edges between steps."""
+    times, codes = [0.0], [CODES[0]]
+    for index, code in enumerate(CODES):
+        start = SETTLE + index * STEP
+        if index:
+            times += [start - EDGE, start]
+            codes += [CODES[index - 1], code]
+    times.append(SETTLE + len(CODES) * STEP)
+    codes.append(CODES[-1])
+    return np.array(times), np.array(codes)
+
+
+# ============================================================================
+# Law: phase of each path against its tune, measured in this run
+# ============================================================================
+
+def measure_law(run):
+    times, codes = law_steps()
+    deck = macro.deck_head("serrodyne law", run)
+    deck += f".param arf=0.894 frf={CARRIER}\n" + LOGIC_LEVELS
+    deck += tune_sources("a", times, codes) + tune_sources("b", times, codes)
+    deck += ".save v(rf_in_p) v(rf_in_n) v(xdut.a_p) v(xdut.a_n) v(xdut.b_p) v(xdut.b_n)\n"
+    deck += f""".control
+set wr_singlescale
+set wr_vecnames
+tran 1p {times[-1]:.4e} 0 4p uic
+let vin = v(rf_in_p) - v(rf_in_n)
+let va = v(xdut.a_p) - v(xdut.a_n)
+let vb = v(xdut.b_p) - v(xdut.b_n)
+wrdata law.txt vin va vb
+.endc
+.end
+"""
+    macro.run_deck(run, "law", deck, 10)
+    time, waves = read_waveforms(run["folder"] / "law.txt", ["vin", "va", "vb"])
+    cycles = int(0.6e-9 * CARRIER)
+    phases = {"a": [], "b": []}
+    for index in range(len(CODES)):
+        start = SETTLE + (index + 1) * STEP - cycles / CARRIER - 0.05e-9
+        reference = tone_phasor(time, waves["vin"], CARRIER, start, cycles)
+        for path in phases:
+            phasor = tone_phasor(time, waves["v" + path], CARRIER, start, cycles)
+            phases[path].append(np.angle(phasor / reference, deg=True))
+    return {path: np.unwrap(np.array(values), period=360) for path, values in phases.items()}
+
+
+# ============================================================================
+# Compressed staircase
+# ============================================================================
+
+def inverse_law(phases):
+    """Tune code for a phase, through a monotone cubic of the measured law."""
+    if not (np.all(np.diff(phases) > 0) or np.all(np.diff(phases) < 0)):
+        raise SystemExit(f"the phase law is not monotonic: {np.round(phases, 2)}")
+    dense = np.linspace(CODES[0], CODES[-1], 2001)
+    curve = PchipInterpolator(CODES, phases)(dense)
+    order = np.argsort(curve)
+    return lambda phase: np.interp(phase, curve[order], dense[order])
+
+
+def staircase(law, first_edge, delay, stop):
+    """Tune codes of both paths for one sawtooth period and the settling before it.
+
+    Each path follows the phase ramp, less 180 degrees while inverted, mapped
+    into its own range and clipped there. An idle path so keeps tracking past
+    its quadrant through the handover edge, then waits at the end of its range
+    and drops to the start of the next quadrant when it inverts.
+    """
+    centre = {path: (law[path].min() + law[path].max()) / 2 for path in law}
+    boundary = first_edge + delay
+    start_phase = centre["a"] - 45.0
+    step = PERIOD / STAIRCASE
+    times = boundary + np.arange(np.ceil((SETTLE / 2 - boundary) / step), np.ceil((stop - boundary) / step) + 1) * step
+    octant = np.floor((times - boundary) / OCTANT).astype(int) + 1
+    target = start_phase + 360.0 * (times - boundary + OCTANT) / PERIOD
+    codes = {}
+    for path, column in (("a", 1), ("b", 2)):
+        inverted = np.array([TABLE[o % 8][column] for o in octant]) * 180.0
+        wanted = target - inverted
+        wanted = centre[path] + (wanted - centre[path] + 180.0) % 360.0 - 180.0
+        clipped = np.clip(wanted, law[path].min(), law[path].max())
+        codes[path] = inverse_law(law[path])(clipped)
+    times = np.concatenate(([0.0], times))
+    return times, {path: np.concatenate(([value[0]], value)) for path, value in codes.items()}
+
+
+# ============================================================================
+# Full-period run
+# ============================================================================
+
+def serrodyne(run, law):
+    first_edge = SETTLE + 1e-9
+    delay = 0.6e-9
+    window = first_edge + 0.5e-9
+    stop = window + PERIOD
+    times, codes = staircase(law, first_edge, delay, stop)
+    vdig = run["vdig"]
+    deck = macro.deck_head("serrodyne period", run)
+    deck += f".param arf=0.894 frf={CARRIER}\n"
+    deck += macro.sequencer(run)
+    deck += "xseq clk rst_n test down inv_a inv_b sel_b test_en mux_sel0 mux_sel1 vdig 0 sequencer_io\n"
+    deck += f"vclk clk 0 pulse(0 {vdig} {first_edge - OCTANT - 50e-12:.5e} 100p 100p {OCTANT / 2 - 100e-12:.5e} {OCTANT:.5e})\n"
+    deck += f"vrst rst_n 0 pwl(0 0 5n 0 5.1n {vdig})\nvtest test 0 0\nvdown down 0 0\n"
+    deck += tune_sources("a", times, codes["a"]) + tune_sources("b", times, codes["b"])
+    deck += ".save v(rf_out_p) v(rf_out_n)\n"
+    deck += f""".control
+set wr_singlescale
+set wr_vecnames
+tran 1p {stop:.5e} 0 4p uic
+let vout = v(rf_out_p) - v(rf_out_n)
+wrdata period.txt vout
+.endc
+.end
+"""
+    macro.run_deck(run, "period", deck, 35)
+    time, waves = read_waveforms(run["folder"] / "period.txt", ["vout"])
+    frequencies, amplitudes = period_spectrum(time, waves["vout"], window, PERIOD, 64)
+    return tone_margin(frequencies, amplitudes, CARRIER, OFFSET, SPAN), amplitudes
+
+
+def main():
+    run = macro.corner()
+    law = measure_law(run)
+    for path in law:
+        print(f"law_range_{path}_deg = {law[path].max() - law[path].min():.3f}")
+    (margin, worst), amplitudes = serrodyne(run, law)
+    print(f"tone_margin_db = {margin:.3f}")
+    print(f"worst_tone_offset_mhz = {(worst - CARRIER) / 1e6:.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,164 @@
+# ============================================================================
+# states.py  eight stepped tune states through the sequencer
+# ============================================================================
+
+import re
+import sys
+
+import numpy as np
+
+import macro
+sys.path.insert(0, str(macro.ROOT))
+from cometshift.measure import read_waveforms, tone_phasor, phase_advances, turns
+
+CARRIER = 7.5e9
+CLOCK = 10e-9
+FIRST_EDGE = 13e-9
+WINDOW = 1e-9
+EDGE = 1e-9
+CODE = 0.12
+
+# Octant table of the sequencer: sel_b, inv_a, inv_b
+TABLE = [(0, 0, 0), (0, 0, 1), (1, 0, 1), (1, 1, 1), (0, 1, 1), (0, 1, 0), (1, 1, 0), (1, 0, 0)]
+
+
+# ============================================================================
+# Netlist walk for the collector-emitter voltages
+# ============================================================================
+
+def subcircuits(texts):
+    """Subcircuit name -> (ports, instance lines), from SPICE texts."""
+    found, current = {}, None
+    for text in texts:
+        for line in re.sub(r"\n\+", " ", text).splitlines():
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            if words[0].lower() == ".subckt":
+                current = words[1].lower()
+                found[current] = ([word.lower() for word in words[2:] if "=" not in word], [])
+            elif words[0].lower().startswith(".ends"):
+                current = None
+            elif current and words[0][0].lower() == "x":
+                found[current][1].append([word.lower() for word in words if "=" not in word])
+    return found
+
+
+def hbt_nodes(texts, top="comet_shift", instance="xdut", ports=None):
+    """Flattened (name, collector, emitter) of every npn13G2 under the macro."""
+    cells = subcircuits(texts)
+    result = []
+
+    def walk(cell, path, mapping):
+        for words in cells[cell][1]:
+            name, nodes, kind = words[0], words[1:-1], words[-1]
+            full = [mapping.get(node, f"{path}.{node}") for node in nodes]
+            if kind == "npn13g2":
+                result.append((f"{path}.{name}", full[0], full[2]))
+            elif kind in cells:
+                walk(kind, f"{path}.{name}", dict(zip(cells[kind][0], full)))
+
+    walk(top, instance, {port: net for port, net in zip(cells[top][0], ports)})
+    return result
+
+
+# ============================================================================
+# Deck
+# ============================================================================
+
+def tune_codes():
+    """Fixed codes: the active path sits at -CODE in the first octant of its
+    quadrant and +CODE in the second, an idle path waits at -CODE."""
+    codes = {"a": [], "b": []}
+    for octant in range(8):
+        selected = "b" if TABLE[octant][0] else "a"
+        half = octant % 2
+        for path in codes:
+            codes[path].append(CODE if (path == selected and half) else -CODE)
+    return codes
+
+
+def staircase(codes):
+    times, values = [0.0], [codes[0]]
+    for step in range(1, 9):
+        edge = FIRST_EDGE + (step - 1) * CLOCK
+        times += [edge, edge + EDGE]
+        values += [values[-1], codes[step % 8]]
+    times.append(FIRST_EDGE + 8 * CLOCK)
+    values.append(values[-1])
+    return np.array(times), np.array(values)
+
+
+def main():
+    run = macro.corner()
+    vdig = run["vdig"]
+    top_ports = ("rf_in_p rf_in_n rf_out_p rf_out_n vta_p vta_n vtb_p vtb_n iref dc_test "
+                 "inv_a inv_b sel_b test_en mux_sel0 mux_sel1 vcc vdig 0").split()
+    texts = [run["netlist"].read_text()] + [(macro.ROOT / f"design/{name}.sp").read_text()
+                                             for name in ("path", "comet_shift")]
+    devices = hbt_nodes(texts, ports=top_ports)
+    if len(devices) < 50:
+        raise SystemExit(f"found only {len(devices)} npn13G2 devices under the macro")
+
+    codes = tune_codes()
+    stop = FIRST_EDGE + 8 * CLOCK
+    deck = macro.deck_head("states", run)
+    deck += f".param arf=0.894 frf={CARRIER}\n" + macro.sequencer(run)
+    deck += "xseq clk rst_n test down inv_a inv_b sel_b test_en mux_sel0 mux_sel1 vdig 0 sequencer_io\n"
+    deck += f"vclk clk 0 pulse(0 {vdig} {FIRST_EDGE - CLOCK - 50e-12:.5e} 100p 100p {CLOCK / 2 - 100e-12:.5e} {CLOCK:.5e})\n"
+    deck += f"vrst rst_n 0 pwl(0 0 5n 0 5.1n {vdig})\nvtest test 0 0\nvdown down 0 0\n"
+    for path in ("a", "b"):
+        times, values = staircase(codes[path])
+        deck += macro.pwl(f"vt{path}p", f"vt{path}p_s", "vcc", times, -1.0 + values / 2)
+        deck += macro.pwl(f"vt{path}n", f"vt{path}n_s", "vcc", times, -1.0 - values / 2)
+        deck += f"rt{path}p vt{path}p_s vt{path}_p 1k\nrt{path}n vt{path}n_s vt{path}_n 1k\n"
+    nodes = sorted({node for _, collector, emitter in devices for node in (collector, emitter)} - {"0"})
+    deck += ".save v(rf_in_p) v(rf_in_n) v(rf_out_p) v(rf_out_n) v(clk) v(xdut.selb_p) v(xdut.selb_n) "
+    deck += " ".join(f"v({node})" for node in nodes) + "\n"
+    measures = []
+    for index, (_, collector, emitter) in enumerate(devices):
+        emitter_voltage = "0" if emitter == "0" else f"v({emitter})"
+        measures.append(f"let vce{index} = v({collector}) - {emitter_voltage}\n"
+                        f"meas tran vcemax{index} max vce{index} from={FIRST_EDGE - 1e-9:.4e} to={stop:.4e}")
+    deck += ".control\nset wr_singlescale\nset wr_vecnames\n"
+    deck += f"tran 1p {stop:.4e} 0 4p uic\n"
+    deck += "let vin = v(rf_in_p) - v(rf_in_n)\nlet vout = v(rf_out_p) - v(rf_out_n)\n"
+    deck += "let vsel = v(xdut.selb_p) - v(xdut.selb_n)\n"
+    deck += "wrdata states.txt vin vout vsel clk\n"
+    deck += "\n".join(measures) + "\n.endc\n.end\n"
+    log = macro.run_deck(run, "states", deck, 38)
+
+    values = [float(value) for value in re.findall(r"(?m)^vcemax\d+\s*=\s*(\S+)", log)]
+    if len(values) != len(devices):
+        raise SystemExit(f"read {len(values)} VCE maxima for {len(devices)} devices")
+    worst = int(np.argmax(values))
+
+    time, waves = read_waveforms(run["folder"] / "states.txt", ["vin", "vout", "vsel", "clk"])
+    cycles = int(WINDOW * CARRIER)
+    phases = []
+    for step in range(1, 9):
+        end = FIRST_EDGE + step * CLOCK - 0.2e-9
+        start = end - cycles / CARRIER
+        ratio = tone_phasor(time, waves["vout"], CARRIER, start, cycles) / \
+            tone_phasor(time, waves["vin"], CARRIER, start, cycles)
+        phases.append(np.angle(ratio, deg=True))
+        print(f"phase_{step % 8}_deg = {phases[-1]:.3f}")
+    advances = phase_advances(phases)
+
+    # sel_b edge: octant 2 starts at the second clock edge
+    edge = FIRST_EDGE + CLOCK
+    mask = (time > edge) & (time < edge + 4e-9)
+    crossing = time[mask][np.argmax(waves["vsel"][mask] > 0)]
+    if not np.any(waves["vsel"][mask] > 0):
+        raise SystemExit("sel_b never switched after its clock edge")
+
+    print(f"min_advance_deg = {min(advances):.3f}")
+    print(f"turns = {turns(advances):.4f}")
+    print(f"vce_max_v = {values[worst]:.4f}")
+    print(f"vce_max_device = {worst}")
+    print(f"sel_b_edge_ns = {(crossing - edge) * 1e9:.4f}")
+    print(f"hbt_count = {len(devices)}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,85 @@
+* ============================================================================
+* apf_section.sp  first-order gm-C all-pass section with Cbe compensation
+* ============================================================================
+.subckt apf_section in_p in_n out_p out_n inv_p inv_n vq em_p em_n cmp
++ rep_big rep_small vcc nbig nsmall nc gnd
+
+* ---------------------------------------------------------------- big pair
+* Twice the small pair's emitter, 0.225 mA a side. Two Nx=1 devices in
+* parallel stop ngspice's operating point through their coupled thermal
+* nodes, so each side is one Nx=2 device.
+* Collectors feed the emitter nodes em_p/em_n, which carry C0 and take
+* the V-to-I injection.
+xqb1 em_p in_p tb gnd npn13G2 Nx=2
+xqb2 em_n in_n tb gnd npn13G2 Nx=2
+
+* ---------------------------------------------------------------- small pair
+* One unit a side, inputs swapped for the -1 term of H = 2 LPF - 1.
+xqs1 sm_p in_n ts gnd npn13G2 Nx=1
+xqs2 sm_n in_p ts gnd npn13G2 Nx=1
+
+* ---------------------------------------------------------------- big quad
+* Nx=8 keeps re small against Vt/I, so the emitter-node impedance spans
+* about 2.7:1 over the tune range even at hbt wcs and -20 C.
+xq1a out_n inv_n em_p gnd npn13G2 Nx=8
+xq1b out_p inv_p em_p gnd npn13G2 Nx=8
+xq1c out_p inv_n em_n gnd npn13G2 Nx=8
+xq1d out_n inv_p em_n gnd npn13G2 Nx=8
+
+* ---------------------------------------------------------------- small quad
+* Wired as the big quad, so the sign comes from the swapped pair inputs.
+* Nx=1 keeps the pole of the small path's emitter node far out: with Nx=2
+* its lag left the section 0.14 dB of AM over the tune range, with Nx=1
+* 0.08 dB.
+xq3a out_n inv_n sm_p gnd npn13G2 Nx=1
+xq3b out_p inv_p sm_p gnd npn13G2 Nx=1
+xq3c out_p inv_n sm_n gnd npn13G2 Nx=1
+xq3d out_n inv_p sm_n gnd npn13G2 Nx=1
+
+* ---------------------------------------------------------------- C0
+* Two antiparallel halves, so the bottom-plate load is the same on both
+* nodes. 2 x 65 fF differential centres w0 on 7.5 GHz at the geometric-mean
+* cascode current with the node's own capacitance counted.
+xc0a em_p em_n cap_cmim w=6.6u l=6.6u
+xc0b em_n em_p cap_cmim w=6.6u l=6.6u
+
+* ---------------------------------------------------------------- Cbe compensation
+* Q2 halves take the emitter nodes on their bases and run at the V-to-I
+* complement, so cascode plus Q2 current per node stays near constant.
+* Each half returns through its own cascode to one output, so the Q2
+* signal cancels and its VCE stays near one VBE.
+xq2a c2a em_p cmp gnd npn13G2 Nx=4
+xq2b c2b em_p cmp gnd npn13G2 Nx=4
+xq2c c2c em_n cmp gnd npn13G2 Nx=4
+xq2d c2d em_n cmp gnd npn13G2 Nx=4
+xq4a out_p vq c2a gnd npn13G2 Nx=4
+xq4b out_n vq c2b gnd npn13G2 Nx=4
+xq4c out_p vq c2c gnd npn13G2 Nx=4
+xq4d out_n vq c2d gnd npn13G2 Nx=4
+
+* ---------------------------------------------------------------- loads
+* 0.7875 mA per side at every tune state: 406 ohm gives VCC - 0.32 V.
+xrl1 vcc out_p gnd rppd w=2u l=3.1u
+xrl2 vcc out_n gnd rppd w=2u l=3.1u
+
+* ---------------------------------------------------------------- tails
+* 25 uA units on the pair lines: 18 for the big tail, 9 for the small.
+* The replicas share each tail's gate line and cascode, at two ninths of
+* the tail.
+xnb1 tbm nbig gnd gnd sg13_hv_nmos w=10u l=1u m=18
+xnb2 tb nc tbm gnd sg13_hv_nmos w=10u l=1u m=18
+xns1 tsm nsmall gnd gnd sg13_hv_nmos w=10u l=1u m=9
+xns2 ts nc tsm gnd sg13_hv_nmos w=10u l=1u m=9
+xnrb1 rbm nbig gnd gnd sg13_hv_nmos w=10u l=1u m=4
+xnrb2 rep_big nc rbm gnd sg13_hv_nmos w=10u l=1u m=4
+xnrs1 rsm nsmall gnd gnd sg13_hv_nmos w=10u l=1u m=2
+xnrs2 rep_small nc rsm gnd sg13_hv_nmos w=10u l=1u m=2
+
+* ---------------------------------------------------------------- wire estimate
+cw_emp em_p gnd 8f
+cw_emn em_n gnd 8f
+cw_op out_p gnd 12f
+cw_on out_n gnd 12f
+cw_c0a em_n gnd 6f
+cw_c0b em_p gnd 6f
+.ends apf_section

@@ -1,0 +1,37 @@
+* ============================================================================
+* vtoi.sp  degenerated tune V-to-I with folded complement
+* ============================================================================
+.subckt vtoi vt_p vt_n inj_p inj_n cmp vcc nb nc gnd
+
+* ---------------------------------------------------------------- injecting side
+* Two matched halves share base and emitter, one collector per emitter node.
+xqi1 inj_p vt_p ei gnd npn13G2 Nx=2
+xqi2 inj_n vt_p ei gnd npn13G2 Nx=2
+
+* ---------------------------------------------------------------- folded side
+xqf fold vt_n ef gnd npn13G2 Nx=4
+
+* ---------------------------------------------------------------- degeneration
+* 2 x 150 ohm: +/-0.3 V full scale leaves a few percent on the far side,
+* so neither side of the pair turns off.
+xre1 ei tail gnd rppd w=2u l=1.1u
+xre2 ef tail gnd rppd w=2u l=1.1u
+
+* ---------------------------------------------------------------- tail
+* 36 units, 0.9 mA
+xnt1 tm nb gnd gnd sg13_hv_nmos w=5u l=0.5u m=36
+xnt2 tail nc tm gnd sg13_hv_nmos w=5u l=0.5u m=36
+
+* ---------------------------------------------------------------- fold
+* The Q2 common emitter sits one VBE below the emitter nodes, where no HBT
+* collector can reach, so the complement is folded through PMOS and NMOS
+* mirrors. Scaled 1:8 inside the fold to keep its own current near 0.1 mA.
+xpd fold fold vcc vcc sg13_hv_pmos w=20u l=0.5u m=8
+xpm fm fold vcc vcc sg13_hv_pmos w=20u l=0.5u m=1
+xnd fm fm gnd gnd sg13_hv_nmos w=10u l=0.5u m=1
+xno cmp fm gnd gnd sg13_hv_nmos w=10u l=0.5u m=8
+
+* ---------------------------------------------------------------- wire estimate
+cw_fold fold gnd 5f
+cw_fm fm gnd 3f
+.ends vtoi

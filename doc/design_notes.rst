@@ -1,0 +1,133 @@
+.. ===========================================================================
+.. design_notes.rst  design failures met, with cause and fix
+.. ===========================================================================
+
+Design notes
+============
+
+1 Simulation
+------------
+
+1.1 No operating point with self-heating
+  The operating point of an all-pass section did not converge: gmin and
+  source stepping both stopped with "timestep too small" on a big-pair
+  HBT. With the kit's self-heating switched off in a scratch copy the same
+  circuit converged, and so did a DC sweep that started from a low tune
+  state, so the cause is the thermal nodes of the npn13G2 cards. Two
+  Nx = 1 devices in parallel on one emitter node never converged. Fix: each
+  big-pair side is one Nx = 2 device, and every bench powers the macro up in
+  transient from zero (``uic`` with ramped supplies), so no analysis starts
+  from an operating point. The AC law of the plan is replaced by a short
+  stepped transient at the operating level.
+
+1.2 Simulator rate
+  The whole macro (both paths, combiner, bias, six level shifters, test mux)
+  runs at about 8.5 s of one ngspice thread for each simulated nanosecond
+  with a 2 ps maximum step, and 5.4 s/ns with 4 ps (power bench at tt,
+  6 ns runs, measured in scratch copies of the same deck). The benches use
+  4 ps, which still gives 33 points a carrier cycle.
+
+2 Bias
+------
+
+2.1 Gate lines too slow to power up
+  The tail gate lines carry several pF. A 25 uA diode took about 100 ns to
+  charge its line, and every bench would have spent that long settling.
+  Emitter-follower buffers on the diodes (beta helpers) relaxed in a slow
+  oscillation, because the diode node had no compensation and the follower
+  can only source. Fix: no feedback buffers. Each diode runs at 200 to
+  400 uA, and the cascode line is driven by an open-loop follower. The
+  lines now settle in about 10 ns.
+
+2.2 Quad levels trimmed on an unsettled run
+  The resistor string for vq and vql was first sized from a 10 ns run, in
+  which its capacitors to VCC were still discharging. At settle vq sat
+  0.66 V below VCC and the quads of the straight sections pulled their
+  emitter nodes low. Fix: the string is sized at its settled current
+  (180 uA) and its decoupling capacitors were halved.
+
+3 All-pass section
+------------------
+
+3.1 Small pair added instead of subtracting
+  The first section showed only 10 degrees of tune and 3 dB of gain change.
+  Probing each pair alone showed both paths with the same sign, so the
+  section computed 2 LPF + 1. The small quad was wired crosswise to the big
+  quad while the small pair's inputs were also swapped. Fix: both quads are
+  wired alike, and the sign comes from the swapped inputs alone. Small-signal
+  tune range then rose to 62 degrees a section with 0.1 dB of gain change.
+
+4 Polyphase filter
+------------------
+
+4.1 Quadrature error at the limit
+  With poles at 5.5 and 10 GHz the error was 2.52 degrees at 7.5 GHz at tt,
+  because the residual image peaks at the geometric mean of the poles. Fix:
+  poles at 6.1 and 9.0 GHz, at most 1.08 degrees at every corner (AC
+  analysis of the filter with its pair load, scratch runs).
+
+4.2 Low output swing
+  With 150 ohm in both stages the output was 0.26 V peak at 0 dBm. Fix:
+  stage 2 at 300 ohm against 200 ohm in stage 1, bottom plates on the
+  driving side, 1 pF coupling. The output rose to 0.31 V peak.
+
+5 Test mux
+----------
+
+5.1 Mirror ratio error
+  The first mux read -0.20 % at tt and -0.37 % at fast_hot, because its
+  mirror pair had only 0.15 V across it at 112.5 uA. Fix: cascodes twice as
+  wide as the pair and a 1.6 kohm gate resistor; 0.03 % in scratch runs.
+
+5.2 Switch headroom
+  A larger gate resistor pushed the mirror input to 1.4 V at slow_cold, where
+  a switch with its body on VCC passed only 240 uA. Fix: a wider mirror pair
+  and 300 um switches; the input node sits at 1.70 V at slow_cold.
+
+3.2 AM of a hard-driven section
+  At the polyphase filter's full output (0.31 V peak differential at 0 dBm)
+  the big pair switches fully, and at low tune the cascode current falls
+  to the V-to-I floor once a cycle. The emitter-node filter is then strongly
+  nonlinear: one section showed 2.2 dB of gain change over its tune range,
+  and a path 5.3 dB, where small-signal drive gave 0.1 dB a section. The
+  compensation pair was not the cause (removing it made the AM worse).
+  Fix: 40 ohm loads at the filter outputs divide the drive to about 60 mV
+  peak, so both sections run near their linear range. The path then showed
+  0.75 dB over its full range with the same output level (path scratch run
+  at tt, 60 mV against 312 mV input).
+
+6 Sequencer co-simulation
+-------------------------
+
+6.1 Clock edges lost after the first
+  With the bench clock starting after reset was released (first edge at
+  13 ns), the co-simulated sequencer took the first edge and then held its
+  outputs for the rest of the run. The same RTL stepped through every octant
+  when the clock was already running during reset. Fix: every bench starts
+  its clock during reset, so the first counted edge follows edges that
+  reset masked.
+
+7 Level shifter and quad driver
+-------------------------------
+
+7.1 Device count
+  Six level shifters with their own slew-limited drivers made up 170 of the
+  macro's MOS devices, and the three that serve the test mux never use the
+  driver. Fix: the shifter and the quad driver are separate cells, with
+  three quad drivers for inv_a, inv_b and sel_b.
+
+7.2 Quad control levels across corners
+  The asserted and off levels are rppd times a mirrored current, so the
+  0.55 V off level moves by about 50 mV at slow_cold and fast_hot, outside
+  the +/-40 mV design target (scratch runs of the driver with the real bias
+  block). The quads still switch fully, because 0.2 V already leaves the
+  off side below 1e-3 of the current. Left as it is.
+
+8 Bias follower
+---------------
+
+8.1 VCE of the cascode-line follower
+  The npn follower that drives the cascode line had its collector on VCC and
+  its emitter at 1.2 V, 2.37 V of VCE at tt (states bench). Fix: an sg13_hv
+  NMOS source follower at the diode's current density, which takes any drain
+  voltage. The largest npn13G2 VCE fell to 1.33 V.

@@ -1,0 +1,234 @@
+# ============================================================================
+# test_measure.py  known-answer tests of the measurement helpers
+# ============================================================================
+
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from cometshift.measure import (
+    peak_to_peak_db,
+    period_spectrum,
+    phase_advances,
+    read_waveforms,
+    tone_margin,
+    tone_phasor,
+    turns,
+    wrap_degrees,
+)
+
+CASES = Path(__file__).parent / "cases"
+
+CARRIER = 7.5e9
+OFFSET = 10e6
+PERIOD = 1.0 / OFFSET
+START = 1e-9
+POINTS_PER_NS = 64
+SPAN = 50e6
+
+
+def uneven_grid(duration, seed=1):
+    """Return a time grid with random steps of 0.5 to 2 ps, starting at zero."""
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(0.5e-12, 2e-12, int(duration / 1.25e-12 * 1.05) + 100)
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return time[:np.searchsorted(time, duration) + 2]
+
+
+def tone(time, frequency, amplitude=1.0, phase_degrees=0.0):
+    """Return a cosine tone sampled at the given times."""
+    return amplitude * np.cos(2 * np.pi * frequency * time + np.radians(phase_degrees))
+
+
+def db(ratio):
+    """Return an amplitude ratio in dB."""
+    return 20.0 * np.log10(ratio)
+
+
+@pytest.fixture(scope="module")
+def grid():
+    """Uneven grid covering the settling time and one offset period."""
+    return uneven_grid(START + PERIOD + 1e-9)
+
+
+def margin_of(time, signal, offset):
+    """Return the tone margin of a signal over one offset period."""
+    frequencies, amplitudes = period_spectrum(time, signal, START, PERIOD, POINTS_PER_NS)
+    return tone_margin(frequencies, amplitudes, CARRIER, offset, SPAN)
+
+
+# ============================================================================
+# Spectra and margins
+# ============================================================================
+
+def test_am_sidebands(grid):
+    index = 0.1
+    signal = (1 + index * np.cos(2 * np.pi * OFFSET * grid)) * tone(grid, CARRIER)
+    frequencies, amplitudes = period_spectrum(grid, signal, START, PERIOD, POINTS_PER_NS)
+
+    spacing = frequencies[1] - frequencies[0]
+    assert spacing == pytest.approx(OFFSET)
+    carrier_bin = int(round(CARRIER / spacing))
+    carrier = amplitudes[carrier_bin]
+    assert abs(carrier) == pytest.approx(1.0, rel=1e-3)
+    assert np.degrees(np.angle(carrier)) == pytest.approx(0.0, abs=0.05)
+    for sideband in (carrier_bin - 1, carrier_bin + 1):
+        assert db(abs(amplitudes[sideband]) / abs(carrier)) == pytest.approx(-26.02, abs=0.05)
+
+
+def test_shifted_tone_margin(grid):
+    signal = tone(grid, CARRIER + OFFSET) + tone(grid, CARRIER - 3 * OFFSET, 0.01)
+    margin, worst = margin_of(grid, signal, OFFSET)
+    assert margin == pytest.approx(40.0, abs=0.1)
+    assert worst == pytest.approx(CARRIER - 3 * OFFSET)
+
+
+def test_shifted_tone_margin_sign(grid):
+    signal = tone(grid, CARRIER - OFFSET) + tone(grid, CARRIER + 3 * OFFSET, 0.01)
+
+    margin, _ = margin_of(grid, signal, OFFSET)
+    assert margin < -60.0
+
+    margin, worst = margin_of(grid, signal, -OFFSET)
+    assert margin == pytest.approx(40.0, abs=0.1)
+    assert worst == pytest.approx(CARRIER + 3 * OFFSET)
+
+
+@pytest.mark.parametrize("larger, smaller", [
+    (CARRIER - OFFSET, CARRIER + 2 * OFFSET),
+    (CARRIER + 2 * OFFSET, CARRIER - OFFSET),
+])
+def test_worst_of_two_spurs(grid, larger, smaller):
+    signal = (tone(grid, CARRIER + OFFSET)
+              + tone(grid, larger, 10 ** (-30 / 20))
+              + tone(grid, smaller, 10 ** (-35 / 20)))
+    margin, worst = margin_of(grid, signal, OFFSET)
+    assert margin == pytest.approx(30.0, abs=0.1)
+    assert worst == pytest.approx(larger)
+
+
+def test_carrier_leak_counts(grid):
+    signal = tone(grid, CARRIER + OFFSET) + tone(grid, CARRIER, 10 ** (-25 / 20))
+    margin, worst = margin_of(grid, signal, OFFSET)
+    assert margin == pytest.approx(25.0, abs=0.1)
+    assert worst == pytest.approx(CARRIER)
+
+
+def test_tone_off_bin_fails():
+    frequencies = np.arange(1000) * OFFSET
+    amplitudes = np.ones(1000)
+    with pytest.raises(ValueError, match="not on a bin"):
+        tone_margin(frequencies, amplitudes, CARRIER + 0.3 * OFFSET, OFFSET, SPAN)
+
+
+def test_spectrum_window_past_data(grid):
+    with pytest.raises(ValueError, match="runs past the data"):
+        period_spectrum(grid, tone(grid, CARRIER), START + 2e-9, PERIOD, POINTS_PER_NS)
+
+
+def test_spectrum_sparse_data():
+    time = np.arange(0.0, 120e-9, 10e-12)
+    with pytest.raises(ValueError, match="too sparse"):
+        period_spectrum(time, tone(time, CARRIER), START, PERIOD, POINTS_PER_NS)
+
+
+# ============================================================================
+# Tone phasor
+# ============================================================================
+
+@pytest.mark.parametrize("phase_degrees", [37.0, -37.0])
+def test_tone_phasor(phase_degrees):
+    time = uneven_grid(12e-9, seed=2)
+    signal = tone(time, CARRIER, 0.7, phase_degrees)
+    phasor = tone_phasor(time, signal, CARRIER, 2e-9, 60)
+    assert db(abs(phasor) / 0.7) == pytest.approx(0.0, abs=0.01)
+    assert np.degrees(np.angle(phasor)) == pytest.approx(phase_degrees, abs=0.05)
+
+
+def test_tone_phasor_window_past_data():
+    time = uneven_grid(5e-9)
+    with pytest.raises(ValueError, match="runs past the data"):
+        tone_phasor(time, tone(time, CARRIER), CARRIER, 2e-9, 30)
+
+
+# ============================================================================
+# Phases and gains
+# ============================================================================
+
+def test_wrap_degrees():
+    assert wrap_degrees([180, -180, 190, -190, 540, 0]) == pytest.approx(
+        [180, 180, -170, 170, 180, 0])
+
+
+def test_phase_advances_forward_and_reverse():
+    states = np.arange(8) * 45.0
+    advances = phase_advances(states)
+    assert advances == pytest.approx(np.full(8, 45.0))
+    assert turns(advances) == pytest.approx(1.0)
+
+    advances = phase_advances(states[::-1])
+    assert advances == pytest.approx(np.full(8, -45.0))
+    assert turns(advances) == pytest.approx(-1.0)
+
+
+def test_phase_advances_backward_step():
+    advances = phase_advances([0, 45, 90, 80, 180, 225, 270, 315])
+    assert advances.min() == pytest.approx(-10.0)
+    assert int(advances.argmin()) == 2
+    assert turns(advances) == pytest.approx(1.0)
+
+
+def test_peak_to_peak_db():
+    assert peak_to_peak_db([1.0, 1.5, 2.0]) == pytest.approx(6.0206, abs=1e-4)
+    with pytest.raises(ValueError, match="no amplitudes"):
+        peak_to_peak_db([])
+    with pytest.raises(ValueError, match="positive"):
+        peak_to_peak_db([1.0, 0.0])
+
+
+# ============================================================================
+# Waveform files
+# ============================================================================
+
+def test_read_ngspice_file():
+    time, vectors = read_waveforms(CASES / "rc_sine.txt", ["v(a)", "V(B)"])
+    assert time.size == 59
+    assert np.all(np.diff(time) > 0)
+    assert vectors["v(a)"] == pytest.approx(np.sin(2 * np.pi * 1e9 * time), abs=1e-6)
+    assert vectors["V(B)"].shape == time.shape
+
+
+def test_read_short_row_case():
+    with pytest.raises(ValueError, match="line 10 has 2 columns"):
+        read_waveforms(CASES / "rc_sine_short_row.txt", ["v(a)"])
+
+
+HEADER = " time  v(out)  v(ctl)\n"
+GARBLED = {
+    "empty": ("", "empty file"),
+    "word": (HEADER + " 0 1 2\n 1e-12 one 2\n", "line 3 is not all numbers"),
+    "column": (HEADER + " 0 1 2\n 1e-12 1\n", "line 3 has 2 columns"),
+    "vector": (" time  v(ctl)\n 0 1\n", "vector 'v(out)' missing"),
+    "nan": (HEADER + " 0 1 2\n 1e-12 nan 2\n", "line 3 holds a value that is not finite"),
+    "backwards": (HEADER + " 0 1 2\n 2e-12 1 2\n 1e-12 1 2\n", "time does not increase at line 4"),
+    "rows": (HEADER, "no data rows"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(GARBLED))
+def test_garbled_file_fails(tmp_path, case):
+    text, problem = GARBLED[case]
+    path = tmp_path / f"{case}.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError, match=re.escape(problem)) as error:
+        read_waveforms(path, ["v(out)"])
+    assert str(path) in str(error.value)
+
+
+def test_missing_file_fails(tmp_path):
+    path = tmp_path / "absent.txt"
+    with pytest.raises(ValueError, match="file not found") as error:
+        read_waveforms(path, ["v(out)"])
+    assert str(path) in str(error.value)

@@ -1,0 +1,121 @@
+# COMET-SHIFT
+
+## 1 Design
+
+COMET-SHIFT is a serrodyne frequency-offset macro for IHP SG13G2. It moves a 7 to 8 GHz carrier by up to +/-10 MHz by modulating its phase with a sawtooth through 360 degrees. One macro is placed in every transmit element of a MIMO radar chip.
+
+The macro is an interleaved two-path all-pass phase shifter (Sawtooth phase shifter paper, Section II). An RC polyphase filter makes the I and Q signals. Each path is two first-order gm-C all-pass sections on npn13G2 cascodes, and the two differential pairs of a section have a gain ratio of 2:1. A Cbe compensation pair in each section keeps the emitter-node capacitance fixed as the tune moves (Sawtooth phase shifter paper, Section III).
+
+A Gilbert quad in the first section of each path inverts that path. A slow soft-switching combiner hands the output from one path to the other while both show the same phase. The tune currents are made by degenerated bipolar V-to-I converters. A 1.2 V SystemVerilog sequencer steps the switch states through sg13_hv level shifters, and three slew-limited quad drivers give the quads their soft edges.
+
+The block diagram below shows the signal path and the control.
+
+```
+            +--------+    +----------+    +----+    +----------+    +----+    +-----------+
+rf_in --AC--|  ppf   |-I--| section  |----| ef |----| section  |----| ef |----|           |
+            | 2-stage|    | (inv_a)  |    +----+    | (static) |    +----+    | combiner  |-- rf_out
+            |  RC    |-Q--| section  |----| ef |----| section  |----| ef |----| (sel_b)   |
+            +--------+    | (inv_b)  |    +----+    | (static) |    +----+    +-----------+
+                          +----------+              +----------+
+                 vtune_a --> vtoi x2 (path A)   vtune_b --> vtoi x2 (path B)
+  clk, rst_n, test, down --> sequencer (1.2 V) --> level_shift x6 --> quad_driver x3 (inv_a inv_b sel_b), test mux
+                       iref --> bias --> tails, cascode and quad levels; replicas --> test_mux --> dc_test
+```
+
+## 2 Results
+
+The table below gives the transistor-level figures against the limits of the specification.
+
+| Row                    | Limit                        | Figure | Corner                    | Source    | Run              |
+|------------------------|------------------------------|--------|---------------------------|-----------|------------------|
+| main_tone              | at least 20 dB               | RESULT | tt                        | schematic | signoff run, SIM |
+| eight_states           | smallest advance above 0 deg | RESULT | all                       | schematic | signoff run, SIM |
+| eight_states_turn      | exactly 1 turn               | RESULT | all                       | schematic | signoff run, SIM |
+| hbt_vce                | at most 1.5 V                | RESULT | all                       | schematic | signoff run, SIM |
+| path_range             | at least 100 deg             | RESULT | all                       | schematic | signoff run, SIM |
+| gain_flatness          | at most 0.6 dB               | RESULT | all                       | schematic | signoff run, SIM |
+| gain_flatness_mismatch | at most 0.6 dB               | RESULT | tt, 10 fixed-seed samples | schematic | signoff run, SIM |
+| supply_phase           | at most 0.5 deg              | RESULT | all                       | schematic | signoff run, SIM |
+| supply_gain            | at most 0.05 dB              | RESULT | all                       | schematic | signoff run, SIM |
+| power                  | at most 65 mW                | RESULT | tt                        | schematic | signoff run, SIM |
+| pair_ratio             | at most 0.5 %                | RESULT | all                       | schematic | signoff run, SIM |
+
+The figures come from transistor-level schematic simulations with estimated wire loads because no block is drawn yet, and the model rows (spur and model agreement), the sequencer's own bench and the OpenROAD flow are not built yet and stand in signoff/pending together with every unmet row.
+
+## 3 Blocks
+
+The leaf blocks of the macro are listed in the table below.
+
+| File                  | Function                                                    |
+|-----------------------|-------------------------------------------------------------|
+| design/ppf.sp         | Two-stage RC polyphase filter with poles at 6.1 and 9.0 GHz |
+| design/apf_section.sp | First-order all-pass section with Cbe compensation          |
+| design/vtoi.sp        | Degenerated tune V-to-I converter with folded complement    |
+| design/follower.sp    | Interstage emitter followers                                |
+| design/combiner.sp    | Soft-switching output combiner                              |
+| design/bias.sp        | Reference mirrors, cascode line, quad and input levels      |
+| design/level_shift.sp | 1.2 V to VCC cross-coupled level shifter                    |
+| design/quad_driver.sp | Slew-limited quad control driver                            |
+| design/test_mux.sp    | Replica multiplexer for production test                     |
+| logic/sequencer.sv    | Octant counter and test-mode stepper                        |
+
+The upper levels design/path.sp and design/comet_shift.sp contain these blocks and are included by the testbenches.
+
+## 4 Ports
+
+The ports of the macro are given in the table below.
+
+| Port                                             | Direction | Level                                                                              |
+|--------------------------------------------------|-----------|------------------------------------------------------------------------------------|
+| rf_in_p, rf_in_n                                 | input     | 7 to 8 GHz, 0 dBm +/-3 dB available from a 100 ohm differential source, AC coupled |
+| rf_out_p, rf_out_n                               | output    | On-chip loads to VCC, driving an npn13G2 pair behind 200 fF                        |
+| vtune_a_p, vtune_a_n, vtune_b_p, vtune_b_n       | input     | Differential with common mode 1.0 V below VCC, +/-0.3 V full scale from 1 kohm     |
+| iref                                             | input     | 50 uA                                                                              |
+| dc_test                                          | output    | 0.1 to 0.4 V into 1 Mohm and 10 pF                                                 |
+| inv_a, inv_b, sel_b, test_en, mux_sel0, mux_sel1 | input     | 1.2 V logic from the sequencer                                                     |
+| vcc                                              | supply    | 3.0 to 3.6 V                                                                       |
+| vdig                                             | supply    | 1.08 to 1.32 V                                                                     |
+| gnd                                              | supply    | Ground                                                                             |
+
+## 5 Verification
+
+The benches are plain ngspice decks in benches/ (power, tune_range, gain_flat, supply_step and pair_ratio) and two Python command benches (serrodyne and states) that write their own decks. All of them power the macro up in transient, because the operating point does not converge with the HBT self-heating models (see the design notes, Section 1.1).
+
+The benches run at the corners in the table below.
+
+| Corner    | Process | VCC   | vdig   | Temperature | Resistor, capacitor and HBT models |
+|-----------|---------|-------|--------|-------------|------------------------------------|
+| tt        | tt      | 3.3 V | 1.2 V  | 27 C        | typical                            |
+| slow_cold | ss      | 3.0 V | 1.08 V | -20 C       | wcs                                |
+| fast_hot  | ff      | 3.6 V | 1.32 V | 85 C        | bcs                                |
+
+The serrodyne bench measures the phase law of both paths in a short stepped run and builds the compressed 256-step staircase from it. It then runs one full 100 ns sawtooth period for a +10 MHz offset, with the sequencer co-simulated in Icarus through the d_cosim model of ngspice. The tone margin is taken by a DFT over exactly one period.
+
+The measurement code is the Python package cometshift, which is tested with pytest.
+
+## 6 Getting started
+
+The project needs the following tools:
+
+- signoff (the project's sign-off tool, installed on the machine)
+- ngspice 45
+- Icarus Verilog
+- the IHP SG13G2 PDK under $PDK_ROOT
+- Python 3 with numpy, scipy and pytest
+
+The project is set up and checked with two commands.
+
+```
+make signoff
+make test
+```
+
+`make signoff` runs the main job, which builds the co-simulation object and then runs `signoff run signoff/comet_shift.toml` as a whole. `make test` runs the pytest suite and then the same sign-off run, and CI runs it through .ci/run.
+
+The last line of a signoff run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which CI prints.
+
+## 7 Documents
+
+doc/design_review.rst holds the findings of the plan review and how each of them is covered.
+
+doc/design_notes.rst records the design failures met, each with its cause and fix, and the rate of the simulator.
