@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from cometshift.measure import read_waveforms, tone_phasor
 
-LOW_END, HIGH_END = 16e-9, 20e-9
+LOW_END, HIGH_END = 19e-9, 23e-9
 WINDOW = 1e-9
 
 

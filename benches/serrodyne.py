@@ -15,7 +15,7 @@ CARRIER = 7.5e9
 OFFSET = 10e6
 PERIOD = 1 / OFFSET
 OCTANT = PERIOD / 8
-SETTLE = 14e-9
+SETTLE = 17e-9
 CODES = np.linspace(-0.3, 0.3, 9)
 STEP = 1.8e-9
 EDGE = 1e-9
@@ -149,8 +149,11 @@ def serrodyne(run, law):
     deck += f".param arf=0.894 frf={CARRIER}\n"
     deck += macro.sequencer(run)
     deck += "xseq clk rst_n test down inv_a inv_b sel_b test_en mux_sel0 mux_sel1 vdig 0 sequencer_io\n"
+    # One clock edge falls inside reset: the co-simulated RTL ignores every
+    # edge after the first when its clock starts after reset is released.
     deck += f"vclk clk 0 pulse(0 {vdig} {first_edge - OCTANT - 50e-12:.5e} 100p 100p {OCTANT / 2 - 100e-12:.5e} {OCTANT:.5e})\n"
-    deck += f"vrst rst_n 0 pwl(0 0 5n 0 5.1n {vdig})\nvtest test 0 0\nvdown down 0 0\n"
+    release = first_edge - OCTANT / 2
+    deck += f"vrst rst_n 0 pwl(0 0 {release:.4e} 0 {release + 0.1e-9:.4e} {vdig})\nvtest test 0 0\nvdown down 0 0\n"
     deck += tune_sources("a", times, codes["a"]) + tune_sources("b", times, codes["b"])
     deck += ".save v(rf_out_p) v(rf_out_n)\n"
     deck += f""".control

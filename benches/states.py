@@ -13,7 +13,7 @@ from cometshift.measure import read_waveforms, tone_phasor, phase_advances, turn
 
 CARRIER = 7.5e9
 CLOCK = 10e-9
-FIRST_EDGE = 13e-9
+FIRST_EDGE = 17e-9
 WINDOW = 1e-9
 EDGE = 1e-9
 CODE = 0.12
@@ -105,8 +105,11 @@ def main():
     deck = macro.deck_head("states", run)
     deck += f".param arf=0.894 frf={CARRIER}\n" + macro.sequencer(run)
     deck += "xseq clk rst_n test down inv_a inv_b sel_b test_en mux_sel0 mux_sel1 vdig 0 sequencer_io\n"
+    # One clock edge falls inside reset: the co-simulated RTL ignores every
+    # edge after the first when its clock starts after reset is released.
     deck += f"vclk clk 0 pulse(0 {vdig} {FIRST_EDGE - CLOCK - 50e-12:.5e} 100p 100p {CLOCK / 2 - 100e-12:.5e} {CLOCK:.5e})\n"
-    deck += f"vrst rst_n 0 pwl(0 0 5n 0 5.1n {vdig})\nvtest test 0 0\nvdown down 0 0\n"
+    release = FIRST_EDGE - CLOCK / 2
+    deck += f"vrst rst_n 0 pwl(0 0 {release:.4e} 0 {release + 0.1e-9:.4e} {vdig})\nvtest test 0 0\nvdown down 0 0\n"
     for path in ("a", "b"):
         times, values = staircase(codes[path])
         deck += macro.pwl(f"vt{path}p", f"vt{path}p_s", "vcc", times, -1.0 + values / 2)

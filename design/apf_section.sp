@@ -64,16 +64,18 @@ xrl2 vcc out_n gnd rppd w=2u l=3.1u
 
 * ---------------------------------------------------------------- tails
 * 25 uA units on the pair lines: 18 for the big tail, 9 for the small.
+* The mirror devices are long for matching; the cascodes are short to keep
+* the load on the cascode line small.
 * The replicas share each tail's gate line and cascode, at two ninths of
 * the tail.
 xnb1 tbm nbig gnd gnd sg13_hv_nmos w=10u l=1u m=18
-xnb2 tb nc tbm gnd sg13_hv_nmos w=10u l=1u m=18
+xnb2 tb nc tbm gnd sg13_hv_nmos w=5u l=0.5u m=18
 xns1 tsm nsmall gnd gnd sg13_hv_nmos w=10u l=1u m=9
-xns2 ts nc tsm gnd sg13_hv_nmos w=10u l=1u m=9
+xns2 ts nc tsm gnd sg13_hv_nmos w=5u l=0.5u m=9
 xnrb1 rbm nbig gnd gnd sg13_hv_nmos w=10u l=1u m=4
-xnrb2 rep_big nc rbm gnd sg13_hv_nmos w=10u l=1u m=4
+xnrb2 rep_big nc rbm gnd sg13_hv_nmos w=5u l=0.5u m=4
 xnrs1 rsm nsmall gnd gnd sg13_hv_nmos w=10u l=1u m=2
-xnrs2 rep_small nc rsm gnd sg13_hv_nmos w=10u l=1u m=2
+xnrs2 rep_small nc rsm gnd sg13_hv_nmos w=5u l=0.5u m=2
 
 * ---------------------------------------------------------------- wire estimate
 cw_emp em_p gnd 8f

@@ -44,21 +44,25 @@ xns1 nsmall nsmall gnd gnd sg13_hv_nmos w=10u l=1u m=8
 * 12 kohm, one more VGS up, and an open-loop source follower back down.
 * The follower is an sg13_hv NMOS, so its drain can sit at VCC, and it runs
 * at the diode's current density with its source at the diode's level.
+* Every cascode gate of the macro hangs on nc, about 4 pF, so the follower
+* runs at 0.4 mA to settle the line in about a nanosecond.
 xpc1 dc1 pb vcc vcc sg13_hv_pmos w=5u l=0.5u m=1
 xpc2 zc pc dc1 vcc sg13_hv_pmos w=5u l=0.5u m=1
 xnc3 zc zc wc gnd sg13_hv_nmos w=5u l=0.5u m=1
 xrc1 wc yc gnd rppd w=0.5u l=23u
 xnc1 yc yc gnd gnd sg13_hv_nmos w=5u l=0.5u m=1
-xnc4 vcc zc nc gnd sg13_hv_nmos w=5u l=0.5u m=4
-xnc2 nc nb gnd gnd sg13_hv_nmos w=5u l=0.5u m=4
+xnc4 vcc zc nc gnd sg13_hv_nmos w=5u l=0.5u m=16
+xnc2 nc nb gnd gnd sg13_hv_nmos w=5u l=0.5u m=16
 
 * ---------------------------------------------------------------- quad levels
-* 150 uA down a resistor string from VCC: vq = VCC - 0.30 V for the Q2
+* 450 uA down a resistor string from VCC: vq = VCC - 0.30 V for the Q2
 * cascodes and the straight quads, vql = VCC - 0.55 V for their off side.
-xrq1 vcc vq gnd rppd w=2u l=15.2u
-xrq2 vq vql gnd rppd w=2u l=12.6u
-xnq1 qm nb gnd gnd sg13_hv_nmos w=5u l=0.5u m=6
-xnq2 vql nc qm gnd sg13_hv_nmos w=5u l=0.5u m=6
+* The bases on vq make about 1 pF, so the string is kept near 700 ohm to
+* settle it within the benches' power-up.
+xrq1 vcc vq gnd rppd w=2u l=4.9u
+xrq2 vq vql gnd rppd w=2u l=4.0u
+xnq1 qm nb gnd gnd sg13_hv_nmos w=5u l=0.5u m=18
+xnq2 vql nc qm gnd sg13_hv_nmos w=5u l=0.5u m=18
 xcq1 vcc vq cap_cmim w=14u l=14u
 xcq2 vcc vql cap_cmim w=14u l=14u
 

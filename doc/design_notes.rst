@@ -46,6 +46,28 @@ Design notes
   emitter nodes low. Fix: the string is sized at its settled current
   (180 uA) and its decoupling capacitors were halved.
 
+2.3 Tails moving with the supply
+  The first supply-step run moved the output phase by 4.2 degrees and the
+  gain by 0.65 dB for 100 mV (supply_step at tt). A path alone showed
+  1.5 degrees a section. The tails themselves are cascoded, but the PMOS
+  mirror outputs that feed their gate lines were not, and their drains sit
+  one VGS above ground, so every tail current followed VCC through the
+  PMOS output conductance. Fix: the reference and PMOS mirrors are
+  cascoded, with the cascode gates taken from the reference currents'
+  drop across two resistors, which needs no bias loop. A line current now
+  moves by 0.26 % for 100 mV (bias scratch run at 3.3 and 3.2 V).
+
+2.4 Power-up of the cascoded bias
+  The cascoded PMOS lines first took 16 ns to settle, because both PMOS
+  gate lines rise with VCC during its ramp and only the reference current
+  pulls them down. Fix: PMOS units of half the width and twice the
+  reference current into the PMOS diode. In the macro the cascode line was
+  then the last to settle, because about 4 pF of cascode gates hung on a
+  follower biased at 0.1 mA, and the quad-level string followed it. Fix:
+  short cascodes on the pair tails, the follower at 0.4 mA and the string
+  at 450 uA. The output amplitude settles by 16 ns at tt, and every bench
+  settles for 17 ns before it measures.
+
 3 All-pass section
 ------------------
 
@@ -56,6 +78,25 @@ Design notes
   quad while the small pair's inputs were also swapped. Fix: both quads are
   wired alike, and the sign comes from the swapped inputs alone. Small-signal
   tune range then rose to 62 degrees a section with 0.1 dB of gain change.
+
+3.2 AM of a hard-driven section
+  At the polyphase filter's full output (0.31 V peak differential at 0 dBm)
+  the big pair switches fully, and at low tune the cascode current falls
+  to the V-to-I floor once a cycle. The emitter-node filter is then strongly
+  nonlinear: one section showed 2.2 dB of gain change over its tune range,
+  and a path 5.3 dB, where small-signal drive gave 0.1 dB a section. The
+  compensation pair was not the cause (removing it made the AM worse).
+  Fix: 30 ohm loads at the filter outputs divide the drive to about 45 mV
+  peak, so both sections run near their linear range. At 60 mV the path
+  showed 0.75 dB over its full range with the same output level (path
+  scratch run at tt, 60 mV against 312 mV input).
+
+3.3 Lag of the small path
+  Driven at 30 mV, one section still showed 0.14 dB of gain change with a
+  dip at mid-tune, the sign of a phase lag in one of the two paths. The
+  small quad's Nx = 2 emitters put a pole near 43 GHz on the small path.
+  Fix: small quad of Nx = 1, 0.08 dB for one section and 0.21 dB for a path
+  over its full range at 40 mV drive (scratch runs at tt).
 
 4 Polyphase filter
 ------------------
@@ -83,18 +124,6 @@ Design notes
   A larger gate resistor pushed the mirror input to 1.4 V at slow_cold, where
   a switch with its body on VCC passed only 240 uA. Fix: a wider mirror pair
   and 300 um switches; the input node sits at 1.70 V at slow_cold.
-
-3.2 AM of a hard-driven section
-  At the polyphase filter's full output (0.31 V peak differential at 0 dBm)
-  the big pair switches fully, and at low tune the cascode current falls
-  to the V-to-I floor once a cycle. The emitter-node filter is then strongly
-  nonlinear: one section showed 2.2 dB of gain change over its tune range,
-  and a path 5.3 dB, where small-signal drive gave 0.1 dB a section. The
-  compensation pair was not the cause (removing it made the AM worse).
-  Fix: 40 ohm loads at the filter outputs divide the drive to about 60 mV
-  peak, so both sections run near their linear range. The path then showed
-  0.75 dB over its full range with the same output level (path scratch run
-  at tt, 60 mV against 312 mV input).
 
 6 Sequencer co-simulation
 -------------------------
