@@ -19,8 +19,8 @@ xqs1 sm_p in_n ts gnd npn13G2 Nx=1
 xqs2 sm_n in_p ts gnd npn13G2 Nx=1
 
 * ---------------------------------------------------------------- big quad
-* Nx=8 keeps re small against Vt/I, so the emitter-node impedance spans
-* about 2.7:1 over the tune range even at hbt wcs and -20 C.
+* Nx=8 keeps re small against Vt/I, which the tune range needs at hbt wcs
+* and -20 C.
 xq1a out_n inv_n em_p gnd npn13G2 Nx=8
 xq1b out_p inv_p em_p gnd npn13G2 Nx=8
 xq1c out_p inv_n em_n gnd npn13G2 Nx=8

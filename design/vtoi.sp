@@ -4,17 +4,21 @@
 .subckt vtoi vt_p vt_n inj_p inj_n cmp vcc nb nc gnd
 
 * ---------------------------------------------------------------- injecting side
-* Two matched halves share base and emitter, one collector per emitter node.
-xqi1 inj_p vt_p ei gnd npn13G2 Nx=2
-xqi2 inj_n vt_p ei gnd npn13G2 Nx=2
+* Two matched halves share the base, one collector per emitter node. Each
+* half has its own emitter resistor: with one shared emitter, 8 mV of VBE
+* mismatch split the halves 1.37:1 and left 75 mV of offset at the section
+* output in one fixed-seed mismatch sample.
+xqi1 inj_p vt_p eia gnd npn13G2 Nx=2
+xqi2 inj_n vt_p eib gnd npn13G2 Nx=2
 
 * ---------------------------------------------------------------- folded side
 xqf fold vt_n ef gnd npn13G2 Nx=4
 
 * ---------------------------------------------------------------- degeneration
-* 2 x 150 ohm: +/-0.3 V full scale leaves a few percent on the far side,
-* so neither side of the pair turns off.
-xre1 ei tail gnd rppd w=2u l=1.1u
+* 175 ohm a side (the injecting halves 350 ohm each): +/-0.3 V full scale
+* leaves a few percent on the far side, so neither side turns off.
+xre1a eia tail gnd rppd w=1u l=1.1u
+xre1b eib tail gnd rppd w=1u l=1.1u
 xre2 ef tail gnd rppd w=2u l=1.1u
 
 * ---------------------------------------------------------------- tail

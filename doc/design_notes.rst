@@ -25,7 +25,13 @@ Design notes
   runs at about 8.5 s of one ngspice thread for each simulated nanosecond
   with a 2 ps maximum step, and 5.4 s/ns with 4 ps (power bench at tt,
   6 ns runs, measured in scratch copies of the same deck). The benches use
-  4 ps, which still gives 33 points a carrier cycle.
+  4 ps, which still gives 33 points a carrier cycle. With the sequencer
+  co-simulated and several runs sharing the machine, the states bench ran
+  at about 8 s/ns and the serrodyne period at 8 to 11 s/ns. A whole
+  sign-off run on a clean clone took about 41 minutes on 8 cores (22 for
+  the rows, 19 for the planted faults), over the 30 minutes that CI aims
+  at, and the serrodyne bench alone about 20 minutes, over the plan's 25
+  minute target only when the machine is loaded. Its minutes key is 40.
 
 2 Bias
 ------
@@ -160,3 +166,17 @@ Design notes
   its emitter at 1.2 V, 2.37 V of VCE at tt (states bench). Fix: an sg13_hv
   NMOS source follower at the diode's current density, which takes any drain
   voltage. The largest npn13G2 VCE fell to 1.33 V.
+
+9 Mismatch
+----------
+
+9.1 Offset from the V-to-I halves
+  The first fixed-seed mismatch runs gave 4 to 13 dB of gain variation over
+  360 degrees, against 0.27 to 0.45 dB without mismatch (gain_flat bench).
+  In one sample the two injecting halves of a V-to-I converter, which shared
+  one emitter node, carried 482 and 351 uA, an 8 mV VBE mismatch. The
+  difference went straight to the section outputs as 75 mV of offset, and
+  the next section's pairs and cascodes ran unbalanced. Fix: each half has
+  its own emitter resistor, with the same parallel value. The offset of that
+  section fell to 12 mV, but the other HBT mismatches still leave 3.3 to
+  10.1 dB over the ten samples, so the row stays open.
