@@ -134,7 +134,6 @@ def main():
     values = [float(value) for value in re.findall(r"(?m)^vcemax\d+\s*=\s*(\S+)", log)]
     if len(values) != len(devices):
         raise SystemExit(f"read {len(values)} VCE maxima for {len(devices)} devices")
-    worst = int(np.argmax(values))
 
     time, waves = read_waveforms(run["folder"] / "states.txt", ["vin", "vout", "vsel", "clk"])
     cycles = int(WINDOW * CARRIER)
@@ -157,10 +156,8 @@ def main():
 
     print(f"min_advance_deg = {min(advances):.3f}")
     print(f"turns = {turns(advances):.4f}")
-    print(f"vce_max_v = {values[worst]:.4f}")
-    print(f"vce_max_device = {worst}")
+    print(f"vce_max_v = {max(values):.4f}")
     print(f"sel_b_edge_ns = {(crossing - edge) * 1e9:.4f}")
-    print(f"hbt_count = {len(devices)}")
 
 
 if __name__ == "__main__":

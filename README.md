@@ -29,20 +29,20 @@ The table below gives the transistor-level figures against the limits of the spe
 | Row                    | Limit                        | Figure   | Worst at                 | Met | Source    | Run                    |
 |------------------------|------------------------------|----------|--------------------------|-----|-----------|------------------------|
 | main_tone              | at least 20 dB               | 32.5 dB  | tt (the only corner)     | yes | schematic | signoff run            |
-| eight_states           | smallest advance above 0 deg | 25.6 deg | tt                       | yes | schematic | signoff run            |
+| eight_states           | smallest advance above 0 deg | 25.4 deg | tt                       | yes | schematic | signoff run            |
 | eight_states_turn      | exactly 1 turn               | 1 turn   | every corner             | yes | schematic | signoff run            |
 | hbt_vce                | at most 1.5 V                | 1.39 V   | slow_cold                | yes | schematic | signoff run            |
-| path_range             | at least 100 deg             | 119.9 deg| slow_cold                | yes | schematic | signoff run            |
+| path_range             | at least 100 deg             | 120.2 deg| slow_cold                | yes | schematic | signoff run            |
 | gain_flatness          | at most 0.6 dB               | 0.45 dB  | fast_hot                 | yes | schematic | signoff run            |
-| gain_flatness_mismatch | at most 0.6 dB               | 10.1 dB  | tt, fixed-seed sample 8  | no  | schematic | signoff sim gain_flat  |
+| gain_flatness_mismatch | at most 0.6 dB               | 10.1 dB  | tt, fixed-seed sample 8  | no  | schematic | signoff run            |
 | supply_phase           | at most 0.5 deg              | 0.81 deg | slow_cold                | no  | schematic | signoff run            |
 | supply_gain            | at most 0.05 dB              | 0.104 dB | fast_hot                 | no  | schematic | signoff run            |
 | power                  | at most 65 mW                | 51.2 mW  | tt (the only corner)     | yes | schematic | signoff run            |
 | pair_ratio             | at most 0.5 %                | 0.23 %   | fast_hot                 | yes | schematic | signoff run            |
 
-The "signoff run" figures come from one whole `signoff run signoff/comet_shift.toml` on a clean clone (2026-12-20). After that run the two injecting halves of each V-to-I converter got separate emitter resistors, whose parallel value equals the shared one, so no nominal operating point moved (gain_flat at tt read 0.319 dB before and 0.316 dB after). The mismatch figure was taken after that change with `signoff sim signoff/comet_shift.toml gain_flat --corner tt`, ten fixed-seed samples. Every figure comes from transistor-level schematic simulations with estimated wire loads, because no block is drawn yet.
+The figures come from one whole `signoff run signoff/comet_shift.toml` of this design on a clean clone through .ci/run (2026-12-20). They are transistor-level schematic simulations with estimated wire loads, because no block is drawn yet. The tone margin is the shifted tone at 7.51 GHz over the largest other tone at 7.5 GHz + k x 10 MHz within +/-500 MHz, from a DFT over one sawtooth period.
 
-The three missed rows stand in signoff/pending with their causes, as do the rows of parts not built yet: the Python error-and-noise model (spur, model agreement), the sequencer's own bench and reset test, the OpenROAD flow of the sequencer and the drawn all-pass section. The sections are driven at about 45 mV peak differential to stay near their linear range, which leaves about 69 mV peak differential at rf_out against the plan's 250 mV. That shortfall is listed there too.
+The three missed rows stand in signoff/pending with their causes, as do the rows of parts not built yet: the Python error-and-noise model (spur, model agreement), the sequencer's own bench and reset test, the OpenROAD flow of the sequencer and the drawn all-pass section. The sections are driven at about 45 mV peak differential to stay near their linear range, which leaves about 69 mV peak differential at rf_out (gain_flat bench at tt) against the plan's 250 mV. That shortfall is listed there too.
 
 ## 3 Blocks
 
