@@ -7,6 +7,8 @@ import re
 import subprocess
 from pathlib import Path
 
+import check_op
+
 ROOT = Path(__file__).resolve().parent.parent
 ERRORS = re.compile(r"(?im)^(?:error|.*\bfatal\b|.*timestep too small|.*no such vector).*$")
 
@@ -62,6 +64,15 @@ def sequencer(run):
     return text.replace("$ROOT/build/logic/sequencer.vvp", "./sequencer.vvp")
 
 
+def clock(name, node, vdig, edges, high=0.4e-9):
+    """A clock of 100 ps edges that rises (50 % point) at each given time."""
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        points += [(edge - 50e-12, 0.0), (edge + 50e-12, vdig),
+                   (edge + high - 50e-12, vdig), (edge + high + 50e-12, 0.0)]
+    return pwl(name, node, "0", *zip(*points))
+
+
 def pwl(name, plus, minus, times, values):
     """A PWL voltage source over (time, value) points."""
     points = " ".join(f"{time:.5e} {value:.6f}" for time, value in zip(times, values))
@@ -72,18 +83,21 @@ def pwl(name, plus, minus, times, values):
 # Running ngspice
 # ============================================================================
 
-def run_deck(run, name, text, minutes):
-    """Write and run one deck in the run folder; raise on any ngspice error."""
+def run_deck(run, name, text, runs=1):
+    """Write and run one deck in the run folder; raise on any ngspice error.
+
+    runs is the number of transients in the deck, each of which must start
+    from a converged operating point. The only time limit is signoff's.
+    """
     deck = run["folder"] / f"{name}.sp"
     log = run["folder"] / f"{name}.log"
     deck.write_text(text)
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=run["folder"], capture_output=True,
-                              text=True, timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise SystemExit(f"{deck}: ngspice ran past {minutes} minutes")
-    log.write_text(done.stdout + done.stderr)
-    found = ERRORS.findall(done.stdout + done.stderr)
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=run["folder"], stdout=handle,
+                              stderr=subprocess.STDOUT)
+    output = log.read_text(errors="replace")
+    found = ERRORS.findall(output)
     if done.returncode != 0 or found:
         raise SystemExit(f"{deck}: ngspice failed ({found[:2] or done.returncode}); see {log}")
-    return done.stdout
+    check_op.check(output, runs, log)
+    return output

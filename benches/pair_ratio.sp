@@ -24,7 +24,8 @@ vdown down 0 0
 
 .save v(dc_test)
 .control
-tran 100p 1.26u 0 100p uic
+tran 100p 1.26u 0 100p
+rusage all
 meas tran a_big find v(dc_test) at=500n
 meas tran a_small find v(dc_test) at=750n
 meas tran b_big find v(dc_test) at=1000n

@@ -14,6 +14,7 @@ sys.path.insert(0, str(HERE.parent))
 sys.path.insert(0, str(HERE / "lib"))
 from cometshift.measure import read_waveforms, tone_phasor, peak_to_peak_db, wrap_degrees
 from make_steps import SETTLE, STEP, FLAT_CODES, SUPPLY_CODES, QUADRANTS
+from check_op import check_run
 
 CARRIER = 7.5e9
 WINDOW = 0.8e-9
@@ -33,6 +34,7 @@ def states(path, count):
 
 
 def flat(folder):
+    check_run(1)
     codes = len(FLAT_CODES)
     gains = states(folder / "flat.txt", len(QUADRANTS) * codes)
     magnitude = np.abs(gains)
@@ -46,6 +48,7 @@ def flat(folder):
 
 
 def supply(folder):
+    check_run(2)
     count = len(QUADRANTS) * len(SUPPLY_CODES)
     base = states(folder / "supply_base.txt", count)
     stepped = states(folder / "supply_step.txt", count)

@@ -10,8 +10,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from cometshift.measure import read_waveforms, tone_phasor
+from check_op import check_run
 
-LOW_END, HIGH_END = 19e-9, 23e-9
+LOW_END, HIGH_END = 2.6e-9, 6.6e-9
 WINDOW = 1e-9
 
 
@@ -23,6 +24,7 @@ def phase(time, waves, name, frequency, end):
 
 
 def main():
+    check_run(2)
     folder = Path(os.environ["SIGNOFF_DIR"])
     ranges = []
     for frequency, label in ((7e9, "7e9"), (8e9, "8e9")):

@@ -27,10 +27,11 @@ rms0  lg0 mux_sel0 300
 rms1  lg0 mux_sel1 300
 
 .control
-tran 1p 23n 0 4p uic
+tran 1p 6n 0 4p
+rusage all
 let supply = -(v(vcc)*i(vvcc) + v(vdig)*i(vvdig))
-meas tran pavg avg supply from=18n to=23n
-meas tran ivcc avg i(vvcc) from=18n to=23n
+meas tran pavg avg supply from=1n to=6n
+meas tran ivcc avg i(vvcc) from=1n to=6n
 let total_mw = 1000*pavg
 let vcc_ma = -1000*ivcc
 echo "total_mw = $&total_mw"

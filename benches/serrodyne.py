@@ -15,12 +15,22 @@ CARRIER = 7.5e9
 OFFSET = 10e6
 PERIOD = 1 / OFFSET
 OCTANT = PERIOD / 8
-SETTLE = 17e-9
 CODES = np.linspace(-0.3, 0.3, 9)
+LAW_START = 0.5e-9
 STEP = 1.8e-9
 EDGE = 1e-9
+RESET_EDGE = 0.5e-9
+RELEASE = 1e-9
+FIRST_EDGE = 1.5e-9
 STAIRCASE = 256
 SPAN = 0.5e9
+
+# Step and integration of both runs
+# Gear at 8 ps damps the 7.5 GHz tone by 0.9 dB and turns it by 8 deg, and
+# trapezoidal integration at 8 ps stays within 0.06 dB and 0.3 deg of gear
+# at 4 ps. With reltol=1e-3 the step then stays at 8 ps.
+MAX_STEP = 8e-12
+OPTIONS = ".option method=trap reltol=1e-3\n"
 
 # Octant table of the sequencer: sel_b, inv_a, inv_b
 TABLE = [(0, 0, 0), (0, 0, 1), (1, 0, 1), (1, 1, 1), (0, 1, 1), (0, 1, 0), (1, 1, 0), (1, 0, 0)]
@@ -48,14 +58,18 @@ def tune_sources(path, times, codes):
 
 
 def law_steps():
-    """Times and codes of the stepped law run, 1 ns edges between steps."""
+    """Times and codes of the stepped law run, 1 ns edges between steps.
+
+    The first code holds from the operating point, LAW_START longer than
+    the others.
+    """
     times, codes = [0.0], [CODES[0]]
     for index, code in enumerate(CODES):
-        start = SETTLE + index * STEP
+        start = LAW_START + index * STEP
         if index:
             times += [start - EDGE, start]
             codes += [CODES[index - 1], code]
-    times.append(SETTLE + len(CODES) * STEP)
+    times.append(LAW_START + len(CODES) * STEP)
     codes.append(CODES[-1])
     return np.array(times), np.array(codes)
 
@@ -67,13 +81,14 @@ def law_steps():
 def measure_law(run):
     times, codes = law_steps()
     deck = macro.deck_head("serrodyne law", run)
-    deck += f".param arf=0.894 frf={CARRIER}\n" + LOGIC_LEVELS
+    deck += f".param arf=0.894 frf={CARRIER}\n" + OPTIONS + LOGIC_LEVELS
     deck += tune_sources("a", times, codes) + tune_sources("b", times, codes)
     deck += ".save v(rf_in_p) v(rf_in_n) v(xdut.a_p) v(xdut.a_n) v(xdut.b_p) v(xdut.b_n)\n"
     deck += f""".control
 set wr_singlescale
 set wr_vecnames
-tran 1p {times[-1]:.4e} 0 4p uic
+tran 1p {times[-1]:.4e} 0 {MAX_STEP:.3e}
+rusage all
 let vin = v(rf_in_p) - v(rf_in_n)
 let va = v(xdut.a_p) - v(xdut.a_n)
 let vb = v(xdut.b_p) - v(xdut.b_n)
@@ -81,12 +96,12 @@ wrdata law.txt vin va vb
 .endc
 .end
 """
-    macro.run_deck(run, "law", deck, 10)
+    macro.run_deck(run, "law", deck)
     time, waves = read_waveforms(run["folder"] / "law.txt", ["vin", "va", "vb"])
     cycles = int(0.6e-9 * CARRIER)
     phases = {"a": [], "b": []}
     for index in range(len(CODES)):
-        start = SETTLE + (index + 1) * STEP - cycles / CARRIER - 0.05e-9
+        start = LAW_START + (index + 1) * STEP - cycles / CARRIER - 0.05e-9
         reference = tone_phasor(time, waves["vin"], CARRIER, start, cycles)
         for path in phases:
             phasor = tone_phasor(time, waves["v" + path], CARRIER, start, cycles)
@@ -120,7 +135,7 @@ def staircase(law, first_edge, delay, stop):
     boundary = first_edge + delay
     start_phase = centre["a"] - 45.0
     step = PERIOD / STAIRCASE
-    times = boundary + np.arange(np.ceil((SETTLE / 2 - boundary) / step), np.ceil((stop - boundary) / step) + 1) * step
+    times = boundary + np.arange(np.ceil((RESET_EDGE - boundary) / step), np.ceil((stop - boundary) / step) + 1) * step
     octant = np.floor((times - boundary) / OCTANT).astype(int) + 1
     target = start_phase + 360.0 * (times - boundary + OCTANT) / PERIOD
     codes = {}
@@ -139,35 +154,36 @@ def staircase(law, first_edge, delay, stop):
 # ============================================================================
 
 def serrodyne(run, law):
-    first_edge = SETTLE + 1e-9
+    first_edge = FIRST_EDGE
     delay = 0.6e-9
     window = first_edge + 0.5e-9
     stop = window + PERIOD
     times, codes = staircase(law, first_edge, delay, stop)
     vdig = run["vdig"]
     deck = macro.deck_head("serrodyne period", run)
-    deck += f".param arf=0.894 frf={CARRIER}\n"
+    deck += f".param arf=0.894 frf={CARRIER}\n" + OPTIONS
     deck += macro.sequencer(run)
     deck += "xseq clk rst_n test down inv_a inv_b sel_b test_en mux_sel0 mux_sel1 vdig 0 sequencer_io\n"
     # One clock edge falls inside reset: the co-simulated RTL ignores every
     # edge after the first when its clock starts after reset is released.
-    deck += f"vclk clk 0 pulse(0 {vdig} {first_edge - OCTANT - 50e-12:.5e} 100p 100p {OCTANT / 2 - 100e-12:.5e} {OCTANT:.5e})\n"
-    release = first_edge - OCTANT / 2
-    deck += f"vrst rst_n 0 pwl(0 0 {release:.4e} 0 {release + 0.1e-9:.4e} {vdig})\nvtest test 0 0\nvdown down 0 0\n"
+    edges = [RESET_EDGE] + [first_edge + octant * OCTANT for octant in range(int(np.ceil((stop - first_edge) / OCTANT)))]
+    deck += macro.clock("vclk", "clk", vdig, edges)
+    deck += f"vrst rst_n 0 pwl(0 0 {RELEASE:.4e} 0 {RELEASE + 0.1e-9:.4e} {vdig})\nvtest test 0 0\nvdown down 0 0\n"
     deck += tune_sources("a", times, codes["a"]) + tune_sources("b", times, codes["b"])
     deck += ".save v(rf_out_p) v(rf_out_n)\n"
     deck += f""".control
 set wr_singlescale
 set wr_vecnames
-tran 1p {stop:.5e} 0 4p uic
+tran 1p {stop:.5e} 0 {MAX_STEP:.3e}
+rusage all
 let vout = v(rf_out_p) - v(rf_out_n)
 wrdata period.txt vout
 .endc
 .end
 """
-    macro.run_deck(run, "period", deck, 35)
+    macro.run_deck(run, "period", deck)
     time, waves = read_waveforms(run["folder"] / "period.txt", ["vout"])
-    frequencies, amplitudes = period_spectrum(time, waves["vout"], window, PERIOD, 64)
+    frequencies, amplitudes = period_spectrum(time, waves["vout"], window, PERIOD, 64, CARRIER + SPAN)
     return tone_margin(frequencies, amplitudes, CARRIER, OFFSET, SPAN), amplitudes
 
 

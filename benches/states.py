@@ -12,11 +12,17 @@ sys.path.insert(0, str(macro.ROOT))
 from cometshift.measure import read_waveforms, tone_phasor, phase_advances, turns
 
 CARRIER = 7.5e9
-CLOCK = 10e-9
-FIRST_EDGE = 17e-9
+RESET_EDGE = 0.5e-9
+RELEASE = 1e-9
+FIRST_EDGE = 2e-9
+CLOCK = 3e-9
 WINDOW = 1e-9
 EDGE = 1e-9
 CODE = 0.12
+
+# Quad control lines, read 2 ns after each edge of their register output
+QUAD_LINES = {"inv_a": "inva", "inv_b": "invb", "sel_b": "selb"}
+LEVEL_DELAY = 2e-9
 
 # Octant table of the sequencer: sel_b, inv_a, inv_b
 TABLE = [(0, 0, 0), (0, 0, 1), (1, 0, 1), (1, 1, 1), (0, 1, 1), (0, 1, 0), (1, 1, 0), (1, 0, 0)]
@@ -89,6 +95,36 @@ def staircase(codes):
     return np.array(times), np.array(values)
 
 
+def logic_edges(time, logic, threshold):
+    """Times at which a logic waveform crosses its threshold."""
+    above = logic > threshold
+    found = np.nonzero(above[1:] != above[:-1])[0]
+    return [time[i] + (threshold - logic[i]) * (time[i + 1] - time[i]) / (logic[i + 1] - logic[i])
+            for i in found]
+
+
+def quad_levels(time, waves, vdig, stop):
+    """Worst error of the quad control swing magnitude, and of the asserted
+    line's level, LEVEL_DELAY after each logic edge, both against the
+    operating point at t = 0."""
+    level_error, asserted_error = 0.0, 0.0
+    for logic, line in QUAD_LINES.items():
+        plus, minus = waves[f"{line}_p"], waves[f"{line}_n"]
+        settled_swing = abs(plus[0] - minus[0])
+        settled_high = max(plus[0], minus[0])
+        edges = logic_edges(time, waves[f"{line}_logic"], vdig / 2)
+        if len(edges) < 2:
+            raise SystemExit(f"{logic} switched {len(edges)} times in eight octants")
+        for edge in edges:
+            when = edge + LEVEL_DELAY
+            if when > stop:
+                raise SystemExit(f"{logic} edge at {edge * 1e9:.3f} ns leaves no {LEVEL_DELAY * 1e9:g} ns before the end")
+            plus_level, minus_level = np.interp(when, time, plus), np.interp(when, time, minus)
+            level_error = max(level_error, abs(abs(plus_level - minus_level) - settled_swing))
+            asserted_error = max(asserted_error, abs(max(plus_level, minus_level) - settled_high))
+    return level_error, asserted_error
+
+
 def main():
     run = macro.corner()
     vdig = run["vdig"]
@@ -107,35 +143,39 @@ def main():
     deck += "xseq clk rst_n test down inv_a inv_b sel_b test_en mux_sel0 mux_sel1 vdig 0 sequencer_io\n"
     # One clock edge falls inside reset: the co-simulated RTL ignores every
     # edge after the first when its clock starts after reset is released.
-    deck += f"vclk clk 0 pulse(0 {vdig} {FIRST_EDGE - CLOCK - 50e-12:.5e} 100p 100p {CLOCK / 2 - 100e-12:.5e} {CLOCK:.5e})\n"
-    release = FIRST_EDGE - CLOCK / 2
-    deck += f"vrst rst_n 0 pwl(0 0 {release:.4e} 0 {release + 0.1e-9:.4e} {vdig})\nvtest test 0 0\nvdown down 0 0\n"
+    edges = [RESET_EDGE] + [FIRST_EDGE + step * CLOCK for step in range(8)]
+    deck += macro.clock("vclk", "clk", vdig, edges)
+    deck += f"vrst rst_n 0 pwl(0 0 {RELEASE:.4e} 0 {RELEASE + 0.1e-9:.4e} {vdig})\nvtest test 0 0\nvdown down 0 0\n"
     for path in ("a", "b"):
         times, values = staircase(codes[path])
         deck += macro.pwl(f"vt{path}p", f"vt{path}p_s", "vcc", times, -1.0 + values / 2)
         deck += macro.pwl(f"vt{path}n", f"vt{path}n_s", "vcc", times, -1.0 - values / 2)
         deck += f"rt{path}p vt{path}p_s vt{path}_p 1k\nrt{path}n vt{path}n_s vt{path}_n 1k\n"
     nodes = sorted({node for _, collector, emitter in devices for node in (collector, emitter)} - {"0"})
-    deck += ".save v(rf_in_p) v(rf_in_n) v(rf_out_p) v(rf_out_n) v(clk) v(xdut.selb_p) v(xdut.selb_n) "
+    deck += ".save v(rf_in_p) v(rf_in_n) v(rf_out_p) v(rf_out_n) v(clk) "
+    deck += " ".join(f"v({logic}) v(xdut.{line}_p) v(xdut.{line}_n)" for logic, line in QUAD_LINES.items()) + " "
     deck += " ".join(f"v({node})" for node in nodes) + "\n"
     measures = []
     for index, (_, collector, emitter) in enumerate(devices):
         emitter_voltage = "0" if emitter == "0" else f"v({emitter})"
         measures.append(f"let vce{index} = v({collector}) - {emitter_voltage}\n"
-                        f"meas tran vcemax{index} max vce{index} from={FIRST_EDGE - 1e-9:.4e} to={stop:.4e}")
+                        f"meas tran vcemax{index} max vce{index} from=0 to={stop:.4e}")
     deck += ".control\nset wr_singlescale\nset wr_vecnames\n"
-    deck += f"tran 1p {stop:.4e} 0 4p uic\n"
+    deck += f"tran 1p {stop:.4e} 0 4p\nrusage all\n"
     deck += "let vin = v(rf_in_p) - v(rf_in_n)\nlet vout = v(rf_out_p) - v(rf_out_n)\n"
     deck += "let vsel = v(xdut.selb_p) - v(xdut.selb_n)\n"
-    deck += "wrdata states.txt vin vout vsel clk\n"
+    for logic, line in QUAD_LINES.items():
+        deck += f"let {line}_logic = v({logic})\nlet {line}_p = v(xdut.{line}_p)\nlet {line}_n = v(xdut.{line}_n)\n"
+    deck += "wrdata states.txt vin vout vsel clk " + " ".join(f"{line}_logic {line}_p {line}_n" for line in QUAD_LINES.values()) + "\n"
     deck += "\n".join(measures) + "\n.endc\n.end\n"
-    log = macro.run_deck(run, "states", deck, 38)
+    log = macro.run_deck(run, "states", deck)
 
     values = [float(value) for value in re.findall(r"(?m)^vcemax\d+\s*=\s*(\S+)", log)]
     if len(values) != len(devices):
         raise SystemExit(f"read {len(values)} VCE maxima for {len(devices)} devices")
 
-    time, waves = read_waveforms(run["folder"] / "states.txt", ["vin", "vout", "vsel", "clk"])
+    names = [f"{line}_{part}" for line in QUAD_LINES.values() for part in ("logic", "p", "n")]
+    time, waves = read_waveforms(run["folder"] / "states.txt", ["vin", "vout", "vsel", "clk"] + names)
     cycles = int(WINDOW * CARRIER)
     phases = []
     for step in range(1, 9):
@@ -149,7 +189,7 @@ def main():
 
     # sel_b edge: octant 2 starts at the second clock edge
     edge = FIRST_EDGE + CLOCK
-    mask = (time > edge) & (time < edge + 4e-9)
+    mask = (time > edge) & (time < edge + CLOCK)
     crossing = time[mask][np.argmax(waves["vsel"][mask] > 0)]
     if not np.any(waves["vsel"][mask] > 0):
         raise SystemExit("sel_b never switched after its clock edge")
@@ -158,6 +198,10 @@ def main():
     print(f"turns = {turns(advances):.4f}")
     print(f"vce_max_v = {max(values):.4f}")
     print(f"sel_b_edge_ns = {(crossing - edge) * 1e9:.4f}")
+
+    level_error, asserted_error = quad_levels(time, waves, vdig, stop)
+    print(f"quad_level_error_mv = {level_error * 1e3:.2f}")
+    print(f"quad_asserted_error_mv = {asserted_error * 1e3:.2f}")
 
 
 if __name__ == "__main__":

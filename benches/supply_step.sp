@@ -10,13 +10,15 @@
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p 34.5n 0 4p uic
+tran 1p 20n 0 4p
+rusage all
 let vin = v(rf_in_p) - v(rf_in_n)
 let vout = v(rf_out_p) - v(rf_out_n)
 wrdata supply_base.txt vin vout
 alterparam dvcc = 1
 reset
-tran 1p 34.5n 0 4p uic
+tran 1p 20n 0 4p
+rusage all
 let vin = v(rf_in_p) - v(rf_in_n)
 let vout = v(rf_out_p) - v(rf_out_n)
 wrdata supply_step.txt vin vout

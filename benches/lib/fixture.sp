@@ -3,15 +3,14 @@
 * ============================================================================
 
 * ---------------------------------------------------------------- supplies
-* Every bench powers up in transient: the operating point of the macro does
-* not converge with the HBTs' self-heating, so no analysis starts from one.
-* The supplies ramp over 1.5 ns, because a sharper corner stopped one
-* mismatch sample with a timestep too small.
-vvcc  vcc  0 pwl(0 0 1.5n {vdd+dvcc*dstep})
+* DC supplies: every transient starts from the operating point. Each bench
+* checks its log that the point converged, since ngspice otherwise falls
+* back silently to a transient one.
+vvcc  vcc  0 {vdd+dvcc*dstep}
 * A supply step goes toward mid-supply: 3.0 V up to 3.1 V, the others down.
 .param dvcc=0 dstep={vdd < 3.15 ? 0.1 : -0.1}
-vvdig vdig 0 pwl(0 0 1.5n {vdig})
-iiref vcc iref pwl(0 0 1.5n 50u)
+vvdig vdig 0 {vdig}
+iiref vcc iref 50u
 
 * ---------------------------------------------------------------- RF source
 * 100 ohm differential, 0 dBm available: 0.894 V peak EMF

@@ -4,7 +4,7 @@
 # Run from benches/lib: python3 make_steps.py. It writes steps16.sp and
 # steps8.sp, which gain_flat.sp and supply_step.sp include.
 
-SETTLE = 17e-9
+SETTLE = 2.5e-9
 STEP = 2.5e-9
 EDGE = 1e-9
 LOGIC_EDGE = 0.1e-9
