@@ -33,6 +33,51 @@ Design notes
   at, and the serrodyne bench alone about 20 minutes, over the plan's 25
   minute target only when the machine is loaded. Its minutes key is 40.
 
+1.3 Start from the operating point
+  A plain operating point of the whole macro now converges with the kit's
+  self-heating (default solver, gear, reltol 1e-4, dynamic gmin stepping),
+  so every bench starts from it with DC supplies and the 17 ns power-up is
+  gone. The output tone settles within 0.01 dB and 0.02 deg by 1.5 ns after
+  the RF source starts (power deck at tt), and no measurement window starts
+  earlier. When gmin and source stepping both fail, ngspice prints
+  "Note: Transient op started" and goes on from a transient of its own.
+  Every bench therefore reads its log and fails on that note, or when fewer
+  operating points were solved ("Initial Transient Solution") than
+  transients were run.
+
+1.4 Step and integration of the serrodyne bench
+  The table below compares settings on 12 ns of the power deck from its
+  operating point at tt, against gear at 4 ps and reltol 1e-4. Gear holds
+  its step near 4 ps through the truncation error at reltol 1e-4, and at
+  8 ps it damps and turns the carrier. The trapezoidal rule keeps the
+  carrier at 8 ps.
+
+  ======================  ======  =========  ========  =========
+  Setting                 Steps   CPU s/ns   Gain dB   Phase deg
+  ======================  ======  =========  ========  =========
+  gear 4 ps, 1e-4          3025      4.3      0         0
+  gear 4 ps, 1e-3          3010      5.3      -0.002    -0.03
+  gear 6 ps, 1e-3          2011      4.1      -0.36     -3.6
+  gear 8 ps, 1e-4          3136      4.7      -0.19     -1.6
+  gear 8 ps, 1e-3          1512      3.1      -0.93     -8.2
+  trap 8 ps, 1e-4          2299      4.3      +0.11     +0.5
+  trap 8 ps, 1e-3          1511      3.1      +0.05     -0.24
+  trap 16 ps, 1e-3          763      1.6      -0.51     -10.7
+  ======================  ======  =========  ========  =========
+
+  CPU times vary by about 20 % with the load of the machine, and the
+  step counts do not. A PWL tune source with a breakpoint every 0.39 ns,
+  as in the 256-step staircase, added 6 % more steps at 8 ps. The sequencer
+  co-simulation cut the step of the macro to a median of 2.2 ps at gear
+  4 ps (states bench), and 2 ns of the states deck took 844 steps with it
+  against 535 without it. At trapezoidal 8 ps and reltol 1e-3 the same
+  2 ns took 316 steps.
+
+  Both serrodyne runs now use the trapezoidal rule at 8 ps and reltol 1e-3.
+  The bench took 6.7 minutes at tt (law 16.7 ns at 2.7 s/ns, period 102 ns
+  at 3.4 s/ns) with a tone margin of 32.27 dB, worst tone at -30 MHz,
+  against 32.5 dB from the landed bench, which ran 151 ns at 8 to 11 s/ns.
+
 2 Bias
 ------
 
