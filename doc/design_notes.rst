@@ -74,9 +74,18 @@ Design notes
   2 ns took 316 steps.
 
   Both serrodyne runs now use the trapezoidal rule at 8 ps and reltol 1e-3.
-  The bench took 6.7 minutes at tt (law 16.7 ns at 2.7 s/ns, period 102 ns
-  at 3.4 s/ns) with a tone margin of 32.27 dB, worst tone at -30 MHz,
-  against 32.5 dB from the landed bench, which ran 151 ns at 8 to 11 s/ns.
+  The table below gives the serrodyne bench at tt. The landed bench ran
+  151 ns at 8 to 11 s/ns.
+
+  ==============================  =========  ==========  ==========  =======
+  Setting                         Margin dB  Law s/ns    Period s/ns Minutes
+  ==============================  =========  ==========  ==========  =======
+  17 ns power-up, gear 4 ps       32.5       8 to 11     8 to 11     20
+  operating point, gear 4 ps      32.28      3.4         7.4         13.7
+  operating point, trap 8 ps      32.27      2.7         3.4         6.7
+  ==============================  =========  ==========  ==========  =======
+
+  The worst tone stayed at -30 MHz in every run.
 
 2 Bias
 ------
