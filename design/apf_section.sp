@@ -5,13 +5,13 @@
 + rep_big rep_small vcc nbig nsmall nc gnd
 
 * ---------------------------------------------------------------- big pair
-* Twice the small pair's emitter, 0.225 mA a side. Two Nx=1 devices in
-* parallel stop ngspice's operating point through their coupled thermal
-* nodes, so each side is one Nx=2 device.
-* Collectors feed the emitter nodes em_p/em_n, which carry C0 and take
-* the V-to-I injection.
-xqb1 em_p in_p tb gnd npn13G2 Nx=2
-xqb2 em_n in_n tb gnd npn13G2 Nx=2
+* Two Nx=1 units a side, as drawn in the common-centroid row with the small
+* pair, each with its own mismatch draw. Collectors feed the emitter nodes
+* em_p/em_n, which carry C0 and take the V-to-I injection.
+xqb1a em_p in_p tb gnd npn13G2 Nx=1
+xqb1b em_p in_p tb gnd npn13G2 Nx=1
+xqb2a em_n in_n tb gnd npn13G2 Nx=1
+xqb2b em_n in_n tb gnd npn13G2 Nx=1
 
 * ---------------------------------------------------------------- small pair
 * One unit a side, inputs swapped for the -1 term of H = 2 LPF - 1.
@@ -19,12 +19,26 @@ xqs1 sm_p in_n ts gnd npn13G2 Nx=1
 xqs2 sm_n in_p ts gnd npn13G2 Nx=1
 
 * ---------------------------------------------------------------- big quad
-* Nx=8 keeps re small against Vt/I, which the tune range needs at hbt wcs
-* and -20 C.
-xq1a out_n inv_n em_p gnd npn13G2 Nx=8
-xq1b out_p inv_p em_p gnd npn13G2 Nx=8
-xq1c out_p inv_n em_n gnd npn13G2 Nx=8
-xq1d out_n inv_p em_n gnd npn13G2 Nx=8
+* Nx=8 a device keeps re small against Vt/I, which the tune range needs at
+* hbt wcs and -20 C. Each device is four Nx=2 units: one Nx=8 instance
+* takes a single 10 % area draw, and its gain error between the paths was
+* the largest of any group under mismatch.
+xq1a1 out_n inv_n em_p gnd npn13G2 Nx=2
+xq1a2 out_n inv_n em_p gnd npn13G2 Nx=2
+xq1a3 out_n inv_n em_p gnd npn13G2 Nx=2
+xq1a4 out_n inv_n em_p gnd npn13G2 Nx=2
+xq1b1 out_p inv_p em_p gnd npn13G2 Nx=2
+xq1b2 out_p inv_p em_p gnd npn13G2 Nx=2
+xq1b3 out_p inv_p em_p gnd npn13G2 Nx=2
+xq1b4 out_p inv_p em_p gnd npn13G2 Nx=2
+xq1c1 out_p inv_n em_n gnd npn13G2 Nx=2
+xq1c2 out_p inv_n em_n gnd npn13G2 Nx=2
+xq1c3 out_p inv_n em_n gnd npn13G2 Nx=2
+xq1c4 out_p inv_n em_n gnd npn13G2 Nx=2
+xq1d1 out_n inv_p em_n gnd npn13G2 Nx=2
+xq1d2 out_n inv_p em_n gnd npn13G2 Nx=2
+xq1d3 out_n inv_p em_n gnd npn13G2 Nx=2
+xq1d4 out_n inv_p em_n gnd npn13G2 Nx=2
 
 * ---------------------------------------------------------------- small quad
 * Wired as the big quad, so the sign comes from the swapped pair inputs.
@@ -38,27 +52,24 @@ xq3d out_n inv_p sm_n gnd npn13G2 Nx=1
 
 * ---------------------------------------------------------------- C0
 * Two antiparallel halves, so the bottom-plate load is the same on both
-* nodes. 2 x 65 fF differential centres w0 on 7.5 GHz at the geometric-mean
+* nodes. 2 x 66 fF differential centres w0 on 7.5 GHz at the geometric-mean
 * cascode current with the node's own capacitance counted.
 xc0a em_p em_n cap_cmim w=6.6u l=6.6u
 xc0b em_n em_p cap_cmim w=6.6u l=6.6u
 
 * ---------------------------------------------------------------- Cbe compensation
-* Q2 halves take the emitter nodes on their bases and run at the V-to-I
+* Q2 takes the emitter nodes on its bases and runs at the V-to-I
 * complement, so cascode plus Q2 current per node stays near constant.
-* Each half returns through its own cascode to one output, so the Q2
-* signal cancels and its VCE stays near one VBE.
-xq2a c2a em_p cmp gnd npn13G2 Nx=4
-xq2b c2b em_p cmp gnd npn13G2 Nx=4
-xq2c c2c em_n cmp gnd npn13G2 Nx=4
-xq2d c2d em_n cmp gnd npn13G2 Nx=4
-xq4a out_p vq c2a gnd npn13G2 Nx=4
-xq4b out_n vq c2b gnd npn13G2 Nx=4
-xq4c out_p vq c2c gnd npn13G2 Nx=4
-xq4d out_n vq c2d gnd npn13G2 Nx=4
+* The collectors return to VCC through cascodes that hold Q2 near one VBE.
+* Neither Q2's signal nor its area-dependent DC reaches the section loads.
+xq2p c2p em_p cmp gnd npn13G2 Nx=8
+xq2n c2n em_n cmp gnd npn13G2 Nx=8
+xq4p vcc vq c2p gnd npn13G2 Nx=8
+xq4n vcc vq c2n gnd npn13G2 Nx=8
 
 * ---------------------------------------------------------------- loads
-* 0.7875 mA per side at every tune state: 406 ohm gives VCC - 0.32 V.
+* 436 ohm. The load current follows the tune from the V-to-I floor to its
+* top, so the output sits between VCC - 0.15 V and VCC - 0.34 V.
 xrl1 vcc out_p gnd rppd w=2u l=3.1u
 xrl2 vcc out_n gnd rppd w=2u l=3.1u
 

@@ -4,11 +4,16 @@
 .subckt combiner a_p a_n b_p b_n sel_p sel_n out_p out_n vcc nb nc gnd
 
 * ---------------------------------------------------------------- path pairs
-* 1.2 mA each. The pairs limit only partly at the section output level.
-xqa1 ca_p a_p ta gnd npn13G2 Nx=2
-xqa2 ca_n a_n ta gnd npn13G2 Nx=2
-xqb1 cb_p b_p tb gnd npn13G2 Nx=2
-xqb2 cb_n b_n tb gnd npn13G2 Nx=2
+* 1.2 mA each. Each side is two Nx=2 units, each with its own mismatch
+* draw: one Nx=2 side left up to 0.6 dB of gain step between the paths.
+xqa1a ca_p a_p ta gnd npn13G2 Nx=2
+xqa1b ca_p a_p ta gnd npn13G2 Nx=2
+xqa2a ca_n a_n ta gnd npn13G2 Nx=2
+xqa2b ca_n a_n ta gnd npn13G2 Nx=2
+xqb1a cb_p b_p tb gnd npn13G2 Nx=2
+xqb1b cb_p b_p tb gnd npn13G2 Nx=2
+xqb2a cb_n b_n tb gnd npn13G2 Nx=2
+xqb2b cb_n b_n tb gnd npn13G2 Nx=2
 
 * ---------------------------------------------------------------- steering quads
 * sel_n asserted (sel_b = 0) sends path A to the loads and path B to VCC.

@@ -14,9 +14,9 @@ xppf rf_in_p rf_in_n i_p i_n q_p q_n vpin gnd ppf
 * ---------------------------------------------------------------- paths
 * Path A on the in-phase drive, path B on the quadrature drive
 xpa i_p i_n a_p a_n inva_p inva_n vtune_a_p vtune_a_n rab ras
-+ vq vql vcc nb nc nbig nsmall gnd path
++ vq vql vpin vcc nb nc nbig nsmall gnd path
 xpb q_p q_n b_p b_n invb_p invb_n vtune_b_p vtune_b_n rbb rbs
-+ vq vql vcc nb nc nbig nsmall gnd path
++ vq vql vpin vcc nb nc nbig nsmall gnd path
 
 * ---------------------------------------------------------------- output
 xcomb a_p a_n b_p b_n selb_p selb_n rf_out_p rf_out_n vcc nb nc gnd combiner
