@@ -18,7 +18,7 @@ rtbn vtan_s vtb_n 1k
 .save v(rf_in_p) v(rf_in_n) v(xdut.a_p) v(xdut.a_n) v(xdut.b_p) v(xdut.b_n)
 + @q.xdut.xpa.xs1.xq1a1.qnpn13g2[ic] @q.xdut.xpa.xs1.xq1a2.qnpn13g2[ic] @q.xdut.xpa.xs1.xq1a3.qnpn13g2[ic]
 + @q.xdut.xpa.xs1.xq1a4.qnpn13g2[ic] @q.xdut.xpa.xs1.xq1b1.qnpn13g2[ic] @q.xdut.xpa.xs1.xq1b2.qnpn13g2[ic]
-+ @q.xdut.xpa.xs1.xq1b3.qnpn13g2[ic] @q.xdut.xpa.xs1.xq1b4.qnpn13g2[ic] @q.xdut.xpa.xs1.xq2p.qnpn13g2[ic]
++ @q.xdut.xpa.xs1.xq1b3.qnpn13g2[ic] @q.xdut.xpa.xs1.xq1b4.qnpn13g2[ic] @q.xdut.xpa.xs1.xq2a.qnpn13g2[ic] @q.xdut.xpa.xs1.xq2b.qnpn13g2[ic]
 
 .control
 set wr_singlescale
@@ -31,7 +31,7 @@ let vin = v(rf_in_p) - v(rf_in_n)
 let va = v(xdut.a_p) - v(xdut.a_n)
 let vb = v(xdut.b_p) - v(xdut.b_n)
 wrdata range_7e9.txt vin va vb
-let node = @q.xdut.xpa.xs1.xq1a1.qnpn13g2[ic] + @q.xdut.xpa.xs1.xq1a2.qnpn13g2[ic] + @q.xdut.xpa.xs1.xq1a3.qnpn13g2[ic] + @q.xdut.xpa.xs1.xq1a4.qnpn13g2[ic] + @q.xdut.xpa.xs1.xq1b1.qnpn13g2[ic] + @q.xdut.xpa.xs1.xq1b2.qnpn13g2[ic] + @q.xdut.xpa.xs1.xq1b3.qnpn13g2[ic] + @q.xdut.xpa.xs1.xq1b4.qnpn13g2[ic] + @q.xdut.xpa.xs1.xq2p.qnpn13g2[ic]
+let node = @q.xdut.xpa.xs1.xq1a1.qnpn13g2[ic] + @q.xdut.xpa.xs1.xq1a2.qnpn13g2[ic] + @q.xdut.xpa.xs1.xq1a3.qnpn13g2[ic] + @q.xdut.xpa.xs1.xq1a4.qnpn13g2[ic] + @q.xdut.xpa.xs1.xq1b1.qnpn13g2[ic] + @q.xdut.xpa.xs1.xq1b2.qnpn13g2[ic] + @q.xdut.xpa.xs1.xq1b3.qnpn13g2[ic] + @q.xdut.xpa.xs1.xq1b4.qnpn13g2[ic] + @q.xdut.xpa.xs1.xq2a.qnpn13g2[ic] + @q.xdut.xpa.xs1.xq2b.qnpn13g2[ic]
 meas tran node_low7 avg node from=1.5n to=2.6n
 meas tran node_high7 avg node from=5.1n to=6.6n
 let node_low_ma = 1000*node_low7
@@ -46,7 +46,7 @@ let vin = v(rf_in_p) - v(rf_in_n)
 let va = v(xdut.a_p) - v(xdut.a_n)
 let vb = v(xdut.b_p) - v(xdut.b_n)
 wrdata range_8e9.txt vin va vb
-let node = @q.xdut.xpa.xs1.xq1a1.qnpn13g2[ic] + @q.xdut.xpa.xs1.xq1a2.qnpn13g2[ic] + @q.xdut.xpa.xs1.xq1a3.qnpn13g2[ic] + @q.xdut.xpa.xs1.xq1a4.qnpn13g2[ic] + @q.xdut.xpa.xs1.xq1b1.qnpn13g2[ic] + @q.xdut.xpa.xs1.xq1b2.qnpn13g2[ic] + @q.xdut.xpa.xs1.xq1b3.qnpn13g2[ic] + @q.xdut.xpa.xs1.xq1b4.qnpn13g2[ic] + @q.xdut.xpa.xs1.xq2p.qnpn13g2[ic]
+let node = @q.xdut.xpa.xs1.xq1a1.qnpn13g2[ic] + @q.xdut.xpa.xs1.xq1a2.qnpn13g2[ic] + @q.xdut.xpa.xs1.xq1a3.qnpn13g2[ic] + @q.xdut.xpa.xs1.xq1a4.qnpn13g2[ic] + @q.xdut.xpa.xs1.xq1b1.qnpn13g2[ic] + @q.xdut.xpa.xs1.xq1b2.qnpn13g2[ic] + @q.xdut.xpa.xs1.xq1b3.qnpn13g2[ic] + @q.xdut.xpa.xs1.xq1b4.qnpn13g2[ic] + @q.xdut.xpa.xs1.xq2a.qnpn13g2[ic] + @q.xdut.xpa.xs1.xq2b.qnpn13g2[ic]
 meas tran node_low8 avg node from=1.5n to=2.6n
 meas tran node_high8 avg node from=5.1n to=6.6n
 let node_low_ma = 1000*node_low8

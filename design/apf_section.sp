@@ -60,16 +60,32 @@ xc0b em_n em_p cap_cmim w=6.6u l=6.6u
 * ---------------------------------------------------------------- Cbe compensation
 * Q2 takes the emitter nodes on its bases and runs at the V-to-I
 * complement, so cascode plus Q2 current per node stays near constant.
-* The collectors return to VCC through cascodes that hold Q2 near one VBE.
-* Neither Q2's signal nor its area-dependent DC reaches the section loads.
-xq2p c2p em_p cmp gnd npn13G2 Nx=8
-xq2n c2n em_n cmp gnd npn13G2 Nx=8
-xq4p vcc vq c2p gnd npn13G2 Nx=8
-xq4n vcc vq c2n gnd npn13G2 Nx=8
+* Each half returns through its own cascode to one output, so the Q2
+* signal cancels, the load current does not move with the tune, and Q2
+* sits near one VBE.
+xq2a c2a em_p e2a gnd npn13G2 Nx=4
+xq2b c2b em_p e2b gnd npn13G2 Nx=4
+xq2c c2c em_n e2c gnd npn13G2 Nx=4
+xq2d c2d em_n e2d gnd npn13G2 Nx=4
+xq4a out_p vq c2a gnd npn13G2 Nx=4
+xq4b out_n vq c2b gnd npn13G2 Nx=4
+xq4c out_p vq c2c gnd npn13G2 Nx=4
+xq4d out_n vq c2d gnd npn13G2 Nx=4
+
+* A 1 kohm emitter resistor sets each half's DC share, which HBT area alone
+* set before (one mismatch sample returned 79 uA of differential DC into
+* the loads). The caps across the halves undo the degeneration at 7.5 GHz,
+* so the Cbe compensation still works: 0.5 pF between opposite halves acts
+* as 1 pF to the differential ground.
+xr2a e2a cmp gnd rppd w=1u l=3.62u
+xr2b e2b cmp gnd rppd w=1u l=3.62u
+xr2c e2c cmp gnd rppd w=1u l=3.62u
+xr2d e2d cmp gnd rppd w=1u l=3.62u
+xc2ac e2a e2c cap_cmim w=18.3u l=18.3u
+xc2bd e2b e2d cap_cmim w=18.3u l=18.3u
 
 * ---------------------------------------------------------------- loads
-* 436 ohm. The load current follows the tune from the V-to-I floor to its
-* top, so the output sits between VCC - 0.15 V and VCC - 0.34 V.
+* 436 ohm at about 0.79 mA a side at every tune state
 xrl1 vcc out_p gnd rppd w=2u l=3.1u
 xrl2 vcc out_n gnd rppd w=2u l=3.1u
 
