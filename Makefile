@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/comet_shift.toml
 VVP     := build/logic/sequencer.vvp
 
-.PHONY: all steps pytest signoff test clean
+.PHONY: all steps pytest signoff test crossed clean
 
 all: $(VVP) steps
 
@@ -30,6 +30,13 @@ signoff: all
 	signoff run $(CONFIG)
 
 test: all pytest signoff
+
+# ---------------------------------------------------------------- sweeps outside CI
+# Crossed corners of supply, temperature, passives and transistors; the
+# results are recorded in the design notes.
+crossed: all
+	signoff sim sweeps/crossed.toml tune_range power states gain_flat supply_step pair_ratio \
+	    --samples 0 --out build/crossed
 
 clean:
 	rm -rf build

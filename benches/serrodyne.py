@@ -9,13 +9,17 @@ from scipy.interpolate import PchipInterpolator
 
 import macro
 sys.path.insert(0, str(macro.ROOT))
-from cometshift.measure import read_waveforms, tone_phasor, period_spectrum, tone_margin
+from cometshift.measure import (read_waveforms, tone_phasor, period_spectrum, tone_margin, tone_levels,
+                                handover_steps)
 
 CARRIER = 7.5e9
 OFFSET = 10e6
 PERIOD = 1 / OFFSET
 OCTANT = PERIOD / 8
+# The staircase inverts the nine-point law. The law run also reads the eight
+# codes between them, which bound the interpolation residual.
 CODES = np.linspace(-0.3, 0.3, 9)
+LAW_CODES = np.linspace(-0.3, 0.3, 17)
 LAW_START = 0.5e-9
 STEP = 1.8e-9
 EDGE = 1e-9
@@ -63,14 +67,14 @@ def law_steps():
     The first code holds from the operating point, LAW_START longer than
     the others.
     """
-    times, codes = [0.0], [CODES[0]]
-    for index, code in enumerate(CODES):
+    times, codes = [0.0], [LAW_CODES[0]]
+    for index, code in enumerate(LAW_CODES):
         start = LAW_START + index * STEP
         if index:
             times += [start - EDGE, start]
-            codes += [CODES[index - 1], code]
-    times.append(LAW_START + len(CODES) * STEP)
-    codes.append(CODES[-1])
+            codes += [LAW_CODES[index - 1], code]
+    times.append(LAW_START + len(LAW_CODES) * STEP)
+    codes.append(LAW_CODES[-1])
     return np.array(times), np.array(codes)
 
 
@@ -100,13 +104,22 @@ wrdata law.txt vin va vb
     time, waves = read_waveforms(run["folder"] / "law.txt", ["vin", "va", "vb"])
     cycles = int(0.6e-9 * CARRIER)
     phases = {"a": [], "b": []}
-    for index in range(len(CODES)):
+    for index in range(len(LAW_CODES)):
         start = LAW_START + (index + 1) * STEP - cycles / CARRIER - 0.05e-9
         reference = tone_phasor(time, waves["vin"], CARRIER, start, cycles)
         for path in phases:
             phasor = tone_phasor(time, waves["v" + path], CARRIER, start, cycles)
             phases[path].append(np.angle(phasor / reference, deg=True))
     return {path: np.unwrap(np.array(values), period=360) for path, values in phases.items()}
+
+
+def law_residual(law):
+    """Largest error of the nine-point law at the codes between its points."""
+    worst = 0.0
+    for phases in law.values():
+        curve = PchipInterpolator(CODES, phases[::2])(LAW_CODES[1::2])
+        worst = max(worst, float(np.max(np.abs(curve - phases[1::2]))))
+    return worst
 
 
 # ============================================================================
@@ -131,6 +144,7 @@ def staircase(law, first_edge, delay, stop):
     its quadrant through the handover edge, then waits at the end of its range
     and drops to the start of the next quadrant when it inverts.
     """
+    law = {path: phases[::2] for path, phases in law.items()}
     centre = {path: (law[path].min() + law[path].max()) / 2 for path in law}
     boundary = first_edge + delay
     start_phase = centre["a"] - 45.0
@@ -184,7 +198,11 @@ wrdata period.txt vout
     macro.run_deck(run, "period", deck)
     time, waves = read_waveforms(run["folder"] / "period.txt", ["vout"])
     frequencies, amplitudes = period_spectrum(time, waves["vout"], window, PERIOD, 64, CARRIER + SPAN)
-    return tone_margin(frequencies, amplitudes, CARRIER, OFFSET, SPAN), amplitudes
+
+    # Handovers: sel_b moves on the clock edges that start octants 2, 4, 6 and 0
+    handovers = [first_edge + octant * OCTANT for octant in (1, 3, 5, 7)]
+    steps = handover_steps(time, waves["vout"], CARRIER, handovers, 0.1e-9, 2.5e-9, 15, OFFSET)
+    return frequencies, amplitudes, steps
 
 
 def main():
@@ -192,9 +210,16 @@ def main():
     law = measure_law(run)
     for path in law:
         print(f"law_range_{path}_deg = {law[path].max() - law[path].min():.3f}")
-    (margin, worst), amplitudes = serrodyne(run, law)
+    print(f"law_residual_deg = {law_residual(law):.3f}")
+    frequencies, amplitudes, (gains, phases) = serrodyne(run, law)
+    margin, worst = tone_margin(frequencies, amplitudes, CARRIER, OFFSET, SPAN)
     print(f"tone_margin_db = {margin:.3f}")
     print(f"worst_tone_offset_mhz = {(worst - CARRIER) / 1e6:.3f}")
+    names = {-3: "m3", -1: "m1", 0: "0", 2: "p2", 3: "p3", 5: "p5"}
+    for order, level in tone_levels(frequencies, amplitudes, CARRIER, OFFSET, names).items():
+        print(f"tone_{names[order]}_dbc = {level:.2f}")
+    print(f"handover_gain_db = {np.max(np.abs(gains)):.4f}")
+    print(f"handover_phase_deg = {np.max(np.abs(phases)):.3f}")
 
 
 if __name__ == "__main__":

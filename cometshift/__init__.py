@@ -4,10 +4,12 @@
 
 from cometshift.measure import (
     bin_index,
+    handover_steps,
     peak_to_peak_db,
     period_spectrum,
     phase_advances,
     read_waveforms,
+    tone_levels,
     tone_margin,
     tone_phasor,
     turns,
@@ -16,10 +18,12 @@ from cometshift.measure import (
 
 __all__ = [
     "bin_index",
+    "handover_steps",
     "peak_to_peak_db",
     "period_spectrum",
     "phase_advances",
     "read_waveforms",
+    "tone_levels",
     "tone_margin",
     "tone_phasor",
     "turns",

@@ -174,6 +174,43 @@ def tone_margin(frequencies, amplitudes, carrier, offset, span):
     return float(margin), others[worst]
 
 
+def tone_levels(frequencies, amplitudes, carrier, offset, orders):
+    """Return the level in dBc of each tone carrier + order * |offset|, against the wanted tone."""
+    magnitudes = np.abs(np.asarray(amplitudes))
+    wanted = magnitudes[bin_index(frequencies, carrier + offset)]
+    if wanted == 0:
+        raise ValueError("the wanted tone is zero")
+    spacing = abs(offset)
+    with np.errstate(divide="ignore"):
+        return {order: float(20.0 * np.log10(magnitudes[bin_index(frequencies, carrier + order * spacing)] / wanted))
+                for order in orders}
+
+
+def handover_steps(time, signal, carrier, edges, before, after, cycles, offset):
+    """Return the gain steps in dB and phase steps in degrees of a carrier across each edge.
+
+    The carrier is read over whole cycles in a window that ends before an edge
+    and in one that starts after it. The phase that a shift by offset adds
+    between the two windows is taken off, so an ideal serrodyne output shows
+    no step.
+    """
+    time = np.asarray(time, dtype=float)
+    length = cycles / carrier
+    gains, phases = [], []
+    for edge in edges:
+        early, late = edge - before - length, edge + after
+        if early < time[0] or late + length > time[-1]:
+            raise ValueError(f"the windows around {edge:.4g} s lie outside the waveform")
+        first = tone_phasor(time, signal, carrier, early, cycles)
+        second = tone_phasor(time, signal, carrier, late, cycles)
+        if first == 0 or second == 0:
+            raise ValueError(f"no carrier around {edge:.4g} s")
+        ramp = 360.0 * offset * (late - early)
+        gains.append(20.0 * np.log10(abs(second) / abs(first)))
+        phases.append(float(wrap_degrees(np.angle(second / first, deg=True) - ramp)))
+    return np.array(gains), np.array(phases)
+
+
 # ============================================================================
 # Phases and gains
 # ============================================================================

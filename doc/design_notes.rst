@@ -8,17 +8,18 @@ Design notes
 1 Simulation
 ------------
 
-1.1 No operating point with self-heating
-  The operating point of an all-pass section did not converge: gmin and
-  source stepping both stopped with "timestep too small" on a big-pair
-  HBT. With the kit's self-heating switched off in a scratch copy the same
-  circuit converged, and so did a DC sweep that started from a low tune
-  state, so the cause is the thermal nodes of the npn13G2 cards. Two
-  Nx = 1 devices in parallel on one emitter node never converged. Fix: each
-  big-pair side is one Nx = 2 device, and every bench powers the macro up in
-  transient from zero (``uic`` with ramped supplies), so no analysis starts
-  from an operating point. The AC law of the plan is replaced by a short
-  stepped transient at the operating level.
+1.1 Operating point with self-heating
+  In the first cut the operating point of one all-pass section stopped with
+  "timestep too small" on a big-pair HBT, and two Nx = 1 devices in
+  parallel on one emitter node never converged. The self-heating nodes of
+  the npn13G2 cards were taken as the cause, and every bench powered the
+  macro up in transient for 17 ns. That conclusion was wrong for the whole
+  macro: its operating point converges after dynamic gmin stepping with the
+  default solver, gear integration and reltol 1e-4, and .option klu makes
+  it singular. The benches now start from it (1.3). The big pair is again
+  two Nx = 1 units a side, as the layout draws it, and the operating point
+  converged in every gain_flat run at tt, nominal and ten mismatch samples
+  (signoff sim of gain_flat at tt, no transient-op fallback in any log).
 
 1.2 Simulator rate
   The whole macro (both paths, combiner, bias, six level shifters, test mux)
@@ -234,3 +235,42 @@ Design notes
   its own emitter resistor, with the same parallel value. The offset of that
   section fell to 12 mV, but the other HBT mismatches still leave 3.3 to
   10.1 dB over the ten samples, so the row stays open.
+
+9.2 Offsets carried through the chain
+  The compensation pair's halves shared base and emitter, so HBT area alone
+  set their DC split, and the difference returned into the section loads
+  (79 uA of differential DC in one sample). The offset then passed
+  DC-coupled into the next, undegenerated pairs. Fix: each Q2 half has a
+  1 kohm rppd emitter resistor, with 0.5 pF across opposite halves so the
+  degeneration is gone at 7.5 GHz, and every stage after the polyphase
+  filter is AC-coupled (cell coupling, 0.5 pF and 1 kohm to the pair input
+  level, 0.5 ns). The ten samples then read 0.16 to 1.70 dB, seven over
+  0.6 dB (gain_flat at tt, schematic, with the section as in the first cut
+  otherwise). The AC coupling and the degeneration together cost about
+  2.6 dB of gain at tt.
+
+9.3 Gain step between the paths
+  The remaining error was mostly a constant gain step between path A and
+  path B. A scratch estimate took the AC gain at 7.5 GHz from the operating
+  point of each of the sixteen gain_flat states, with the kit's mismatch
+  switched on for one device group at a time (a scratch copy of the model
+  library in which mm_ok = 0 keeps the draw but sets its spread to zero, so
+  the samples stay the same). On two samples the big Gilbert quads gave
+  0.3 and 0.8 dB of step, the combiner input pairs 0.25 and 0.6 dB, and the
+  section pairs, Q2, the followers, the V-to-I converters and the section
+  tails 0.15 dB or less each. A quad device of Nx = 8 is one instance with
+  one 10 % area draw. Fix: each big-quad device is four Nx = 2 units and
+  each combiner input device two Nx = 2 units, as the layout draws them,
+  each with its own draw. The step then spread over many groups of 0.1 to
+  0.25 dB each (scratch estimate, ten samples, rms step 0.33 dB).
+
+9.4 Compensation pair returned to VCC
+  Returning Q2 through its cascodes to VCC instead of into the loads
+  removes its split from the signal path altogether, and was tried. The
+  load current then follows the tune, the section output moves from
+  VCC - 0.16 V to VCC - 0.35 V, and every tune step sends a common-mode
+  step through the coupling capacitors. The gain was still settling by
+  0.1 to 0.4 dB at the end of each 2.5 ns state, and the nominal flatness
+  rose to 0.63 dB (gain_flat at tt, schematic). Fix: Q2 returns into the
+  loads again, degenerated as in 9.2, which holds the load current and the
+  output level constant (0.34 dB nominal at tt, schematic).

@@ -9,10 +9,12 @@ import numpy as np
 import pytest
 
 from cometshift.measure import (
+    handover_steps,
     peak_to_peak_db,
     period_spectrum,
     phase_advances,
     read_waveforms,
+    tone_levels,
     tone_margin,
     tone_phasor,
     turns,
@@ -232,3 +234,59 @@ def test_missing_file_fails(tmp_path):
     with pytest.raises(ValueError, match="file not found") as error:
         read_waveforms(path, ["v(out)"])
     assert str(path) in str(error.value)
+
+
+# ============================================================================
+# Tone levels and handover steps
+# ============================================================================
+
+def test_tone_levels_both_sides(grid):
+    signal = (tone(grid, CARRIER + OFFSET) + tone(grid, CARRIER - 3 * OFFSET, 10 ** (-30 / 20))
+              + tone(grid, CARRIER + 5 * OFFSET, 10 ** (-45 / 20)))
+    frequencies, amplitudes = period_spectrum(grid, signal, START, PERIOD, POINTS_PER_NS)
+    levels = tone_levels(frequencies, amplitudes, CARRIER, OFFSET, [-3, 5, -1])
+    assert levels[-3] == pytest.approx(-30.0, abs=0.1)
+    assert levels[5] == pytest.approx(-45.0, abs=0.1)
+    assert levels[-1] < -80.0
+
+
+def test_tone_levels_reversed_offset(grid):
+    signal = tone(grid, CARRIER - OFFSET) + tone(grid, CARRIER + 3 * OFFSET, 10 ** (-30 / 20))
+    frequencies, amplitudes = period_spectrum(grid, signal, START, PERIOD, POINTS_PER_NS)
+    levels = tone_levels(frequencies, amplitudes, CARRIER, -OFFSET, [3, -3])
+    assert levels[3] == pytest.approx(-30.0, abs=0.1)
+    assert levels[-3] < -80.0
+
+
+def stepped_carrier(time, edge, gain_db, phase_degrees):
+    """A carrier shifted by OFFSET that steps in gain and phase at edge."""
+    after = time >= edge
+    amplitude = np.where(after, 10 ** (gain_db / 20), 1.0)
+    phase = 2 * np.pi * (CARRIER + OFFSET) * time + np.where(after, np.radians(phase_degrees), 0.0)
+    return amplitude * np.cos(phase)
+
+
+@pytest.mark.parametrize("gain_db, phase_degrees", [(0.5, 4.0), (-0.5, -4.0), (0.0, 0.0)])
+def test_handover_steps(gain_db, phase_degrees):
+    time = np.arange(0, 20e-9, 1e-12)
+    edges = [6e-9, 12e-9]
+    signal = stepped_carrier(time, edges[0], gain_db, phase_degrees)
+    gains, phases = handover_steps(time, signal, CARRIER, edges, 0.3e-9, 1.5e-9, 15, OFFSET)
+    assert gains[0] == pytest.approx(gain_db, abs=0.01)
+    assert phases[0] == pytest.approx(phase_degrees, abs=0.05)
+    assert gains[1] == pytest.approx(0.0, abs=0.01)
+    assert phases[1] == pytest.approx(0.0, abs=0.05)
+
+
+def test_handover_steps_sign_of_offset():
+    time = np.arange(0, 20e-9, 1e-12)
+    signal = stepped_carrier(time, 6e-9, 0.0, 0.0)
+    _, phases = handover_steps(time, signal, CARRIER, [6e-9], 0.3e-9, 1.5e-9, 15, -OFFSET)
+    assert abs(phases[0]) == pytest.approx(360.0 * 2 * OFFSET * (1.8e-9 + 15 / CARRIER), abs=0.05)
+
+
+def test_handover_steps_outside_waveform_fails():
+    time = np.arange(0, 5e-9, 1e-12)
+    signal = stepped_carrier(time, 2e-9, 0.0, 0.0)
+    with pytest.raises(ValueError):
+        handover_steps(time, signal, CARRIER, [4.5e-9], 0.3e-9, 1.5e-9, 15, OFFSET)
