@@ -10,8 +10,10 @@
 * nodes, so each side is one Nx=2 device.
 * Collectors feed the emitter nodes em_p/em_n, which carry C0 and take
 * the V-to-I injection.
-xqb1 em_p in_p tb gnd npn13G2 Nx=2
-xqb2 em_n in_n tb gnd npn13G2 Nx=2
+xqb1a em_p in_p tb gnd npn13G2 Nx=1
+xqb1b em_p in_p tb gnd npn13G2 Nx=1
+xqb2a em_n in_n tb gnd npn13G2 Nx=1
+xqb2b em_n in_n tb gnd npn13G2 Nx=1
 
 * ---------------------------------------------------------------- small pair
 * One unit a side, inputs swapped for the -1 term of H = 2 LPF - 1.
@@ -48,10 +50,16 @@ xc0b em_n em_p cap_cmim w=6.6u l=6.6u
 * complement, so cascode plus Q2 current per node stays near constant.
 * Each half returns through its own cascode to one output, so the Q2
 * signal cancels and its VCE stays near one VBE.
-xq2a c2a em_p cmp gnd npn13G2 Nx=4
-xq2b c2b em_p cmp gnd npn13G2 Nx=4
-xq2c c2c em_n cmp gnd npn13G2 Nx=4
-xq2d c2d em_n cmp gnd npn13G2 Nx=4
+xq2a c2a em_p e2a gnd npn13G2 Nx=4
+xq2b c2b em_p e2b gnd npn13G2 Nx=4
+xq2c c2c em_n e2c gnd npn13G2 Nx=4
+xq2d c2d em_n e2d gnd npn13G2 Nx=4
+xr2a e2a cmp gnd rppd w=1u l=3.62u
+xr2b e2b cmp gnd rppd w=1u l=3.62u
+xr2c e2c cmp gnd rppd w=1u l=3.62u
+xr2d e2d cmp gnd rppd w=1u l=3.62u
+xc2ac e2a e2c cap_cmim w=18.3u l=18.3u
+xc2bd e2b e2d cap_cmim w=18.3u l=18.3u
 xq4a out_p vq c2a gnd npn13G2 Nx=4
 xq4b out_n vq c2b gnd npn13G2 Nx=4
 xq4c out_p vq c2c gnd npn13G2 Nx=4
@@ -77,11 +85,4 @@ xnrb2 rep_big nc rbm gnd sg13_hv_nmos w=5u l=0.5u m=4
 xnrs1 rsm nsmall gnd gnd sg13_hv_nmos w=10u l=1u m=2
 xnrs2 rep_small nc rsm gnd sg13_hv_nmos w=5u l=0.5u m=2
 
-* ---------------------------------------------------------------- wire estimate
-cw_emp em_p gnd 8f
-cw_emn em_n gnd 8f
-cw_op out_p gnd 12f
-cw_on out_n gnd 12f
-cw_c0a em_n gnd 6f
-cw_c0b em_p gnd 6f
 .ends apf_section

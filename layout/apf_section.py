@@ -1,0 +1,437 @@
+# ============================================================================
+# apf_section.py  drawn all-pass section for IHP SG13G2
+# ============================================================================
+
+import os
+import sys
+
+KLAYOUT_PATH = os.environ.get("KLAYOUT_PATH") or os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
+sys.path[:0] = [KLAYOUT_PATH + "/python", KLAYOUT_PATH + "/python/pycell4klayout-api/source/python"]
+
+import pya  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+# ---------------------------------------------------------------- device sizes
+# Emitter fingers (Nx), resistor and capacitor w x l in um, MOS finger w x l
+# in um with the number of unit fingers (the schematic's m).
+SIZES = {
+    "pair":        {"nx": 1},
+    "quad_big":    {"nx": 8},
+    "quad_small":  {"nx": 1},
+    "comp":        {"nx": 4},
+    "comp_casc":   {"nx": 4},
+    "r_comp":      {"w": 1.0, "l": 3.62},
+    "r_load":      {"w": 2.0, "l": 3.1},
+    "c0":          {"w": 6.6, "l": 6.6},
+    "c_bypass":    {"w": 18.3, "l": 18.3},
+    "tail":        {"w": 10.0, "l": 1.0},
+    "tail_casc":   {"w": 5.0, "l": 0.5},
+    "units":       {"big": 18, "small": 9, "rep_big": 4, "rep_small": 2},
+}
+
+# ---------------------------------------------------------------- layers
+LAYER = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "tgo": (44, 0), "psd": (14, 0),
+         1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
+CUT = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
+TEXT = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25), 5: (67, 25), 6: (126, 25)}
+
+TRACK = 0.8      # channel pitch
+WIRE = 0.4       # track and strap width
+PAD = 0.4        # intermediate via landing
+
+layout = pya.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("apf_section")
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def rect(layer, x1, y1, x2, y2):
+    key = LAYER.get(layer, layer)
+    x1, y1, x2, y2 = map(snap, (x1, y1, x2, y2))
+    top.shapes(layout.layer(*key)).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def label(level, text, x, y):
+    top.shapes(layout.layer(*TEXT[level])).insert(pya.DText(text, snap(x), snap(y)))
+
+
+def via(x, y, low, high):
+    """Stacked vias at (x, y) from metal level low to high, with landings."""
+    x, y = snap(x), snap(y)
+    for level in range(low, high):
+        size = 0.42 if level == 5 else 0.19
+        top.shapes(layout.layer(*CUT[level])).insert(pya.DBox(x - size / 2, y - size / 2, x + size / 2, y + size / 2))
+    for level in range(low, high + 1):
+        half = {5: 0.35, 6: 0.82}.get(level, PAD / 2)
+        if level == 5 and high == 5:
+            half = PAD / 2
+        rect(level, x - half, y - half, x + half, y + half)
+
+
+def vwire(level, x, y1, y2, width=WIRE):
+    rect(level, x - width / 2, y1, x + width / 2, y2)
+
+
+def hwire(level, y, x1, x2, width=WIRE):
+    rect(level, x1, y - width / 2, x2, y + width / 2)
+
+
+def pcell(name, **params):
+    cell = layout.create_cell(name, "SG13_dev", params)
+    if cell is None:
+        raise SystemExit(f"no PCell {name}")
+    given = cell.pcell_parameters_by_name()
+    for key, value in params.items():
+        if str(given.get(key)) != str(value):
+            raise SystemExit(f"{name}: {key} reads back as {given.get(key)}, not {value}")
+    return cell
+
+
+def shapes_of(cell, trans, key):
+    boxes = []
+    iterator = cell.begin_shapes_rec(layout.layer(*key))
+    while not iterator.at_end():
+        boxes.append(iterator.shape().dbbox().transformed(trans * iterator.dtrans()))
+        iterator.next()
+    return boxes
+
+
+def um(value):
+    return f"{value:g}u"
+
+
+# ---------------------------------------------------------------- npn13G2
+class Npn:
+    """One npn13G2 placed with its bounding-box centre at (x, y)."""
+
+    def __init__(self, nx, x, y, rotation=0, mirror=False):
+        cell = pcell("npn13G2", Nx=nx)
+        trans = pya.DCplxTrans(1, rotation, mirror, 0, 0)
+        box = cell.dbbox().transformed(trans)
+        trans = pya.DCplxTrans(1, rotation, mirror, snap(x - box.center().x), snap(y - box.center().y))
+        top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+        self.box = cell.dbbox().transformed(trans)
+        pins = shapes_of(cell, trans, (8, 2))
+        # the collector strip lies above the base strip before the turn
+        upper = max(pins, key=lambda b: b.transformed(trans.inverted()).center().y)
+        lower = min(pins, key=lambda b: b.transformed(trans.inverted()).center().y)
+        self.c, self.b = upper, lower
+        self.e = shapes_of(cell, trans, (10, 0))[0]
+
+
+# ---------------------------------------------------------------- nmosHV group
+def mos(x, y, finger_w, l, fingers, gate_top):
+    """Fingered nmosHV with its left edge at x and Activ from y. Returns the
+    S/D strip centres (source first) and the gate M1 bar's box."""
+    cell = pcell("nmosHV", w=um(finger_w * fingers), l=um(l), ng=str(fingers))
+    trans = pya.DCplxTrans(1, 0, False, snap(x), snap(y))
+    top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+    strips = sorted((b for b in shapes_of(cell, trans, (8, 0))), key=lambda b: b.left)
+    gates = sorted(shapes_of(cell, trans, (5, 0)), key=lambda b: b.left)
+    edge = y + finger_w + 0.1 if gate_top else y - 0.1
+    far = edge + 0.64 if gate_top else edge - 0.64
+    rect("poly", gates[0].left, edge, gates[-1].right, far)
+    mid = (edge + far) / 2
+    for gate in gates:
+        cx = gate.center().x
+        rect("cont", cx - 0.08, mid - 0.08, cx + 0.08, mid + 0.08)
+    bar = pya.DBox(gates[0].left, mid - 0.14, gates[-1].right, mid + 0.14)
+    rect(1, bar.left, bar.bottom, bar.right, bar.top)
+    centres = [s.center().x for s in strips]
+    return centres[0::2], centres[1::2], bar, cell.dbbox().transformed(trans)
+
+
+def strip_pad(x, y):
+    rect(1, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    via(x, y, 1, 2)
+
+
+# ================================================================ floorplan
+# Bands from the bottom: tails, channel 0, pairs, channel 1, quads with the
+# compensation stacks, channel 2, loads. Everything is symmetric about x = 0.
+RING = 1.0
+Y_TAIL = 3.0
+X_EDGE = 56.0
+
+# ---------------------------------------------------------------- tails
+tail, casc, units = SIZES["tail"], SIZES["tail_casc"], SIZES["units"]
+groups = [("big", "tb", "nbig"), ("rep_big", "rep_big", "nbig"),
+          ("rep_small", "rep_small", "nsmall"), ("small", "ts", "nsmall")]
+pitch_tail = tail["l"] + 0.38
+widths = [units[g] * pitch_tail + 0.3 for g, _, _ in groups]
+gap = 1.6
+x = -(sum(widths) + gap * (len(widths) - 1)) / 2
+y_bar_mid = Y_TAIL + tail["w"] + 0.5
+y_casc = y_bar_mid + 0.9
+drain_top = {}
+gate_bars = {}
+tail_left = x
+for (group, drain, gate), width in zip(groups, widths):
+    n = units[group]
+    sources, drains, bar, _ = mos(x, Y_TAIL, tail["w"], tail["l"], n, gate_top=False)
+    gate_bars.setdefault(gate, []).append(bar)
+    for sx in sources:
+        strip_pad(sx, Y_TAIL + 0.3)
+        vwire(2, sx, Y_TAIL + 0.3, 0.3)
+    for dx in drains:
+        vwire(1, dx, Y_TAIL + tail["w"] - 0.1, y_bar_mid + 0.2, 0.16)
+    casc_width = n * (casc["l"] + 0.38) + 0.3
+    cx = x + (width - casc_width) / 2
+    c_sources, c_drains, c_bar, c_box = mos(cx, y_casc, casc["w"], casc["l"], n, gate_top=True)
+    gate_bars.setdefault("nc", []).append(c_bar)
+    for sx in c_sources:
+        vwire(1, sx, y_bar_mid - 0.2, y_casc + 0.1, 0.16)
+    hwire(1, y_bar_mid, min(drains + c_sources) - 0.08, max(drains + c_sources) + 0.08)
+    y_drain = y_casc + casc["w"] + 1.2
+    for dx in c_drains:
+        strip_pad(dx, y_casc + casc["w"] - 0.3)
+        vwire(2, dx, y_casc + casc["w"] - 0.3, y_drain)
+    hwire(2, y_drain, min(c_drains) - 0.2, max(c_drains) + 0.2)
+    drain_top[drain] = (sum(c_drains) / len(c_drains), y_drain)
+    x += width + gap
+tail_right = x - gap
+hwire(2, 0.8, tail_left, tail_right, 1.0)
+rect("tgo", tail_left - 0.9, Y_TAIL - 1.3 + 0.3, tail_right + 0.9, y_casc + casc["w"] + 1.0)
+
+# gate lines: big and replica-big mirrors on nbig, the others on nsmall
+for gate, bars in gate_bars.items():
+    rect(1, bars[0].left, bars[0].bottom, bars[-1].right, bars[0].top)
+    label(1, gate, bars[0].left + 0.3, bars[0].center().y)
+
+# ---------------------------------------------------------------- channel 0
+Y_CH0 = 22.4
+ch0 = {name: Y_CH0 + k * TRACK for k, name in enumerate(["tb", "ts", "gnd", "cmp", "in_n", "in_p"])}
+spans = {}
+
+
+def tap(net, x, y, level_from):
+    """Via from a strap end at (x, y) up to its channel track on Metal3."""
+    via(x, y, level_from, 3)
+    lo, hi = spans.get(net, (x, x))
+    spans[net] = (min(lo, x), max(hi, x))
+
+
+for drain in ("tb", "ts"):
+    dx, dy = drain_top[drain]
+    vwire(2, dx, dy, ch0[drain])
+    tap(drain, dx, ch0[drain], 2)
+for drain in ("rep_big", "rep_small"):
+    dx, dy = drain_top[drain]
+    label(2, drain, dx, dy)
+
+# ---------------------------------------------------------------- pair row
+# Common centroid D B1a S1 B2a B2b S2 B1b D: both halves of the 2:1 pair
+# share the row's centre. The end units are dummies tied to ground.
+Y_PAIR = ch0["in_p"] + 3.2
+PAIR_PITCH = 7.1
+row = [("dummy", None, None, None), ("b1a", "em_p", "in_p", "tb"), ("s1", "sm_p", "in_n", "ts"),
+       ("b2a", "em_n", "in_n", "tb"), ("b2b", "em_n", "in_n", "tb"), ("s2", "sm_n", "in_p", "ts"),
+       ("b1b", "em_p", "in_p", "tb"), ("dummy", None, None, None)]
+Y_CH1 = Y_PAIR + 1.9
+ch1 = {name: Y_CH1 + k * TRACK for k, name in enumerate(["sm_n", "sm_p", "em_n", "em_p", "inv_n", "inv_p"])}
+pair_units = []
+for k, (name, collector, base, emitter) in enumerate(row):
+    ux = (k - (len(row) - 1) / 2) * PAIR_PITCH
+    unit = Npn(SIZES["pair"]["nx"], ux, Y_PAIR)
+    pair_units.append(unit)
+    cx = unit.c.center().x
+    if collector is None:
+        # dummy: collector, base and emitter to ground
+        side = -1 if ux < 0 else 1
+        tx = cx + side * 1.3
+        hwire(1, unit.c.center().y, cx, tx, 0.24)
+        hwire(1, unit.b.center().y, cx, tx, 0.24)
+        rect(2, unit.e.left if side > 0 else tx - 0.2, unit.e.bottom, tx + 0.2 if side > 0 else unit.e.right, unit.e.top)
+        vwire(1, tx, unit.b.bottom, unit.c.top)
+        via(tx, unit.e.center().y, 1, 2)
+        vwire(1, tx, ch0["gnd"], unit.b.bottom)
+        tap("gnd", tx, ch0["gnd"], 1)
+        continue
+    vwire(1, cx, unit.c.top - 0.1, ch1[collector])
+    tap(collector, cx, ch1[collector], 1)
+    vwire(1, cx + 0.5, unit.b.top - 0.1, ch0[base])
+    tap(base, cx + 0.5, ch0[base], 1)
+    vwire(2, cx - 0.45, unit.e.bottom + 0.1, ch0[emitter])
+    tap(emitter, cx - 0.45, ch0[emitter], 2)
+
+# ---------------------------------------------------------------- quads and compensation
+# Columns from the centre out: small quad, big quad, compensation stack.
+# The left half loads em_p and sm_p, the right half its mirror image.
+Y_QUAD = Y_PAIR + 3.78 + 0.4
+COLUMN = 7.6
+C0_HALF = 8.8
+columns = [("q3b", "quad_small", "out_p", "inv_p", "sm_p", "q3c", "out_p", "inv_n", "sm_n"),
+           ("q3a", "quad_small", "out_n", "inv_n", "sm_p", "q3d", "out_n", "inv_p", "sm_n"),
+           ("q1b", "quad_big", "out_p", "inv_p", "em_p", "q1c", "out_p", "inv_n", "em_n"),
+           ("q1a", "quad_big", "out_n", "inv_n", "em_p", "q1d", "out_n", "inv_p", "em_n")]
+Y_CH2 = Y_QUAD + 26.0
+ch2 = {name: Y_CH2 + k * TRACK for k, name in enumerate(["out_p", "out_n", "vq"])}
+
+
+def column_device(nx, x, y_bottom, side):
+    rotation, mirror = (90, False) if side < 0 else (90, True)
+    height = 1.85 * (nx - 1) + 6.7
+    return Npn(nx, x, y_bottom + height / 2, rotation, mirror)
+
+
+for k, (left, size, *nets) in enumerate(columns):
+    for side, (name, collector, base, emitter) in ((-1, (left, *nets[0:3])), (1, tuple(nets[3:7]))):
+        xc = side * (C0_HALF + COLUMN / 2 + k * COLUMN)
+        q = column_device(SIZES[size]["nx"], xc, Y_QUAD, side)
+        vwire(1, q.c.center().x, q.c.top - 0.1, ch2[collector], 0.3)
+        tap(collector, q.c.center().x, ch2[collector], 1)
+        bx = q.b.center().x + side * -0.08
+        vwire(1, bx, q.b.bottom + 0.1, ch1[base], 0.3)
+        tap(base, bx, ch1[base], 1)
+        ex = q.e.center().x
+        vwire(2, ex, q.e.bottom + 0.1, ch1[emitter])
+        tap(emitter, ex, ch1[emitter], 2)
+
+# compensation pair Q2 with cascode Q4 above and emitter resistor below
+comp = [("a", "em_p", "out_p", -1, 5), ("b", "em_p", "out_n", -1, 4),
+        ("c", "em_n", "out_p", 1, 4), ("d", "em_n", "out_n", 1, 5)]
+r_comp = SIZES["r_comp"]
+emitter_ends = {}
+for name, node, collector, side, k in comp:
+    xc = side * (C0_HALF + COLUMN / 2 + k * COLUMN)
+    nx = SIZES["comp"]["nx"]
+    q2 = column_device(nx, xc, Y_QUAD, side)
+    q4 = column_device(SIZES["comp_casc"]["nx"], xc, q2.box.top + 0.4, side)
+    bx = q2.b.center().x + side * -0.08
+    vwire(1, bx, q2.b.bottom + 0.1, ch1[node], 0.3)
+    tap(node, bx, ch1[node], 1)
+    # Q2 collector up to the cascode emitter
+    y_mid = q2.box.top + 0.2
+    vwire(1, q2.c.center().x, q2.c.top - 0.1, y_mid + 0.2, 0.3)
+    vwire(2, q4.e.center().x, q4.e.bottom + 0.1, y_mid - 0.2)
+    hwire(2, y_mid, q2.c.center().x, q4.e.center().x)
+    via(q2.c.center().x, y_mid, 1, 2)
+    # cascode collector and base up to channel 2
+    vwire(1, q4.c.center().x, q4.c.top - 0.1, ch2[collector], 0.3)
+    tap(collector, q4.c.center().x, ch2[collector], 1)
+    bx = q4.b.center().x + side * -0.08
+    vwire(1, bx, q4.b.top - 0.1, ch2["vq"], 0.3)
+    tap("vq", bx, ch2["vq"], 1)
+    # emitter down through channel 1 to its resistor in the pair band
+    ex = q2.e.center().x
+    cell = pcell("rppd", w=um(r_comp["w"]), l=um(r_comp["l"]))
+    r_top = Y_PAIR + 2.0
+    trans = pya.DCplxTrans(1, 0, False, snap(ex - r_comp["w"] / 2), snap(r_top - 4.05))
+    top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+    contacts = sorted(shapes_of(cell, trans, (8, 0)), key=lambda b: b.bottom)
+    upper, lower = contacts[-1], contacts[0]
+    vwire(2, ex, q2.e.bottom + 0.1, upper.center().y)
+    via(ex, upper.center().y, 1, 2)
+    vwire(1, ex, lower.center().y, ch0["cmp"])
+    tap("cmp", ex, ch0["cmp"], 1)
+    via(ex, upper.center().y, 2, 4)
+    emitter_ends[name] = (ex, upper.center().y)
+
+# ---------------------------------------------------------------- C0
+# Two antiparallel halves at the centre of the quad band: the left half has
+# its top plate on em_p, the right half on em_n.
+c0 = SIZES["c0"]
+
+
+def mim(w, l, x_left, y_bottom):
+    cell = pcell("cmim", w=um(w), l=um(l))
+    trans = pya.DCplxTrans(1, 0, False, snap(x_left + 0.6), snap(y_bottom + 0.6))
+    top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+    return cell.dbbox().transformed(trans)
+
+
+def top_plate_down(box, x, y):
+    """TopMetal1 strap from the cap's top plate down to a TopVia1 at (x, y),
+    overlapping the plate by 1.64 um, then vias to Metal3 or Metal4."""
+    rect(6, x - 0.82, y - 0.82, x + 0.82, box.bottom + 0.75 + 1.64)
+
+
+def bottom_plate_down(box, x, y):
+    rect(5, x - 0.35, y - 0.35, x + 0.35, box.bottom + 0.1)
+
+
+y_c0 = Y_QUAD + 1.5
+for side, plate_top, plate_bottom in ((-1, "em_p", "em_n"), (1, "em_n", "em_p")):
+    x_left = -c0["w"] - 1.2 - 0.5 if side < 0 else 0.5
+    box = mim(c0["w"], c0["l"], x_left, y_c0)
+    x_top = box.center().x + side * 1.8
+    x_bottom = box.center().x - side * 2.4
+    top_plate_down(box, x_top, ch1[plate_top])
+    via(x_top, ch1[plate_top], 3, 6)
+    tap(plate_top, x_top, ch1[plate_top], 3)
+    bottom_plate_down(box, x_bottom, ch1[plate_bottom])
+    via(x_bottom, ch1[plate_bottom], 3, 5)
+    tap(plate_bottom, x_bottom, ch1[plate_bottom], 3)
+
+# ---------------------------------------------------------------- bypass caps
+# xc2ac joins e2a and e2c, xc2bd e2b and e2d, beside the tails.
+cb = SIZES["c_bypass"]
+size = cb["w"] + 1.2
+y_cb = 2.0
+lanes = {"a": 16.0, "b": 17.2, "c": 18.4, "d": 15.0}
+for side, plate_top, plate_bottom in ((-1, "a", "c"), (1, "b", "d")):
+    x_left = tail_left - 1.6 - size if side < 0 else tail_right + 1.6
+    box = mim(cb["w"], cb["l"], x_left, y_cb)
+    for net, is_top in ((plate_top, True), (plate_bottom, False)):
+        ex, ey = emitter_ends[net]
+        lane = lanes[net]
+        outer, inner = (box.left + 1.57, box.right - 1.57)[::-side]
+        near = outer if (ex < 0) == (side < 0) else inner
+        vwire(4, ex, lane, ey)
+        hwire(4, lane, min(ex, near) - 0.2, max(ex, near) + 0.2)
+        y_via = box.top + 1.0
+        vwire(4, near, lane, y_via)
+        if is_top:
+            rect(6, near - 0.82, y_via - 0.82, near + 0.82, box.top - 0.75 - 1.64)
+            via(near, y_via, 4, 6)
+        else:
+            rect(5, near - 0.35, y_via, near + 0.35, box.top - 0.1)
+            via(near, y_via, 4, 5)
+
+# ---------------------------------------------------------------- loads
+r_load = SIZES["r_load"]
+Y_LOAD = ch2["vq"] + 1.6
+Y_VCC = Y_LOAD + 6.0
+for side, net in ((-1, "out_p"), (1, "out_n")):
+    cell = pcell("rppd", w=um(r_load["w"]), l=um(r_load["l"]))
+    x_left = side * 6.0 - r_load["w"] / 2
+    trans = pya.DCplxTrans(1, 0, False, snap(x_left), snap(Y_LOAD + 0.43))
+    top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+    contacts = sorted(shapes_of(cell, trans, (8, 0)), key=lambda b: b.bottom)
+    xm = side * 6.0
+    vwire(1, xm, ch2[net], contacts[0].center().y)
+    tap(net, xm, ch2[net], 1)
+    vwire(1, xm, contacts[-1].center().y, Y_VCC)
+    tap("vcc", xm, Y_VCC, 1)
+
+# ---------------------------------------------------------------- tracks and labels
+tracks = {**ch0, **ch1, **ch2, "vcc": Y_VCC}
+for net, (lo, hi) in spans.items():
+    if net == "gnd":
+        lo, hi = -X_EDGE + 0.5, X_EDGE - 0.5
+        via(lo, tracks[net], 1, 3)
+        via(hi, tracks[net], 1, 3)
+    hwire(3, tracks[net], lo - 0.2, hi + 0.2)
+    if net in ("in_p", "in_n", "em_p", "em_n", "cmp", "inv_p", "inv_n", "out_p", "out_n", "vq", "vcc"):
+        label(3, net, (lo + hi) / 2, tracks[net])
+
+# ---------------------------------------------------------------- substrate ring
+# ptap1 bars on all four sides, joined on Metal1, tied to the tail source bar.
+Y_TOP = Y_VCC + 1.6
+for y0 in (0.0, Y_TOP):
+    cell = pcell("ptap1", w=um(2 * X_EDGE), l=um(RING))
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DCplxTrans(1, 0, False, -X_EDGE, y0)))
+for x0 in (-X_EDGE, X_EDGE - RING):
+    cell = pcell("ptap1", w=um(RING), l=um(Y_TOP - RING - 1.0))
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DCplxTrans(1, 0, False, x0, RING + 0.5)))
+    rect(1, x0 + 0.1, 0.1, x0 + RING - 0.1, Y_TOP + RING - 0.1)
+rect(1, -X_EDGE + 0.1, 0.1, X_EDGE - 0.1, RING - 0.1)
+rect(1, -X_EDGE + 0.1, Y_TOP + 0.1, X_EDGE - 0.1, Y_TOP + RING - 0.1)
+for k in range(int((tail_right - tail_left) / 1.0)):
+    via(tail_left + 0.5 + k, 0.5, 1, 2)
+label(1, "gnd", -X_EDGE + 0.5, Y_TOP / 2)
+
+layout.write(sys.argv[1] if len(sys.argv) > 1 else "apf_section.gds")
