@@ -230,8 +230,11 @@ PAIR_PITCH = 7.1
 row = [("dummy", None, None, None), ("b1a", "em_p", "in_p", "tb"), ("s1", "sm_p", "in_n", "ts"),
        ("b2a", "em_n", "in_n", "tb"), ("b2b", "em_n", "in_n", "tb"), ("s2", "sm_n", "in_p", "ts"),
        ("b1b", "em_p", "in_p", "tb"), ("dummy", None, None, None)]
+# Each emitter node has one quiet neighbour and one of its own side, with
+# room between them: the coupling adds to the node as C0 does.
 Y_CH1 = Y_PAIR + 1.9
-ch1 = {name: Y_CH1 + k * TRACK for k, name in enumerate(["sm_n", "sm_p", "em_n", "em_p", "inv_n", "inv_p"])}
+ch1 = {name: Y_CH1 + offset for name, offset in
+       (("inv_n", 0.0), ("em_p", 1.2), ("sm_p", 2.4), ("sm_n", 3.2), ("em_n", 4.4), ("inv_p", 5.6))}
 pair_units = []
 for k, (name, collector, base, emitter) in enumerate(row):
     ux = (k - (len(row) - 1) / 2) * PAIR_PITCH
@@ -250,8 +253,10 @@ for k, (name, collector, base, emitter) in enumerate(row):
         vwire(1, tx, ch0["gnd"], unit.b.bottom)
         tap("gnd", tx, ch0["gnd"], 1)
         continue
-    vwire(1, cx, unit.c.top - 0.1, ch1[collector])
-    tap(collector, cx, ch1[collector], 1)
+    # collector strap set towards the centre, clear of the quads' base straps
+    sx = cx - 0.3 if ux > 0 else cx + 0.3
+    vwire(1, sx, unit.c.top - 0.1, ch1[collector])
+    tap(collector, sx, ch1[collector], 1)
     vwire(1, cx + 0.5, unit.b.top - 0.1, ch0[base])
     tap(base, cx + 0.5, ch0[base], 1)
     vwire(2, cx - 0.45, unit.e.bottom + 0.1, ch0[emitter])
@@ -260,7 +265,7 @@ for k, (name, collector, base, emitter) in enumerate(row):
 # ---------------------------------------------------------------- quads and compensation
 # Columns from the centre out: small quad, big quad, compensation stack.
 # The left half loads em_p and sm_p, the right half its mirror image.
-Y_QUAD = Y_PAIR + 3.78 + 0.4
+Y_QUAD = ch1["inv_p"] + 0.6 - 2.375
 COLUMN = 7.6
 C0_HALF = 8.8
 columns = [("q3b", "quad_small", "out_p", "inv_p", "sm_p", "q3c", "out_p", "inv_n", "sm_n"),
@@ -268,7 +273,7 @@ columns = [("q3b", "quad_small", "out_p", "inv_p", "sm_p", "q3c", "out_p", "inv_
            ("q1b", "quad_big", "out_p", "inv_p", "em_p", "q1c", "out_p", "inv_n", "em_n"),
            ("q1a", "quad_big", "out_n", "inv_n", "em_p", "q1d", "out_n", "inv_p", "em_n")]
 Y_CH2 = Y_QUAD + 26.0
-ch2 = {name: Y_CH2 + k * TRACK for k, name in enumerate(["out_p", "out_n", "vq"])}
+ch2 = {name: Y_CH2 + 1.6 * k for k, name in enumerate(["out_p", "vq", "out_n"])}
 
 
 def column_device(nx, x, y_bottom, side):
@@ -371,7 +376,9 @@ for side, plate_top, plate_bottom in ((-1, "em_p", "em_n"), (1, "em_n", "em_p"))
 cb = SIZES["c_bypass"]
 size = cb["w"] + 1.2
 y_cb = 2.0
+# e2c runs on Metal3 under the e2b tab
 lanes = {"a": 16.0, "b": 17.2, "c": 18.4, "d": 15.0}
+lanes_level = {"a": 4, "b": 4, "c": 3, "d": 4}
 for side, plate_top, plate_bottom in ((-1, "a", "c"), (1, "b", "d")):
     x_left = tail_left - 1.6 - size if side < 0 else tail_right + 1.6
     box = mim(cb["w"], cb["l"], x_left, y_cb)
@@ -380,10 +387,14 @@ for side, plate_top, plate_bottom in ((-1, "a", "c"), (1, "b", "d")):
         lane = lanes[net]
         outer, inner = (box.left + 1.57, box.right - 1.57)[::-side]
         near = outer if (ex < 0) == (side < 0) else inner
+        level = lanes_level[net]
         vwire(4, ex, lane, ey)
-        hwire(4, lane, min(ex, near) - 0.2, max(ex, near) + 0.2)
+        hwire(level, lane, min(ex, near) - 0.2, max(ex, near) + 0.2)
         y_via = box.top + 1.0
         vwire(4, near, lane, y_via)
+        if level == 3:
+            via(ex, lane, 3, 4)
+            via(near, lane, 3, 4)
         if is_top:
             rect(6, near - 0.82, y_via - 0.82, near + 0.82, box.top - 0.75 - 1.64)
             via(near, y_via, 4, 6)
@@ -393,7 +404,7 @@ for side, plate_top, plate_bottom in ((-1, "a", "c"), (1, "b", "d")):
 
 # ---------------------------------------------------------------- loads
 r_load = SIZES["r_load"]
-Y_LOAD = ch2["vq"] + 1.6
+Y_LOAD = ch2["out_n"] + 1.6
 Y_VCC = Y_LOAD + 6.0
 for side, net in ((-1, "out_p"), (1, "out_n")):
     cell = pcell("rppd", w=um(r_load["w"]), l=um(r_load["l"]))
