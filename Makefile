@@ -5,8 +5,10 @@
 PYTHON  ?= python3
 CONFIG  := signoff/comet_shift.toml
 VVP     := build/logic/sequencer.vvp
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all steps pytest signoff test clean
+.PHONY: all steps layout pytest signoff test clean
 
 all: $(VVP) steps
 
@@ -21,6 +23,13 @@ steps: benches/lib/steps16.sp benches/lib/steps8.sp
 
 benches/lib/steps16.sp benches/lib/steps8.sp: benches/lib/make_steps.py
 	cd benches/lib && $(PYTHON) make_steps.py
+
+# ---------------------------------------------------------------- layout
+# The GDS is always rebuilt from the script: it takes about a second.
+layout:
+	mkdir -p build/layout
+	$(KLAYOUT_PYTHON) layout/apf_section.py build/layout/apf_section.gds
+	$(KLAYOUT_PYTHON) layout/render.py build/layout/apf_section.gds doc/apf_section_layout.png
 
 # ---------------------------------------------------------------- checks
 pytest:
