@@ -180,7 +180,7 @@ for (group, drain, gate), width in zip(groups, widths):
         vwire(1, dx, Y_TAIL + tail["w"] - 0.1, y_bar_mid + 0.2, 0.16)
     casc_width = n * (casc["l"] + 0.38) + 0.3
     cx = x + (width - casc_width) / 2
-    c_sources, c_drains, c_bar, c_box = mos(cx, y_casc, casc["w"], casc["l"], n, gate_top=True)
+    c_sources, c_drains, c_bar, _ = mos(cx, y_casc, casc["w"], casc["l"], n, gate_top=True)
     gate_bars.setdefault("nc", []).append(c_bar)
     for sx in c_sources:
         vwire(1, sx, y_bar_mid - 0.2, y_casc + 0.1, 0.16)
