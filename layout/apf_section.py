@@ -16,14 +16,12 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 # in um with the number of unit fingers (the schematic's m).
 SIZES = {
     "pair":        {"nx": 1},
-    "quad_big":    {"nx": 8},
+    "quad_big":    {"nx": 2},
     "quad_small":  {"nx": 1},
-    "comp":        {"nx": 4},
-    "comp_casc":   {"nx": 4},
-    "r_comp":      {"w": 1.0, "l": 3.62},
+    "comp":        {"nx": 8},
+    "comp_casc":   {"nx": 8},
     "r_load":      {"w": 2.0, "l": 3.1},
     "c0":          {"w": 6.6, "l": 6.6},
-    "c_bypass":    {"w": 18.3, "l": 18.3},
     "tail":        {"w": 10.0, "l": 1.0},
     "tail_casc":   {"w": 5.0, "l": 0.5},
     "units":       {"big": 18, "small": 9, "rep_big": 4, "rep_small": 2},
@@ -154,7 +152,7 @@ def strip_pad(x, y):
 # compensation stacks, channel 2, loads. Everything is symmetric about x = 0.
 RING = 1.0
 Y_TAIL = 3.0
-X_EDGE = 56.0
+X_EDGE = 63.6
 
 # ---------------------------------------------------------------- tails
 tail, casc, units = SIZES["tail"], SIZES["tail_casc"], SIZES["units"]
@@ -262,18 +260,28 @@ for k, (name, collector, base, emitter) in enumerate(row):
     vwire(2, cx - 0.45, unit.e.bottom + 0.1, ch0[emitter])
     tap(emitter, cx - 0.45, ch0[emitter], 2)
 
-# ---------------------------------------------------------------- quads and compensation
-# Columns from the centre out: small quad, big quad, compensation stack.
-# The left half loads em_p and sm_p, the right half its mirror image.
+# ---------------------------------------------------------------- quads
+# Columns from the centre out: small quad, four big-quad columns, then the
+# compensation device and its cascode. A quad column holds two units, one
+# above the other. The lower unit's base and emitter drop to channel 1 and
+# its collector rises on Metal4; the upper unit's collector rises on Metal1
+# and its base and emitter drop on Metal4 across the lower unit.
 Y_QUAD = ch1["inv_p"] + 0.6 - 2.375
 COLUMN = 7.6
 C0_HALF = 8.8
-columns = [("q3b", "quad_small", "out_p", "inv_p", "sm_p", "q3c", "out_p", "inv_n", "sm_n"),
-           ("q3a", "quad_small", "out_n", "inv_n", "sm_p", "q3d", "out_n", "inv_p", "sm_n"),
-           ("q1b", "quad_big", "out_p", "inv_p", "em_p", "q1c", "out_p", "inv_n", "em_n"),
-           ("q1a", "quad_big", "out_n", "inv_n", "em_p", "q1d", "out_n", "inv_p", "em_n")]
-Y_CH2 = Y_QUAD + 26.0
+ROW_GAP = 1.6
+Y_CH2 = Y_QUAD + 21.0
 ch2 = {name: Y_CH2 + 1.6 * k for k, name in enumerate(["out_p", "vq", "out_n"])}
+QUAD = {"a": ("out_n", "inv_n", "em_p"), "b": ("out_p", "inv_p", "em_p"),
+        "c": ("out_p", "inv_n", "em_n"), "d": ("out_n", "inv_p", "em_n"),
+        "3a": ("out_n", "inv_n", "sm_p"), "3b": ("out_p", "inv_p", "sm_p"),
+        "3c": ("out_p", "inv_n", "sm_n"), "3d": ("out_n", "inv_p", "sm_n")}
+# (lower, upper) from the centre out. Big quad: em_p and em_n units
+# alternate along both rows and up each column, every device has one unit
+# in each row, and each side is the mirror image of the other, so a, b, c
+# and d share one centroid.
+stacks = {-1: [("3b", "3a"), ("a", "d"), ("c", "b"), ("b", "c"), ("d", "a")],
+          1: [("3c", "3d"), ("a", "d"), ("c", "b"), ("b", "c"), ("d", "a")]}
 
 
 def column_device(nx, x, y_bottom, side):
@@ -282,58 +290,70 @@ def column_device(nx, x, y_bottom, side):
     return Npn(nx, x, y_bottom + height / 2, rotation, mirror)
 
 
-for k, (left, size, *nets) in enumerate(columns):
-    for side, (name, collector, base, emitter) in ((-1, (left, *nets[0:3])), (1, tuple(nets[3:7]))):
-        xc = side * (C0_HALF + COLUMN / 2 + k * COLUMN)
-        q = column_device(SIZES[size]["nx"], xc, Y_QUAD, side)
-        vwire(1, q.c.center().x, q.c.top - 0.1, ch2[collector], 0.3)
-        tap(collector, q.c.center().x, ch2[collector], 1)
-        bx = q.b.center().x + side * -0.08
-        vwire(1, bx, q.b.bottom + 0.1, ch1[base], 0.3)
-        tap(base, bx, ch1[base], 1)
-        ex = q.e.center().x
-        vwire(2, ex, q.e.bottom + 0.1, ch1[emitter])
-        tap(emitter, ex, ch1[emitter], 2)
+def tap4(net, x, y):
+    """Via from a Metal4 strap end down to its channel track on Metal3."""
+    via(x, y, 3, 4)
+    lo, hi = spans.get(net, (x, x))
+    spans[net] = (min(lo, x), max(hi, x))
 
-# compensation pair Q2 with cascode Q4 above and emitter resistor below
-comp = [("a", "em_p", "out_p", -1, 5), ("b", "em_p", "out_n", -1, 4),
-        ("c", "em_n", "out_p", 1, 4), ("d", "em_n", "out_n", 1, 5)]
-r_comp = SIZES["r_comp"]
-emitter_ends = {}
-for name, node, collector, side, k in comp:
-    xc = side * (C0_HALF + COLUMN / 2 + k * COLUMN)
-    nx = SIZES["comp"]["nx"]
-    q2 = column_device(nx, xc, Y_QUAD, side)
-    q4 = column_device(SIZES["comp_casc"]["nx"], xc, q2.box.top + 0.4, side)
+
+for side, column in stacks.items():
+    for k, (lower, upper) in enumerate(column):
+        size = "quad_small" if k == 0 else "quad_big"
+        xc = side * (C0_HALF + COLUMN / 2 + k * COLUMN)
+        ql = column_device(SIZES[size]["nx"], xc, Y_QUAD, side)
+        qu = column_device(SIZES[size]["nx"], xc, ql.box.top + ROW_GAP, side)
+        y_gap = ql.box.top + ROW_GAP / 2
+        (cl, bl, el), (cu, bu, eu) = QUAD[lower], QUAD[upper]
+        cx, bx, ex = ql.c.center().x, ql.b.center().x + side * -0.08, ql.e.center().x
+        # lower unit
+        vwire(1, bx, ql.b.bottom + 0.1, ch1[bl], 0.3)
+        tap(bl, bx, ch1[bl], 1)
+        vwire(2, ex, ql.e.bottom + 0.1, ch1[el])
+        tap(el, ex, ch1[el], 2)
+        vwire(1, cx, ql.c.top - 0.1, y_gap, 0.3)
+        via(cx, y_gap, 1, 4)
+        vwire(4, cx, y_gap, ch2[cl])
+        tap4(cl, cx, ch2[cl])
+        # upper unit
+        vwire(1, cx, qu.c.top - 0.1, ch2[cu], 0.3)
+        tap(cu, cx, ch2[cu], 1)
+        vwire(1, bx, qu.b.bottom + 0.1, y_gap, 0.3)
+        via(bx, y_gap, 1, 4)
+        vwire(4, bx, y_gap, ch1[bu])
+        tap4(bu, bx, ch1[bu])
+        vwire(2, ex, qu.e.bottom + 0.1, y_gap)
+        via(ex, y_gap, 2, 4)
+        vwire(4, ex, y_gap, ch1[eu])
+        tap4(eu, ex, ch1[eu])
+
+# ---------------------------------------------------------------- compensation
+# Q2 on its emitter node's side, its cascode Q4 outside it with the
+# collector on VCC.
+Y_VCC = ch2["out_n"] + 7.6
+for side, node in ((-1, "em_p"), (1, "em_n")):
+    q2 = column_device(SIZES["comp"]["nx"], side * (C0_HALF + COLUMN / 2 + 5 * COLUMN), Y_QUAD, side)
+    q4 = column_device(SIZES["comp_casc"]["nx"], side * (C0_HALF + COLUMN / 2 + 6 * COLUMN), Y_QUAD, side)
     bx = q2.b.center().x + side * -0.08
     vwire(1, bx, q2.b.bottom + 0.1, ch1[node], 0.3)
     tap(node, bx, ch1[node], 1)
-    # Q2 collector up to the cascode emitter
-    y_mid = q2.box.top + 0.2
-    vwire(1, q2.c.center().x, q2.c.top - 0.1, y_mid + 0.2, 0.3)
-    vwire(2, q4.e.center().x, q4.e.bottom + 0.1, y_mid - 0.2)
-    hwire(2, y_mid, q2.c.center().x, q4.e.center().x)
-    via(q2.c.center().x, y_mid, 1, 2)
-    # cascode collector and base up to channel 2
-    vwire(1, q4.c.center().x, q4.c.top - 0.1, ch2[collector], 0.3)
-    tap(collector, q4.c.center().x, ch2[collector], 1)
+    ex = q2.e.center().x
+    vwire(2, ex, q2.e.bottom + 0.1, ch0["cmp"])
+    tap("cmp", ex, ch0["cmp"], 2)
+    # Q2 collector over to the cascode emitter
+    y_mid = q2.box.top + 0.6
+    cx, ex = q2.c.center().x, q4.e.center().x
+    vwire(1, cx, q2.c.top - 0.1, y_mid + 0.2, 0.3)
+    via(cx, y_mid, 1, 2)
+    vwire(2, ex, q4.e.top - 0.1, y_mid + 0.2)
+    hwire(2, y_mid, cx, ex)
+    # cascode base to vq, collector to vcc
     bx = q4.b.center().x + side * -0.08
     vwire(1, bx, q4.b.top - 0.1, ch2["vq"], 0.3)
     tap("vq", bx, ch2["vq"], 1)
-    # emitter down through channel 1 to its resistor in the pair band
-    ex = q2.e.center().x
-    cell = pcell("rppd", w=um(r_comp["w"]), l=um(r_comp["l"]))
-    r_top = Y_PAIR + 2.0
-    trans = pya.DCplxTrans(1, 0, False, snap(ex - r_comp["w"] / 2), snap(r_top - 4.05))
-    top.insert(pya.DCellInstArray(cell.cell_index(), trans))
-    contacts = sorted(shapes_of(cell, trans, (8, 0)), key=lambda b: b.bottom)
-    upper, lower = contacts[-1], contacts[0]
-    vwire(2, ex, q2.e.bottom + 0.1, upper.center().y)
-    via(ex, upper.center().y, 1, 2)
-    vwire(1, ex, lower.center().y, ch0["cmp"])
-    tap("cmp", ex, ch0["cmp"], 1)
-    via(ex, upper.center().y, 2, 4)
-    emitter_ends[name] = (ex, upper.center().y)
+    cx = q4.c.center().x
+    vwire(1, cx, q4.c.top - 0.1, Y_VCC, 0.3)
+    tap("vcc", cx, Y_VCC, 1)
 
 # ---------------------------------------------------------------- C0
 # Two antiparallel halves at the centre of the quad band: the left half has
@@ -371,41 +391,9 @@ for side, plate_top, plate_bottom in ((-1, "em_p", "em_n"), (1, "em_n", "em_p"))
     via(x_bottom, ch1[plate_bottom], 3, 5)
     tap(plate_bottom, x_bottom, ch1[plate_bottom], 3)
 
-# ---------------------------------------------------------------- bypass caps
-# xc2ac joins e2a and e2c, xc2bd e2b and e2d, beside the tails.
-cb = SIZES["c_bypass"]
-size = cb["w"] + 1.2
-y_cb = 2.0
-# e2c runs on Metal3 under the e2b tab
-lanes = {"a": 16.0, "b": 17.2, "c": 18.4, "d": 15.0}
-lanes_level = {"a": 4, "b": 4, "c": 3, "d": 4}
-for side, plate_top, plate_bottom in ((-1, "a", "c"), (1, "b", "d")):
-    x_left = tail_left - 1.6 - size if side < 0 else tail_right + 1.6
-    box = mim(cb["w"], cb["l"], x_left, y_cb)
-    for net, is_top in ((plate_top, True), (plate_bottom, False)):
-        ex, ey = emitter_ends[net]
-        lane = lanes[net]
-        outer, inner = (box.left + 1.57, box.right - 1.57)[::-side]
-        near = outer if (ex < 0) == (side < 0) else inner
-        level = lanes_level[net]
-        vwire(4, ex, lane, ey)
-        hwire(level, lane, min(ex, near) - 0.2, max(ex, near) + 0.2)
-        y_via = box.top + 1.0
-        vwire(4, near, lane, y_via)
-        if level == 3:
-            via(ex, lane, 3, 4)
-            via(near, lane, 3, 4)
-        if is_top:
-            rect(6, near - 0.82, y_via - 0.82, near + 0.82, box.top - 0.75 - 1.64)
-            via(near, y_via, 4, 6)
-        else:
-            rect(5, near - 0.35, y_via, near + 0.35, box.top - 0.1)
-            via(near, y_via, 4, 5)
-
 # ---------------------------------------------------------------- loads
 r_load = SIZES["r_load"]
 Y_LOAD = ch2["out_n"] + 1.6
-Y_VCC = Y_LOAD + 6.0
 for side, net in ((-1, "out_p"), (1, "out_n")):
     cell = pcell("rppd", w=um(r_load["w"]), l=um(r_load["l"]))
     x_left = side * 6.0 - r_load["w"] / 2
