@@ -9,4 +9,5 @@
 .include ../design/level_shift.sp
 .include ../design/quad_driver.sp
 .include ../design/test_mux.sp
+.include ../design/coupling.sp
 .include tune_range.sp

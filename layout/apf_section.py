@@ -205,11 +205,17 @@ ch0 = {name: Y_CH0 + k * TRACK for k, name in enumerate(["tb", "ts", "gnd", "cmp
 spans = {}
 
 
+def span(net, x):
+    """Widen the track of net to x; the emitter nodes keep one span a side."""
+    key = net + "-+"[x > 0] if net in ("em_p", "em_n") else net
+    lo, hi = spans.get(key, (x, x))
+    spans[key] = (min(lo, x), max(hi, x))
+
+
 def tap(net, x, y, level_from):
     """Via from a strap end at (x, y) up to its channel track on Metal3."""
     via(x, y, level_from, 3)
-    lo, hi = spans.get(net, (x, x))
-    spans[net] = (min(lo, x), max(hi, x))
+    span(net, x)
 
 
 for drain in ("tb", "ts"):
@@ -233,6 +239,16 @@ row = [("dummy", None, None, None), ("b1a", "em_p", "in_p", "tb"), ("s1", "sm_p"
 Y_CH1 = Y_PAIR + 1.9
 ch1 = {name: Y_CH1 + offset for name, offset in
        (("inv_n", 0.0), ("em_p", 1.2), ("sm_p", 2.4), ("sm_n", 3.2), ("em_n", 4.4), ("inv_p", 5.6))}
+# The emitter nodes swap tracks at x = 0, so each runs half its length
+# beside inv_n and half beside inv_p.
+TWIST = {"em_p": (ch1["em_p"], ch1["em_n"]), "em_n": (ch1["em_n"], ch1["em_p"])}
+
+
+def y1(net, x):
+    """Channel-1 track of net at x."""
+    return TWIST[net][x > 0] if net in TWIST else ch1[net]
+
+
 pair_units = []
 for k, (name, collector, base, emitter) in enumerate(row):
     ux = (k - (len(row) - 1) / 2) * PAIR_PITCH
@@ -253,8 +269,8 @@ for k, (name, collector, base, emitter) in enumerate(row):
         continue
     # collector strap set towards the centre, clear of the quads' base straps
     sx = cx - 0.3 if ux > 0 else cx + 0.3
-    vwire(1, sx, unit.c.top - 0.1, ch1[collector])
-    tap(collector, sx, ch1[collector], 1)
+    vwire(1, sx, unit.c.top - 0.1, y1(collector, sx))
+    tap(collector, sx, y1(collector, sx), 1)
     vwire(1, cx + 0.5, unit.b.top - 0.1, ch0[base])
     tap(base, cx + 0.5, ch0[base], 1)
     vwire(2, cx - 0.45, unit.e.bottom + 0.1, ch0[emitter])
@@ -293,8 +309,7 @@ def column_device(nx, x, y_bottom, side):
 def tap4(net, x, y):
     """Via from a Metal4 strap end down to its channel track on Metal3."""
     via(x, y, 3, 4)
-    lo, hi = spans.get(net, (x, x))
-    spans[net] = (min(lo, x), max(hi, x))
+    span(net, x)
 
 
 for side, column in stacks.items():
@@ -307,10 +322,10 @@ for side, column in stacks.items():
         (cl, bl, el), (cu, bu, eu) = QUAD[lower], QUAD[upper]
         cx, bx, ex = ql.c.center().x, ql.b.center().x + side * -0.08, ql.e.center().x
         # lower unit
-        vwire(1, bx, ql.b.bottom + 0.1, ch1[bl], 0.3)
-        tap(bl, bx, ch1[bl], 1)
-        vwire(2, ex, ql.e.bottom + 0.1, ch1[el])
-        tap(el, ex, ch1[el], 2)
+        vwire(1, bx, ql.b.bottom + 0.1, y1(bl, bx), 0.3)
+        tap(bl, bx, y1(bl, bx), 1)
+        vwire(2, ex, ql.e.bottom + 0.1, y1(el, ex))
+        tap(el, ex, y1(el, ex), 2)
         vwire(1, cx, ql.c.top - 0.1, y_gap, 0.3)
         via(cx, y_gap, 1, 4)
         vwire(4, cx, y_gap, ch2[cl])
@@ -320,12 +335,12 @@ for side, column in stacks.items():
         tap(cu, cx, ch2[cu], 1)
         vwire(1, bx, qu.b.bottom + 0.1, y_gap, 0.3)
         via(bx, y_gap, 1, 4)
-        vwire(4, bx, y_gap, ch1[bu])
-        tap4(bu, bx, ch1[bu])
+        vwire(4, bx, y_gap, y1(bu, bx))
+        tap4(bu, bx, y1(bu, bx))
         vwire(2, ex, qu.e.bottom + 0.1, y_gap)
         via(ex, y_gap, 2, 4)
-        vwire(4, ex, y_gap, ch1[eu])
-        tap4(eu, ex, ch1[eu])
+        vwire(4, ex, y_gap, y1(eu, ex))
+        tap4(eu, ex, y1(eu, ex))
 
 # ---------------------------------------------------------------- compensation
 # Q2 on its emitter node's side, its cascode Q4 outside it with the
@@ -335,8 +350,8 @@ for side, node in ((-1, "em_p"), (1, "em_n")):
     q2 = column_device(SIZES["comp"]["nx"], side * (C0_HALF + COLUMN / 2 + 5 * COLUMN), Y_QUAD, side)
     q4 = column_device(SIZES["comp_casc"]["nx"], side * (C0_HALF + COLUMN / 2 + 6 * COLUMN), Y_QUAD, side)
     bx = q2.b.center().x + side * -0.08
-    vwire(1, bx, q2.b.bottom + 0.1, ch1[node], 0.3)
-    tap(node, bx, ch1[node], 1)
+    vwire(1, bx, q2.b.bottom + 0.1, y1(node, bx), 0.3)
+    tap(node, bx, y1(node, bx), 1)
     ex = q2.e.center().x
     vwire(2, ex, q2.e.bottom + 0.1, ch0["cmp"])
     tap("cmp", ex, ch0["cmp"], 2)
@@ -384,12 +399,12 @@ for side, plate_top, plate_bottom in ((-1, "em_p", "em_n"), (1, "em_n", "em_p"))
     box = mim(c0["w"], c0["l"], x_left, y_c0)
     x_top = box.center().x + side * 1.8
     x_bottom = box.center().x - side * 2.4
-    top_plate_down(box, x_top, ch1[plate_top])
-    via(x_top, ch1[plate_top], 3, 6)
-    tap(plate_top, x_top, ch1[plate_top], 3)
-    bottom_plate_down(box, x_bottom, ch1[plate_bottom])
-    via(x_bottom, ch1[plate_bottom], 3, 5)
-    tap(plate_bottom, x_bottom, ch1[plate_bottom], 3)
+    top_plate_down(box, x_top, y1(plate_top, x_top))
+    via(x_top, y1(plate_top, x_top), 3, 6)
+    tap(plate_top, x_top, y1(plate_top, x_top), 3)
+    bottom_plate_down(box, x_bottom, y1(plate_bottom, x_bottom))
+    via(x_bottom, y1(plate_bottom, x_bottom), 3, 5)
+    tap(plate_bottom, x_bottom, y1(plate_bottom, x_bottom), 3)
 
 # ---------------------------------------------------------------- loads
 r_load = SIZES["r_load"]
@@ -407,15 +422,29 @@ for side, net in ((-1, "out_p"), (1, "out_n")):
     tap("vcc", xm, Y_VCC, 1)
 
 # ---------------------------------------------------------------- tracks and labels
-tracks = {**ch0, **ch1, **ch2, "vcc": Y_VCC}
+# twist: em_p climbs on Metal4 at x = -0.6, em_n crosses under on Metal2
+low, high = ch1["em_p"], ch1["em_n"]
+spans["em_p-"] = (spans["em_p-"][0], -0.6)
+spans["em_p+"] = (-0.6, spans["em_p+"][1])
+spans["em_n-"] = (spans["em_n-"][0], -1.4)
+spans["em_n+"] = (0.6, spans["em_n+"][1])
+via(-0.6, low, 3, 4)
+vwire(4, -0.6, low, high)
+via(-0.6, high, 3, 4)
+via(-1.4, high, 2, 3)
+hwire(2, high, -1.4, 0.6)
+vwire(2, 0.6, low, high)
+via(0.6, low, 2, 3)
+tracks = {**ch0, **ch1, **ch2, "vcc": Y_VCC,
+          "em_p-": low, "em_p+": high, "em_n-": high, "em_n+": low}
 for net, (lo, hi) in spans.items():
     if net == "gnd":
         lo, hi = -X_EDGE + 0.5, X_EDGE - 0.5
         via(lo, tracks[net], 1, 3)
         via(hi, tracks[net], 1, 3)
     hwire(3, tracks[net], lo - 0.2, hi + 0.2)
-    if net in ("in_p", "in_n", "em_p", "em_n", "cmp", "inv_p", "inv_n", "out_p", "out_n", "vq", "vcc"):
-        label(3, net, (lo + hi) / 2, tracks[net])
+    if net in ("in_p", "in_n", "em_p-", "em_n-", "cmp", "inv_p", "inv_n", "out_p", "out_n", "vq", "vcc"):
+        label(3, net.rstrip("-"), (lo + hi) / 2, tracks[net])
 
 # ---------------------------------------------------------------- substrate ring
 # ptap1 bars on all four sides, joined on Metal1, tied to the tail source bar.
