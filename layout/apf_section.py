@@ -149,7 +149,7 @@ def strip_pad(x, y):
 
 # ================================================================ floorplan
 # Bands from the bottom: tails, channel 0, pairs, channel 1, quads with the
-# compensation stacks, channel 2, loads. Everything is symmetric about x = 0.
+# compensation devices, channel 2, loads. Placement is mirror-symmetric about x = 0.
 RING = 1.0
 Y_TAIL = 3.0
 X_EDGE = 63.6
@@ -296,7 +296,7 @@ QUAD = {"a": ("out_n", "inv_n", "em_p"), "b": ("out_p", "inv_p", "em_p"),
 # alternate along both rows and up each column, every device has one unit
 # in each row, and each side is the mirror image of the other, so a, b, c
 # and d share one centroid.
-stacks = {-1: [("3b", "3a"), ("a", "d"), ("c", "b"), ("b", "c"), ("d", "a")],
+columns = {-1: [("3b", "3a"), ("a", "d"), ("c", "b"), ("b", "c"), ("d", "a")],
           1: [("3c", "3d"), ("a", "d"), ("c", "b"), ("b", "c"), ("d", "a")]}
 
 
@@ -312,7 +312,7 @@ def tap4(net, x, y):
     span(net, x)
 
 
-for side, column in stacks.items():
+for side, column in columns.items():
     for k, (lower, upper) in enumerate(column):
         size = "quad_small" if k == 0 else "quad_big"
         xc = side * (C0_HALF + COLUMN / 2 + k * COLUMN)
