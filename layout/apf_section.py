@@ -18,10 +18,12 @@ SIZES = {
     "pair":        {"nx": 1},
     "quad_big":    {"nx": 2},
     "quad_small":  {"nx": 1},
-    "comp":        {"nx": 8},
-    "comp_casc":   {"nx": 8},
+    "comp":        {"nx": 4},
+    "comp_casc":   {"nx": 4},
+    "r_comp":      {"w": 1.0, "l": 3.62},
     "r_load":      {"w": 2.0, "l": 3.1},
     "c0":          {"w": 6.6, "l": 6.6},
+    "c_bypass":    {"w": 18.3, "l": 18.3},
     "tail":        {"w": 10.0, "l": 1.0},
     "tail_casc":   {"w": 5.0, "l": 0.5},
     "units":       {"big": 18, "small": 9, "rep_big": 4, "rep_small": 2},
@@ -148,8 +150,9 @@ def strip_pad(x, y):
 
 
 # ================================================================ floorplan
-# Bands from the bottom: tails, channel 0, pairs, channel 1, quads with the
-# compensation devices, channel 2, loads. Placement is mirror-symmetric about x = 0.
+# Bands from the bottom: tails with the bypass caps, channel 0, pairs with
+# the compensation resistors, channel 1, quads with the compensation
+# stacks, channel 2, loads. Placement is mirror-symmetric about x = 0.
 RING = 1.0
 Y_TAIL = 3.0
 X_EDGE = 63.6
@@ -277,8 +280,8 @@ for k, (name, collector, base, emitter) in enumerate(row):
     tap(emitter, cx - 0.45, ch0[emitter], 2)
 
 # ---------------------------------------------------------------- quads
-# Columns from the centre out: small quad, four big-quad columns, then the
-# compensation device and its cascode. A quad column holds two units, one
+# Columns from the centre out: small quad, four big-quad columns, then two
+# compensation stacks. A quad column holds two units, one
 # above the other. The lower unit's base and emitter drop to channel 1 and
 # its collector rises on Metal4; the upper unit's collector rises on Metal1
 # and its base and emitter drop on Metal4 across the lower unit.
@@ -286,7 +289,7 @@ Y_QUAD = ch1["inv_p"] + 0.6 - 2.375
 COLUMN = 7.6
 C0_HALF = 8.8
 ROW_GAP = 1.6
-Y_CH2 = Y_QUAD + 21.0
+Y_CH2 = Y_QUAD + 26.0
 ch2 = {name: Y_CH2 + 1.6 * k for k, name in enumerate(["out_p", "vq", "out_n"])}
 QUAD = {"a": ("out_n", "inv_n", "em_p"), "b": ("out_p", "inv_p", "em_p"),
         "c": ("out_p", "inv_n", "em_n"), "d": ("out_n", "inv_p", "em_n"),
@@ -343,32 +346,47 @@ for side, column in columns.items():
         tap4(eu, ex, y1(eu, ex))
 
 # ---------------------------------------------------------------- compensation
-# Q2 on its emitter node's side, its cascode Q4 outside it with the
-# collector on VCC.
+# Q2 with its cascode Q4 above and its emitter resistor below in the pair
+# band. a and b load em_p on the left, c and d em_n on the right, each side
+# the mirror image of the other.
 Y_VCC = ch2["out_n"] + 7.6
-for side, node in ((-1, "em_p"), (1, "em_n")):
-    q2 = column_device(SIZES["comp"]["nx"], side * (C0_HALF + COLUMN / 2 + 5 * COLUMN), Y_QUAD, side)
-    q4 = column_device(SIZES["comp_casc"]["nx"], side * (C0_HALF + COLUMN / 2 + 6 * COLUMN), Y_QUAD, side)
+comp = [("a", "em_p", "out_p", -1, 5), ("b", "em_p", "out_n", -1, 6),
+        ("c", "em_n", "out_p", 1, 6), ("d", "em_n", "out_n", 1, 5)]
+r_comp = SIZES["r_comp"]
+emitter_ends = {}
+for name, node, collector, side, k in comp:
+    xc = side * (C0_HALF + COLUMN / 2 + k * COLUMN)
+    q2 = column_device(SIZES["comp"]["nx"], xc, Y_QUAD, side)
+    q4 = column_device(SIZES["comp_casc"]["nx"], xc, q2.box.top + 0.4, side)
     bx = q2.b.center().x + side * -0.08
     vwire(1, bx, q2.b.bottom + 0.1, y1(node, bx), 0.3)
     tap(node, bx, y1(node, bx), 1)
-    ex = q2.e.center().x
-    vwire(2, ex, q2.e.bottom + 0.1, ch0["cmp"])
-    tap("cmp", ex, ch0["cmp"], 2)
-    # Q2 collector over to the cascode emitter
-    y_mid = q2.box.top + 0.6
-    cx, ex = q2.c.center().x, q4.e.center().x
-    vwire(1, cx, q2.c.top - 0.1, y_mid + 0.2, 0.3)
-    via(cx, y_mid, 1, 2)
-    vwire(2, ex, q4.e.top - 0.1, y_mid + 0.2)
-    hwire(2, y_mid, cx, ex)
-    # cascode base to vq, collector to vcc
+    # Q2 collector up to the cascode emitter
+    y_mid = q2.box.top + 0.2
+    vwire(1, q2.c.center().x, q2.c.top - 0.1, y_mid + 0.2, 0.3)
+    vwire(2, q4.e.center().x, q4.e.bottom + 0.1, y_mid - 0.2)
+    hwire(2, y_mid, q2.c.center().x, q4.e.center().x)
+    via(q2.c.center().x, y_mid, 1, 2)
+    # cascode collector and base up to channel 2
+    vwire(1, q4.c.center().x, q4.c.top - 0.1, ch2[collector], 0.3)
+    tap(collector, q4.c.center().x, ch2[collector], 1)
     bx = q4.b.center().x + side * -0.08
     vwire(1, bx, q4.b.top - 0.1, ch2["vq"], 0.3)
     tap("vq", bx, ch2["vq"], 1)
-    cx = q4.c.center().x
-    vwire(1, cx, q4.c.top - 0.1, Y_VCC, 0.3)
-    tap("vcc", cx, Y_VCC, 1)
+    # emitter down across channel 1 to its resistor
+    ex = q2.e.center().x
+    cell = pcell("rppd", w=um(r_comp["w"]), l=um(r_comp["l"]))
+    r_top = Y_PAIR + 2.0
+    trans = pya.DCplxTrans(1, 0, False, snap(ex - r_comp["w"] / 2), snap(r_top - 4.05))
+    top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+    contacts = sorted(shapes_of(cell, trans, (8, 0)), key=lambda b: b.bottom)
+    upper, lower = contacts[-1], contacts[0]
+    vwire(2, ex, q2.e.bottom + 0.1, upper.center().y)
+    via(ex, upper.center().y, 1, 2)
+    vwire(1, ex, lower.center().y, ch0["cmp"])
+    tap("cmp", ex, ch0["cmp"], 1)
+    via(ex, upper.center().y, 2, 4)
+    emitter_ends[name] = (ex, upper.center().y)
 
 # ---------------------------------------------------------------- C0
 # Two antiparallel halves at the centre of the quad band: the left half has
@@ -405,6 +423,35 @@ for side, plate_top, plate_bottom in ((-1, "em_p", "em_n"), (1, "em_n", "em_p"))
     bottom_plate_down(box, x_bottom, y1(plate_bottom, x_bottom))
     via(x_bottom, y1(plate_bottom, x_bottom), 3, 5)
     tap(plate_bottom, x_bottom, y1(plate_bottom, x_bottom), 3)
+
+# ---------------------------------------------------------------- bypass caps
+# xc2ac beside the tails on the left, xc2bd on the right. Each emitter end
+# drops on Metal4 to its own Metal3 lane, which runs to a Metal4 riser at
+# the cap's edge.
+cb = SIZES["c_bypass"]
+size = cb["w"] + 1.2
+y_cb = 2.0
+lanes = {"a": 15.0, "d": 15.0, "b": 16.2, "c": 17.4}
+for side, plate_top, plate_bottom in ((-1, "a", "c"), (1, "b", "d")):
+    x_left = tail_left - 1.6 - size if side < 0 else tail_right + 1.6
+    box = mim(cb["w"], cb["l"], x_left, y_cb)
+    for net, is_top in ((plate_top, True), (plate_bottom, False)):
+        ex, ey = emitter_ends[net]
+        lane = lanes[net]
+        outer, inner = (box.left + 1.57, box.right - 1.57)[::-side]
+        near = outer if (ex < 0) == (side < 0) else inner
+        vwire(4, ex, lane, ey)
+        via(ex, lane, 3, 4)
+        hwire(3, lane, min(ex, near) - 0.2, max(ex, near) + 0.2)
+        via(near, lane, 3, 4)
+        y_via = box.top + 1.0
+        vwire(4, near, lane, y_via)
+        if is_top:
+            rect(6, near - 0.82, y_via - 0.82, near + 0.82, box.top - 0.75 - 1.64)
+            via(near, y_via, 4, 6)
+        else:
+            rect(5, near - 0.35, y_via, near + 0.35, box.top - 0.1)
+            via(near, y_via, 4, 5)
 
 # ---------------------------------------------------------------- loads
 r_load = SIZES["r_load"]
