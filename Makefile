@@ -8,7 +8,7 @@ VVP     := build/logic/sequencer.vvp
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all steps layout pytest signoff test clean
+.PHONY: all steps layout layout-png extract pytest signoff test clean
 
 all: $(VVP) steps
 
@@ -29,16 +29,30 @@ benches/lib/steps16.sp benches/lib/steps8.sp: benches/lib/make_steps.py
 layout:
 	mkdir -p build/layout
 	$(KLAYOUT_PYTHON) layout/apf_section.py build/layout/apf_section.gds
+
+# The committed picture is rewritten only on request.
+layout-png: layout
 	$(KLAYOUT_PYTHON) layout/render.py build/layout/apf_section.gds doc/apf_section_layout.png
+
+# Magic's flat netlist, then the schematic's unit devices in place of the
+# merged ones: the netlist that both configurations simulate.
+extract: layout
+	signoff extract layout/magic.toml apf_section
+	$(PYTHON) layout/split_units.py build/extracted/apf_section.spice \
+	    design/apf_section.sp build/layout/apf_section_units.spice
 
 # ---------------------------------------------------------------- checks
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
-	signoff run $(CONFIG)
+# Both configurations run; either one's FAIL or ERROR fails the target.
+signoff: all extract
+	status=0; \
+	signoff run $(CONFIG) || status=1; \
+	signoff run signoff/apf_section.toml || status=1; \
+	exit $$status
 
-test: all pytest signoff
+test: all extract pytest signoff
 
 clean:
 	rm -rf build
