@@ -112,7 +112,9 @@ make signoff
 make test
 ```
 
-`make signoff` runs the main job, which builds the co-simulation object and then runs `signoff run signoff/comet_shift.toml` as a whole. `make test` runs the pytest suite and then the same sign-off run, and CI runs it through .ci/run.
+`make signoff` runs the main job. It builds the co-simulation object, draws the all-pass section's layout and extracts it (`make extract`), then runs `signoff run signoff/comet_shift.toml` and `signoff run signoff/apf_section.toml` as a whole; it fails if either ends in FAIL or ERROR. `make test` runs the pytest suite and then the same sign-off runs, and CI runs it through .ci/run.
+
+The extraction is two steps. `signoff extract layout/magic.toml apf_section` writes Magic's flat netlist to build/extracted/apf_section.spice, in which parallel npn13G2 units are merged into one device. layout/split_units.py then writes build/layout/apf_section_units.spice, with each merged device replaced by the schematic's unit instances under their own names, so that each unit keeps its own mismatch draw and probe. Both configurations take that netlist through their `extracted` key. `make layout-png` redraws doc/apf_section_layout.png.
 
 The last line of a signoff run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which CI prints.
 
