@@ -5,8 +5,10 @@
 PYTHON  ?= python3
 CONFIG  := signoff/comet_shift.toml
 VVP     := build/logic/sequencer.vvp
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all steps pytest signoff test crossed clean
+.PHONY: all steps layout layout-png extract pytest signoff test crossed clean
 
 all: $(VVP) steps
 
@@ -22,19 +24,40 @@ steps: benches/lib/steps16.sp benches/lib/steps8.sp
 benches/lib/steps16.sp benches/lib/steps8.sp: benches/lib/make_steps.py
 	cd benches/lib && $(PYTHON) make_steps.py
 
+# ---------------------------------------------------------------- layout
+# The GDS is always rebuilt from the script: it takes about a second.
+layout:
+	mkdir -p build/layout
+	$(KLAYOUT_PYTHON) layout/apf_section.py build/layout/apf_section.gds
+
+# The committed picture is rewritten only on request.
+layout-png: layout
+	$(KLAYOUT_PYTHON) layout/render.py build/layout/apf_section.gds doc/apf_section_layout.png
+
+# Magic's flat netlist, then the schematic's unit devices in place of the
+# merged ones: the netlist that both configurations simulate.
+extract: layout
+	signoff extract layout/magic.toml apf_section
+	$(PYTHON) layout/split_units.py build/extracted/apf_section.spice \
+	    design/apf_section.sp build/layout/apf_section_units.spice
+
 # ---------------------------------------------------------------- checks
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
-	signoff run $(CONFIG)
+# Both configurations run; either one's FAIL or ERROR fails the target.
+signoff: all extract
+	status=0; \
+	signoff run $(CONFIG) || status=1; \
+	signoff run signoff/apf_section.toml || status=1; \
+	exit $$status
 
-test: all pytest signoff
+test: all extract pytest signoff
 
 # ---------------------------------------------------------------- sweeps outside CI
 # Crossed corners of supply, temperature, passives and transistors; the
 # results are recorded in the design notes.
-crossed: all
+crossed: all extract
 	signoff sim sweeps/crossed.toml tune_range power states gain_flat supply_step pair_ratio \
 	    --samples 0 --out build/crossed
 

@@ -104,11 +104,4 @@ xnrb2 rep_big nc rbm gnd sg13_hv_nmos w=5u l=0.5u m=4
 xnrs1 rsm nsmall gnd gnd sg13_hv_nmos w=10u l=1u m=2
 xnrs2 rep_small nc rsm gnd sg13_hv_nmos w=5u l=0.5u m=2
 
-* ---------------------------------------------------------------- wire estimate
-cw_emp em_p gnd 8f
-cw_emn em_n gnd 8f
-cw_op out_p gnd 12f
-cw_on out_n gnd 12f
-cw_c0a em_n gnd 6f
-cw_c0b em_p gnd 6f
 .ends apf_section
