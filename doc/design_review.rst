@@ -75,7 +75,8 @@ each are listed in the following table.
      - serious
      - The planted fault changes the big-pair bias mirror ratio, which
        moves tail and replica together.
-     - Not built yet; listed in signoff/pending.
+     - The big_pair_mirror_ratio fault fails spec:pair_ratio. Its effect
+       on the model's worst spur waits for the model (signoff/pending).
    * - 7
      - A sel_b edge of up to 1.5 ns let the outgoing path fly back while
        still partly selected, near -44 dBc.
@@ -127,7 +128,10 @@ each are listed in the following table.
      - serious
      - tune_range must simulate the extracted section in all four places
        and fail without it. The V-to-I floor is in the range budget.
-     - path_range stays in signoff/pending until the section is drawn.
+     - The section is drawn. tune_range in signoff/apf_section.toml
+       simulates the extracted section in all four places and fails when
+       the layout is missing; signoff/comet_shift.toml simulates the same
+       netlist in every transistor bench.
    * - 15
      - The test mux read one section of each path, so a 5 % ratio error in
        the other section passed.
@@ -136,3 +140,135 @@ each are listed in the following table.
        path, with four switch states as before.
      - pair_ratio reads the sum (path.sp ties the replicas of both
        sections).
+
+3 Review of the first landing
+-----------------------------
+
+The first landing was rerun at tt in scratch copies, and the faults below
+were found. The following table gives each with its fix and cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - Under mismatch the gain varied 3.3 to 10.1 dB over 360 degrees. Q2's
+       halves shared base and emitter, so HBT area set their DC split,
+       which returned into the loads and passed DC-coupled into
+       undegenerated pairs.
+     - serious
+     - A 1 kohm emitter resistor on each Q2 half, bypassed across the halves
+       at 7.5 GHz; AC coupling after every follower; big quads and combiner
+       pairs as unit devices with their own draws (design notes 9.2 to
+       9.4). The row improved to GF_RANGE and stays open after three
+       attempts.
+     - gain_flatness_mismatch, ten samples at tt.
+   * - 17
+     - A 100 mV supply step moved the phase 0.81 degrees and the gain
+       0.104 dB; the bias lines moved 0.26 %.
+     - serious
+     - Line diodes cascoded by the cascode line, a triple-stacked reference,
+       the cascode line raised (design notes 2.5). The lines now move
+       0.06 to 0.11 %. The rows still miss (SUPPLY_FIGS); the rest lies in
+       HBT substrate capacitance and the follower tails (design notes 2.6).
+     - supply_phase and supply_gain at every corner.
+   * - 18
+     - The quad control lines overshot to a 0.48 V swing against 0.25 V and
+       settled 3 to 5 ns after the edge.
+     - serious
+     - No feed-forward caps; the driver pair switches into line resistors
+       with a cap across the lines, a single-pole edge (design notes 7.3).
+     - states prints quad_level_error_mv, the swing error 2 ns after each
+       logic edge (QUAD_FIG).
+   * - 19
+     - The worst serrodyne tone lay at -30 MHz, an error that repeats each
+       quadrant, 32.5 dB down.
+     - serious
+     - Contributors bounded by bench figures: the nine-point law's residual,
+       the gain and phase steps at the handovers (serrodyne bench) and the
+       quad settling (states bench); see design notes 10.1.
+     - main_tone, and the serrodyne figures law_residual_deg,
+       handover_gain_db, handover_phase_deg, tone_m3_dbc.
+   * - 20
+     - CI took 47 minutes, and the serrodyne bench stopped itself after 35
+       minutes of wall time on a loaded machine, leaving main_tone without
+       a value.
+     - serious
+     - No wall-clock limit in any bench; every bench starts from the
+       operating point and fails on a transient-op fallback; the serrodyne
+       runs at trapezoidal 8 ps, 3.4 times faster with the margin within
+       0.3 dB; the states bench runs 26 ns (design notes 1.3, 1.4).
+     - CI time printed by .ci/run (CI_TIME).
+   * - 21
+     - The polyphase filter's 30 ohm loads throw away about 20 dB of drive,
+       and rf_out reached about 69 mV peak differential against 250 mV.
+     - minor
+     - Not fixed: the coupling and the Q2 degeneration cost 2.6 dB more.
+       Stays in signoff/pending with the measured level.
+     - output_level in signoff/pending (OUT_LEVEL).
+   * - 22
+     - Sizing comments gave values that the simulation did not show (load
+       406 ohm against 436 ohm, output VCC - 0.32 V against VCC - 0.365 V).
+     - minor
+     - Comments give simulated values.
+     - Read of design/ against the operating point at tt.
+
+4 Review of the changed section
+-------------------------------
+
+The change of 3 (coupling, the Q2 return, unit devices) was reviewed before
+it was drawn, by a reviewer who had no part in it, against the specification
+and the changed plan, with scratch operating-point, AC and transient runs.
+The findings are in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - With Q2 returned to VCC and unit devices, the gain step between the
+       paths still reached 0.65 dB in one of seven samples (AC at tt, rms
+       0.34 dB), and the combiner at about 10 mV passes it 1:1.
+     - serious
+     - Not fixed. A trim of the A/B gain or a limiting stage before the
+       combiner would be needed; unit devices give only square-root gains.
+     - gain_flatness_mismatch (open).
+   * - 24
+     - With Q2 returned to VCC the section output moved 0.16 to 0.35 V with
+       the tune, 0.095 dB and 0.48 degrees of path gain per 0.1 V, about
+       0.19 dB of AM over a path's range and a sawtooth tone near -49 dBc.
+     - minor
+     - Q2 returns into the loads again, degenerated, so the load current
+       is constant (design notes 9.4).
+     - gain_flatness at every corner.
+   * - 25
+     - tune_range probed Q2 and quad devices that the change renamed.
+     - minor
+     - Probes follow the unit names; the extracted netlist keeps them.
+     - tune_range in both configurations.
+   * - 26
+     - Comments in apf_section.sp and bias.sp no longer matched the circuit.
+     - minor
+     - Rewritten with simulated values.
+     - Read of design/.
+
+The reviewer also worked cases that hold: every HBT VCE at most 1.31 V over
+the three corners and both tune ends; no quad or pair in saturation; the
+coupling glitch after a full tune jump and an inversion of the idle path at
+most 0.94 degrees on the live output for about 1.5 ns, with tones of -59 to
+-72 dBc; a path range of 117.6 to 123.6 degrees on the schematic (AC); and
+a coupling loss of 0.65 dB at tt. A sel_b handover transient, the corners
+of the glitch run and the noise of the coupling resistors were not checked.
+The final return of Q2 into the loads through 1 kohm (case 24) came after
+this review and was not reviewed again; its headroom is covered by hbt_vce
+and the runs at every corner.
