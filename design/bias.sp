@@ -4,55 +4,67 @@
 .subckt bias iref nb nc nbig nsmall vq vql vpin vcc gnd
 
 * ---------------------------------------------------------------- reference
-* The gate lines carry pF of tail gates and no operating point is solved
-* (the benches power up in transient), so every diode runs at 200 to
-* 900 uA to charge its line in a few nanoseconds.
-* Every mirror output that sets a tail is cascoded, so no current moves
-* with VCC. xnr2 is 18 units against 16 in the PMOS diode, which puts the
-* units of the lines at 25 uA: an uncascoded diode runs at a larger VDS
-* than the tails it feeds. The PMOS units are narrow (5 um for 25 uA) to
-* keep the two PMOS gate lines light for the power-up. The cascode gates come from the drop of the reference currents
-* across xrr1 and xrp1, which needs no bias loop and no start-up circuit.
-xrr1 iref nr gnd rppd w=0.5u l=15.3u
-xnr0 nr iref nm gnd sg13_hv_nmos w=5u l=0.5u m=2
-xnr1 nm nr gnd gnd sg13_hv_nmos w=5u l=0.5u m=2
-xnr2 pm nr gnd gnd sg13_hv_nmos w=5u l=0.5u m=18
-xnr3 pc iref pm gnd sg13_hv_nmos w=5u l=0.5u m=18
-xrp1 pb pc gnd rppd w=2u l=6.6u
-xpp0 pb pc pp vcc sg13_hv_pmos w=5u l=0.5u m=16
-xpp1 pp pb vcc vcc sg13_hv_pmos w=5u l=0.5u m=16
+* The output that feeds the PMOS diode is a triple stack, because its drain
+* sits at a VCC-referred level. Both cascode gates come from the drop of
+* iref across xrr1 and xrr2, so no bias loop and no start-up circuit is
+* needed. The reference runs at 50 uA a unit to keep the gate load on iref
+* small for the power-up.
+xrr2 iref ir gnd rppd w=0.5u l=22u
+xrr1 ir nr gnd rppd w=0.5u l=15.3u
+xnr0 nr ir nm gnd sg13_hv_nmos w=5u l=0.5u m=1
+xnr1 nm nr gnd gnd sg13_hv_nmos w=5u l=0.5u m=1
+xnr2 pm nr gnd gnd sg13_hv_nmos w=5u l=0.5u m=9
+xnr3 pn ir pm gnd sg13_hv_nmos w=5u l=0.5u m=9
+xnr4 pc iref pn gnd sg13_hv_nmos w=5u l=0.5u m=3
+
+* PMOS diode, low-voltage cascode
+xrp1 pb pc gnd rppd w=2u l=7u
+xpp0 pb pc pp vcc sg13_hv_pmos w=5u l=0.5u m=17
+xpp1 pp pb vcc vcc sg13_hv_pmos w=5u l=0.5u m=17
 
 * ---------------------------------------------------------------- general line
-* nb: 25 uA for every w=5u l=0.5u unit
+* Every NMOS diode is cascoded by nc like the tails it feeds, so the mirror
+* devices of diode and tail sit at the same VDS. A move of nc then cancels,
+* and the tails keep their ratio although their mirror devices run at only
+* 0.35 V. Units: 25 uA (w=5u l=0.5u) on nb, 26.5 uA (w=10u l=1u) on the
+* pair lines.
 xpn1 dn1 pb vcc vcc sg13_hv_pmos w=5u l=0.5u m=16
 xpn2 nb pc dn1 vcc sg13_hv_pmos w=5u l=0.5u m=16
-xnn1 nb nb gnd gnd sg13_hv_nmos w=5u l=0.5u m=16
+xnn2 nb nc nbm gnd sg13_hv_nmos w=5u l=0.5u m=17
+xnn1 nbm nb gnd gnd sg13_hv_nmos w=5u l=0.5u m=17
 
 * ---------------------------------------------------------------- pair lines
-* 25 uA for every w=10u l=1u unit on both lines. Both diodes run at the
-* same density, so the PMOS outputs see the same drain voltage and the
-* 2:1 ratio of the pair currents rests on device counts.
+* Both diodes run at the same density, so the PMOS outputs see the same
+* drain voltage and the 2:1 ratio of the pair currents rests on device counts.
 xpb1 db1 pb vcc vcc sg13_hv_pmos w=5u l=0.5u m=16
 xpb2 nbig pc db1 vcc sg13_hv_pmos w=5u l=0.5u m=16
-xnb1 nbig nbig gnd gnd sg13_hv_nmos w=10u l=1u m=16
+xnb2 nbig nc nbigm gnd sg13_hv_nmos w=5u l=0.5u m=16
+xnb1 nbigm nbig gnd gnd sg13_hv_nmos w=10u l=1u m=16
 xps1 ds1 pb vcc vcc sg13_hv_pmos w=5u l=0.5u m=8
 xps2 nsmall pc ds1 vcc sg13_hv_pmos w=5u l=0.5u m=8
-xns1 nsmall nsmall gnd gnd sg13_hv_nmos w=10u l=1u m=8
+xns2 nsmall nc nsmallm gnd sg13_hv_nmos w=5u l=0.5u m=8
+xns1 nsmallm nsmall gnd gnd sg13_hv_nmos w=10u l=1u m=8
 
 * ---------------------------------------------------------------- cascode line
-* nc = a unit's VGS plus 0.35 V: a unit current through a unit diode and
-* 12 kohm, one more VGS up, and an open-loop source follower back down.
-* The follower is an sg13_hv NMOS, so its drain can sit at VCC, and it runs
-* at the diode's current density with its source at the diode's level.
+* nc = a unit's VGS plus 0.4 V: 106 uA through a diode and 4 kohm, one more
+* VGS up, and an open-loop source follower back down. The follower is an
+* sg13_hv NMOS, so its drain can sit at VCC. Its sink hangs on a local
+* diode, not on nb, because nb itself waits for nc: with the sink on nb the
+* bias had a second operating point with nb at VCC and nc near ground.
 * Every cascode gate of the macro hangs on nc, about 4 pF, so the follower
-* runs at 0.4 mA to settle the line in about a nanosecond.
-xpc1 dc1 pb vcc vcc sg13_hv_pmos w=5u l=0.5u m=1
-xpc2 zc pc dc1 vcc sg13_hv_pmos w=5u l=0.5u m=1
-xnc3 zc zc wc gnd sg13_hv_nmos w=5u l=0.5u m=1
-xrc1 wc yc gnd rppd w=0.5u l=23u
-xnc1 yc yc gnd gnd sg13_hv_nmos w=5u l=0.5u m=1
-xnc4 vcc zc nc gnd sg13_hv_nmos w=5u l=0.5u m=16
-xnc2 nc nb gnd gnd sg13_hv_nmos w=5u l=0.5u m=16
+* runs at 0.42 mA to settle the line in about a nanosecond.
+xpc1 dc1 pb vcc vcc sg13_hv_pmos w=5u l=0.5u m=4
+xpc2 zc pc dc1 vcc sg13_hv_pmos w=5u l=0.5u m=4
+xnc3 zc zc wc gnd sg13_hv_nmos w=10u l=0.5u m=4
+xrc1 wc yc gnd rppd w=2u l=30u
+xnc1 yc yc gnd gnd sg13_hv_nmos w=5u l=0.5u m=4
+xnc4 vcc zc nc gnd sg13_hv_nmos w=10u l=0.5u m=16
+
+* follower sink
+xpd1 dd1 pb vcc vcc sg13_hv_pmos w=5u l=0.5u m=2
+xpd2 nd pc dd1 vcc sg13_hv_pmos w=5u l=0.5u m=2
+xnd1 nd nd gnd gnd sg13_hv_nmos w=5u l=0.5u m=2
+xnc2 nc nd gnd gnd sg13_hv_nmos w=5u l=0.5u m=16
 
 * ---------------------------------------------------------------- quad levels
 * 450 uA down a resistor string from VCC: vq = VCC - 0.30 V for the Q2

@@ -1,63 +1,46 @@
 * ============================================================================
-* quad_driver.sp  slew-limited quad control from full-swing logic
+* quad_driver.sp  soft-edged quad control from full-swing logic
 * ============================================================================
 
 .subckt quad_driver hv hv_n ctl_p ctl_n vcc nb nc gnd
 
 * ---------------------------------------------------------------------------
-* Ramp generators
+* Steering pair
 * ---------------------------------------------------------------------------
-* Current-starved inverters make ramps of about 1 ns. The ramp time goes
-* with cap_cmim times VCC over a mirrored current, and the cap and supply
-* corners move in opposite directions, so it holds within a few percent.
-xpb_diode pbias   pbias   vcc     vcc   sg13_hv_pmos w=1u    l=0.5u
-xpb_casc  pbias   nc      pb_mid  gnd   sg13_hv_nmos w=5u    l=0.5u
-xpb_sink  pb_mid  nb      gnd     gnd   sg13_hv_nmos w=5u    l=0.5u
-
-xrp_src   rp_top  pbias   vcc     vcc   sg13_hv_pmos w=1.6u  l=0.5u m=2
-xrp_up    ramp_p  hv_n    rp_top  vcc   sg13_hv_pmos w=2u    l=0.45u
-xrp_dn    ramp_p  hv_n    rp_bot  gnd   sg13_hv_nmos w=1u    l=0.45u
-xrp_sink  rp_bot  nb      gnd     gnd   sg13_hv_nmos w=6.5u  l=0.5u  m=2
-
-xrn_src   rn_top  pbias   vcc     vcc   sg13_hv_pmos w=1.6u  l=0.5u m=2
-xrn_up    ramp_n  hv      rn_top  vcc   sg13_hv_pmos w=2u    l=0.45u
-xrn_dn    ramp_n  hv      rn_bot  gnd   sg13_hv_nmos w=1u    l=0.45u
-xrn_sink  rn_bot  nb      gnd     gnd   sg13_hv_nmos w=6.5u  l=0.5u  m=2
+* The pair switches its 150 uA within about 0.1 ns of the shifter edge. The
+* line RC below shapes the soft edge, so it settles as a single pole.
+xpair_p   ctl_p    hv_n    tail     gnd  sg13_hv_nmos w=2u  l=0.5u
+xpair_n   ctl_n    hv      tail     gnd  sg13_hv_nmos w=2u  l=0.5u
+xtail_c   tail     nc      tail_mid gnd  sg13_hv_nmos w=5u  l=0.5u  m=6
+xtail_s   tail_mid nb      gnd      gnd  sg13_hv_nmos w=5u  l=0.5u  m=6
 
 * ---------------------------------------------------------------------------
-* Quad control driver
+* Loads
 * ---------------------------------------------------------------------------
-* Two units flow through xr_common in either state, which puts the asserted
-* line at VCC-0.30 V. The same current through a line resistor drops the
-* other line by 0.25 V.
-xr_common vcc     ctl_cm  gnd   rppd w=1u l=23.0u
-xr_p      ctl_cm  ctl_p   gnd   rppd w=1u l=19.18u
-xr_n      ctl_cm  ctl_n   gnd   rppd w=1u l=19.18u
+* The tail current flows through xr_common in either state, which puts the
+* asserted line at VCC-0.30 V. The same current through a line resistor
+* drops the other line by 0.25 V.
+xr_common vcc      ctl_cm  gnd   rppd w=2u l=14.8u
+xr_p      ctl_cm   ctl_p   gnd   rppd w=2u l=12.8u
+xr_n      ctl_cm   ctl_n   gnd   rppd w=2u l=12.8u
+xc_cm     vcc      ctl_cm  cap_cmim w=10u l=10u
 
-* The pair follows the ramps, so its current moves in the middle of the edge.
-xpair_p   ctl_p   ramp_n  tail     gnd  sg13_hv_nmos w=1u    l=0.5u
-xpair_n   ctl_n   ramp_p  tail     gnd  sg13_hv_nmos w=1u    l=0.5u
-xtail_c   tail    nc      tail_mid gnd  sg13_hv_nmos w=5u    l=0.5u  m=2
-xtail_s   tail_mid nb     gnd      gnd  sg13_hv_nmos w=5u    l=0.5u  m=2
-
-* The line resistors alone would give a 1.35 ns time constant with the quad
-* load, or a 3 ns edge. Each ramp therefore injects most of the charge of a
-* full swing through a feed-forward cap, and the resistors settle the rest.
-* The cap is sized for a quad load of 150 to 170 fF per line plus 50 fF
-* across. A smaller load gives overshoot, a larger one a slower edge.
-xff_p     ctl_p   ramp_p  cap_cmim w=3.5u l=3.5u
-xff_n     ctl_n   ramp_n  cap_cmim w=3.5u l=3.5u
+* Line caps set the edge with the line resistor: about 110 fF of cap_cmim
+* beside about 85 fF of quad bases and wire give 0.7 ns from 10 to 90 %,
+* and the line settles to a few mV 2 ns after the shifter edge. With
+* 1.1 kohm lines and no caps the edge followed the quad load alone and
+* took 0.2 ns.
+xc_p      ctl_p    vcc     cap_cmim w=8.5u l=8.5u
+xc_n      ctl_n    vcc     cap_cmim w=8.5u l=8.5u
 
 * ---------------------------------------------------------------------------
 * Wire and bottom-plate estimates
 * ---------------------------------------------------------------------------
 * bottom-plate estimate
-cw_ramp_p ramp_p  gnd 1.8f
-cw_ramp_n ramp_n  gnd 1.8f
+cw_cm     ctl_cm   gnd 15f
 * wire estimate
-cw_ctl_p  ctl_p   gnd 5f
-cw_ctl_n  ctl_n   gnd 5f
-cw_ctl_cm ctl_cm  gnd 2f
-cw_tail   tail    gnd 1f
+cw_ctl_p  ctl_p    gnd 5f
+cw_ctl_n  ctl_n    gnd 5f
+cw_tail   tail     gnd 2f
 
 .ends quad_driver
