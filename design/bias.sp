@@ -81,12 +81,16 @@ xcq2 vcc vql cap_cmim w=14u l=14u
 * ---------------------------------------------------------------- pair input level
 * A section output level (0.32 V below VCC) and one follower VBE give the
 * first section's input level for the polyphase filter's bias resistors.
+* vpin carries a few pF of the filter, and at power-up it comes down from
+* VCC - VBE on the sink alone, so the sink runs at 0.6 mA and xqv1 at the
+* followers' density. At 0.3 mA vpin was still 25 mV high at 16 ns at
+* slow_cold.
 xrv1 vcc dv gnd rppd w=2u l=18u
 xnv1 vm nb gnd gnd sg13_hv_nmos w=5u l=0.5u m=6
 xnv2 dv nc vm gnd sg13_hv_nmos w=5u l=0.5u m=6
-xqv1 vcc dv vpin gnd npn13G2 Nx=2
-xnv3 vpm nb gnd gnd sg13_hv_nmos w=5u l=0.5u m=12
-xnv4 vpin nc vpm gnd sg13_hv_nmos w=5u l=0.5u m=12
+xqv1 vcc dv vpin gnd npn13G2 Nx=4
+xnv3 vpm nb gnd gnd sg13_hv_nmos w=5u l=0.5u m=24
+xnv4 vpin nc vpm gnd sg13_hv_nmos w=5u l=0.5u m=24
 xcv1 vpin gnd cap_cmim w=20u l=20u
 
 * ---------------------------------------------------------------- wire estimate

@@ -23,21 +23,25 @@ xtail_s   tail_mid nb      gnd      gnd  sg13_hv_nmos w=5u  l=0.5u  m=6
 xr_common vcc      ctl_cm  gnd   rppd w=2u l=14.8u
 xr_p      ctl_cm   ctl_p   gnd   rppd w=2u l=12.8u
 xr_n      ctl_cm   ctl_n   gnd   rppd w=2u l=12.8u
-xc_cm     vcc      ctl_cm  cap_cmim w=10u l=10u
+xc_cm     vcc      ctl_cm  cap_cmim w=5u l=5u
 
-* Line caps set the edge with the line resistor: about 110 fF of cap_cmim
-* beside about 85 fF of quad bases and wire give 0.7 ns from 10 to 90 %,
-* and the line settles to a few mV 2 ns after the shifter edge. With
-* 1.1 kohm lines and no caps the edge followed the quad load alone and
-* took 0.2 ns.
-xc_p      ctl_p    vcc     cap_cmim w=8.5u l=8.5u
-xc_n      ctl_n    vcc     cap_cmim w=8.5u l=8.5u
+* The line cap sits across the lines, in two antiparallel halves so both
+* lines carry one bottom plate. Against the differential edge it counts
+* twice, about 110 fF a line beside about 85 fF of quad bases and wire,
+* which gives 0.7 ns from 10 to 90 % and settles the lines to a few mV 2 ns
+* after the shifter edge. The common mode does not see it, so the levels
+* settle at power-up with xr_common and the quad load alone. With 1.1 kohm
+* lines and no caps the edge followed the quad load alone and took 0.2 ns.
+xc_a      ctl_p    ctl_n   cap_cmim w=4.1u l=4.1u
+xc_b      ctl_n    ctl_p   cap_cmim w=4.1u l=4.1u
 
 * ---------------------------------------------------------------------------
 * Wire and bottom-plate estimates
 * ---------------------------------------------------------------------------
 * bottom-plate estimate
-cw_cm     ctl_cm   gnd 15f
+cw_cm     ctl_cm   gnd 4f
+cw_ca     ctl_p    gnd 4f
+cw_cb     ctl_n    gnd 4f
 * wire estimate
 cw_ctl_p  ctl_p    gnd 5f
 cw_ctl_n  ctl_n    gnd 5f
