@@ -74,6 +74,58 @@ Design notes
   at 450 uA. The output amplitude settles by 16 ns at tt, and every bench
   settles for 17 ns before it measures.
 
+2.5 Tail currents still following the supply
+  With the cascoded PMOS mirrors, the supply_step bench still moved the
+  phase by 0.61, 0.81 and 0.66 degrees and the gain by 0.095 to 0.104 dB
+  (tt, slow_cold, fast_hot). Operating points of the bias block with
+  replica tails at 3.3 and 3.2 V showed three causes. The NMOS diodes of
+  the lines ran at one VGS across them while the tails' mirror devices sat
+  at 0.30 V, nearly in triode, so every tail followed the cascode line nc,
+  and nc moved by 2.6 mV for 100 mV because its follower has its drain on
+  VCC. The reference output that feeds the PMOS diode moved its current by
+  0.06 %, and the PMOS outputs added 0.03 %. The big-pair tail moved by
+  0.21 % and the combiner tail by 0.26 %. Fix: every line diode is
+  cascoded by nc, so a diode and its tails have their mirror devices at the
+  same VDS and a move of nc cancels. The reference output is a triple
+  stack, with the extra cascode gate taken from a second resistor in the
+  iref path. nc is raised by about 0.07 V, which puts the mirror devices at
+  0.35 V, where a tail's own output conductance is lower. The big-pair tail
+  now moves by 0.071 % and the combiner tail by 0.093 % at tt (0.062 % and
+  0.088 % at slow_cold, 0.089 % and 0.108 % at fast_hot). The cascoded
+  diodes first gave the bias a second operating point, with nb at VCC and
+  nc near ground, because the sink of the nc follower hung on nb. The sink
+  now has a diode of its own. The supply_step bench now reads 0.42, 0.72
+  and 0.45 degrees and 0.058, 0.056 and 0.062 dB (tt, slow_cold,
+  fast_hot). Both rows stay open, for the causes in 2.6 and 2.7.
+
+2.6 Other contributors to the supply step
+  An AC analysis of the whole macro at 7.5 GHz from its operating point at
+  3.3 and 3.2 V matched the supply_step bench within 0.01 degree and
+  0.01 dB before the fix, and served to split the rest. After the fix it
+  gives 0.34 degrees and 0.059 dB at tt. Per stage of path A, each section
+  gives 0.07 degrees, each follower 0.085 and the combiner 0.03. With the
+  bias lines fed from a fixed supply the macro still moved by 0.32
+  degrees and 0.056 dB. Holding the collector-substrate bias of every
+  npn13G2 constant removed 0.07 degrees and 0.025 dB, mostly in the
+  sections, through the substrate capacitance of the quads and the pairs.
+  Removing the drain junction of the follower tails' cascodes removed 0.025
+  degrees a follower. The tails' own output conductance leaves 0.04 to
+  0.06 % a tail at fixed gate voltages. The V-to-I fold, whose mirrors are
+  not cascoded, moves the Q2 current by 1.6 %, but holding it constant made
+  the phase step 0.03 degrees larger. These lie outside the bias block.
+
+2.7 Power-up after the bias changes
+  The cascoded line diodes wait for nc, and the first version settled the
+  macro in 20 to 23 ns (scratch power-up runs of the whole macro at tt).
+  Fix: the reference at 50 uA a unit, which halves the gate load on iref,
+  the nc stack at 106 uA, and a sink of 0.6 mA on vpin. At 16.5 ns at
+  slow_cold, vpin, the emitter nodes and the quad lines are within 2 mV of
+  their final levels, vq within 5 mV and nc within 7 mV. The first state
+  of the supply_step bench, measured from 16.1 to 16.9 ns, still reads the
+  macro before it has settled. At slow_cold it read 0.72 degrees where the
+  other states read 0.24 to 0.43, and 0.31 degrees when the states began
+  at 22 ns instead of 17 ns (scratch copy of the bench).
+
 3 All-pass section
 ------------------
 
@@ -157,6 +209,31 @@ Design notes
   the +/-40 mV design target (scratch runs of the driver with the real bias
   block). The quads still switch fully, because 0.2 V already leaves the
   off side below 1e-3 of the current. Left as it is.
+
+7.3 Quad control overshoot
+  The feed-forward caps of the first driver injected more charge than the
+  quad load took, and the 5 kohm line resistors removed the rest with a
+  time constant near 1 ns. After an inv_a edge the asserted line overshot
+  to VCC - 0.12 V and the swing to 0.48 V, and the lines settled 3 to 5 ns
+  after the edge (gain_flat at tt). A block bench with the bias block,
+  path A, the combiner and two shifters read 72 to 81 mV of error in the
+  0.49 V differential swing 2 ns after the shifter edge, and 3.9 ns to
+  settle within 3 mV (tt). Fix: no ramp generators and no feed-forward
+  caps. The
+  pair switches 150 uA at the shifter edge, and 1.7 kohm lines with a cap
+  across them give a single-pole edge with no overshoot.
+
+  The table below gives the edge and the error of the differential swing
+  2 ns after the shifter edge, from the same block bench over the inv_a
+  and sel_b drivers and both edge directions.
+
+  ============  ==================  ===================
+  Corner        10 to 90 % (ns)     Error at +2 ns (mV)
+  ============  ==================  ===================
+  tt            0.66 to 0.72        1.5
+  slow_cold     0.83 to 0.87        4.3
+  fast_hot      0.51 to 0.59        0.4
+  ============  ==================  ===================
 
 8 Bias follower
 ---------------
