@@ -219,9 +219,8 @@ Design notes
   path A, the combiner and two shifters read 72 to 81 mV of error in the
   0.49 V differential swing 2 ns after the shifter edge, and 3.9 ns to
   settle within 3 mV (tt). Fix: no ramp generators and no feed-forward
-  caps. The
-  pair switches 150 uA at the shifter edge, and 1.7 kohm lines with a cap
-  across them give a single-pole edge with no overshoot.
+  caps. The pair switches 150 uA at the shifter edge, and 1.7 kohm lines
+  with a cap across them give a single-pole edge with no overshoot.
 
   The table below gives the edge and the error of the differential swing
   2 ns after the shifter edge, from the same block bench over the inv_a
