@@ -350,3 +350,31 @@ Design notes
   rose to 0.63 dB (gain_flat at tt, schematic). Fix: Q2 returns into the
   loads again, degenerated as in 9.2, which holds the load current and the
   output level constant (0.34 dB nominal at tt, schematic).
+
+11 Layout of the all-pass section
+---------------------------------
+
+11.1 Unequal emitter-node tracks
+  The first drawing of the 16 big-quad units ran em_p beside inv_n and
+  em_n beside inv_p over the whole array, and the extraction gave the two
+  emitter nodes 35.3 and 33.1 fF. Fix: the two tracks swap sides at the
+  centre line, so each runs half its length beside either control line.
+  The nodes now carry 36.1 and 35.7 fF, 5.6 fF of it between them
+  (extracted netlist of the final layout, capacitance only).
+
+11.2 Parallel units merged by the extraction
+  signoff's extraction of the section merged the two units of each
+  big-pair side into one Nx = 2 device and wrote the quad units without
+  their names. A merged device takes one mismatch draw where the layout
+  has several devices, and the benches' probes of the units failed. Fix:
+  layout/split_units.py writes Magic's netlist again with every merged
+  npn13G2 replaced by the schematic's units, on the same nets and under
+  their own names, and fails when the counts do not agree. Both
+  configurations sign off that netlist through their extracted key, which
+  signoff matches against the schematic and checks for at least half of
+  Magic's wiring capacitance.
+
+11.3 Output capacitance
+  The outputs of the drawn section carry 29.6 fF (out_p) and 32.7 fF
+  (out_n). The imbalance was left as it is: its effect is inside the
+  tune_range and gain_flat figures of the extracted section.
