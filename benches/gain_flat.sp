@@ -10,7 +10,7 @@
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p 40n 0 4p
+tran 1p 42.5n 0 4p
 rusage all
 let vin = v(rf_in_p) - v(rf_in_n)
 let vout = v(rf_out_p) - v(rf_out_n)

@@ -13,30 +13,32 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
 sys.path.insert(0, str(HERE / "lib"))
 from cometshift.measure import read_waveforms, tone_phasor, peak_to_peak_db, wrap_degrees
-from make_steps import SETTLE, STEP, FLAT_CODES, SUPPLY_CODES, QUADRANTS
+from make_steps import SETTLE, STEP, FLAT_CODES, FLAT_MEASURED, QUADRANTS, SUPPLY_MEASURED
 from check_op import check_run
 
 CARRIER = 7.5e9
 WINDOW = 0.8e-9
 
 
-def states(path, count):
-    """Output phasor of each static state against the input, from one run."""
+def states(path, count, output=False):
+    """Output phasor of each static state against the input, from one run,
+    and with output set, the output phasor itself."""
     time, waves = read_waveforms(path, ["vin", "vout"])
     cycles = int(WINDOW * CARRIER)
-    result = []
+    ratios, outputs = [], []
     for state in range(count):
         end = SETTLE + state * STEP - 0.1e-9
         start = end - cycles / CARRIER
-        result.append(tone_phasor(time, waves["vout"], CARRIER, start, cycles) /
-                      tone_phasor(time, waves["vin"], CARRIER, start, cycles))
-    return np.array(result)
+        outputs.append(tone_phasor(time, waves["vout"], CARRIER, start, cycles))
+        ratios.append(outputs[-1] / tone_phasor(time, waves["vin"], CARRIER, start, cycles))
+    return (np.array(ratios), np.array(outputs)) if output else np.array(ratios)
 
 
 def flat(folder):
     check_run(1)
     codes = len(FLAT_CODES)
-    gains = states(folder / "flat.txt", len(QUADRANTS) * codes)
+    gains, outputs = states(folder / "flat.txt", FLAT_MEASURED[-1] + 1, output=True)
+    gains, outputs = gains[list(FLAT_MEASURED)], outputs[list(FLAT_MEASURED)]
     magnitude = np.abs(gains)
     for index, gain in enumerate(gains):
         print(f"state{index}_db = {20 * np.log10(abs(gain)):.4f}")
@@ -45,13 +47,14 @@ def flat(folder):
     step = 20 * np.log10(magnitude[path_b].mean() / magnitude[~path_b].mean())
     print(f"ab_step_db = {step:.4f}")
     print(f"pp_db = {peak_to_peak_db(magnitude):.4f}")
+    print(f"out_mv = {1e3 * np.abs(outputs).min():.2f}")
 
 
 def supply(folder):
     check_run(2)
-    count = len(QUADRANTS) * len(SUPPLY_CODES)
-    base = states(folder / "supply_base.txt", count)
-    stepped = states(folder / "supply_step.txt", count)
+    measured = list(SUPPLY_MEASURED)
+    base = states(folder / "supply_base.txt", measured[-1] + 1)[measured]
+    stepped = states(folder / "supply_step.txt", measured[-1] + 1)[measured]
     phase = wrap_degrees(np.angle(stepped / base, deg=True))
     gain = 20 * np.log10(np.abs(stepped) / np.abs(base))
     print(f"phase_deg = {np.max(np.abs(phase)):.4f}")

@@ -133,6 +133,9 @@ def main():
     texts = [run["netlist"].read_text()] + [(macro.ROOT / f"design/{name}.sp").read_text()
                                              for name in ("path", "comet_shift")]
     devices = hbt_nodes(texts, ports=top_ports)
+
+    # Dummy units of the drawn section have collector and emitter tied
+    devices = [device for device in devices if device[1] != device[2]]
     if len(devices) < 50:
         raise SystemExit(f"found only {len(devices)} npn13G2 devices under the macro")
 

@@ -1,7 +1,7 @@
 * supply_step.sp  phase and gain moved by a 100 mV supply step toward mid-supply
 .include lib/fixture.sp
 .include lib/state_io.sp
-.include lib/steps8.sp
+.include lib/steps_supply.sp
 .include ../design/path.sp
 .include ../design/comet_shift.sp
 .param arf=0.894 frf=7.5e9
@@ -10,14 +10,14 @@
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p 20n 0 4p
+tran 1p 22.5n 0 4p
 rusage all
 let vin = v(rf_in_p) - v(rf_in_n)
 let vout = v(rf_out_p) - v(rf_out_n)
 wrdata supply_base.txt vin vout
 alterparam dvcc = 1
 reset
-tran 1p 20n 0 4p
+tran 1p 22.5n 0 4p
 rusage all
 let vin = v(rf_in_p) - v(rf_in_n)
 let vout = v(rf_out_p) - v(rf_out_n)

@@ -88,6 +88,26 @@ Design notes
 
   The worst tone stayed at -30 MHz in every run.
 
+1.5 Operating points that fell back
+  With the drawn section, the operating point at slow_cold fell back to a
+  transient one twice: once after the supply step's reset at 3.1 V, and
+  once at 3.0 V in a state with path B selected and the tune at +0.12.
+  Dynamic gmin stepping, true gmin stepping and source stepping all
+  failed. The same deck converged with 500 DC iterations in place of 100,
+  with a gmin of 1e-11, with reltol 1e-3, or with rshunt 1e13 (scratch op
+  runs). Fix: itl1 = 500 in every configuration, which changes no
+  tolerance. A single transient that ramped VCC between two sets of states
+  was also tried in place of the second operating point: 5 ns after the
+  ramp it read 0.079 dB at tt where two operating points read 0.067 dB, so
+  something was still settling, and the bench keeps its two operating
+  points.
+
+1.6 History of the static states
+  The first state of the gain_flat and supply_step sequences was read from
+  the operating point, and every other state after a switch of the tune
+  and the quads. Fix: each sequence starts from its last state, held from
+  the operating point, and every measured state follows a switch.
+
 2 Bias
 ------
 
@@ -353,6 +373,34 @@ Design notes
   loads again, degenerated as in 9.2, which holds the load current and the
   output level constant (0.34 dB nominal at tt, schematic).
 
+10 Serrodyne spectrum
+---------------------
+
+10.1 Worst tone 30 MHz below the carrier
+  The landed design's worst tone lay at -30 MHz for a +10 MHz shift (the
+  k = -3 tone), 32.5 dB under the shifted tone at tt. It sits 40 MHz from
+  the wanted tone, so its error repeats each quadrant, and its partner at
+  k = +5 is smaller, so it is part AM and part PM. After the quad-driver
+  fix (7.3) and the changes of 9 and 11 the k = -3 tone reads -34.95 dBc
+  and stays the worst, with k = +5 at -43.1 dBc, the image at -51.2 dBc
+  and the carrier at -49.0 dBc (serrodyne bench at tt, drawn section).
+  The bench now prints a figure that bounds each contributor:
+
+  - the nine-point law's residual, 0.67 degrees at the codes between its
+    points, from a 17-point law run (law_residual_deg);
+  - the gain and phase steps across the four handovers of the period,
+    0.57 dB and 1.9 degrees at most (handover_gain_db, handover_phase_deg).
+    They include the difference of gain between the two paths at the two
+    ends of their tune ranges, where they hand over;
+  - the quad settling, 2 ns after each logic edge, in the states bench
+    (quad_level_error_mv).
+
+  The gain of a path over its range (gain_flat) repeats each quadrant as
+  well. A residual phase error of 0.67 degrees alone would give a tone near
+  -45 dBc, so the handover steps and the path's AM over its range are the
+  larger part. The error-and-noise model is to split the tone between them
+  from the same figures.
+
 11 Layout of the all-pass section
 ---------------------------------
 
@@ -380,3 +428,15 @@ Design notes
   The outputs of the drawn section carry 29.6 fF (out_p) and 32.7 fF
   (out_n). The imbalance was left as it is: its effect is inside the
   tune_range and gain_flat figures of the extracted section.
+
+11.4 Gain of the drawn section
+  The extraction puts about 30 fF of wiring on each section output, where
+  the schematic estimated 12 fF, and 36 fF on each emitter node against
+  14 fF. With 436 ohm loads the output pole already lay below 7.5 GHz, so
+  the gain follows that capacitance. From rf_in to rf_out the macro reads
+  -22.7 dB with the drawn section against -16.8 dB with the schematic
+  section (AC at 7.5 GHz from the operating point of each gain_flat state
+  at tt, mean of the sixteen, scratch runs). The tune range and the gain
+  flatness hold (tune_range and gain_flat at tt). The loss lowers the
+  output level, which stays on the list of open items. Shorter output
+  wiring and lower loads are the next step.

@@ -2,7 +2,7 @@
 # make_steps.py  writes the static-state step sources of the benches
 # ============================================================================
 # Run from benches/lib: python3 make_steps.py. It writes steps16.sp and
-# steps8.sp, which gain_flat.sp and supply_step.sp include.
+# steps_supply.sp, which gain_flat.sp and supply_step.sp include.
 
 SETTLE = 2.5e-9
 STEP = 2.5e-9
@@ -22,8 +22,7 @@ def pwl(name, plus, minus, values, edge, scale="", offset=""):
     return f"{name} {plus} {minus} pwl({text})\n"
 
 
-def write(name, codes):
-    states = [(quadrant, code) for quadrant in QUADRANTS for code in codes]
+def write(name, states):
     select = [q[0] for q, _ in states]
     invert_a = [q[1] for q, _ in states]
     invert_b = [q[2] for q, _ in states]
@@ -43,6 +42,25 @@ def write(name, codes):
 FLAT_CODES = [-0.18, -0.06, 0.06, 0.18]
 SUPPLY_CODES = [-0.12, 0.12]
 
+# Supply step: the eight states follow the last one held from the operating
+# point, once at each supply.
+SUPPLY_MEASURED = range(1, 9)
+
+# Flatness: the sixteen states follow the last one held from the operating
+# point, so the first state also starts from a switch.
+FLAT_MEASURED = range(1, 17)
+
+
+def flat_states():
+    sixteen = [(quadrant, code) for quadrant in QUADRANTS for code in FLAT_CODES]
+    return [sixteen[-1]] + sixteen
+
+
+def supply_states():
+    eight = [(quadrant, code) for quadrant in QUADRANTS for code in SUPPLY_CODES]
+    return [eight[-1]] + eight
+
+
 if __name__ == "__main__":
-    write("steps16.sp", FLAT_CODES)
-    write("steps8.sp", SUPPLY_CODES)
+    write("steps16.sp", flat_states())
+    write("steps_supply.sp", supply_states())

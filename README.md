@@ -6,15 +6,17 @@ COMET-SHIFT is a serrodyne frequency-offset macro for IHP SG13G2. It moves a 7 t
 
 The macro is an interleaved two-path all-pass phase shifter (Sawtooth phase shifter paper, Section II). An RC polyphase filter makes the I and Q signals. Each path is two first-order gm-C all-pass sections on npn13G2 cascodes, and the two differential pairs of a section have a gain ratio of 2:1. A Cbe compensation pair in each section keeps the emitter-node capacitance fixed as the tune moves (Sawtooth phase shifter paper, Section III).
 
-A Gilbert quad in the first section of each path inverts that path. A slow soft-switching combiner hands the output from one path to the other while both show the same phase. The tune currents are made by degenerated bipolar V-to-I converters. A 1.2 V SystemVerilog sequencer steps the switch states through sg13_hv level shifters, and three slew-limited quad drivers give the quads their soft edges.
+A Gilbert quad in the first section of each path inverts that path. A slow soft-switching combiner hands the output from one path to the other while both show the same phase. Every stage after the polyphase filter is AC-coupled, so no offset passes from one stage into the next. The tune currents are made by degenerated bipolar V-to-I converters. A 1.2 V SystemVerilog sequencer steps the switch states through sg13_hv level shifters, and three quad drivers give the quads their soft edges.
+
+One all-pass section is drawn (layout/apf_section.py, picture in doc/apf_section_layout.png): its pairs form a common-centroid row of unit devices, its big quad is an array of sixteen units around the two emitter nodes, and its compensation devices, C0 halves and tails are placed symmetrically about the centre line. Every transistor bench simulates that extracted section in all four places.
 
 The block diagram below shows the signal path and the control.
 
 ```
             +--------+    +----------+    +----+    +----------+    +----+    +-----------+
-rf_in --AC--|  ppf   |-I--| section  |----| ef |----| section  |----| ef |----|           |
+rf_in --AC--|  ppf   |-I--| section  |----| ef |-AC-| section  |----| ef |-AC-|           |
             | 2-stage|    | (inv_a)  |    +----+    | (static) |    +----+    | combiner  |-- rf_out
-            |  RC    |-Q--| section  |----| ef |----| section  |----| ef |----| (sel_b)   |
+            |  RC    |-Q--| section  |----| ef |-AC-| section  |----| ef |-AC-| (sel_b)   |
             +--------+    | (inv_b)  |    +----+    | (static) |    +----+    +-----------+
                           +----------+              +----------+
                  vtune_a --> vtoi x2 (path A)   vtune_b --> vtoi x2 (path B)
@@ -57,9 +59,11 @@ The leaf blocks of the macro are listed in the table below.
 | design/combiner.sp    | Soft-switching output combiner                              |
 | design/bias.sp        | Reference mirrors, cascode line, quad and input levels      |
 | design/level_shift.sp | 1.2 V to VCC cross-coupled level shifter                    |
-| design/quad_driver.sp | Slew-limited quad control driver                            |
+| design/quad_driver.sp | Single-pole quad control driver                             |
 | design/test_mux.sp    | Replica multiplexer for production test                     |
+| design/coupling.sp    | Interstage AC coupling to the pair input level              |
 | logic/sequencer.sv    | Octant counter and test-mode stepper                        |
+| layout/apf_section.py | Layout of the all-pass section (klayout.db script)          |
 
 The upper levels design/path.sp and design/comet_shift.sp contain these blocks and are included by the testbenches.
 
@@ -81,7 +85,7 @@ The ports of the macro are given in the table below.
 
 ## 5 Verification
 
-The benches are plain ngspice decks in benches/ (power, tune_range, gain_flat, supply_step and pair_ratio) and two Python command benches (serrodyne and states) that write their own decks. All of them power the macro up in transient, because the operating point does not converge with the HBT self-heating models (see the design notes, Section 1.1).
+The benches are plain ngspice decks in benches/ (power, tune_range, gain_flat, supply_step and pair_ratio) and two Python command benches (serrodyne and states) that write their own decks. Every transient starts from the operating point with DC supplies, and every bench fails when its log shows that ngspice fell back to a transient operating point (design notes, Sections 1.3 and 1.5).
 
 The benches run at the corners in the table below.
 
@@ -91,7 +95,9 @@ The benches run at the corners in the table below.
 | slow_cold | ss      | 3.0 V | 1.08 V | -20 C       | wcs                                |
 | fast_hot  | ff      | 3.6 V | 1.32 V | 85 C        | bcs                                |
 
-The serrodyne bench measures the phase law of both paths in a short stepped run and builds the compressed 256-step staircase from it. It then runs one full 100 ns sawtooth period for a +10 MHz offset, with the sequencer co-simulated in Icarus through the d_cosim model of ngspice. The tone margin is taken by a DFT over exactly one period.
+The crossed corners (slow and cold at 3.6 V, fast and hot at 3.0 V, passives against transistors) are a sweep outside CI, `make crossed`, whose results stand in the design notes.
+
+The serrodyne bench measures the phase law of both paths in a short stepped run at 17 codes and builds the compressed 256-step staircase from the nine-point law. It then runs one full 100 ns sawtooth period for a +10 MHz offset, with the sequencer co-simulated in Icarus through the d_cosim model of ngspice. The tone margin is taken by a DFT over exactly one period.
 
 The measurement code is the Python package cometshift, which is tested with pytest.
 
@@ -102,6 +108,7 @@ The project needs the following tools:
 - signoff (the project's sign-off tool, installed on the machine)
 - ngspice 45
 - Icarus Verilog
+- KLayout with its Python module ($PYTHON_EXE), Magic and Netgen
 - the IHP SG13G2 PDK under $PDK_ROOT
 - Python 3 with numpy, scipy and pytest
 
