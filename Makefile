@@ -19,9 +19,9 @@ $(VVP): logic/sequencer.sv
 	iverilog -g2012 -o $@ $<
 
 # ---------------------------------------------------------------- generated bench sources
-steps: benches/lib/steps16.sp benches/lib/steps8.sp
+steps: benches/lib/steps16.sp benches/lib/steps_supply.sp
 
-benches/lib/steps16.sp benches/lib/steps8.sp: benches/lib/make_steps.py
+benches/lib/steps16.sp benches/lib/steps_supply.sp: benches/lib/make_steps.py
 	cd benches/lib && $(PYTHON) make_steps.py
 
 # ---------------------------------------------------------------- layout
