@@ -105,8 +105,15 @@ Design notes
 1.6 History of the static states
   The first state of the gain_flat and supply_step sequences was read from
   the operating point, and every other state after a switch of the tune
-  and the quads. Fix: each sequence starts from its last state, held from
-  the operating point, and every measured state follows a switch.
+  and the quads. The states also inverted a path and selected it at the
+  same switch, which the sequencer never does: it inverts the idle path
+  in the middle of the idle quadrant. At slow_cold the one state in which
+  path B was inverted back and selected at once read a 0.70 degree supply
+  step, where every other state read 0.25 to 0.31 degrees (supply_step at
+  slow_cold). Fix: both sequences follow the octant table of the sequencer,
+  the idle path changing its inversion half a quadrant before it is
+  selected, and each sequence starts from its last state, held from the
+  operating point, so every measured state follows a switch.
 
 2 Bias
 ------

@@ -12,6 +12,18 @@ LOGIC_EDGE = 0.1e-9
 # Quadrants in turn: path A, path B inverted, path A inverted, path B
 QUADRANTS = [(0, 0, 0), (1, 0, 1), (0, 1, 1), (1, 0, 0)]
 
+# The sequencer's octant table (sel_b, inv_a, inv_b). The idle path changes
+# its inversion in the middle of its idle quadrant, as in operation, and so
+# has half a quadrant to settle before it is selected.
+OCTANTS = [(0, 0, 0), (0, 0, 1), (1, 0, 1), (1, 1, 1), (0, 1, 1), (0, 1, 0), (1, 1, 0), (1, 0, 0)]
+
+
+def octant_states(codes):
+    """(sel_b, inv_a, inv_b) and tune code of each state, codes per quadrant in turn."""
+    half = len(codes) // 2
+    return [(OCTANTS[2 * quadrant + (index >= half)], code)
+            for quadrant in range(len(QUADRANTS)) for index, code in enumerate(codes)]
+
 
 def pwl(name, plus, minus, values, edge, scale="", offset=""):
     points = [(0.0, values[0])]
@@ -52,12 +64,12 @@ FLAT_MEASURED = range(1, 17)
 
 
 def flat_states():
-    sixteen = [(quadrant, code) for quadrant in QUADRANTS for code in FLAT_CODES]
+    sixteen = octant_states(FLAT_CODES)
     return [sixteen[-1]] + sixteen
 
 
 def supply_states():
-    eight = [(quadrant, code) for quadrant in QUADRANTS for code in SUPPLY_CODES]
+    eight = octant_states(SUPPLY_CODES)
     return [eight[-1]] + eight
 
 
