@@ -24,6 +24,10 @@ CODE = 0.12
 QUAD_LINES = {"inv_a": "inva", "inv_b": "invb", "sel_b": "selb"}
 LEVEL_DELAY = 2e-9
 
+# Trapezoidal integration at 8 ps, as in the serrodyne bench: within 0.02 deg
+# and 0.01 mV of gear at 4 ps on this bench, with a third of the steps.
+TRAPEZOIDAL = ".option method=trap reltol=1e-3\n"
+
 # Octant table of the sequencer: sel_b, inv_a, inv_b
 TABLE = [(0, 0, 0), (0, 0, 1), (1, 0, 1), (1, 1, 1), (0, 1, 1), (0, 1, 0), (1, 1, 0), (1, 0, 0)]
 
@@ -142,7 +146,7 @@ def main():
     codes = tune_codes()
     stop = FIRST_EDGE + 8 * CLOCK
     deck = macro.deck_head("states", run)
-    deck += f".param arf=0.894 frf={CARRIER}\n" + macro.sequencer(run)
+    deck += f".param arf=0.894 frf={CARRIER}\n" + TRAPEZOIDAL + macro.sequencer(run)
     deck += "xseq clk rst_n test down inv_a inv_b sel_b test_en mux_sel0 mux_sel1 vdig 0 sequencer_io\n"
     # One clock edge falls inside reset: the co-simulated RTL ignores every
     # edge after the first when its clock starts after reset is released.
@@ -164,7 +168,7 @@ def main():
         measures.append(f"let vce{index} = v({collector}) - {emitter_voltage}\n"
                         f"meas tran vcemax{index} max vce{index} from=0 to={stop:.4e}")
     deck += ".control\nset wr_singlescale\nset wr_vecnames\n"
-    deck += f"tran 1p {stop:.4e} 0 4p\nrusage all\n"
+    deck += f"tran 1p {stop:.4e} 0 8p\nrusage all\n"
     deck += "let vin = v(rf_in_p) - v(rf_in_n)\nlet vout = v(rf_out_p) - v(rf_out_n)\n"
     deck += "let vsel = v(xdut.selb_p) - v(xdut.selb_n)\n"
     for logic, line in QUAD_LINES.items():

@@ -85,7 +85,7 @@ xc2ac e2a e2c cap_cmim w=18.3u l=18.3u
 xc2bd e2b e2d cap_cmim w=18.3u l=18.3u
 
 * ---------------------------------------------------------------- loads
-* 436 ohm at about 0.79 mA a side at every tune state
+* 436 ohm at 0.82 mA a side at every tune state: VCC - 0.36 V at tt
 xrl1 vcc out_p gnd rppd w=2u l=3.1u
 xrl2 vcc out_n gnd rppd w=2u l=3.1u
 

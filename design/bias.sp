@@ -79,8 +79,9 @@ xcq1 vcc vq cap_cmim w=14u l=14u
 xcq2 vcc vql cap_cmim w=14u l=14u
 
 * ---------------------------------------------------------------- pair input level
-* A section output level (0.32 V below VCC) and one follower VBE give the
-* first section's input level for the polyphase filter's bias resistors.
+* A section output level (0.36 V below VCC) and one follower VBE give the
+* pair input level, VCC - 1.16 V at tt, for the polyphase filter's bias
+* resistors and the coupling resistors of every later stage.
 * vpin carries a few pF of the filter, and at power-up it comes down from
 * VCC - VBE on the sink alone, so the sink runs at 0.6 mA and xqv1 at the
 * followers' density. At 0.3 mA vpin was still 25 mV high at 16 ns at

@@ -88,6 +88,18 @@ Design notes
 
   The worst tone stayed at -30 MHz in every run.
 
+  The first whole sign-off run after the layout took 2224 s on a clean
+  clone, over the 30 minutes that CI aims at: each of eight runs on eight
+  cores went 2.5 to 3 times slower than alone, and the 13 gain_flat runs
+  alone took 5,600 s of CPU. gain_flat, supply_step and states now use the
+  trapezoidal rule at 8 ps and reltol 1e-3 too. At tt the flatness moved
+  from 0.2733 to 0.2742 dB with half the time points (5,438 against
+  10,832), the supply step from 0.3115 to 0.3116 degrees with 0.06651 dB
+  in both, and the states bench by at most 0.02 degrees, 0 V of VCE and
+  0.01 mV of quad level error. A 150 ns tester clock in pair_ratio, in
+  place of 250 ns, read the first state 1.7 % low, because the sense
+  mirror had not settled from off, and was not taken.
+
 1.5 Operating points that fell back
   With the drawn section, the operating point at slow_cold fell back to a
   transient one twice: once after the supply step's reset at 3.1 V, and
