@@ -330,6 +330,16 @@ Design notes
   fast_hot      0.51 to 0.59        0.4
   ============  ==================  ===================
 
+7.4 Quad level 2 ns after the logic edge
+  The states bench reads the quad control swing 2 ns after each register
+  edge against its settled level: 4.7, 15.8 and 69 mV at fast_hot, tt and
+  slow_cold (sign-off run, states bench). The driver alone settles within
+  0.4 to 4.3 mV 2 ns after the level shifter's edge (block bench, 7.3), so
+  at slow_cold most of the 2 ns goes to the level shifter at 1.08 V, where
+  sel_b crosses 1.13 ns after the clock against 0.80 ns at fast_hot. The
+  shifter is not changed here: an inversion has an octant to settle, and
+  the handover edge is read by the serrodyne bench.
+
 8 Bias follower
 ---------------
 

@@ -174,8 +174,10 @@ were found. The following table gives each with its fix and cover.
      - serious
      - Line diodes cascoded by the cascode line, a triple-stacked reference,
        the cascode line raised (design notes 2.5). The lines now move
-       0.06 to 0.11 %. The rows still miss (SUPPLY_FIGS); the rest lies in
-       HBT substrate capacitance and the follower tails (design notes 2.6).
+       0.06 to 0.11 %. supply_phase now holds at 0.27 to 0.35 degrees;
+       supply_gain still misses at 0.067 to 0.068 dB, and the rest lies
+       in HBT substrate capacitance and the follower tails (design notes
+       2.6).
      - supply_phase and supply_gain at every corner.
    * - 18
      - The quad control lines overshot to a 0.48 V swing against 0.25 V and
@@ -184,7 +186,10 @@ were found. The following table gives each with its fix and cover.
      - No feed-forward caps; the driver pair switches into line resistors
        with a cap across the lines, a single-pole edge (design notes 7.3).
      - states prints quad_level_error_mv, the swing error 2 ns after each
-       logic edge (QUAD_FIG).
+       logic edge: 4.7, 15.8 and 69 mV at fast_hot, tt and slow_cold. The
+       overshoot is gone, but at slow_cold the level shifter's delay at
+       1.08 V takes most of the 2 ns, so the few-mV aim is met at fast_hot
+       only (design notes 7.4).
    * - 19
      - The worst serrodyne tone lay at -30 MHz, an error that repeats each
        quadrant, 32.5 dB down.
@@ -203,14 +208,16 @@ were found. The following table gives each with its fix and cover.
        operating point and fails on a transient-op fallback; the serrodyne
        runs at trapezoidal 8 ps, 3.4 times faster with the margin within
        0.3 dB; the states bench runs 26 ns (design notes 1.3, 1.4).
-     - CI time printed by .ci/run (CI_TIME).
+     - CI time printed by .ci/run: 1706 s for the second clean-clone run
+       of this landing (design notes 1.4).
    * - 21
      - The polyphase filter's 30 ohm loads throw away about 20 dB of drive,
        and rf_out reached about 69 mV peak differential against 250 mV.
      - minor
      - Not fixed: the coupling and the Q2 degeneration cost 2.6 dB more.
        Stays in signoff/pending with the measured level.
-     - output_level in signoff/pending (OUT_LEVEL).
+     - output_level in signoff/pending; gain_flat prints out_mv, 20 to
+       48 mV peak differential over the corners with the drawn section.
    * - 22
      - Sizing comments gave values that the simulation did not show (load
        406 ohm against 436 ohm, output VCC - 0.32 V against VCC - 0.365 V).

@@ -26,25 +26,25 @@ rf_in --AC--|  ppf   |-I--| section  |----| ef |-AC-| section  |----| ef |-AC-| 
 
 ## 2 Results
 
-The table below gives the transistor-level figures against the limits of the specification. Each figure is the worst over the corners that the row names.
+The table below gives the transistor-level figures against the limits of the specification. Each figure is the worst over the corners that the row names. Every block is simulated as its transistor schematic, except the all-pass section, which is its extracted layout (capacitance only) in all four places.
 
-| Row                    | Limit                        | Figure   | Worst at                 | Met | Source    | Run                    |
-|------------------------|------------------------------|----------|--------------------------|-----|-----------|------------------------|
-| main_tone              | at least 20 dB               | 32.5 dB  | tt (the only corner)     | yes | schematic | signoff run            |
-| eight_states           | smallest advance above 0 deg | 25.4 deg | tt                       | yes | schematic | signoff run            |
-| eight_states_turn      | exactly 1 turn               | 1 turn   | every corner             | yes | schematic | signoff run            |
-| hbt_vce                | at most 1.5 V                | 1.39 V   | slow_cold                | yes | schematic | signoff run            |
-| path_range             | at least 100 deg             | 120.2 deg| slow_cold                | yes | schematic | signoff run            |
-| gain_flatness          | at most 0.6 dB               | 0.45 dB  | fast_hot                 | yes | schematic | signoff run            |
-| gain_flatness_mismatch | at most 0.6 dB               | 10.1 dB  | tt, fixed-seed sample 8  | no  | schematic | signoff run            |
-| supply_phase           | at most 0.5 deg              | 0.81 deg | slow_cold                | no  | schematic | signoff run            |
-| supply_gain            | at most 0.05 dB              | 0.104 dB | fast_hot                 | no  | schematic | signoff run            |
-| power                  | at most 65 mW                | 51.2 mW  | tt (the only corner)     | yes | schematic | signoff run            |
-| pair_ratio             | at most 0.5 %                | 0.23 %   | fast_hot                 | yes | schematic | signoff run            |
+| Row                    | Limit                        | Figure    | Worst at                | Met | Source                   |
+|------------------------|------------------------------|-----------|-------------------------|-----|--------------------------|
+| main_tone              | at least 20 dB               | 34.9 dB   | tt (the only corner)    | yes | extracted section        |
+| eight_states           | smallest advance above 0 deg | 21.8 deg  | fast_hot                | yes | extracted section        |
+| eight_states_turn      | exactly 1 turn               | 1 turn    | every corner            | yes | extracted section        |
+| hbt_vce                | at most 1.5 V                | 1.38 V    | slow_cold               | yes | extracted section        |
+| path_range             | at least 100 deg             | 125.6 deg | slow_cold               | yes | extracted section        |
+| gain_flatness          | at most 0.6 dB               | 0.36 dB   | fast_hot                | yes | extracted section        |
+| gain_flatness_mismatch | at most 0.6 dB               | GF_WORST  | GF_WHERE                | no  | extracted section        |
+| supply_phase           | at most 0.5 deg              | 0.35 deg  | fast_hot                | yes | extracted section        |
+| supply_gain            | at most 0.05 dB              | 0.068 dB  | fast_hot                | no  | extracted section        |
+| power                  | at most 65 mW                | 53.3 mW   | tt (the only corner)    | yes | extracted section        |
+| pair_ratio             | at most 0.5 %                | 0.18 %    | fast_hot                | yes | extracted section        |
 
-The figures come from one whole `signoff run signoff/comet_shift.toml` of this design on a clean clone through .ci/run (2026-12-20). They are transistor-level schematic simulations with estimated wire loads, because no block is drawn yet. The tone margin is the shifted tone at 7.51 GHz over the largest other tone at 7.5 GHz + k x 10 MHz within +/-500 MHz, from a DFT over one sawtooth period.
+The figures come from the whole `signoff run` of both configurations on a clean clone through .ci/run (second run of this landing, 1706 s), except gain_flatness_mismatch, which comes from `signoff sim signoff/comet_shift.toml gain_flat --corner tt` after its integration setting was changed (design notes 1.4). path_range is judged twice on the same extracted netlist, by signoff/comet_shift.toml and by signoff/apf_section.toml, which also holds the section's layout to zero DRC errors and an LVS match (area 9517 um2). The tone margin is the shifted tone at 7.51 GHz over the largest other tone at 7.5 GHz + k x 10 MHz within +/-500 MHz, from a DFT over one sawtooth period. Its worst tone is the k = -3 tone at -34.95 dBc (design notes 10.1).
 
-The three missed rows stand in signoff/pending with their causes, as do the rows of parts not built yet: the Python error-and-noise model (spur, model agreement), the sequencer's own bench and reset test, the OpenROAD flow of the sequencer and the drawn all-pass section. The sections are driven at about 45 mV peak differential to stay near their linear range, which leaves about 69 mV peak differential at rf_out (gain_flat bench at tt) against the plan's 250 mV. That shortfall is listed there too.
+The two missed rows stand in signoff/pending with their attempts and causes. gain_flatness_mismatch has three recorded attempts and is left open for now. The rows of parts not built yet stand there too: the Python error-and-noise model (spur, model agreement), the sequencer's own bench and reset test, and the OpenROAD flow of the sequencer. The output level is 20 to 48 mV peak differential at rf_out over the corners (gain_flat, out_mv), against the plan's 250 mV, and is listed there as well.
 
 ## 3 Blocks
 
@@ -129,4 +129,4 @@ The last line of a signoff run is its verdict, and only SIGNOFF PASS is signed o
 
 doc/design_review.rst holds the findings of the plan review and how each of them is covered.
 
-doc/design_notes.rst records the design failures met, each with its cause and fix, and the rate of the simulator.
+doc/design_notes.rst records the design failures met, each with its cause and fix, the rate of the simulator, and the crossed-corner sweep.
