@@ -469,3 +469,40 @@ Design notes
   flatness hold (tune_range and gain_flat at tt). The loss lowers the
   output level, which stays on the list of open items. Shorter output
   wiring and lower loads are the next step.
+
+12 Crossed corners
+------------------
+
+12.1 Sweep outside CI
+  `make crossed` runs the macro benches once at four corners beyond the
+  three of sign-off (sweeps/crossed.toml, drawn section in all four
+  places): slow and cold at the top supply (ss, -20 C, 3.6 V, wcs), fast
+  and hot at the bottom supply (ff, 85 C, 3.0 V, bcs), and the passives
+  against the transistors at 3.3 V and 27 C (ff transistors and bcs HBTs
+  with wcs rppd and cap_cmim, and the reverse). The table below gives the
+  run of this landing. Every operating point converged.
+
+  ============================  =========  =========  ============  ============
+  Figure                        cold_high  hot_low    fast_rc_slow  slow_rc_fast
+  ============================  =========  =========  ============  ============
+  tune range, deg               125.3      126.2      124.1         129.1
+  gain flatness, dB             0.32       0.39       0.34          0.30
+  supply step, deg              0.26       0.40       0.29          0.36
+  supply step, dB               0.057      0.080      0.060         0.075
+  smallest advance, deg         26.6       21.4       26.5          19.9
+  largest VCE, V                1.383      1.137      1.310         1.226
+  quad level error, mV          27.6       8.4        19.2          13.7
+  power, mW                     58.2       48.3       53.5          53.0
+  pair ratio error, %           0.103      0.139      0.095         0.126
+  output level, mV              50.3       19.5       54.8          20.5
+  ============================  =========  =========  ============  ============
+
+  Nothing stops working at a crossed corner. The supply step's gain misses
+  0.05 dB at every one of them, as at the three sign-off corners, and the
+  worst is fast and hot at 3.0 V (0.080 dB). The output level follows the
+  resistor corner: about 20 mV peak differential with bcs rppd, 48 to
+  55 mV with wcs rppd, and 34 mV at tt (gain_flat, out_mv). The
+  bias block and the quad driver were also run alone at these crossings
+  (scratch decks): their lines move at most 0.134 % for 100 mV, at fast and
+  hot at 3.0 V, and the driver settles within 4.7 mV 2 ns after the
+  shifter edge everywhere.

@@ -165,7 +165,8 @@ were found. The following table gives each with its fix and cover.
      - A 1 kohm emitter resistor on each Q2 half, bypassed across the halves
        at 7.5 GHz; AC coupling after every follower; big quads and combiner
        pairs as unit devices with their own draws (design notes 9.2 to
-       9.4). The row improved to GF_RANGE and stays open after three
+       9.4). The row improved to 0.35 to 1.40 dB over the ten samples
+       on the drawn section, four over the limit, and stays open after three
        attempts.
      - gain_flatness_mismatch, ten samples at tt.
    * - 17

@@ -36,7 +36,7 @@ The table below gives the transistor-level figures against the limits of the spe
 | hbt_vce                | at most 1.5 V                | 1.38 V    | slow_cold               | yes | extracted section        |
 | path_range             | at least 100 deg             | 125.6 deg | slow_cold               | yes | extracted section        |
 | gain_flatness          | at most 0.6 dB               | 0.36 dB   | fast_hot                | yes | extracted section        |
-| gain_flatness_mismatch | at most 0.6 dB               | GF_WORST  | GF_WHERE                | no  | extracted section        |
+| gain_flatness_mismatch | at most 0.6 dB               | 1.40 dB   | tt, fixed-seed sample 4 | no  | extracted section        |
 | supply_phase           | at most 0.5 deg              | 0.35 deg  | fast_hot                | yes | extracted section        |
 | supply_gain            | at most 0.05 dB              | 0.068 dB  | fast_hot                | no  | extracted section        |
 | power                  | at most 65 mW                | 53.3 mW   | tt (the only corner)    | yes | extracted section        |
