@@ -96,7 +96,12 @@ Design notes
   from 0.2733 to 0.2742 dB with half the time points (5,438 against
   10,832), the supply step from 0.3115 to 0.3116 degrees with 0.06651 dB
   in both, and the states bench by at most 0.02 degrees, 0 V of VCE and
-  0.01 mV of quad level error. A 150 ns tester clock in pair_ratio, in
+  0.01 mV of quad level error. With reltol 1e-3 one mismatch sample of
+  gain_flat lost its operating point, so gain_flat keeps reltol 1e-4 at
+  8 ps (nominal 0.291 dB at tt against 0.273 dB with gear at 4 ps), and
+  pair_ratio, whose RF input is quiet, steps at 200 ps with the same ratio
+  to six digits. The final clean-clone run took 1701 s. A 150 ns tester
+  clock in pair_ratio, in
   place of 250 ns, read the first state 1.7 % low, because the sense
   mirror had not settled from off, and was not taken.
 

@@ -209,7 +209,7 @@ were found. The following table gives each with its fix and cover.
        operating point and fails on a transient-op fallback; the serrodyne
        runs at trapezoidal 8 ps, 3.4 times faster with the margin within
        0.3 dB; the states bench runs 26 ns (design notes 1.3, 1.4).
-     - CI time printed by .ci/run: 1706 s for the second clean-clone run
+     - CI time printed by .ci/run: 1701 s for the final clean-clone run
        of this landing (design notes 1.4).
    * - 21
      - The polyphase filter's 30 ohm loads throw away about 20 dB of drive,
@@ -217,8 +217,8 @@ were found. The following table gives each with its fix and cover.
      - minor
      - Not fixed: the coupling and the Q2 degeneration cost 2.6 dB more.
        Stays in signoff/pending with the measured level.
-     - output_level in signoff/pending; gain_flat prints out_mv, 20 to
-       48 mV peak differential over the corners with the drawn section.
+     - output_level in signoff/pending; gain_flat prints out_mv, 20.5 to
+       48.5 mV peak differential over the corners with the drawn section.
    * - 22
      - Sizing comments gave values that the simulation did not show (load
        406 ohm against 436 ohm, output VCC - 0.32 V against VCC - 0.365 V).

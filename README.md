@@ -35,16 +35,16 @@ The table below gives the transistor-level figures against the limits of the spe
 | eight_states_turn      | exactly 1 turn               | 1 turn    | every corner            | yes | extracted section        |
 | hbt_vce                | at most 1.5 V                | 1.38 V    | slow_cold               | yes | extracted section        |
 | path_range             | at least 100 deg             | 125.6 deg | slow_cold               | yes | extracted section        |
-| gain_flatness          | at most 0.6 dB               | 0.36 dB   | fast_hot                | yes | extracted section        |
+| gain_flatness          | at most 0.6 dB               | 0.37 dB   | fast_hot                | yes | extracted section        |
 | gain_flatness_mismatch | at most 0.6 dB               | 1.40 dB   | tt, fixed-seed sample 4 | no  | extracted section        |
 | supply_phase           | at most 0.5 deg              | 0.35 deg  | fast_hot                | yes | extracted section        |
 | supply_gain            | at most 0.05 dB              | 0.068 dB  | fast_hot                | no  | extracted section        |
 | power                  | at most 65 mW                | 53.3 mW   | tt (the only corner)    | yes | extracted section        |
 | pair_ratio             | at most 0.5 %                | 0.18 %    | fast_hot                | yes | extracted section        |
 
-The figures come from the whole `signoff run` of both configurations on a clean clone through .ci/run (second run of this landing, 1706 s), except gain_flatness_mismatch, which comes from `signoff sim signoff/comet_shift.toml gain_flat --corner tt` after its integration setting was changed (design notes 1.4). path_range is judged twice on the same extracted netlist, by signoff/comet_shift.toml and by signoff/apf_section.toml, which also holds the section's layout to zero DRC errors and an LVS match (area 9517 um2). The tone margin is the shifted tone at 7.51 GHz over the largest other tone at 7.5 GHz + k x 10 MHz within +/-500 MHz, from a DFT over one sawtooth period. Its worst tone is the k = -3 tone at -34.95 dBc (design notes 10.1).
+The figures come from the whole `signoff run` of both configurations on a clean clone of commit 7d48a84 through .ci/run (final run of this landing, 1701 s). Over the ten mismatch samples the gain flatness reads 0.35 to 1.40 dB, six of them within the limit. path_range is judged twice on the same extracted netlist, by signoff/comet_shift.toml and by signoff/apf_section.toml, which also holds the section's layout to zero DRC errors and an LVS match (area 9517 um2). The tone margin is the shifted tone at 7.51 GHz over the largest other tone at 7.5 GHz + k x 10 MHz within +/-500 MHz, from a DFT over one sawtooth period. Its worst tone is the k = -3 tone at -34.95 dBc (design notes 10.1).
 
-The two missed rows stand in signoff/pending with their attempts and causes. gain_flatness_mismatch has three recorded attempts and is left open for now. The rows of parts not built yet stand there too: the Python error-and-noise model (spur, model agreement), the sequencer's own bench and reset test, and the OpenROAD flow of the sequencer. The output level is 20 to 48 mV peak differential at rf_out over the corners (gain_flat, out_mv), against the plan's 250 mV, and is listed there as well.
+The two missed rows stand in signoff/pending with their attempts and causes. gain_flatness_mismatch has three recorded attempts and is left open for now. The rows of parts not built yet stand there too: the Python error-and-noise model (spur, model agreement), the sequencer's own bench and reset test, and the OpenROAD flow of the sequencer. The output level is 20.5 to 48.5 mV peak differential at rf_out over the corners (gain_flat, out_mv), against the plan's 250 mV, and is listed there as well.
 
 ## 3 Blocks
 
