@@ -170,8 +170,9 @@ Design notes
   then the last to settle, because about 4 pF of cascode gates hung on a
   follower biased at 0.1 mA, and the quad-level string followed it. Fix:
   short cascodes on the pair tails, the follower at 0.4 mA and the string
-  at 450 uA. The output amplitude settles by 16 ns at tt, and every bench
-  settles for 17 ns before it measures.
+  at 450 uA. The output amplitude settled by 16 ns at tt, and every bench
+  then settled for 17 ns before it measured. The benches now start from
+  the operating point instead (1.3).
 
 2.5 Tail currents still following the supply
   With the cascoded PMOS mirrors, the supply_step bench still moved the
@@ -223,7 +224,11 @@ Design notes
   of the supply_step bench, measured from 16.1 to 16.9 ns, still reads the
   macro before it has settled. At slow_cold it read 0.72 degrees where the
   other states read 0.24 to 0.43, and 0.31 degrees when the states began
-  at 22 ns instead of 17 ns (scratch copy of the bench).
+  at 22 ns instead of 17 ns (scratch copy of the bench). These supply-step
+  figures, and those of 2.5, come from that power-up bench. The bench now
+  starts from the operating point and follows the octant table (1.3, 1.6),
+  and the final sign-off run reads 0.27 to 0.35 degrees and 0.067 to
+  0.068 dB with the drawn section.
 
 3 All-pass section
 ------------------
