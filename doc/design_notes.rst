@@ -461,7 +461,9 @@ Design notes
   their own names, and fails when the counts do not agree. Both
   configurations sign off that netlist through their extracted key, which
   signoff matches against the schematic and checks for at least half of
-  Magic's wiring capacitance.
+  Magic's wiring capacitance. Magic exits with a segmentation fault when
+  HOME is not set at all, so .ci/run sets HOME to a fresh folder when it
+  is empty or unset.
 
 11.3 Output capacitance
   The outputs of the drawn section carry 29.6 fF (out_p) and 32.7 fF
