@@ -14,9 +14,10 @@ rtbp vtac vtb_p 1k
 rtbn vtac vtb_n 1k
 
 * ---------------------------------------------------------------- tester
-* Test mode from reset, four 4 MHz tester clocks after one in reset: A big, A small, B big,
-* B small. The RF input is quiet, so the step can grow to 200 ps: the
-* ratio read the same to six digits as at 100 ps, with 44 % fewer steps.
+* Test mode from reset, four 4 MHz tester clocks after one in reset: A big,
+* A small, B big, B small. The RF input is quiet, so the step can grow to
+* 1 ns: the error read 0.10544 % at tt as at 200 ps, in 2733 steps against
+* 7554.
 xseq clk rst_n test down inv_a inv_b sel_b test_en mux_sel0 mux_sel1 vdig 0 sequencer_io
 vclk clk 0 pulse(0 {vdig} 2n 1n 1n {tclk/2} {tclk})
 vrst rst_n 0 pwl(0 0 5n 0 5.1n {vdig})
@@ -25,7 +26,7 @@ vdown down 0 0
 
 .save v(dc_test)
 .control
-tran 200p 1.26u 0 200p
+tran 1n 1.26u 0 1n
 rusage all
 meas tran a_big find v(dc_test) at=500n
 meas tran a_small find v(dc_test) at=750n
