@@ -8,7 +8,7 @@ VVP     := build/logic/sequencer.vvp
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all steps layout layout-png extract pytest signoff test crossed clean
+.PHONY: all steps layout layout-png extract logic-test pytest signoff test crossed clean
 
 all: $(VVP) steps
 
@@ -42,6 +42,14 @@ extract: layout
 	    design/apf_section.sp build/layout/apf_section_units.spice
 
 # ---------------------------------------------------------------- checks
+# The sequencer's Icarus benches on the RTL and its gates, as signoff runs them
+logic-test:
+	rm -rf build/logic/test
+	mkdir -p build/logic/test
+	SIGNOFF_DIR=build/logic/test $(PYTHON) benches/sequencer.py | tee build/logic/test/figures.txt
+	grep -qx "failures = 0" build/logic/test/figures.txt
+	grep -qx "unknown_outputs = 0" build/logic/test/figures.txt
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
