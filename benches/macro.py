@@ -10,7 +10,8 @@ from pathlib import Path
 import check_op
 
 ROOT = Path(__file__).resolve().parent.parent
-ERRORS = re.compile(r"(?im)^(?:error|.*\bfatal\b|.*timestep too small|.*no such vector).*$")
+ERRORS = re.compile(r"(?im)^(?:error|.*\bfatal\b|.*timestep too small|.*no such vector|.*simulation\(s\) aborted"
+                    r"|.*interrupted due to error|.*too many iterations without convergence).*$")
 
 
 # ============================================================================

@@ -518,3 +518,45 @@ Design notes
   (scratch decks): their lines move at most 0.134 % for 100 mV, at fast and
   hot at 3.0 V, and the driver settles within 4.7 mV 2 ns after the
   shifter edge everywhere.
+
+13 Sequencer
+------------
+
+13.1 Testbenches
+  The sequencer is checked in Icarus by two testbenches, each run on the
+  RTL and on a Yosys netlist on the kit's standard cells (benches/sequencer.py).
+  The self-checking testbench compares the five outputs with its own model
+  of the octant table a quarter period after each of about 2200 clock edges
+  (10995 checks). It covers counting up and down with wraps both ways,
+  direction changes in run mode, the four mux states of test mode, and
+  changes into and out of test mode, with a fixed-seed random walk after
+  the directed part. Any part of this coverage left unreached counts as a
+  failure. The reset test asserts rst_n at power-up with the clock
+  stopped, and from every octant in both directions and every mux state,
+  in both clock phases, held over two clock edges with the mode inputs
+  changed, and checks each output bit for a known reset value (486
+  checks). Synthesis merges octant[1] with sel_b, so the gate-level runs
+  compare ports only.
+
+13.2 Cases the testbenches were tried on
+  Scratch copies of the RTL with one slip each were run through the same
+  script, outside sign-off. A synchronous reset gave 40 reset failures and
+  6 unknown outputs, a mux_sel left out of the reset 24 failures and 6
+  unknowns, and three changes to the exit from test mode, the mux stepping
+  and the down count 985 to 1360 failures. The planted fault
+  inv_b_octant_shift (inv_b moved with the sel_b handover to path B) gives
+  588 failures. Removing the `& ~test` mask on sel_b is not caught, and
+  cannot be: in test mode the counter already holds octant 0, whose
+  outputs are all low, so the mask changes no output.
+
+13.3 Flow
+  The sequencer goes through the stock OpenROAD flow for IHP SG13G2 by one
+  configuration (flow/config.mk) and a per-corner timing script
+  (flow/corner_timing.tcl), run by benches/flow.py. The core had to be
+  55.7 x 56.7 um although the 39 cells take 704 um2: at 40.3 um wide or
+  37.8 um tall the stock power grid's top-metal straps do not fit
+  (PDN-0185). The flow repairs both corners at once, and the check then
+  reads 6_final.odb with one corner's Liberty per OpenROAD session and the
+  nominal extraction scaled by 1.11 (slow) and 0.89 (fast). The worst slack
+  at both corners is hold, so the port budgets count from the mean clock
+  arrival at the registers once the tree is built.

@@ -1,0 +1,435 @@
+# ============================================================================
+# model.py  error-and-noise model from block runs at one corner
+# ============================================================================
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import macro
+sys.path.insert(0, str(macro.ROOT))
+from cometshift.measure import read_waveforms, tone_levels, tone_phasor, wrap_degrees
+from cometshift.model import (EFFECTS, Calibration, Macro, PathModel, Rest, emitter_resistance, fit_node_current,
+                              envelope_spectrum, fit_section, fit_slow_settling, node_current,
+                              noise_floor_dbc, output_law, path_law, serrodyne_period, thermal_voltage,
+                              worst_spur)
+
+CARRIER = 7.5e9
+OMEGA = 2 * np.pi * CARRIER
+
+# Fit codes, which are also the production test's calibration codes, and
+# the codes between them for the separate path sweep
+FIT_CODES = np.linspace(-0.3, 0.3, 9)
+CHECK_CODES = 0.5 * (FIT_CODES[1:] + FIT_CODES[:-1])
+
+# Stepped runs
+LAW_START = 0.5e-9
+STEP = 1.8e-9
+EDGE = 1e-9
+WINDOW_CYCLES = 4
+LOGIC_EDGE = 0.1e-9
+
+# Route states: octants 1, 2, 5 and 6 select A straight, B inverted, A
+# inverted and B straight. Octant 3 comes between, so each path inverts
+# while idle, as in operation, and has a state to settle.
+ROUTE_OCTANTS = [1, 2, 3, 5, 6]
+OCTANTS = [(0, 0, 0), (0, 0, 1), (1, 0, 1), (1, 1, 1), (0, 1, 1), (0, 1, 0), (1, 1, 0), (1, 0, 0)]
+ROUTE_START = 0.2e-9
+ROUTE_STEP = 2.5e-9
+ROUTE_CYCLES = 6
+# The first fit code follows a 0.3 V step from code 0 and is held one
+# octant at 10 MHz; the path is read through the step's slow tail.
+FIRST_HOLD = 12.5e-9
+SETTLE_TIMES = np.array([1.5, 2.0, 2.5, 3.0, 3.5, 4.5, 5.5, 7.0, 8.5, 10.0, 11.5]) * 1e-9
+
+# Emitter resistance of an emitter node: four Nx = 2 quad units conduct, each
+# 7.13 ohm x 4 / Nx in the kit's card, scaled by the corner's vbic_re
+QUAD_RE = 7.13 * 4 / 2
+QUAD_UNITS = 4
+HBT_CORNERS = re.compile(r"cornerHBT\.lib\s+(\w+)")
+
+# Serrodyne model
+OFFSETS = [5.5e3, 55e3, 550e3, 2.5e6, 5e6, 10e6]
+STAIRCASE = 256
+HANDOVER = 1e-9
+INPUT_LEVELS_DBM = [-3, 0, 3]
+NOISE = re.compile(r"(?m)^onoise_spectrum\s*=\s*(\S+)")
+
+# Trapezoidal at 8 ps, as the serrodyne bench
+MAX_STEP = 8e-12
+OPTIONS = ".option method=trap reltol=1e-3\n"
+
+TUNE_WIRING = """vtac vtac vcc -1.0
+rtap td_p vta_p 1k
+rtan td_n vta_n 1k
+rtbp td_p vtb_p 1k
+rtbn td_n vtb_n 1k
+vten ten_s 0 0
+rinva inva_s inv_a 300
+rinvb invb_s inv_b 300
+rselb selb_s sel_b 300
+rten  ten_s test_en 300
+rms0  ten_s mux_sel0 300
+rms1  ten_s mux_sel1 300
+"""
+
+
+# ============================================================================
+# Probes
+# ============================================================================
+
+def quad_current(path, section):
+    """Sum of the big-quad units on one emitter node: that node's current."""
+    units = [f"xq1{half}{unit}" for half in "ab" for unit in range(1, 5)]
+    return " + ".join(f"@q.xdut.xp{path}.xs{section}.{unit}.qnpn13g2[ic]" for unit in units)
+
+
+def differential(name, plus, minus):
+    return f"let {name} = v({plus}) - v({minus})\n"
+
+
+# ============================================================================
+# Decks
+# ============================================================================
+
+def stepped_sources(times, codes, logic):
+    """Tune and logic sources over (time, code) and (time, state) points."""
+    text = macro.pwl("vtdp", "td_p", "vtac", times, np.array(codes) / 2)
+    text += macro.pwl("vtdn", "td_n", "vtac", times, -np.array(codes) / 2)
+    logic_times, states = logic
+    for column, name, node in ((0, "vselb", "selb_s"), (1, "vinva", "inva_s"), (2, "vinvb", "invb_s")):
+        text += macro.pwl(name, node, "0", logic_times, [state[column] * 1.0 for state in states]).replace(
+            "pwl(", "pwl(").rstrip("\n") + "\n"
+    return text
+
+
+def sweep(codes, start, first_hold, previous):
+    """Tune points of a stepped sweep and the start of each code's window.
+
+    Each code is reached over EDGE and read in the last whole cycles before
+    the next edge. The first is held for first_hold, which lets the thermal
+    state follow a large step from the previous code.
+    """
+    times, values, windows = [0.0], [previous if start > 0 else codes[0]], []
+    length = WINDOW_CYCLES / CARRIER
+    end = start
+    for index, code in enumerate(codes):
+        if index or start > 0:
+            times += [end, end + EDGE]
+            values += [values[-1], code]
+        end += first_hold if index == 0 else STEP
+        windows.append(end - length - 0.05e-9)
+    times.append(end)
+    values.append(codes[-1])
+    return times, values, windows, end
+
+
+def fit_deck(run):
+    """The four route states at code 0 from the operating point, then sections and V-to-I at the fit codes."""
+    vdig = run["vdig"]
+    law_start = ROUTE_START + len(ROUTE_OCTANTS) * ROUTE_STEP
+    times, codes, windows, stop = sweep(FIT_CODES, law_start, FIRST_HOLD, 0.0)
+
+    logic_times, states = [0.0], [(0, 0, 0)]
+    for index, octant in enumerate(ROUTE_OCTANTS + [0]):
+        edge = ROUTE_START + index * ROUTE_STEP
+        logic_times += [edge, edge + LOGIC_EDGE]
+        states += [states[-1], OCTANTS[octant]]
+    logic_times.append(stop)
+    states.append(states[-1])
+    states = [tuple(value * vdig for value in state) for state in states]
+    route_windows = [ROUTE_START + (index + 1) * ROUTE_STEP - ROUTE_CYCLES / CARRIER - 0.1e-9
+                     for index in range(len(ROUTE_OCTANTS))]
+
+    deck = macro.deck_head("model fit run", run)
+    deck += f".param arf=0.894 frf={CARRIER}\n" + OPTIONS + TUNE_WIRING
+    deck += stepped_sources(times, codes, (logic_times, states))
+    nodes = ["rf_in_p", "rf_in_n", "rf_out_p", "rf_out_n", "xdut.i_p", "xdut.i_n", "xdut.q_p", "xdut.q_n"]
+    for path in "ab":
+        nodes += [f"xdut.xp{path}.{node}{side}" for node in ("s1_", "k1_", "s2_") for side in "pn"]
+        nodes += [f"xdut.{path}_p", f"xdut.{path}_n"]
+    probes = [quad_current(path, section) for path in "ab" for section in (1, 2)]
+    deck += ".save " + " ".join(f"v({node})" for node in nodes) + "\n"
+    deck += ".save " + " ".join(probe.replace(" + ", " ") for probe in probes) + "\n"
+    # Fifteen digits: at a tune edge the step can shrink below what ten
+    # digits of time can tell apart
+    deck += ".control\nset wr_singlescale\nset wr_vecnames\nset numdgt=15\n"
+    deck += f"tran 1p {stop:.5e} 0 {MAX_STEP:.3e}\nrusage all\n"
+    deck += differential("vin", "rf_in_p", "rf_in_n") + differential("vout", "rf_out_p", "rf_out_n")
+    deck += differential("via", "xdut.i_p", "xdut.i_n") + differential("vib", "xdut.q_p", "xdut.q_n")
+    names = ["vin", "vout", "via", "vib"]
+    for path in "ab":
+        for node in ("s1", "k1", "s2"):
+            deck += differential(f"{node}{path}", f"xdut.xp{path}.{node}_p", f"xdut.xp{path}.{node}_n")
+            names.append(f"{node}{path}")
+        deck += differential(f"o{path}", f"xdut.{path}_p", f"xdut.{path}_n")
+        names.append(f"o{path}")
+        for section in (1, 2):
+            deck += f"let n{section}{path} = {quad_current(path, section)}\n"
+            names.append(f"n{section}{path}")
+    deck += f"wrdata fit.txt {' '.join(names)}\n.endc\n.end\n"
+    return deck, names, (windows, route_windows, list(law_start + SETTLE_TIMES))
+
+
+def check_deck(run):
+    """The separate path sweep at the codes between the fit codes."""
+    times, codes, _, stop = sweep(CHECK_CODES, 0.0, LAW_START + STEP, CHECK_CODES[0])
+    deck = macro.deck_head("model path sweep", run)
+    deck += f".param arf=0.894 frf={CARRIER}\n" + OPTIONS + TUNE_WIRING
+    deck += stepped_sources(times, codes, ([0.0, stop], [(0, 0, 0), (0, 0, 0)]))
+    deck += ".save v(rf_in_p) v(rf_in_n) v(xdut.a_p) v(xdut.a_n) v(xdut.b_p) v(xdut.b_n)\n"
+    deck += ".control\nset wr_singlescale\nset wr_vecnames\nset numdgt=15\n"
+    deck += f"tran 1p {stop:.5e} 0 {MAX_STEP:.3e}\nrusage all\n"
+    deck += differential("vin", "rf_in_p", "rf_in_n")
+    deck += differential("oa", "xdut.a_p", "xdut.a_n") + differential("ob", "xdut.b_p", "xdut.b_n")
+    deck += "wrdata check.txt vin oa ob\n.endc\n.end\n"
+    return deck
+
+
+def noise_deck(run):
+    """Output noise at the carrier, and the tune path's bandwidth, from the operating point at code 0."""
+    deck = macro.deck_head("model noise and tune bandwidth", run)
+    deck += f".param arf=0.894 frf={CARRIER}\n" + TUNE_WIRING
+    deck += "vtdp td_p vtac dc 0 ac 0.5\nvtdn td_n vtac dc 0 ac 0.5 180\n"
+    deck += "vselb selb_s 0 0\nvinva inva_s 0 0\nvinvb invb_s 0 0\n"
+    # The injected current is read across the V-to-I's emitter resistor
+    deck += f""".control
+alter vrfp acmag=1
+noise v(rf_out_p, rf_out_n) vrfp lin 1 {CARRIER:.4e} {CARRIER:.4e}
+print onoise_spectrum
+ac dec 20 1e7 1e11
+let injected = xdut.xpa.xv1.eia - xdut.xpa.xv1.tail
+wrdata tune_ac.txt mag(injected)
+.endc
+.end
+"""
+    return deck
+
+
+def kit_re_scale(header):
+    """vbic_re of the HBT corner that the run's header loads."""
+    found = HBT_CORNERS.findall(Path(header).read_text())
+    if len(found) != 1:
+        raise SystemExit(f"{header}: {len(found)} HBT corners, not one")
+    library = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib"
+    section = re.search(rf"(?ims)^\.lib\s+{found[0]}\s*$(.*?)^\.endl", library.read_text())
+    value = section and re.search(r"(?im)^\.param\s+vbic_re\s*=\s*(\S+)", section[1])
+    if not value:
+        raise SystemExit(f"vbic_re not found in {library} section {found[0]}")
+    return float(value[1])
+
+
+# ============================================================================
+# Reading the runs
+# ============================================================================
+
+def phasors(time, waves, names, starts, cycles):
+    return {name: np.array([tone_phasor(time, waves[name], CARRIER, start, cycles) for start in starts])
+            for name in names}
+
+
+def window_means(time, signal, starts, length):
+    return np.array([signal[(time >= start) & (time <= start + length)].mean() for start in starts])
+
+
+def read_fit(run, names, windows):
+    time, waves = read_waveforms(run["folder"] / "fit.txt", names)
+    law_windows, route_windows, settle_windows = windows
+    voltages = [name for name in names if not name.startswith("n")]
+    law = phasors(time, waves, voltages, law_windows, WINDOW_CYCLES)
+    length = WINDOW_CYCLES / CARRIER
+    currents = {name: window_means(time, waves[name], law_windows, length)
+                for name in names if name.startswith("n")}
+    route = phasors(time, waves, ["vin", "vout", "oa", "ob"], route_windows, ROUTE_CYCLES)
+    settle = phasors(time, waves, ["vin", "oa", "ob"], settle_windows, WINDOW_CYCLES)
+    return law, currents, route, settle
+
+
+def read_noise(run, log):
+    found = NOISE.findall(log)
+    if len(found) != 1:
+        raise SystemExit(f"onoise_spectrum found {len(found)} times in the noise log, not once")
+    rows = [line.split() for line in (run["folder"] / "tune_ac.txt").read_text().splitlines() if line.strip()]
+    if len(rows) < 10 or any(len(row) != 2 for row in rows):
+        raise SystemExit("tune_ac.txt does not hold two columns of the AC sweep")
+    table = np.array(rows, dtype=float)
+    return float(found[0]), table[:, 0], table[:, 1]
+
+
+def tune_time_constant(frequencies, magnitude):
+    """Time constant of a first-order lag with the tune path's -3 dB frequency."""
+    reference = magnitude[0]
+    below = np.nonzero(magnitude < reference / np.sqrt(2))[0]
+    if below.size == 0:
+        raise SystemExit("the tune path shows no -3 dB frequency below 100 GHz")
+    index = below[0]
+    corner = np.interp(reference / np.sqrt(2), magnitude[index:index - 2:-1], frequencies[index:index - 2:-1])
+    return 1 / (2 * np.pi * corner), corner
+
+
+# ============================================================================
+# Model build
+# ============================================================================
+
+def build(law, currents, route, thermal, resistance):
+    paths, printed = {}, {"re_node_ohm": resistance}
+    for path, drive in (("a", "via"), ("b", "vib")):
+        vtoi, sections, fit_phase = [], [], []
+        for section, (into, out) in enumerate(((drive, "s1" + path), ("k1" + path, "s2" + path)), start=1):
+            measured = law[out] / law[into]
+            node = currents[f"n{section}{path}"]
+            vtoi.append(fit_node_current(FIT_CODES, node, thermal))
+            sections.append(fit_section(node, measured, thermal, resistance))
+            fitted = sections[-1]
+            printed[f"c_node_{path}{section}_ff"] = 1e15 * fitted.capacitance
+            printed[f"ratio_{path}{section}"] = fitted.ratio
+            printed[f"vtoi_tail_{path}{section}_ma"] = 1e3 * vtoi[-1][1]
+            printed[f"vtoi_offset_{path}{section}_mv"] = 1e3 * vtoi[-1][3]
+            printed[f"vtoi_floor_{path}{section}_ua"] = 1e6 * float(node_current(FIT_CODES[0], *vtoi[-1], thermal)[0] - vtoi[-1][0])
+            modelled = node_current(FIT_CODES, *vtoi[-1], thermal)
+            printed[f"vtoi_error_{path}{section}_ua"] = 1e6 * float(np.max(np.abs(modelled - node)))
+            error = fitted.response(node) / measured
+            printed[f"section_rms_{path}{section}_deg"] = float(np.sqrt(np.mean(np.angle(error, deg=True) ** 2)))
+        # Filter, followers and couplings: code-independent, from the same run
+        rest = (law[drive] / law["vin"]) * (law["k1" + path] / law["s1" + path]) * (law["o" + path] / law["s2" + path])
+        model = PathModel(vtoi, sections, Rest(FIT_CODES, rest), thermal)
+        measured_path = law["o" + path] / law["vin"]
+        error = wrap_degrees(np.angle(model.response(FIT_CODES) / measured_path, deg=True))
+        printed[f"fit_rms_{path}_deg"] = float(np.sqrt(np.mean(error ** 2)))
+        paths[path] = model
+
+    # Route states, in the order of ROUTE_OCTANTS
+    select = {octant: index for index, octant in enumerate(ROUTE_OCTANTS)}
+    nodes = {"a": route["oa"], "b": route["ob"]}
+    inversion = {"a": nodes["a"][select[5]] / nodes["a"][select[1]],
+                 "b": nodes["b"][select[2]] / nodes["b"][select[6]]}
+    routes = {("a", 0): route["vout"][select[1]] / nodes["a"][select[1]],
+              ("b", 1): route["vout"][select[2]] / nodes["b"][select[2]],
+              ("a", 1): route["vout"][select[5]] / nodes["a"][select[5]],
+              ("b", 0): route["vout"][select[6]] / nodes["b"][select[6]]}
+    # The route divides by the path output, which already holds the inversion
+    routes = {key: value for key, value in routes.items()}
+    for path in "ab":
+        printed[f"inversion_{path}_db"] = 20 * np.log10(abs(inversion[path]))
+        printed[f"inversion_{path}_deg"] = float(wrap_degrees(np.angle(inversion[path], deg=True) - 180))
+    return Macro(paths, inversion, routes), printed
+
+
+def check_rms(run, model):
+    time, waves = read_waveforms(run["folder"] / "check.txt", ["vin", "oa", "ob"])
+    _, _, starts, _ = sweep(CHECK_CODES, 0.0, LAW_START + STEP, CHECK_CODES[0])
+    values = phasors(time, waves, ["vin", "oa", "ob"], starts, WINDOW_CYCLES)
+    errors = []
+    for path in "ab":
+        measured = values["o" + path] / values["vin"]
+        errors.append(wrap_degrees(np.angle(model.paths[path].response(CHECK_CODES) / measured, deg=True)))
+    errors = np.concatenate(errors)
+    return float(np.sqrt(np.mean(errors ** 2))), float(np.max(np.abs(errors)))
+
+
+def handover_jumps(model, calibration):
+    """Gain and phase of the incoming path over the outgoing one at each handover, counting up."""
+    gains, phases = [], []
+    centre = calibration.centre(("a", 0))
+    for boundary in (2, 4, 6, 8):
+        phase = centre - 45.0 + 45.0 * boundary
+        before, after = OCTANTS[(boundary - 1) % 8], OCTANTS[boundary % 8]
+        values = []
+        for state in (before, after):
+            path = "b" if state[0] else "a"
+            inverted = state[2] if path == "b" else state[1]
+            code = float(calibration.code((path, inverted), phase))
+            values.append(complex(np.ravel(model.output(path, inverted, code))[0]))
+        gains.append(20 * np.log10(abs(values[1] / values[0])))
+        phases.append(float(wrap_degrees(np.angle(values[1] / values[0], deg=True))))
+    return np.array(gains), np.array(phases)
+
+
+# ============================================================================
+# Main
+# ============================================================================
+
+def main():
+    run = macro.corner()
+    deck, names, windows = fit_deck(run)
+    macro.run_deck(run, "fit", deck)
+    macro.run_deck(run, "check", check_deck(run))
+    noise_log = macro.run_deck(run, "noise", noise_deck(run), runs=0)
+    celsius = float(os.environ["SIGNOFF_TEMP"])
+    report(run, names, windows, noise_log, celsius)
+
+
+def report(run, names, windows, noise_log, celsius):
+    law, currents, route, settle = read_fit(run, names, windows)
+    resistance = emitter_resistance(QUAD_RE, kit_re_scale(run["header"]), celsius, units=QUAD_UNITS)
+    model, printed = build(law, currents, route, thermal_voltage(celsius), resistance)
+    model.settling = {}
+    for path in "ab":
+        model.settling[path] = fit_slow_settling(SETTLE_TIMES, settle["o" + path] / settle["vin"], FIT_CODES[0])
+        printed[f"settling_tau_{path}_ns"] = 1e9 * model.settling[path].time_constant
+        printed[f"settling_phase_{path}_deg_v"] = model.settling[path].phase_per_volt
+        printed[f"settling_gain_{path}_db_v"] = model.settling[path].gain_per_volt
+    for name, value in printed.items():
+        print(f"{name} = {value:.4f}")
+
+    rms, largest = check_rms(run, model)
+    print(f"phase_rms_deg = {rms:.4f}")
+    print(f"phase_max_deg = {largest:.4f}")
+
+    density, frequencies, magnitude = read_noise(run, noise_log)
+    settling, corner = tune_time_constant(frequencies, magnitude)
+    print(f"tune_bandwidth_ghz = {corner / 1e9:.3f}")
+
+    production = Calibration(output_law(model), FIT_CODES)
+    worst, worst_offset, worst_tone = -np.inf, None, None
+    for offset in OFFSETS + [-value for value in OFFSETS]:
+        _, output = serrodyne_period(model, production, offset, STAIRCASE, handover=HANDOVER, settling=settling)
+        level, tone = worst_spur(output, offset)
+        print(f"spur_{'p' if offset > 0 else 'm'}{abs(offset) / 1e3:g}k_dbc = {level:.2f}")
+        if level > worst:
+            worst, worst_offset, worst_tone = level, offset, tone
+    print(f"worst_spur_dbc = {worst:.3f}")
+    print(f"worst_spur_offset_mhz = {worst_offset / 1e6:.4f}")
+    print(f"worst_spur_tone_mhz = {worst_tone / 1e6:.4f}")
+
+    # Share of each effect: its level alone at the worst case
+    for effect in EFFECTS:
+        _, output = serrodyne_period(model, production, worst_offset, STAIRCASE, handover=HANDOVER,
+                                     settling=settling, effects=(effect,))
+        level, _ = worst_spur(output, worst_offset)
+        print(f"share_{effect}_dbc = {level:.2f}")
+    _, output = serrodyne_period(model, production, worst_offset, STAIRCASE, effects=())
+    print(f"share_staircase_dbc = {worst_spur(output, worst_offset)[0]:.2f}")
+
+    gains, phases = handover_jumps(model, production)
+    print(f"handover_gain_db = {np.max(np.abs(gains)):.4f}")
+    print(f"handover_phase_deg = {np.max(np.abs(phases)):.4f}")
+
+    # The serrodyne bench's conditions: +10 MHz, the nine-point law at the
+    # path outputs, the inversion taken as 180 degrees
+    bench = Calibration(path_law(model), FIT_CODES)
+    _, output = serrodyne_period(model, bench, 10e6, STAIRCASE, handover=HANDOVER, settling=settling)
+    level, tone = worst_spur(output, 10e6)
+    print(f"tone_margin_db = {-level:.3f}")
+    print(f"worst_tone_mhz = {tone / 1e6:.3f}")
+    frequencies, amplitudes = envelope_spectrum(output, 10e6)
+    names = {-3: "m3", -1: "m1", 0: "0", 2: "p2", 3: "p3", 5: "p5"}
+    for order, value in tone_levels(frequencies, amplitudes, 7.5e9, 10e6, names).items():
+        print(f"tone_{names[order]}_dbc = {value:.2f}")
+    gains, phases = handover_jumps(model, bench)
+    print(f"bench_handover_gain_db = {np.max(np.abs(gains)):.4f}")
+    print(f"bench_handover_phase_deg = {np.max(np.abs(phases)):.4f}")
+
+    # Noise floor estimate
+    amplitude = abs(route["vout"][0] / route["vin"][0]) * 0.894 / 2
+    print(f"noise_nv_rthz = {1e9 * density:.3f}")
+    for level in INPUT_LEVELS_DBM:
+        floor = noise_floor_dbc(density, amplitude * 10 ** (level / 20))
+        print(f"noise_floor_{'m' if level < 0 else 'p'}{abs(level)}dbm_dbc_hz = {floor:.2f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,184 @@
+# ============================================================================
+# test_model.py  short tests of the error-and-noise model
+# ============================================================================
+
+import numpy as np
+import pytest
+
+from cometshift.model import (Calibration, Macro, PathModel, Rest, Section, emitter_resistance,
+                              envelope_spectrum, fit_node_current, fit_section, fit_slow_settling,
+                              injected_fraction, node_current, noise_floor_dbc, output_law,
+                              section_response, serrodyne_period, thermal_voltage, worst_spur)
+
+THERMAL = thermal_voltage(27.0)
+VTOI = (0.225e-3, 0.9e-3, 0.16, 0.0)
+
+CODES = np.linspace(-0.3, 0.3, 9)
+
+
+def ideal_macro(gain_b=1.0, ratio=2.0):
+    # x = 1 at 0.4 mA: omega C (Vt / I + re) with re = 2 ohm
+    capacitance = 0.4e-3 / (2 * np.pi * 7.5e9 * (THERMAL + 0.4e-3 * 2.0))
+    section = Section(0.4e-3, capacitance, ratio, 1.0, 0.0, thermal=THERMAL, resistance=2.0)
+    paths = {"a": PathModel([VTOI, VTOI], [section, section], lambda code: 1.0, THERMAL),
+             "b": PathModel([VTOI, VTOI], [section, section], lambda code: gain_b * np.exp(-0.5j * np.pi), THERMAL)}
+    routes = {(path, inverted): 1.0 for path in "ab" for inverted in (0, 1)}
+    return Macro(paths, {"a": -1.0, "b": -1.0}, routes)
+
+
+# ============================================================================
+# Laws
+# ============================================================================
+
+def test_injected_fraction_without_degeneration():
+    code = np.array([-0.05, 0.0, 0.02])
+    assert np.allclose(injected_fraction(code, 0.0, THERMAL), 1 / (1 + np.exp(-code / THERMAL)), atol=1e-9)
+
+
+def test_injected_fraction_floor_and_symmetry():
+    low, high = injected_fraction(np.array([-0.3, 0.3]), 0.16, THERMAL)
+    assert 0 < low < 0.05 and high == pytest.approx(1 - low, abs=1e-9)
+
+
+def test_all_pass_at_ratio_two():
+    current = np.array([0.25e-3, 0.4e-3, 0.65e-3])
+    response = section_response(current, 300e-15, 2.0, 1.3, 0.2, THERMAL, 3.0)
+    x = 2 * np.pi * 7.5e9 * 300e-15 * (THERMAL / current + 3.0)
+    assert np.allclose(np.abs(response), 1.3)
+    assert np.allclose(np.angle(response), 0.2 - 2 * np.arctan(x))
+
+
+def test_ratio_off_two_moves_the_gain():
+    # x = 1: |2.1 / (1 + j) - 1| = |1.1 - j| / |1 + j|
+    capacitance = 1e-3 / (2 * np.pi * 7.5e9 * THERMAL)
+    response = section_response(np.array([1e-3]), capacitance, 2.1, 1.0, 0.0, THERMAL)
+    assert abs(response[0]) == pytest.approx(abs(1.1 - 1j) / abs(1 + 1j), rel=1e-9)
+
+
+def test_emitter_resistance_corner_and_temperature():
+    assert emitter_resistance(14.26, 1.0, 27.0, units=4) == pytest.approx(3.565)
+    assert emitter_resistance(14.26, 1.27, -20.0, units=4) / 3.565 == pytest.approx(1.27 * 1.0742, rel=1e-3)
+
+
+def test_fit_node_current_recovers_parameters():
+    currents = node_current(CODES, *VTOI, THERMAL)
+    fitted = node_current(CODES, *fit_node_current(CODES, currents, THERMAL), THERMAL)
+    assert np.allclose(fitted, currents, rtol=1e-4)
+
+
+def test_fit_section_recovers_parameters():
+    currents = node_current(CODES, *VTOI, THERMAL)
+    truth = Section(0.4e-3, 250e-15, 2.05, 0.7, -2.5, (0.02, -0.03, 0.01, 0.05), THERMAL, 3.5)
+    fitted = fit_section(currents, truth.response(currents), THERMAL, 3.5)
+    between = node_current(0.5 * (CODES[1:] + CODES[:-1]), *VTOI, THERMAL)
+    assert np.allclose(fitted.response(between), truth.response(between), rtol=1e-3)
+
+
+def test_rest_interpolates_between_codes():
+    rest = Rest(CODES, np.exp(1j * 0.01 * CODES) * (1 + 0.1 * CODES))
+    assert rest(0.0) == pytest.approx(1.0)
+    assert abs(rest(0.1)) == pytest.approx(1.01, rel=1e-3)
+
+
+def test_calibration_exact_at_its_codes():
+    macro = ideal_macro()
+    calibration = Calibration(output_law(macro), CODES)
+    phases = np.angle(macro.output("a", 0, CODES), deg=True)
+    assert np.allclose(calibration.code(("a", 0), phases), CODES, atol=1e-3)
+
+
+def test_calibration_refuses_a_folded_law():
+    with pytest.raises(ValueError):
+        Calibration({("a", 0): lambda code: 100 * code ** 2}, CODES)
+
+
+# ============================================================================
+# Spur measurement
+# ============================================================================
+
+def test_am_tone_known_sideband():
+    # (1 + m cos(2 w t)) e^(j w t): tones at k = -1 and 3 of m / 2 each
+    time = np.arange(1024) / 1024
+    output = (1 + 0.1 * np.cos(4 * np.pi * time)) * np.exp(2j * np.pi * time)
+    level, tone = worst_spur(output, 1e6)
+    assert level == pytest.approx(20 * np.log10(0.05), abs=1e-6)
+    assert tone in (-1e6, 3e6)
+
+
+def test_offset_sign_reversed():
+    time = np.arange(1024) / 1024
+    output = np.exp(-2j * np.pi * time) + 0.01 * np.exp(2j * np.pi * time)
+    level, tone = worst_spur(output, -1e6)
+    assert level == pytest.approx(-40.0, abs=1e-6) and tone == pytest.approx(1e6)
+    level, tone = worst_spur(output, 1e6)
+    assert level == pytest.approx(40.0, abs=1e-6) and tone == pytest.approx(-1e6)
+
+
+@pytest.mark.parametrize("first, second", [(0.02, 0.005), (0.005, 0.02)])
+def test_worst_of_two_spurs_both_orders(first, second):
+    time = np.arange(1024) / 1024
+    output = np.exp(2j * np.pi * time) + first * np.exp(-6j * np.pi * time) + second * np.exp(10j * np.pi * time)
+    level, tone = worst_spur(output, 1e6)
+    assert level == pytest.approx(20 * np.log10(max(first, second)), abs=1e-6)
+    assert tone == pytest.approx(-3e6 if first > second else 5e6)
+
+
+@pytest.mark.parametrize("output", [np.array([1.0, np.nan] * 8), np.ones((4, 4)), np.ones(3)])
+def test_garbled_phasor_fails(output):
+    with pytest.raises(ValueError):
+        envelope_spectrum(output, 1e6)
+
+
+# ============================================================================
+# Serrodyne period
+# ============================================================================
+
+@pytest.mark.parametrize("offset", [10e6, -10e6, 5.5e3, -5.5e3])
+def test_ideal_macro_leaves_the_staircase(offset):
+    macro = ideal_macro()
+    calibration = Calibration(output_law(macro), CODES)
+    _, output = serrodyne_period(macro, calibration, offset, handover=1e-9)
+    frequencies, amplitudes = envelope_spectrum(output, offset)
+    assert frequencies[np.argmax(np.abs(amplitudes))] - 7.5e9 == pytest.approx(offset)
+    level, tone = worst_spur(output, offset)
+    # Interpolation residual and the 256-step staircase (k = 1 - 256 near -48 dBc)
+    assert level < -40
+
+
+def test_gain_step_between_paths():
+    # A square-wave AM of 0.2 dB at twice the offset: about delta / pi, -42.6 dBc
+    macro = ideal_macro(gain_b=10 ** (0.2 / 20))
+    calibration = Calibration(output_law(macro), CODES)
+    _, output = serrodyne_period(macro, calibration, 1e6, effects=("gain_step",))
+    level, _ = worst_spur(output, 1e6)
+    assert level == pytest.approx(-42.6, abs=0.5)
+
+
+def test_ratio_fault_raises_the_spur():
+    calibration = Calibration(output_law(ideal_macro()), CODES)
+    levels = []
+    for ratio in (2.0, 2.1):
+        macro = ideal_macro(ratio=ratio)
+        calibration = Calibration(output_law(macro), CODES)
+        levels.append(worst_spur(serrodyne_period(macro, calibration, 1e6)[1], 1e6)[0])
+    assert levels[1] > levels[0] + 6
+
+
+def test_noise_floor():
+    # 10 nV/rtHz against 0.1 V peak: 1e-16 / 5e-3
+    assert noise_floor_dbc(10e-9, 0.1) == pytest.approx(10 * np.log10(1e-16 / 5e-3))
+    with pytest.raises(ValueError):
+        noise_floor_dbc(0.0, 0.1)
+
+
+def test_slow_settling_recovers_its_tail():
+    # A -0.3 V step leaves 2 deg and -0.1 dB that decay with 4 ns
+    times = np.linspace(1.5e-9, 11.5e-9, 11)
+    decay = np.exp(-times / 4e-9)
+    responses = 0.05 * np.exp(1j * 1.0) * 10 ** (-0.1 * decay / 20) * np.exp(1j * np.radians(2.0 * decay))
+    settling = fit_slow_settling(times, responses, -0.3)
+    assert settling.time_constant == pytest.approx(4e-9, rel=1e-3)
+    assert settling.phase_per_volt == pytest.approx(2.0 / 0.3, rel=1e-3)
+    assert settling.gain_per_volt == pytest.approx(-0.1 / 0.3, rel=1e-3)
+    # A held code leaves no error
+    assert np.allclose(settling.error(np.full(64, 0.1), 1e-10), 1.0)
