@@ -18,8 +18,8 @@ xnr3 pn ir pm gnd sg13_hv_nmos w=5u l=0.5u m=9
 xnr4 pc iref pn gnd sg13_hv_nmos w=5u l=0.5u m=3
 
 * PMOS diode, low-voltage cascode
-xrp1 pb pc gnd rppd w=2u l=7u
-xpp0 pb pc pp vcc sg13_hv_pmos w=5u l=0.5u m=17
+xrp1 pb pc gnd rppd w=2u l=9u
+xpp0 pb pc pp vcc sg13_hv_pmos w=15u l=1.5u m=17
 xpp1 pp pb vcc vcc sg13_hv_pmos w=5u l=0.5u m=17
 
 * ---------------------------------------------------------------- general line
@@ -29,7 +29,7 @@ xpp1 pp pb vcc vcc sg13_hv_pmos w=5u l=0.5u m=17
 * 0.35 V. Units: 25 uA (w=5u l=0.5u) on nb, 26.5 uA (w=10u l=1u) on the
 * pair lines.
 xpn1 dn1 pb vcc vcc sg13_hv_pmos w=5u l=0.5u m=16
-xpn2 nb pc dn1 vcc sg13_hv_pmos w=5u l=0.5u m=16
+xpn2 nb pc dn1 vcc sg13_hv_pmos w=15u l=1.5u m=16
 xnn2 nb nc nbm gnd sg13_hv_nmos w=5u l=0.5u m=17
 xnn1 nbm nb gnd gnd sg13_hv_nmos w=5u l=0.5u m=17
 
@@ -37,11 +37,11 @@ xnn1 nbm nb gnd gnd sg13_hv_nmos w=5u l=0.5u m=17
 * Both diodes run at the same density, so the PMOS outputs see the same
 * drain voltage and the 2:1 ratio of the pair currents rests on device counts.
 xpb1 db1 pb vcc vcc sg13_hv_pmos w=5u l=0.5u m=16
-xpb2 nbig pc db1 vcc sg13_hv_pmos w=5u l=0.5u m=16
+xpb2 nbig pc db1 vcc sg13_hv_pmos w=15u l=1.5u m=16
 xnb2 nbig nc nbigm gnd sg13_hv_nmos w=5u l=0.5u m=16
 xnb1 nbigm nbig gnd gnd sg13_hv_nmos w=10u l=1u m=16
 xps1 ds1 pb vcc vcc sg13_hv_pmos w=5u l=0.5u m=8
-xps2 nsmall pc ds1 vcc sg13_hv_pmos w=5u l=0.5u m=8
+xps2 nsmall pc ds1 vcc sg13_hv_pmos w=15u l=1.5u m=8
 xns2 nsmall nc nsmallm gnd sg13_hv_nmos w=5u l=0.5u m=8
 xns1 nsmallm nsmall gnd gnd sg13_hv_nmos w=10u l=1u m=8
 
@@ -54,7 +54,7 @@ xns1 nsmallm nsmall gnd gnd sg13_hv_nmos w=10u l=1u m=8
 * Every cascode gate of the macro hangs on nc, about 4 pF, so the follower
 * runs at 0.42 mA to settle the line in about a nanosecond.
 xpc1 dc1 pb vcc vcc sg13_hv_pmos w=5u l=0.5u m=4
-xpc2 zc pc dc1 vcc sg13_hv_pmos w=5u l=0.5u m=4
+xpc2 zc pc dc1 vcc sg13_hv_pmos w=15u l=1.5u m=4
 xnc3 zc zc wc gnd sg13_hv_nmos w=10u l=0.5u m=4
 xrc1 wc yc gnd rppd w=2u l=30u
 xnc1 yc yc gnd gnd sg13_hv_nmos w=5u l=0.5u m=4
@@ -62,7 +62,7 @@ xnc4 vcc zc nc gnd sg13_hv_nmos w=10u l=0.5u m=16
 
 * follower sink
 xpd1 dd1 pb vcc vcc sg13_hv_pmos w=5u l=0.5u m=2
-xpd2 nd pc dd1 vcc sg13_hv_pmos w=5u l=0.5u m=2
+xpd2 nd pc dd1 vcc sg13_hv_pmos w=15u l=1.5u m=2
 xnd1 nd nd gnd gnd sg13_hv_nmos w=5u l=0.5u m=2
 xnc2 nc nd gnd gnd sg13_hv_nmos w=5u l=0.5u m=16
 
