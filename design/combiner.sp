@@ -33,8 +33,8 @@ xrl1 vcc out_p gnd rppd w=2u l=2.4u
 xrl2 vcc out_n gnd rppd w=2u l=2.4u
 
 * ---------------------------------------------------------------- tails
-* 48 units, 1.2 mA each. Long cascodes keep the tail current within
-* 0.03 % over a 100 mV supply step (0.09 % with 0.5 um cascodes).
+* 48 units, 1.2 mA each. Long cascodes: a 100 mV supply step moves the
+* tail current by 0.033 %, where 0.5 um cascodes moved it by 0.092 %.
 xna1 tam nb gnd gnd sg13_hv_nmos w=5u l=0.5u m=48
 xna2 ta nc tam gnd sg13_hv_nmos w=15u l=1.5u m=48
 xnb1 tbm nb gnd gnd sg13_hv_nmos w=5u l=0.5u m=48

@@ -12,7 +12,7 @@ xqn vcc in_n out_n gnd npn13G2 Nx=2
 * 12 units, 0.3 mA each side. The cascode drains reach the outputs through
 * 2.5 kohm, so their junction capacitance, 14 fF that grows 0.9 % for a
 * 100 mV supply step, no longer loads the outputs. The resistors drop
-* 0.75 V.
+* 0.74 V at tt.
 xnp1 tpm nb gnd gnd sg13_hv_nmos w=5u l=0.5u m=12
 xnp2 dp nc tpm gnd sg13_hv_nmos w=5u l=0.5u m=12
 xnn1 tnm nb gnd gnd sg13_hv_nmos w=5u l=0.5u m=12

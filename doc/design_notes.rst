@@ -230,6 +230,22 @@ Design notes
   and the final sign-off run reads 0.27 to 0.35 degrees and 0.067 to
   0.068 dB with the drawn section.
 
+2.8 Third attempt at the supply step
+  With the drawn section, the AC analysis of 2.6 read 0.065 dB in the
+  worst state at tt, and holding one group at a time split it by stage.
+  The collector-substrate capacitance on the section and combiner outputs
+  gave 0.022 dB. Each follower gave 0.007 dB through the drain junction of
+  its tail cascode, 14 fF on its output that grows 0.9 % for 100 mV. The
+  tails' own output conductance gave 0.007 dB in the sections and 0.004 dB
+  in the combiner, and the bias lines 0.008 dB, because their PMOS mirror
+  devices sat at 0.31 V. Fix: 2.5 kohm between each follower tail and its
+  output, combiner tail cascodes and every PMOS cascode on pc 1.5 um long,
+  and xrp1 raised so the PMOS mirror devices sit at 0.34 V. The
+  supply_step bench now reads 0.0456, 0.0467 and 0.0453 dB and 0.14, 0.12
+  and 0.16 degrees (signoff sim at tt, slow_cold and fast_hot). What is
+  left is mostly the substrate capacitance. Longer tail cascodes in the
+  drawn section would take another 0.004 dB (scratch AC run).
+
 3 All-pass section
 ------------------
 
