@@ -40,10 +40,12 @@ OCTANTS = [(0, 0, 0), (0, 0, 1), (1, 0, 1), (1, 1, 1), (0, 1, 1), (0, 1, 0), (1,
 ROUTE_START = 0.2e-9
 ROUTE_STEP = 2.5e-9
 ROUTE_CYCLES = 6
-# The first fit code follows a 0.3 V step from code 0 and is held one
-# octant at 10 MHz; the path is read through the step's slow tail.
-FIRST_HOLD = 12.5e-9
-SETTLE_TIMES = np.array([1.5, 2.0, 2.5, 3.0, 3.5, 4.5, 5.5, 7.0, 8.5, 10.0, 11.5]) * 1e-9
+# The first fit code follows a 0.3 V step from code 0 and is held 6 ns; the
+# path is read through the step's tail, which was gone by 5.5 ns in a 12.5 ns
+# hold at tt. The 12.5 ns hold stopped at slow_cold with a time step too
+# small at the next tune edge, whatever itl4 or gmin.
+FIRST_HOLD = 6e-9
+SETTLE_TIMES = np.array([1.5, 2.0, 2.5, 3.0, 3.5, 4.0, 4.5, 5.0, 5.4]) * 1e-9
 
 # Emitter resistance of an emitter node: four Nx = 2 quad units conduct, each
 # 7.13 ohm x 4 / Nx in the kit's card, scaled by the corner's vbic_re

@@ -68,7 +68,7 @@ def test_fit_node_current_recovers_parameters():
 
 def test_fit_section_recovers_parameters():
     currents = node_current(CODES, *VTOI, THERMAL)
-    truth = Section(0.4e-3, 250e-15, 2.05, 0.7, -2.5, (0.02, -0.03, 0.01, 0.05), THERMAL, 3.5)
+    truth = Section(0.4e-3, 250e-15, 2.05, 0.7, -2.5, (0.02, -0.03), THERMAL, 3.5)
     fitted = fit_section(currents, truth.response(currents), THERMAL, 3.5)
     between = node_current(0.5 * (CODES[1:] + CODES[:-1]), *VTOI, THERMAL)
     assert np.allclose(fitted.response(between), truth.response(between), rtol=1e-3)
