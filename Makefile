@@ -69,5 +69,11 @@ crossed: all extract
 	signoff sim sweeps/crossed.toml tune_range power states gain_flat supply_step pair_ratio \
 	    --samples 0 --out build/crossed
 
+# ---------------------------------------------------------------- datasheet curves
+# Redraws the committed curves from one sign-off run's folders.
+RUN ?= build/signoff/comet_shift
+plots:
+	$(PYTHON) doc/plots.py $(RUN) doc
+
 clean:
 	rm -rf build

@@ -13,7 +13,7 @@ import macro
 sys.path.insert(0, str(macro.ROOT))
 from cometshift.measure import read_waveforms, tone_levels, tone_phasor, wrap_degrees
 from cometshift.model import (EFFECTS, Calibration, Macro, PathModel, Rest, emitter_resistance, fit_node_current,
-                              envelope_spectrum, fit_section, fit_slow_settling, node_current,
+                              envelope_spectrum, fit_section, fit_step_settling, node_current,
                               noise_floor_dbc, output_law, path_law, serrodyne_period, thermal_voltage,
                               worst_spur)
 
@@ -42,7 +42,7 @@ ROUTE_STEP = 2.5e-9
 ROUTE_CYCLES = 6
 # The first fit code follows a 0.3 V step from code 0 and is held 6 ns; the
 # path is read through the step's tail, which was gone by 5.5 ns in a 12.5 ns
-# hold at tt. The 12.5 ns hold stopped at slow_cold with a time step too
+# hold at tt. The first reading is 0.5 ns after the edge. The 12.5 ns hold stopped at slow_cold with a time step too
 # small at the next tune edge, whatever itl4 or gmin.
 FIRST_HOLD = 6e-9
 SETTLE_TIMES = np.array([1.5, 2.0, 2.5, 3.0, 3.5, 4.0, 4.5, 5.0, 5.4]) * 1e-9
@@ -370,10 +370,10 @@ def report(run, names, windows, noise_log, celsius):
     model, printed = build(law, currents, route, thermal_voltage(celsius), resistance)
     model.settling = {}
     for path in "ab":
-        model.settling[path] = fit_slow_settling(SETTLE_TIMES, settle["o" + path] / settle["vin"], FIT_CODES[0])
-        printed[f"settling_tau_{path}_ns"] = 1e9 * model.settling[path].time_constant
-        printed[f"settling_phase_{path}_deg_v"] = model.settling[path].phase_per_volt
-        printed[f"settling_gain_{path}_db_v"] = model.settling[path].gain_per_volt
+        model.settling[path] = fit_step_settling(SETTLE_TIMES, settle["o" + path] / settle["vin"], FIT_CODES[0])
+        first = model.settling[path].per_volt[0] * FIT_CODES[0]
+        printed[f"settling_phase_{path}_deg"] = float(np.degrees(first.imag))
+        printed[f"settling_gain_{path}_db"] = float(20 * first.real / np.log(10))
     for name, value in printed.items():
         print(f"{name} = {value:.4f}")
 

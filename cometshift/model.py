@@ -209,7 +209,7 @@ class Macro:
         self.paths = paths          # {"a": PathModel, "b": PathModel}
         self.inversion = inversion  # {"a": complex, "b": complex}, inverted over straight
         self.route = route          # {(path, inverted): complex}, rf_out over the path output
-        self.settling = settling    # {"a": SlowSettling, "b": SlowSettling} or None
+        self.settling = settling    # {"a": StepSettling, "b": StepSettling} or None
 
     def output(self, path, inverted, code):
         """Output phasor over input phasor with one path selected."""
@@ -300,50 +300,47 @@ def tune_settling(codes, sample, time_constant):
     return settled
 
 
-class SlowSettling:
-    """The slow tail of a path's response to a tune step.
+class StepSettling:
+    """The tail of a path's response to a tune step, read from the transistors.
 
     After a step of the code, the path's phase and gain reach their static
-    law through a fast electrical edge and then a slow tail (the HBTs'
-    self-heating and the interstage couplings). The tail is a first-order
-    lag of the code: its error is the lagged code less the code, times the
-    phase and gain that a volt of lag leaves (deg/V and dB/V).
+    law through the tune edge, the interstage couplings and the HBTs'
+    self-heating. The path's error after any code sequence is the sum of
+    the errors that each step leaves, each scaled by its size: a
+    convolution of the code's steps with the measured error per volt.
+    Before the first reading the error is held at that reading's value,
+    and after the last one it is zero.
     """
 
-    def __init__(self, time_constant, phase_per_volt, gain_per_volt):
-        self.time_constant = time_constant
-        self.phase_per_volt, self.gain_per_volt = phase_per_volt, gain_per_volt
+    def __init__(self, times, per_volt):
+        self.times = np.asarray(times, dtype=float)
+        self.per_volt = np.asarray(per_volt, dtype=complex)   # log gain + j phase (rad) per volt
+
+    def kernel(self, sample, count):
+        moments = (np.arange(count) + 0.5) * sample
+        real = np.interp(moments, self.times, self.per_volt.real, left=self.per_volt[0].real, right=0.0)
+        imaginary = np.interp(moments, self.times, self.per_volt.imag, left=self.per_volt[0].imag, right=0.0)
+        return real + 1j * imaginary
 
     def error(self, codes, sample):
-        lag = tune_settling(codes, sample, self.time_constant) - codes
-        return 10 ** (self.gain_per_volt * lag / 20) * np.exp(1j * np.radians(self.phase_per_volt * lag))
+        """Complex gain error of a periodic code sequence sampled every sample seconds."""
+        codes = np.asarray(codes, dtype=float)
+        steps = codes - np.roll(codes, 1)
+        total = np.fft.ifft(np.fft.fft(steps) * np.fft.fft(self.kernel(sample, codes.size)))
+        return np.exp(total)
 
 
-def fit_slow_settling(times, responses, step):
-    """SlowSettling from a path's complex response read at times after a code step of step volts.
+def fit_step_settling(times, responses, step):
+    """StepSettling from a path's complex response read at times after a code step of step volts.
 
-    The response is y(t) = y_end exp(e(t)), with the error e(t) = A exp(-t / tau)
-    in log-gain and phase; the fitted A over the step, negated, gives the error
-    per volt of lag.
+    The last reading is taken as settled.
     """
-    times = np.asarray(times, dtype=float)
-    log = np.log(np.asarray(responses, dtype=complex))
-    log = log.real + 1j * np.unwrap(log.imag)
-
-    def residual(values):
-        end_gain, end_phase, gain, phase, time_constant = values
-        decay = np.exp(-times / (1e-9 * time_constant))
-        model = (end_gain + gain * decay) + 1j * (end_phase + phase * decay)
-        error = model - log
-        return np.concatenate([error.real, error.imag])
-
-    start = [log[-1].real, log[-1].imag, log[0].real - log[-1].real, log[0].imag - log[-1].imag, 3.0]
-    fit = least_squares(residual, start, bounds=([-np.inf, -np.inf, -np.inf, -np.inf, 0.05],
-                                                 [np.inf, np.inf, np.inf, np.inf, 100.0]), x_scale="jac")
-    if not fit.success:
-        raise ValueError(f"the settling fit failed: {fit.message}")
-    _, _, gain, phase, time_constant = fit.x
-    return SlowSettling(1e-9 * time_constant, -np.degrees(phase) / step, -20 * gain / math.log(10) / step)
+    responses = np.asarray(responses, dtype=complex)
+    if responses.size < 3 or not np.all(np.isfinite(responses)) or np.any(responses == 0):
+        raise ValueError("the settling needs at least three finite, non-zero readings")
+    error = np.log(responses / responses[-1])
+    error = error.real + 1j * np.angle(responses / responses[-1])
+    return StepSettling(times, error / step)
 
 
 def serrodyne_period(macro, calibration, offset, steps=256, oversample=8,

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from cometshift.model import (Calibration, Macro, PathModel, Rest, Section, emitter_resistance,
-                              envelope_spectrum, fit_node_current, fit_section, fit_slow_settling,
+                              envelope_spectrum, fit_node_current, fit_section, fit_step_settling,
                               injected_fraction, node_current, noise_floor_dbc, output_law,
                               section_response, serrodyne_period, thermal_voltage, worst_spur)
 
@@ -171,14 +171,21 @@ def test_noise_floor():
         noise_floor_dbc(0.0, 0.1)
 
 
-def test_slow_settling_recovers_its_tail():
-    # A -0.3 V step leaves 2 deg and -0.1 dB that decay with 4 ns
-    times = np.linspace(1.5e-9, 11.5e-9, 11)
-    decay = np.exp(-times / 4e-9)
+def test_step_settling_reproduces_its_step():
+    # A -0.3 V step leaves 2 deg and -0.1 dB that decay with 1 ns
+    times = np.linspace(1.5e-9, 6e-9, 10)
+    decay = np.exp(-times / 1e-9)
     responses = 0.05 * np.exp(1j * 1.0) * 10 ** (-0.1 * decay / 20) * np.exp(1j * np.radians(2.0 * decay))
-    settling = fit_slow_settling(times, responses, -0.3)
-    assert settling.time_constant == pytest.approx(4e-9, rel=1e-3)
-    assert settling.phase_per_volt == pytest.approx(2.0 / 0.3, rel=1e-3)
-    assert settling.gain_per_volt == pytest.approx(-0.1 / 0.3, rel=1e-3)
-    # A held code leaves no error
+    settling = fit_step_settling(times, responses, -0.3)
+    # The same step in a periodic code, read at 2.5 ns after it
+    sample = 0.05e-9
+    codes = np.where(np.arange(400) < 200, 0.0, -0.3)
+    error = settling.error(codes, sample)
+    index = 200 + int(2.5e-9 / sample)
+    expected = np.exp(-2.5e-9 / 1e-9) - decay[-1]
+    assert np.degrees(np.angle(error[index])) == pytest.approx(2.0 * expected, rel=0.05)
+    assert 20 * np.log10(abs(error[index])) == pytest.approx(-0.1 * expected, rel=0.05)
+    # A held code leaves no error, and a garbled reading fails
     assert np.allclose(settling.error(np.full(64, 0.1), 1e-10), 1.0)
+    with pytest.raises(ValueError):
+        fit_step_settling(times, np.append(responses[:-1], np.nan), -0.3)
