@@ -8,7 +8,7 @@ VVP     := build/logic/sequencer.vvp
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all steps layout layout-png extract logic-test pytest signoff test crossed clean
+.PHONY: all steps layout layout-png extract logic-test pytest signoff test crossed plots clean
 
 all: $(VVP) steps
 
