@@ -19,9 +19,9 @@ $(VVP): logic/sequencer.sv
 	iverilog -g2012 -o $@ $<
 
 # ---------------------------------------------------------------- generated bench sources
-steps: benches/lib/steps16.sp benches/lib/steps_supply.sp
+steps: benches/lib/flat_states.sp benches/lib/steps_supply.sp
 
-benches/lib/steps16.sp benches/lib/steps_supply.sp: benches/lib/make_steps.py
+benches/lib/flat_states.sp benches/lib/steps_supply.sp: benches/lib/make_steps.py
 	cd benches/lib && $(PYTHON) make_steps.py
 
 # ---------------------------------------------------------------- layout
@@ -53,11 +53,15 @@ logic-test:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Both configurations run; either one's FAIL or ERROR fails the target.
+# Both configurations run at once, the drawn section's in the background
+# with its log printed after; either one's FAIL or ERROR fails the target.
 signoff: all extract
+	mkdir -p build
+	signoff run signoff/apf_section.toml > build/apf_section.log 2>&1 & drawn=$$!; \
 	status=0; \
 	signoff run $(CONFIG) || status=1; \
-	signoff run signoff/apf_section.toml || status=1; \
+	wait $$drawn || status=1; \
+	cat build/apf_section.log; \
 	exit $$status
 
 test: all extract pytest signoff

@@ -1,7 +1,6 @@
 * gain_flat.sp  output amplitude over sixteen static states around the circle
 .include lib/fixture.sp
 .include lib/state_io.sp
-.include lib/steps16.sp
 .include ../design/path.sp
 .include ../design/comet_shift.sp
 .param arf=0.894 frf=7.5e9
@@ -10,13 +9,5 @@
 * lost its operating point
 .option method=trap reltol=1e-4
 .save v(rf_in_p) v(rf_in_n) v(rf_out_p) v(rf_out_n)
-.control
-set wr_singlescale
-set wr_vecnames
-tran 1p 42.5n 0 8p
-rusage all
-let vin = v(rf_in_p) - v(rf_in_n)
-let vout = v(rf_out_p) - v(rf_out_n)
-wrdata flat.txt vin vout
-.endc
+.include lib/flat_states.sp
 .end

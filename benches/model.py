@@ -42,10 +42,12 @@ ROUTE_STEP = 2.5e-9
 ROUTE_CYCLES = 6
 # The first fit code follows a 0.3 V step from code 0 and is held 6 ns; the
 # path is read through the step's tail, which was gone by 5.5 ns in a 12.5 ns
-# hold at tt. The first reading is 0.5 ns after the edge. The 12.5 ns hold stopped at slow_cold with a time step too
+# hold at tt. Octant 0 is held one route step before it, so that path A's
+# inversion has settled, and the readings start at the end of the edge. The 12.5 ns hold stopped at slow_cold with a time step too
 # small at the next tune edge, whatever itl4 or gmin.
 FIRST_HOLD = 6e-9
-SETTLE_TIMES = np.array([1.5, 2.0, 2.5, 3.0, 3.5, 4.0, 4.5, 5.0, 5.4]) * 1e-9
+SETTLE_TIMES = np.array([1.0, 1.25, 1.5, 1.75, 2.0, 2.5, 3.0, 3.5, 4.0, 4.5, 5.0, 5.5]) * 1e-9
+SETTLE_CYCLES = 2
 
 # Emitter resistance of an emitter node: four Nx = 2 quad units conduct, each
 # 7.13 ohm x 4 / Nx in the kit's card, scaled by the corner's vbic_re
@@ -132,7 +134,7 @@ def sweep(codes, start, first_hold, previous):
 def fit_deck(run):
     """The four route states at code 0 from the operating point, then sections and V-to-I at the fit codes."""
     vdig = run["vdig"]
-    law_start = ROUTE_START + len(ROUTE_OCTANTS) * ROUTE_STEP
+    law_start = ROUTE_START + (len(ROUTE_OCTANTS) + 1) * ROUTE_STEP
     times, codes, windows, stop = sweep(FIT_CODES, law_start, FIRST_HOLD, 0.0)
 
     logic_times, states = [0.0], [(0, 0, 0)]
@@ -246,7 +248,7 @@ def read_fit(run, names, windows):
     currents = {name: window_means(time, waves[name], law_windows, length)
                 for name in names if name.startswith("n")}
     route = phasors(time, waves, ["vin", "vout", "oa", "ob"], route_windows, ROUTE_CYCLES)
-    settle = phasors(time, waves, ["vin", "oa", "ob"], settle_windows, WINDOW_CYCLES)
+    settle = phasors(time, waves, ["vin", "oa", "ob"], settle_windows, SETTLE_CYCLES)
     return law, currents, route, settle
 
 
@@ -287,7 +289,7 @@ def build(law, currents, route, thermal, resistance):
             sections.append(fit_section(node, measured, thermal, resistance))
             fitted = sections[-1]
             printed[f"c_node_{path}{section}_ff"] = 1e15 * fitted.capacitance
-            printed[f"ratio_{path}{section}"] = fitted.ratio
+            printed[f"effective_ratio_{path}{section}"] = fitted.ratio
             printed[f"vtoi_tail_{path}{section}_ma"] = 1e3 * vtoi[-1][1]
             printed[f"vtoi_offset_{path}{section}_mv"] = 1e3 * vtoi[-1][3]
             printed[f"vtoi_floor_{path}{section}_ua"] = 1e6 * float(node_current(FIT_CODES[0], *vtoi[-1], thermal)[0] - vtoi[-1][0])
@@ -321,15 +323,16 @@ def build(law, currents, route, thermal, resistance):
 
 
 def check_rms(run, model):
+    """Phase error of each path's model against the separate sweep (deg rms), and the gain error (dB rms)."""
     time, waves = read_waveforms(run["folder"] / "check.txt", ["vin", "oa", "ob"])
     _, _, starts, _ = sweep(CHECK_CODES, 0.0, LAW_START + STEP, CHECK_CODES[0])
     values = phasors(time, waves, ["vin", "oa", "ob"], starts, WINDOW_CYCLES)
-    errors = []
+    phases, gains = {}, {}
     for path in "ab":
-        measured = values["o" + path] / values["vin"]
-        errors.append(wrap_degrees(np.angle(model.paths[path].response(CHECK_CODES) / measured, deg=True)))
-    errors = np.concatenate(errors)
-    return float(np.sqrt(np.mean(errors ** 2))), float(np.max(np.abs(errors)))
+        ratio = model.paths[path].response(CHECK_CODES) / (values["o" + path] / values["vin"])
+        phases[path] = wrap_degrees(np.angle(ratio, deg=True))
+        gains[path] = 20 * np.log10(np.abs(ratio))
+    return phases, gains
 
 
 def handover_jumps(model, calibration):
@@ -377,9 +380,13 @@ def report(run, names, windows, noise_log, celsius):
     for name, value in printed.items():
         print(f"{name} = {value:.4f}")
 
-    rms, largest = check_rms(run, model)
-    print(f"phase_rms_deg = {rms:.4f}")
-    print(f"phase_max_deg = {largest:.4f}")
+    phases, gains = check_rms(run, model)
+    every = np.concatenate(list(phases.values()))
+    for path in "ab":
+        print(f"phase_rms_{path}_deg = {np.sqrt(np.mean(phases[path] ** 2)):.4f}")
+    print(f"phase_rms_deg = {np.sqrt(np.mean(every ** 2)):.4f}")
+    print(f"phase_max_deg = {np.max(np.abs(every)):.4f}")
+    print(f"gain_rms_db = {np.sqrt(np.mean(np.concatenate(list(gains.values())) ** 2)):.4f}")
 
     density, frequencies, magnitude = read_noise(run, noise_log)
     settling, corner = tune_time_constant(frequencies, magnitude)
@@ -426,7 +433,8 @@ def report(run, names, windows, noise_log, celsius):
     print(f"bench_handover_phase_deg = {np.max(np.abs(phases)):.4f}")
 
     # Noise floor estimate
-    amplitude = abs(route["vout"][0] / route["vin"][0]) * 0.894 / 2
+    # The carrier at rf_out in the first route state, at 0 dBm available
+    amplitude = abs(route["vout"][0])
     print(f"noise_nv_rthz = {1e9 * density:.3f}")
     for level in INPUT_LEVELS_DBM:
         floor = noise_floor_dbc(density, amplitude * 10 ** (level / 20))

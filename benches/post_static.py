@@ -13,7 +13,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
 sys.path.insert(0, str(HERE / "lib"))
 from cometshift.measure import read_waveforms, tone_phasor, peak_to_peak_db, wrap_degrees
-from make_steps import SETTLE, STEP, FLAT_CODES, FLAT_MEASURED, QUADRANTS, SUPPLY_MEASURED
+from make_steps import SETTLE, STEP, FLAT_CODES, FLAT_CYCLES, FLAT_WINDOW_END, QUADRANTS, SUPPLY_MEASURED
 from check_op import check_run
 
 CARRIER = 7.5e9
@@ -35,10 +35,17 @@ def states(path, count, output=False):
 
 
 def flat(folder):
-    check_run(1)
     codes = len(FLAT_CODES)
-    gains, outputs = states(folder / "flat.txt", FLAT_MEASURED[-1] + 1, output=True)
-    gains, outputs = gains[list(FLAT_MEASURED)], outputs[list(FLAT_MEASURED)]
+    count = 4 * codes
+    check_run(count)
+    cycles = FLAT_CYCLES
+    start = FLAT_WINDOW_END - cycles / CARRIER
+    gains, outputs = [], []
+    for state in range(count):
+        time, waves = read_waveforms(folder / f"flat_{state}.txt", ["vin", "vout"])
+        outputs.append(tone_phasor(time, waves["vout"], CARRIER, start, cycles))
+        gains.append(outputs[-1] / tone_phasor(time, waves["vin"], CARRIER, start, cycles))
+    gains, outputs = np.array(gains), np.array(outputs)
     magnitude = np.abs(gains)
     for index, gain in enumerate(gains):
         print(f"state{index}_db = {20 * np.log10(abs(gain)):.4f}")

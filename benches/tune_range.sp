@@ -15,6 +15,8 @@ rtan vtan_s vta_n 1k
 rtbp vtap_s vtb_p 1k
 rtbn vtan_s vtb_n 1k
 
+* Trapezoidal at 8 ps, as the other transient benches
+.option method=trap reltol=1e-3
 .save v(rf_in_p) v(rf_in_n) v(xdut.a_p) v(xdut.a_n) v(xdut.b_p) v(xdut.b_n)
 + @q.xdut.xpa.xs1.xq1a1.qnpn13g2[ic] @q.xdut.xpa.xs1.xq1a2.qnpn13g2[ic] @q.xdut.xpa.xs1.xq1a3.qnpn13g2[ic]
 + @q.xdut.xpa.xs1.xq1a4.qnpn13g2[ic] @q.xdut.xpa.xs1.xq1b1.qnpn13g2[ic] @q.xdut.xpa.xs1.xq1b2.qnpn13g2[ic]
@@ -25,7 +27,7 @@ set wr_singlescale
 set wr_vecnames
 alterparam frf = 7e9
 reset
-tran 1p 6.6n 0 4p
+tran 1p 6.6n 0 8p
 rusage all
 let vin = v(rf_in_p) - v(rf_in_n)
 let va = v(xdut.a_p) - v(xdut.a_n)
@@ -40,7 +42,7 @@ echo "node_low_ma_7ghz = $&node_low_ma"
 echo "node_high_ma_7ghz = $&node_high_ma"
 alterparam frf = 8e9
 reset
-tran 1p 6.6n 0 4p
+tran 1p 6.6n 0 8p
 rusage all
 let vin = v(rf_in_p) - v(rf_in_n)
 let va = v(xdut.a_p) - v(xdut.a_n)

@@ -14,6 +14,8 @@ from scipy.optimize import least_squares
 from cometshift.measure import tone_margin, wrap_degrees
 
 CARRIER = 7.5e9
+# Log-gain and phase (rad) within which the last two settling readings must agree
+SETTLED = 2e-3
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 
@@ -340,6 +342,8 @@ def fit_step_settling(times, responses, step):
         raise ValueError("the settling needs at least three finite, non-zero readings")
     error = np.log(responses / responses[-1])
     error = error.real + 1j * np.angle(responses / responses[-1])
+    if abs(error[-2]) > SETTLED:
+        raise ValueError(f"the step has not settled by its last readings ({abs(error[-2]):.2g} apart)")
     return StepSettling(times, error / step)
 
 
@@ -385,8 +389,12 @@ def serrodyne_period(macro, calibration, offset, steps=256, oversample=8,
                 lag = macro.settling[path].error(code, period / count)
         response = np.where(inverted == 1, macro.output(path, 1, code), macro.output(path, 0, code))
         magnitude, phase = np.abs(response), np.angle(response)
-        means = {state: magnitude[inverted == state].mean() for state in (0, 1) if np.any(inverted == state)}
-        mean = np.array([means[state] for state in inverted])
+        # Means over the samples in which the path is selected
+        live = np.array([OCTANTS[o][0] for o in octants]) == (1 if path == "b" else 0)
+        means = {state: magnitude[live & (inverted == state)].mean()
+                 for state in (0, 1) if np.any(live & (inverted == state))}
+        mean = np.array([means.get(state, np.nan) for state in inverted])
+        mean = np.where(np.isnan(mean), magnitude.mean(), mean)
         if "am" not in effects:
             magnitude = mean
         if "gain_step" not in effects:
@@ -419,7 +427,7 @@ def serrodyne_period(macro, calibration, offset, steps=256, oversample=8,
     return time, output
 
 
-def envelope_spectrum(output, offset, span=0.5e9, carrier=7.5e9):
+def envelope_spectrum(output, offset, span=np.inf, carrier=7.5e9):
     """Tone frequencies and complex amplitudes of one period of an output phasor.
 
     The phasor multiplies the carrier, so its k-th harmonic lies at
@@ -439,8 +447,11 @@ def envelope_spectrum(output, offset, span=0.5e9, carrier=7.5e9):
     return frequencies, harmonics[keep][order]
 
 
-def worst_spur(output, offset, span=0.5e9, carrier=7.5e9):
-    """Largest tone other than the wanted one, in dBc, and its frequency offset from the carrier."""
+def worst_spur(output, offset, span=np.inf, carrier=7.5e9):
+    """Largest tone other than the wanted one, in dBc, and its frequency offset from the carrier.
+
+    By default every tone of the period's spectrum counts.
+    """
     frequencies, amplitudes = envelope_spectrum(output, offset, span, carrier)
     reach = min(span, (frequencies[-1] - carrier))
     margin, frequency = tone_margin(frequencies, amplitudes, carrier, offset, reach)

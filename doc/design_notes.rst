@@ -132,6 +132,55 @@ Design notes
   selected, and each sequence starts from its last state, held from the
   operating point, so every measured state follows a switch.
 
+1.7 Time step at a tune edge after a long hold
+  The model's fit run first held its first fit code for 12.5 ns, one
+  octant at 10 MHz, to read the tail of a 0.3 V tune step. At slow_cold
+  the next tune edge stopped with "timestep too small" on vdig's branch,
+  with the logic held static too, and at tt the same edge wrote time points
+  that ten digits could not tell apart. itl4 = 50 and gmin = 1e-11 did not
+  help; gear, trtol = 1 and reltol 1e-4 passed at 1.3 to 1.4 times the
+  cost (scratch copies of the deck at slow_cold). The tail was gone by
+  5.5 ns at tt, so the hold is now 6 ns, which passed at every corner, and
+  the model's decks write their waveforms with fifteen digits.
+
+1.8 State length of the gain_flat bench
+  Shorter static states were tried to cut CI time: 2.0 ns in place of
+  2.5 ns read 0.249 dB nominal against 0.291 dB, and 0.318 to 1.340 dB over
+  the ten mismatch samples against 0.345 to 1.404 dB (signoff sim of
+  gain_flat at tt in a scratch copy). The figures moved by 0.04 to 0.06 dB,
+  so the states still settle at 2.0 ns, and the bench keeps 2.5 ns.
+
+1.9 Step of the pair_ratio bench
+  With the RF input quiet, the pair_ratio bench's maximum step was raised
+  from 200 ps to 1 ns. The error read 0.10544 % at tt, as at 200 ps, in
+  2733 time points against 7554, and the run took 117 s against about 225 s
+  (signoff sim of pair_ratio at tt).
+
+1.10 Unsettled static states
+  The gain_flat bench read its sixteen states in one stepped run, each
+  0.6 to 1.4 ns after its 1 ns tune edge. The reading window of a state
+  still moved 0.2 dB in 0.4 ns, because the interstage couplings and the
+  follower levels take several nanoseconds after a tune step. With 5 ns
+  states the readings moved 0.56, 0.20 and 0.01 dB between windows ending
+  1.9, 2.9 and 4.4 ns after the state's start and 4.9 ns, and the
+  peak-to-peak rose from 0.29 to 0.75 dB (scratch copy of gain_flat at
+  tt). Fix: every state starts from its own operating point, with its
+  logic and tune as DC sources, and is read over four cycles from 1.62 ns
+  after the RF source starts. The bench now reads 0.734 dB at tt, which
+  misses the 0.6 dB limit (signoff sim of gain_flat at tt, nominal). The
+  earlier gain_flat figures of these notes and of the review (0.29 to
+  0.37 dB nominal, 0.35 to 1.40 dB under mismatch) come from the stepped
+  bench. supply_step still steps its states. Both of its runs follow the
+  same sequence, so the unsettled part of each state is common to both,
+  but that bench was not run with settled states.
+
+1.11 Integration of the tune_range bench
+  tune_range ran with gear at a 4 ps step. Trapezoidal integration at 8 ps
+  with reltol 1e-3, as in the other transient benches, read 126.446
+  degrees at tt against 126.486, every path and frequency within 0.04
+  degrees, in 86 s against about 140 s (signoff sim of tune_range at tt,
+  against the sign-off run of the same design).
+
 2 Bias
 ------
 
@@ -576,3 +625,91 @@ Design notes
   nominal extraction scaled by 1.11 (slow) and 0.89 (fast). The worst slack
   at both corners is hold, so the port budgets count from the mean clock
   arrival at the registers once the tree is built.
+
+14 Error-and-noise model
+------------------------
+
+14.1 Structure
+  The model (cometshift/model.py) takes its parameters from three runs of
+  the whole macro at the corner it judges (benches/model.py). The fit run
+  holds code 0 from the operating point and steps the switch states
+  through octants 1, 2, 3, 5 and 6, which selects path A straight, path B
+  inverted, path A inverted and path B straight, each path inverting while
+  idle. It then steps both paths through nine codes from -0.3 to +0.3 V,
+  the first after a 0.3 V step and held 6 ns. The separate path sweep
+  reads both paths at the eight codes between them. The third run is an
+  operating point with .noise at the carrier and an AC sweep of the tune
+  path. Each section's phase and gain are read against its own input,
+  and the current of its emitter node from the quad units. The V-to-I law
+  is a degenerated pair with its floor and input offset, the section law
+  a first-order all-pass against that current with the kit's emitter
+  resistance at the corner, and the rest of the path (filter, followers,
+  couplings) a measured gain against code. The route of each switch state
+  to rf_out and the inversion of each path come from the four states at
+  code 0, and the tail of the tune step is kept as a measured step
+  response, convolved with the staircase's steps.
+
+14.2 Section law
+  A pure first-order all-pass against the measured node current missed
+  the section's phase by 3.1 to 3.5 degrees rms over the nine codes at tt:
+  the transistors cover 62 degrees a section where a 2.7:1 current range
+  allows 55. A complex slope in the node current, fitted with the law,
+  leaves 0.20 to 0.25 degrees. A quadratic left 0.18 to 0.20 and moved the
+  fitted node capacitance between sections by 30 %, so the slope is kept.
+  The fitted gm ratio (1.45 to 1.6) trades against the slope and is not a
+  measured ratio. The model's path phase then meets the separate sweep
+  within 0.33, 0.35 and 0.32 degrees rms (tt, slow_cold, fast_hot).
+
+14.3 Offset of the V-to-I law
+  When the fit codes were first stepped straight from the operating point
+  at -0.3 V, the V-to-I fit needed an input offset of -47 mV and still left
+  26 uA of error. Starting from code 0, with the route states first, the
+  offset fits at 0 to 0.7 mV and the error is under 1 uA: the stepped
+  currents had not followed the first code's long hold. The route states
+  read path A's inversion 0.46 dB off in that order, and 0.045 dB now.
+
+14.4 Planted mirror ratio moves the worst spur down
+  With the big-pair mirror at 2.1, the worst spur falls from -37.1 to
+  -47.8 dBc at tt, so the planted case does not fail the spur row. The fit
+  runs show why: the path's gain falls 0.86 dB over the tune range with the
+  2:1 mirror, and varies 0.29 dB with 2.1, so the slip flattens the gain
+  that sets the worst spur. The gain over the
+  tune is flattest near 2.1, which suggests that the big pair's signal
+  reaches the output a few percent short of twice the small pair's. The DC
+  pin (pair_ratio) holds the tails at 2:1, so a fix has to act on the
+  signal path (for example the small pair's degeneration), not on the
+  mirror; it is not made in this landing. The case stays in and is listed
+  as not caught.
+
+14.5 Worst tone against the serrodyne bench
+  Under the serrodyne bench's own conditions (+10 MHz at 7.5 GHz, the
+  nine-point law at the path outputs, the inversion taken as 180 degrees)
+  the model's largest tones are k = -3 and k = +5, both at -37.2 dBc at
+  tt, set by the path's gain over its quadrant (0.71 dB handover step).
+  The transistor bench also has k = -3 as its worst, 2 to 3 dB higher, and
+  k = +5 8 dB lower, so it carries a phase error that repeats each
+  quadrant and correlates with the gain, which the model's static law
+  does not hold. Its handover phase step is 1.9 degrees where the model
+  has 0.7. The sel_b edge lies 0.28 ns later than the bench's staircase
+  boundary (0.88 ns after the clock in the states bench at tt, 0.6 ns in
+  the serrodyne bench), but each path tracks past its boundary, and the
+  model moved its tones by under 0.6 dB for a 1 ns delay of the edge.
+
+14.6 Settling of a tune step
+  A first-order lag fitted to the tail of the 0.3 V step gave path A at
+  slow_cold a time constant of 0.24 ns and a 7.3 degree error 0.5 ns after
+  the edge, which the lag extrapolated to thousands of degrees per volt
+  at the step and a -11 dBc spur at 10 MHz. Fix: the tail is kept as the
+  measured step response per volt, held at its first reading before it and
+  zero after 5.4 ns, and convolved with the staircase's steps. Its share of
+  the worst spur at 10 MHz is -47.6 dBc at slow_cold.
+
+14.7 Noise floor estimate
+  ngspice has no periodic noise analysis, so the floor is an estimate from
+  .noise at the operating point of code 0, octant 0: 21.7 nV/rtHz at rf_out
+  at tt, 25.1 at slow_cold and 18.1 at fast_hot. Against the output
+  carrier read in the fit run at 0 dBm input this is -119.3, -121.3 and
+  -116.2 dBc/Hz. At -3 and +3 dBm the carrier is scaled by the input level
+  with the noise held, a linear estimate that ignores the pairs' partial
+  limiting. The fixture's RF source gets an AC magnitude for the analysis,
+  since ngspice refers the noise to it.

@@ -280,3 +280,88 @@ of the glitch run and the noise of the coupling resistors were not checked.
 The final return of Q2 into the loads through 1 kohm (case 24) came after
 this review and was not reviewed again; its headroom is covered by hbt_vce
 and the runs at every corner.
+
+5 Review of the model
+---------------------
+
+The error-and-noise model, its bench and its short tests were reviewed by a
+reviewer who had no part in them, against the specification and the plan,
+with offline runs on the model's run folders and static transistor decks at
+tt. The findings are in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - The gain_flat bench read its states before they settled. At tt,
+       path A straight at codes -0.18 and +0.18 V read 0.68 dB apart in
+       static decks from their own operating points, and 0.12 dB apart in
+       gain_flat, whose reading window still moved 0.2 dB in 0.4 ns. The
+       model's gain over the calibrated staircase is 0.71 dB at tt and
+       0.87 dB at fast_hot, against the 0.6 dB limit.
+     - serious
+     - Every gain_flat state now starts from its own operating point and
+       is read 1.6 to 2.2 ns after the RF source starts. The row then
+       misses at tt (0.73 dB) and stands on the open items; the design fix
+       is not made in this landing.
+     - gain_flatness at every corner; design notes 1.10.
+   * - 28
+     - A figure for a 1.9 mirror in the open items came from a copy whose
+       patch had not been applied.
+     - serious
+     - The figure was withdrawn.
+     - Read of signoff/pending.
+   * - 29
+     - The planted 2.1 mirror cannot fail the spur row: it flattens the
+       path's gain (0.86 to 0.29 dB over the range) and lowers the worst
+       spur to -47.7 dBc. The fitted gm ratio is not the pair ratio (1.2
+       to 1.7, traded against the law's slope).
+     - minor
+     - The case is listed as not caught (design notes 14.4), and the ratio
+       is printed as an effective one.
+     - faults of signoff/comet_shift.toml.
+   * - 30
+     - The settling of path A was read across its own inversion and the
+       sel_b edge, which fell at the same instant as the tune step, and a
+       lag fitted to it gave -11 dBc at slow_cold and 10 MHz.
+     - serious
+     - Octant 0 is held one state before the step, the readings start at
+       the end of the edge, the tail is kept as a measured step response,
+       and the bench fails when the last readings have not settled.
+     - model at every corner; design notes 14.6.
+   * - 31
+     - model_agreement pooled both paths and printed no gain error.
+     - minor
+     - The bench prints each path's rms and the gain rms. Inverted states
+       are not swept.
+     - model at every corner.
+   * - 32
+     - The noise floor took the carrier from the input's EMF, 1.9 to 2.1 dB
+       low, since the input is not matched.
+     - minor
+     - The carrier is the output amplitude read in the fit run.
+     - model at every corner.
+   * - 33
+     - The spur search counted only tones within 0.5 GHz, which leaves the
+       staircase's images out above 1.96 MHz of offset, and the gain means
+       of each state included idle samples.
+     - minor
+     - Every tone of the period counts, and the means take only the
+       selected samples.
+     - model at every corner.
+
+The reviewer also checked cases that hold: the calibration uses only the
+static output phase of each switch state, which a tester can read, and
+adding the check sweep's residual between the fit codes moved the worst
+spur by 0.2 to 0.6 dB; an ideal 0.2 dB gain step gives -42.7 dBc at
++/-10 MHz and +/-5.5 kHz; the octant table, the idle inversion and the soft
+edges are right for both directions; missing or garbled inputs raise
+errors; the V-to-I fit is within 0.87 uA and the section fit within 0.26
+degrees rms. Static checks at other corners, path B and mismatch were not
+run.

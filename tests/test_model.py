@@ -154,7 +154,7 @@ def test_gain_step_between_paths():
     assert level == pytest.approx(-42.6, abs=0.5)
 
 
-def test_ratio_fault_raises_the_spur():
+def test_ratio_off_two_raises_the_spur_of_ideal_sections():
     calibration = Calibration(output_law(ideal_macro()), CODES)
     levels = []
     for ratio in (2.0, 2.1):

@@ -1,0 +1,261 @@
+.. ===========================================================================
+.. datasheet.rst  COMET-SHIFT serrodyne frequency-offset macro
+.. ===========================================================================
+
+COMET-SHIFT datasheet
+=====================
+
+1 Description
+-------------
+
+COMET-SHIFT is a serrodyne frequency-offset macro for IHP SG13G2. It moves a
+7 to 8 GHz carrier by up to +/-10 MHz by turning its phase through 360
+degrees along a sawtooth, and one macro is placed on every transmit element
+of a MIMO radar chip. The output is the input shifted by the sawtooth's
+frequency (Sawtooth phase shifter paper, Section II).
+
+The macro is an interleaved two-path all-pass phase shifter. An RC
+polyphase filter in rppd and cap_cmim makes the quadrature drive. Each path
+is two first-order gm-C all-pass sections on npn13G2 cascodes whose
+differential pairs have a 2:1 gain ratio, so each section tunes about 60
+degrees. A Cbe compensation pair in each section holds the emitter-node
+capacitance as the tune moves (Sawtooth phase shifter paper, Section III).
+The first section of each path inverts its path through a Gilbert quad,
+so path A covers two opposite quadrants and path B the other two. A slow
+soft-switching Gilbert combiner hands the output from one path to the other
+while both show the same phase. A 1.2 V SystemVerilog sequencer sets the
+switch states through sg13_hv level shifters, and a test multiplexer brings
+each pair's tail replica to one DC pin for production test.
+
+The block diagram follows.
+
+.. code-block:: text
+
+               +--------+    +----------+    +----+    +----------+    +----+    +-----------+
+   rf_in --AC--|  ppf   |-I--| section  |----| ef |-AC-| section  |----| ef |-AC-|           |
+               | 2-stage|    | (inv_a)  |    +----+    | (static) |    +----+    | combiner  |-- rf_out
+               |  RC    |-Q--| section  |----| ef |-AC-| section  |----| ef |-AC-| (sel_b)   |
+               +--------+    | (inv_b)  |    +----+    | (static) |    +----+    +-----------+
+                             +----------+              +----------+
+                    vtune_a --> vtoi x2 (path A)   vtune_b --> vtoi x2 (path B)
+     clk, rst_n, test, down --> sequencer (1.2 V) --> level_shift x6 --> quad_driver x3, test mux
+                          iref --> bias --> tails, cascode and quad levels; replicas --> test_mux --> dc_test
+
+2 Ports
+-------
+
+The analog macro (design/comet_shift.sp) has the ports in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 58
+
+   * - Port
+     - Direction
+     - Level
+   * - rf_in_p, rf_in_n
+     - input
+     - 7 to 8 GHz, 0 dBm +/-3 dB available from a 100 ohm differential
+       source, AC coupled
+   * - rf_out_p, rf_out_n
+     - output
+     - On-chip loads to VCC, driving an npn13G2 pair behind 200 fF
+   * - vtune_a_p/n, vtune_b_p/n
+     - input
+     - Differential, common mode VCC - 1.0 V, +/-0.3 V full scale, from
+       1 kohm with 1 ns edges
+   * - iref
+     - input
+     - 50 uA into the bias block
+   * - dc_test
+     - output
+     - Replica current times the sense resistor, 0.1 to 0.4 V, into
+       1 Mohm and 10 pF
+   * - inv_a, inv_b, sel_b, test_en, mux_sel0, mux_sel1
+     - input
+     - 1.2 V logic from the sequencer
+   * - vcc, vdig, gnd
+     - supply
+     - 3.0 to 3.6 V, 1.08 to 1.32 V, ground
+
+The sequencer (logic/sequencer.sv) has the ports in the following table, in
+the 1.2 V domain.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 58
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - Eight clocks a sawtooth period in run mode, 100 MHz at most; the
+       tester clock in test mode
+   * - rst_n
+     - input
+     - Asynchronous reset, active low
+   * - test
+     - input
+     - 1 selects test mode
+   * - down
+     - input
+     - 1 counts the octants down, for a negative offset
+   * - inv_a, inv_b, sel_b
+     - output
+     - Switch states, registered
+   * - test_en, mux_sel[1:0]
+     - output
+     - Test multiplexer controls, registered
+
+3 Operating conditions
+----------------------
+
+The macro is specified over the conditions in the following table. The
+three sign-off corners combine them as given in Section 5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Quantity
+     - Range
+     - Typical
+   * - Analog supply VCC
+     - 3.0 to 3.6 V
+     - 3.3 V
+   * - Logic supply vdig
+     - 1.08 to 1.32 V
+     - 1.2 V
+   * - Temperature
+     - -20 to 85 C
+     - 27 C
+   * - Carrier
+     - 7 to 8 GHz
+     - 7.5 GHz
+   * - Frequency offset
+     - 5.5 kHz to 10 MHz, either sign
+     - 10 MHz
+   * - Input level
+     - -3 to +3 dBm available
+     - 0 dBm
+
+4 Operation
+-----------
+
+4.1 Run mode
+  The sequencer counts octants on each clock, eight a sawtooth period, and
+  sets the switch states of the following table. For a positive offset it
+  counts up and the tune staircases rise; with down asserted it counts down.
+  Each path covers its quadrant and an overlap on both sides, is handed
+  over at a quadrant boundary while both paths show the same phase, and is
+  inverted and retuned in the middle of its idle quadrant, one octant
+  before it is used again.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Octant
+       - 0
+       - 1
+       - 2
+       - 3
+       - 4
+       - 5
+       - 6
+       - 7
+     * - sel_b
+       - 0
+       - 0
+       - 1
+       - 1
+       - 0
+       - 0
+       - 1
+       - 1
+     * - inv_a
+       - 0
+       - 0
+       - 0
+       - 1
+       - 1
+       - 1
+       - 1
+       - 0
+     * - inv_b
+       - 0
+       - 1
+       - 1
+       - 1
+       - 1
+       - 0
+       - 0
+       - 0
+
+  The tune staircase of each path is the inverse of that path's measured
+  phase law (Section 6), 256 steps a period, generated with the clock from
+  one time base. The quadrant boundary of the staircase lies at the centre
+  of the sel_b edge, which arrives a register, a level shifter and a quad
+  driver after the clock (sel_b_edge_ns of the states bench).
+
+4.2 Test mode
+  With test asserted, the sequencer holds the switch states low, asserts
+  test_en and steps mux_sel through A big, A small, B big and B small on
+  the tester clock. The multiplexer connects the selected tail replica to
+  one cascoded PMOS mirror into the sense resistor at dc_test, and each
+  path's pair ratio is the ratio of its two readings. One mirror serves
+  every state, so its gain and the tester's load cancel in the ratio.
+
+5 Characteristics
+-----------------
+
+The figures in the following table are the rows of the specification, each
+at every corner it is judged at, from the run named below the table. The
+source column says whether a figure comes from transistors with the drawn
+and extracted all-pass section in all four places, or from the model.
+
+@@RESULTS@@
+
+6 Error-and-noise model
+-----------------------
+
+The model (cometshift/model.py) takes its parameters from three runs of the
+whole macro at the corner that it judges: a fit run of the sections and
+their V-to-I converters at nine codes and of the four switch states, a
+separate path sweep at the eight codes between them, and a .noise run
+(design notes, Section 14). The one-pass calibration measures the output
+phase of each switch state at the nine codes, as a production test would,
+and inverts it into the 256-step staircase through a monotone cubic. The
+spur figures are taken from one period of the calibrated output at offsets
+of 5.5 kHz, 55 kHz, 550 kHz, 2.5 MHz, 5 MHz and 10 MHz of either sign.
+
+@@MODEL@@
+
+7 Production test
+-----------------
+
+A production test first reads each path's pair ratio at dc_test in test
+mode (Section 4.2), which must lie within 0.5 % of 2:1. It then measures the
+output phase of each of the four switch states (path A, path B inverted,
+path A inverted, path B, each with the other path idle) at nine tune codes
+from -0.3 to +0.3 V at the carrier, and writes each state's staircase as
+the inverse of its nine-point law. The gain is not trimmed.
+
+8 Logic
+-------
+
+@@LOGIC@@
+
+9 Layout
+--------
+
+@@LAYOUT@@
+
+10 Open items
+-------------
+
+The items in the following list stand in signoff/pending, which CI prints,
+and are not met or not built.
+
+@@OPEN@@
