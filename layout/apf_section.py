@@ -21,6 +21,7 @@ SIZES = {
     "comp":        {"nx": 4},
     "comp_casc":   {"nx": 4},
     "r_comp":      {"w": 1.0, "l": 3.62},
+    "r_degen":     {"w": 14.2, "l": 0.5},
     "r_load":      {"w": 2.0, "l": 3.1},
     "c0":          {"w": 6.6, "l": 6.6},
     "c_bypass":    {"w": 18.3, "l": 18.3},
@@ -231,7 +232,9 @@ for drain in ("rep_big", "rep_small"):
 
 # ---------------------------------------------------------------- pair row
 # Common centroid D B1a S1 B2a B2b S2 B1b D: both halves of the 2:1 pair
-# share the row's centre. The end units are dummies tied to ground.
+# share the row's centre. The end units are dummies tied to ground. The
+# small units' emitter resistors lie under them in channel 0, where only
+# Metal3 tracks cross.
 Y_PAIR = ch0["in_p"] + 3.2
 PAIR_PITCH = 7.1
 row = [("dummy", None, None, None), ("b1a", "em_p", "in_p", "tb"), ("s1", "sm_p", "in_n", "ts"),
@@ -250,6 +253,21 @@ TWIST = {"em_p": (ch1["em_p"], ch1["em_n"]), "em_n": (ch1["em_n"], ch1["em_p"])}
 def y1(net, x):
     """Channel-1 track of net at x."""
     return TWIST[net][x > 0] if net in TWIST else ch1[net]
+
+
+
+def degeneration(x, y_emitter):
+    """Small-pair emitter resistor centred on x, its lower contact on the
+    ts track."""
+    r_degen = SIZES["r_degen"]
+    cell = pcell("rppd", w=um(r_degen["w"]), l=um(r_degen["l"]))
+    lower, upper = sorted(shapes_of(cell, pya.DCplxTrans(), (8, 0)), key=lambda b: b.bottom)
+    trans = pya.DCplxTrans(1, 0, False, snap(x - r_degen["w"] / 2), snap(ch0["ts"] - lower.center().y))
+    top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+    y_upper = upper.transformed(trans).center().y
+    vwire(2, x, y_emitter, y_upper)
+    via(x, y_upper, 1, 2)
+    tap("ts", x, ch0["ts"], 1)
 
 
 pair_units = []
@@ -276,6 +294,9 @@ for k, (name, collector, base, emitter) in enumerate(row):
     tap(collector, sx, y1(collector, sx), 1)
     vwire(1, cx + 0.5, unit.b.top - 0.1, ch0[base])
     tap(base, cx + 0.5, ch0[base], 1)
+    if emitter == "ts":
+        degeneration(cx - 0.45, unit.e.bottom + 0.1)
+        continue
     vwire(2, cx - 0.45, unit.e.bottom + 0.1, ch0[emitter])
     tap(emitter, cx - 0.45, ch0[emitter], 2)
 
