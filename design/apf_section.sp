@@ -18,7 +18,8 @@ xqb2b em_n in_n tb gnd npn13G2 Nx=1
 * The 14.1 ohm emitter resistors trim the small path's gain. Without them
 * the big path reached the output a few percent short of twice the small
 * one, and the drawn section's gain flatness at tt read 0.73 dB peak to
-* peak. With them it reads 0.23 dB (11 ohm gave 0.28 dB, 20 ohm 0.39 dB).
+* peak. With them it reads 0.23 dB, where ideal 11 and 20 ohm resistors
+* gave 0.28 and 0.39 dB.
 xqs1 sm_p in_n es1 gnd npn13G2 Nx=1
 xqs2 sm_n in_p es2 gnd npn13G2 Nx=1
 xrs1 es1 ts gnd rppd w=14.2u l=0.5u
