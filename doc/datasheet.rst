@@ -215,7 +215,17 @@ at every corner it is judged at, from the run named below the table. The
 source column says whether a figure comes from transistors with the drawn
 and extracted all-pass section in all four places, or from the model.
 
-@@RESULTS@@
+@@RESULTS_TABLE@@
+
+The gain at each state over the circle and the spectrum of the serrodyne
+run at tt follow.
+
+.. image:: gain_states.png
+   :width: 70 %
+
+.. image:: serrodyne_spectrum.png
+   :width: 70 %
+
 
 6 Error-and-noise model
 -----------------------
@@ -230,7 +240,28 @@ and inverts it into the 256-step staircase through a monotone cubic. The
 spur figures are taken from one period of the calibrated output at offsets
 of 5.5 kHz, 55 kHz, 550 kHz, 2.5 MHz, 5 MHz and 10 MHz of either sign.
 
-@@MODEL@@
+The model's figures at each corner are given in the following table, from
+the run named in Section 5. The shares are the worst spur's level with one
+effect alone and every other effect ideal; the staircase's own images
+(about -48 dBc) stand under every share. The noise floor is an estimate:
+ngspice has no periodic noise analysis, so it is the .noise output density
+at rf_out at the operating point of code 0, over the output carrier of the
+fit run at 0 dBm, scaled by the input level at -3 and +3 dBm with the noise
+held.
+
+@@MODEL_TABLE@@
+
+Under the serrodyne bench's own conditions (+10 MHz at 7.5 GHz, the
+nine-point law at the path outputs, the inversion taken as 180 degrees)
+the model's worst tone is the k = -3 or k = +5 tone, as in the transistor
+run, where k = -3 is the worst (design notes, Section 14.5).
+
+.. image:: model_spur.png
+   :width: 70 %
+
+.. image:: path_law.png
+   :width: 70 %
+
 
 7 Production test
 -----------------
@@ -245,12 +276,58 @@ the inverse of its nine-point law. The gain is not trimmed.
 8 Logic
 -------
 
-@@LOGIC@@
+The sequencer is synthesised by Yosys and taken through the stock OpenROAD
+flow for IHP SG13G2 by one configuration (flow/config.mk) and a per-corner
+timing script (flow/corner_timing.tcl), run by the flow bench. It is timed
+at a 10 ns clock (100 MHz) with a 5 % early and late derate on cell and net
+delays, against the slow (1.08 V, 125 C, extraction x 1.11) and fast
+(1.32 V, -40 C, extraction x 0.89) Liberty. The routed block is summarised
+in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Slow corner
+     - Fast corner
+   * - Worst setup slack
+     - 6.806 ns
+     - 7.391 ns
+   * - Worst hold slack
+     - 0.326 ns
+     - 0.109 ns
+   * - Routing DRC and antenna violations
+     - 0
+     - 0
+
+The block holds 39 standard cells (704 um2, eight flip-flops) in a
+55.7 x 56.7 um core, which the stock power grid's top-metal straps need,
+inside a 91.2 x 94.5 um die. The self-checking testbench compares every
+output with its own model of the octant table after each of about 2200
+clock edges (10995 checks), in run mode up and down, through the four mux
+states of test mode and across mode changes in both directions. The reset
+test asserts rst_n at power-up and from every octant and mux state and
+checks that every output is known and at its reset value (486 checks).
+Both run on the RTL and on the gate netlist (design notes, Section 13).
+
 
 9 Layout
 --------
 
-@@LAYOUT@@
+One all-pass section is drawn by layout/apf_section.py, a klayout.db script
+that places the kit's PCells one at a time. The big and small pairs form a
+common-centroid row of unit devices with dummies at both ends, the big quad
+is an array of sixteen Nx = 2 units around the two emitter nodes whose
+tracks swap sides at the centre line, and the compensation devices, the C0
+halves and the tails are placed symmetrically about the centre. The drawn
+section passes the kit's KLayout DRC with zero errors and matches its
+schematic in netgen, and its capacitance-only extraction is simulated in
+all four places of the macro. @@AREA@@
+
+.. image:: apf_section_layout.png
+   :width: 80 %
+
 
 10 Open items
 -------------

@@ -166,8 +166,9 @@ Design notes
   peak-to-peak rose from 0.29 to 0.75 dB (scratch copy of gain_flat at
   tt). Fix: every state starts from its own operating point, with its
   logic and tune as DC sources, and is read over four cycles from 1.62 ns
-  after the RF source starts. The bench now reads 0.734 dB at tt, which
-  misses the 0.6 dB limit (signoff sim of gain_flat at tt, nominal). The
+  after the RF source starts. The bench then read 0.734 dB at tt, which
+  missed the 0.6 dB limit (signoff sim of gain_flat at tt, nominal) until
+  the small pair was degenerated (3.4). The
   earlier gain_flat figures of these notes and of the review (0.29 to
   0.37 dB nominal, 0.35 to 1.40 dB under mismatch) come from the stepped
   bench. supply_step still steps its states. Both of its runs follow the
@@ -324,6 +325,25 @@ Design notes
   small quad's Nx = 2 emitters put a pole near 43 GHz on the small path.
   Fix: small quad of Nx = 1, 0.08 dB for one section and 0.21 dB for a path
   over its full range at 40 mV drive (scratch runs at tt).
+
+3.4 Gain tilt over the tune
+  With every gain_flat state settled (1.10), the drawn section's macro read
+  0.734, 0.600 and 0.896 dB peak to peak (tt, slow_cold, fast_hot;
+  signoff sim of gain_flat, nominal). The path's gain fell about 0.86 dB
+  from one end of the tune to the other, as a first-order all-pass does
+  when its big pair's share is below twice the small pair's: the big
+  pair's signal loses a few percent through the emitter node on its way to
+  the output. A 2.1 big-pair mirror flattened it to 0.29 dB (model fit
+  runs, 14.4), but the DC pin must read the tails at 2:1. Fix: a 14.1 ohm
+  rppd in each small-pair emitter lowers the small path's gain instead,
+  drawn under the small units in the pair row. Ideal resistors of 11, 14,
+  16 and 20 ohm in the extracted netlist gave 0.282, 0.231, 0.269 and
+  0.388 dB at tt. With the drawn resistors (14.08 ohm, 9.15 of body and
+  4.93 of contacts in the kit's card) the bench reads 0.228, 0.286 and
+  0.335 dB (tt, slow_cold, fast_hot), the tune range 127.8, 126.5 and
+  127.3 degrees, the pair ratio error 0.105, 0.091 and 0.184 %, and at tt
+  the power 53.0 mW and the eight states as before (signoff sim of each
+  bench, nominal). The resistors fit inside the section's footprint.
 
 4 Polyphase filter
 ------------------
@@ -668,18 +688,18 @@ Design notes
   currents had not followed the first code's long hold. The route states
   read path A's inversion 0.46 dB off in that order, and 0.045 dB now.
 
-14.4 Planted mirror ratio moves the worst spur down
-  With the big-pair mirror at 2.1, the worst spur falls from -37.1 to
-  -47.8 dBc at tt, so the planted case does not fail the spur row. The fit
-  runs show why: the path's gain falls 0.86 dB over the tune range with the
-  2:1 mirror, and varies 0.29 dB with 2.1, so the slip flattens the gain
-  that sets the worst spur. The gain over the
-  tune is flattest near 2.1, which suggests that the big pair's signal
-  reaches the output a few percent short of twice the small pair's. The DC
-  pin (pair_ratio) holds the tails at 2:1, so a fix has to act on the
-  signal path (for example the small pair's degeneration), not on the
-  mirror; it is not made in this landing. The case stays in and is listed
-  as not caught.
+14.4 Planted mirror ratio and the spur row
+  Before the small pair was degenerated (3.4), the 2.1 big-pair mirror
+  lowered the worst spur from -37.1 to -47.8 dBc at tt: the path's gain
+  fell 0.86 dB over the tune range with the 2:1 mirror and varied 0.29 dB
+  with 2.1, so the slip flattened the gain that set the worst spur. That
+  pointed to the cause of 3.4. With the degeneration the nominal worst
+  spur is -47.8 dBc at tt and the 2.1 mirror raises it to -39.5 dBc, and
+  to -37.0 and -44.1 dBc at slow_cold and fast_hot (model runs in scratch
+  copies with and without the patch). The slip moves the model's figure by
+  8.3 dB at tt but stays inside the -33 dBc limit at every corner, so the
+  planted case does not fail the spur row. It stays in and is listed
+  as not caught; pair_ratio catches the same slip.
 
 14.5 Worst tone against the serrodyne bench
   Under the serrodyne bench's own conditions (+10 MHz at 7.5 GHz, the

@@ -308,9 +308,10 @@ tt. The findings are in the following table.
      - serious
      - Every gain_flat state now starts from its own operating point and
        is read 1.6 to 2.2 ns after the RF source starts. The row then
-       misses at tt (0.73 dB) and stands on the open items; the design fix
-       is not made in this landing.
-     - gain_flatness at every corner; design notes 1.10.
+       missed at tt (0.73 dB) and fast_hot (0.90 dB), and a 14.1 ohm rppd
+       in each small-pair emitter brought it to 0.23 and 0.34 dB (design
+       notes 3.4).
+     - gain_flatness at every corner; design notes 1.10 and 3.4.
    * - 28
      - A figure for a 1.9 mirror in the open items came from a copy whose
        patch had not been applied.

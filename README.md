@@ -1,5 +1,7 @@
 # COMET-SHIFT
 
+The datasheet is doc/datasheet.rst. It gives every figure of the specification at every corner, with its run and its source.
+
 ## 1 Design
 
 COMET-SHIFT is a serrodyne frequency-offset macro for IHP SG13G2. It moves a 7 to 8 GHz carrier by up to +/-10 MHz by modulating its phase with a sawtooth through 360 degrees. One macro is placed in every transmit element of a MIMO radar chip.
@@ -26,25 +28,11 @@ rf_in --AC--|  ppf   |-I--| section  |----| ef |-AC-| section  |----| ef |-AC-| 
 
 ## 2 Results
 
-The table below gives the transistor-level figures against the limits of the specification. Each figure is the worst over the corners that the row names. Every block is simulated as its transistor schematic, except the all-pass section, which is its extracted layout (capacitance only) in all four places.
+The table below gives each row's worst figure with its corner. Transistor figures come from the whole macro with the all-pass section as its extracted layout (capacitance only) in all four places; the spur rows come from the error-and-noise model, whose parameters come from runs of the same macro at the same corner.
 
-| Row                    | Limit                        | Figure    | Worst at                | Met | Source                   |
-|------------------------|------------------------------|-----------|-------------------------|-----|--------------------------|
-| main_tone              | at least 20 dB               | 34.9 dB   | tt (the only corner)    | yes | extracted section        |
-| eight_states           | smallest advance above 0 deg | 21.8 deg  | fast_hot                | yes | extracted section        |
-| eight_states_turn      | exactly 1 turn               | 1 turn    | every corner            | yes | extracted section        |
-| hbt_vce                | at most 1.5 V                | 1.38 V    | slow_cold               | yes | extracted section        |
-| path_range             | at least 100 deg             | 125.6 deg | slow_cold               | yes | extracted section        |
-| gain_flatness          | at most 0.6 dB               | 0.37 dB   | fast_hot                | yes | extracted section        |
-| gain_flatness_mismatch | at most 0.6 dB               | 1.40 dB   | tt, fixed-seed sample 4 | no  | extracted section        |
-| supply_phase           | at most 0.5 deg              | 0.35 deg  | fast_hot                | yes | extracted section        |
-| supply_gain            | at most 0.05 dB              | 0.068 dB  | fast_hot                | no  | extracted section        |
-| power                  | at most 65 mW                | 53.3 mW   | tt (the only corner)    | yes | extracted section        |
-| pair_ratio             | at most 0.5 %                | 0.18 %    | fast_hot                | yes | extracted section        |
+@@README_RESULTS@@
 
-The figures come from the whole `signoff run` of both configurations on a clean clone of commit 7d48a84 through .ci/run (final run of this landing, 1701 s). Over the ten mismatch samples the gain flatness reads 0.35 to 1.40 dB, six of them within the limit. path_range is judged twice on the same extracted netlist, by signoff/comet_shift.toml and by signoff/apf_section.toml, which also holds the section's layout to zero DRC errors and an LVS match (area 9517 um2). The tone margin is the shifted tone at 7.51 GHz over the largest other tone at 7.5 GHz + k x 10 MHz within +/-500 MHz, from a DFT over one sawtooth period. Its worst tone is the k = -3 tone at -34.95 dBc (design notes 10.1).
-
-The two missed rows stand in signoff/pending with their attempts and causes. gain_flatness_mismatch has three recorded attempts and is left open for now. The rows of parts not built yet stand there too: the Python error-and-noise model (spur, model agreement), the sequencer's own bench and reset test, and the OpenROAD flow of the sequencer. The output level is 20.5 to 48.5 mV peak differential at rf_out over the corners (gain_flat, out_mv), against the plan's 250 mV, and is listed there as well.
+@@README_RUN@@
 
 ## 3 Blocks
 
@@ -63,6 +51,10 @@ The leaf blocks of the macro are listed in the table below.
 | design/test_mux.sp    | Replica multiplexer for production test                     |
 | design/coupling.sp    | Interstage AC coupling to the pair input level              |
 | logic/sequencer.sv    | Octant counter and test-mode stepper                        |
+| logic/tb_sequencer.sv | Self-checking testbench of the sequencer                    |
+| logic/tb_sequencer_reset.sv | Reset test of the sequencer                           |
+| flow/                 | Stock OpenROAD flow settings and per-corner timing check    |
+| cometshift/model.py   | Error-and-noise model                                       |
 | layout/apf_section.py | Layout of the all-pass section (klayout.db script)          |
 
 The upper levels design/path.sp and design/comet_shift.sp contain these blocks and are included by the testbenches.
@@ -85,7 +77,7 @@ The ports of the macro are given in the table below.
 
 ## 5 Verification
 
-The benches are plain ngspice decks in benches/ (power, tune_range, gain_flat, supply_step and pair_ratio) and two Python command benches (serrodyne and states) that write their own decks. Every transient starts from the operating point with DC supplies, and every bench fails when its log shows that ngspice fell back to a transient operating point (design notes, Sections 1.3 and 1.5).
+The benches are plain ngspice decks in benches/ (power, tune_range, gain_flat, supply_step and pair_ratio) and Python command benches that write their own decks (serrodyne, states and model) or run the logic tools (sequencer and flow). Every transient starts from the operating point with DC supplies, and every bench fails when its log shows that ngspice fell back to a transient operating point (design notes, Sections 1.3 and 1.5).
 
 The benches run at the corners in the table below.
 
@@ -99,7 +91,11 @@ The crossed corners (slow and cold at 3.6 V, fast and hot at 3.0 V, passives aga
 
 The serrodyne bench measures the phase law of both paths in a short stepped run at 17 codes and builds the compressed 256-step staircase from the nine-point law. It then runs one full 100 ns sawtooth period for a +10 MHz offset, with the sequencer co-simulated in Icarus through the d_cosim model of ngspice. The tone margin is taken by a DFT over exactly one period.
 
-The measurement code is the Python package cometshift, which is tested with pytest.
+The gain_flat bench starts each of its sixteen states from its own operating point, so that every state is read settled (design notes, Section 1.10).
+
+The model bench runs a fit run, a separate path sweep and a .noise run of the whole macro at its corner, fits the model and prints the worst spur after a one-pass calibration for offsets from 5.5 kHz to 10 MHz of either sign, the model's agreement with the path sweep, the share of each effect and a noise floor estimate (design notes, Section 14). The sequencer bench runs the self-checking testbench and the reset test in Icarus on the RTL and on a Yosys gate netlist. The flow bench takes the sequencer through the stock OpenROAD flow and times the routed block at its slow and fast corners with a 5 % derate.
+
+The measurement code and the model are the Python package cometshift, which is tested with pytest.
 
 ## 6 Getting started
 
@@ -107,10 +103,11 @@ The project needs the following tools:
 
 - signoff (the project's sign-off tool, installed on the machine)
 - ngspice 45
-- Icarus Verilog
+- Icarus Verilog and Yosys
+- OpenROAD and the OpenROAD flow scripts under $FLOW_HOME
 - KLayout with its Python module ($PYTHON_EXE), Magic and Netgen
 - the IHP SG13G2 PDK under $PDK_ROOT
-- Python 3 with numpy, scipy and pytest
+- Python 3 with numpy, scipy, matplotlib and pytest
 
 The project is set up and checked with two commands.
 
@@ -119,14 +116,16 @@ make signoff
 make test
 ```
 
-`make signoff` runs the main job. It builds the co-simulation object, draws the all-pass section's layout and extracts it (`make extract`), then runs `signoff run signoff/comet_shift.toml` and `signoff run signoff/apf_section.toml` as a whole; it fails if either ends in FAIL or ERROR. `make test` runs the pytest suite and then the same sign-off runs, and CI runs it through .ci/run.
+`make signoff` runs the main job. It builds the co-simulation object, draws the all-pass section's layout and extracts it (`make extract`), then runs `signoff run signoff/comet_shift.toml` and `signoff run signoff/apf_section.toml` as a whole, both at once; it fails if either ends in FAIL or ERROR. `make test` runs the pytest suite and then the same sign-off runs, and CI runs it through .ci/run.
 
-The extraction is two steps. `signoff extract layout/magic.toml apf_section` writes Magic's flat netlist to build/extracted/apf_section.spice, in which parallel npn13G2 units are merged into one device. layout/split_units.py then writes build/layout/apf_section_units.spice, with each merged device replaced by the schematic's unit instances under their own names, so that each unit keeps its own mismatch draw and probe. Both configurations take that netlist through their `extracted` key. `make layout-png` redraws doc/apf_section_layout.png.
+The extraction is two steps. `signoff extract layout/magic.toml apf_section` writes Magic's flat netlist to build/extracted/apf_section.spice, in which parallel npn13G2 units are merged into one device. layout/split_units.py then writes build/layout/apf_section_units.spice, with each merged device replaced by the schematic's unit instances under their own names, so that each unit keeps its own mismatch draw and probe. Both configurations take that netlist through their `extracted` key. `make layout-png` redraws doc/apf_section_layout.png, and `make plots RUN=build/signoff/comet_shift` redraws the datasheet's curves from one sign-off run (doc/plots.py). `make logic-test` runs the sequencer's testbenches alone, and `make crossed` the sweep of crossed corners outside CI.
 
 The last line of a signoff run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which CI prints.
 
 ## 7 Documents
 
-doc/design_review.rst holds the findings of the plan review and how each of them is covered.
+doc/datasheet.rst is the datasheet of the macro.
 
-doc/design_notes.rst records the design failures met, each with its cause and fix, the rate of the simulator, and the crossed-corner sweep.
+doc/design_review.rst holds the findings of the plan review and of the later reviews, and how each of them is covered.
+
+doc/design_notes.rst records the design failures met, each with its cause and fix, the rate of the simulator, the crossed-corner sweep, the sequencer's checks and the error-and-noise model.
