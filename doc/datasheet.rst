@@ -19,8 +19,9 @@ polyphase filter in rppd and cap_cmim makes the quadrature drive. Each path
 is two first-order gm-C all-pass sections on npn13G2 cascodes whose
 differential pairs have a 2:1 gain ratio, so each section tunes about 60
 degrees. A Cbe compensation pair in each section holds the emitter-node
-capacitance as the tune moves (Sawtooth phase shifter paper, Section III).
-The first section of each path inverts its path through a Gilbert quad,
+capacitance as the tune moves (Sawtooth phase shifter paper, Section III),
+and 14.1 ohm in each small-pair emitter trims the small path's gain against
+the big path's loss through the emitter node. The first section of each path inverts its path through a Gilbert quad,
 so path A covers two opposite quadrants and path B the other two. A slow
 soft-switching Gilbert combiner hands the output from one path to the other
 while both show the same phase. A 1.2 V SystemVerilog sequencer sets the
@@ -215,7 +216,120 @@ at every corner it is judged at, from the run named below the table. The
 source column says whether a figure comes from transistors with the drawn
 and extracted all-pass section in all four places, or from the model.
 
-@@RESULTS_TABLE@@
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 30 14 14
+
+   * - Row
+     - Limit
+     - Figure (tt / slow_cold / fast_hot)
+     - Met
+     - Source
+   * - main_tone
+     - at least 20 dB
+     - 39.48 dB (tt only)
+     - yes
+     - transistors, drawn section
+   * - eight_states
+     - above 0 deg
+     - 22.25 / 26.29 / 21.23 deg
+     - yes
+     - transistors, drawn section
+   * - eight_states_turn
+     - exactly 1 turn
+     - 1 / 1 / 1 turns
+     - yes
+     - transistors, drawn section
+   * - hbt_vce
+     - at most 1.5 V
+     - 1.267 / 1.377 / 1.142 V
+     - yes
+     - transistors, drawn section
+   * - path_range
+     - at least 100 deg
+     - 127.8 / 126.5 / 127.3 deg
+     - yes
+     - transistors, drawn section
+   * - gain_flatness
+     - at most 0.6 dB
+     - 0.228 / 0.2856 / 0.3354 dB
+     - yes
+     - transistors, drawn section
+   * - gain_flatness_mismatch
+     - at most 0.6 dB
+     - 0.442 to 1.15 dB over 10 samples at tt
+     - no (open item)
+     - transistors, drawn section
+   * - supply_phase
+     - at most 0.5 deg
+     - 0.1373 / 0.1188 / 0.1569 deg
+     - yes
+     - transistors, drawn section
+   * - supply_gain
+     - at most 0.05 dB
+     - 0.04577 / 0.047 / 0.04564 dB
+     - yes
+     - transistors, drawn section
+   * - power
+     - at most 65 mW
+     - 53.02 mW (tt only)
+     - yes
+     - transistors, drawn section
+   * - pair_ratio
+     - at most 0.5 %
+     - 0.1051 / 0.09127 / 0.1844 %
+     - yes
+     - transistors, drawn section
+   * - spur
+     - at most -33 dBc
+     - -47.77 / -47.44 / -42.66 dBc
+     - yes
+     - model
+   * - spur_stretch
+     - at most -40 dBc (stretch)
+     - -47.77 / -47.44 / -42.66 dBc
+     - yes
+     - model
+   * - model_agreement
+     - at most 1 deg rms
+     - 0.3383 / 0.3456 / 0.3128 deg
+     - yes
+     - model against transistors
+   * - sequencer_bench
+     - 0 errors
+     - 0 errors
+     - yes
+     - RTL and gates
+   * - sequencer_reset
+     - 0 outputs
+     - 0 outputs
+     - yes
+     - RTL and gates
+   * - flow_violations
+     - 0
+     - 0 violations
+     - yes
+     - routed layout
+   * - flow_slack_slow
+     - at least 0 ns
+     - 0.3258 ns
+     - yes
+     - routed layout
+   * - flow_slack_fast
+     - at least 0 ns
+     - 0.1092 ns
+     - yes
+     - routed layout
+
+The figures come from the whole `signoff run` of both configurations on a
+clean clone of commit 68329e9 through .ci/run (the final run of this
+landing). Over the ten fixed-seed mismatch samples at tt the gain flatness
+reads 0.728, 0.910, 0.730, 1.147, 0.671, 0.442, 0.724, 0.467, 0.494 and
+1.151 dB, three of them within the limit. The tone margin is the shifted
+tone at 7.51 GHz over the largest other tone within +/-500 MHz, from one
+100 ns period of the transistor run; its worst tone is the k = -3 tone
+30 MHz below the carrier. The path range is judged twice on the same
+extracted netlist, by both configurations.
 
 The gain at each state over the circle and the spectrum of the serrodyne
 run at tt follow.
@@ -249,12 +363,90 @@ at rf_out at the operating point of code 0, over the output carrier of the
 fit run at 0 dBm, scaled by the input level at -3 and +3 dBm with the noise
 held.
 
-@@MODEL_TABLE@@
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Worst spur, dBc
+     - -47.8
+     - -47.4
+     - -42.7
+   * - Offset of the worst spur, MHz
+     - -0.55
+     - -0.0055
+     - 0.0055
+   * - Tone of the worst spur from the carrier, MHz
+     - 140.25
+     - -0.0275
+     - 0.0275
+   * - Model against path sweep, deg rms
+     - 0.34
+     - 0.35
+     - 0.31
+   * - Largest phase error, deg
+     - 0.84
+     - 0.81
+     - 0.82
+   * - Gain error, dB rms
+     - 0.041
+     - 0.034
+     - 0.050
+   * - Share: gain over the tune (AM), dBc
+     - -47.9
+     - -47.9
+     - -43.0
+   * - Share: gain steps between switch states, dBc
+     - -47.9
+     - -47.9
+     - -47.9
+   * - Share: calibrated phase error, dBc
+     - -47.9
+     - -47.9
+     - -47.9
+   * - Share: tune settling, dBc
+     - -47.8
+     - -47.9
+     - -47.9
+   * - Share: staircase alone, dBc
+     - -47.9
+     - -47.9
+     - -47.9
+   * - Handover gain step, dB
+     - 0.06
+     - 0.21
+     - 0.31
+   * - Handover phase step, deg
+     - 0.39
+     - 0.54
+     - 0.19
+   * - Tone margin under the serrodyne bench's conditions, dB
+     - 48.6
+     - 47.6
+     - 42.7
+   * - Its worst tone from the carrier, MHz
+     - 2570
+     - 50
+     - 50
+   * - Output noise density, nV/rtHz (estimate)
+     - 21.6
+     - 25.0
+     - 18.0
+   * - Noise floor at -3 / 0 / +3 dBm, dBc/Hz (estimate)
+     - -118.2 / -121.2 / -124.2
+     - -120.2 / -123.2 / -126.2
+     - -115.2 / -118.2 / -121.2
 
 Under the serrodyne bench's own conditions (+10 MHz at 7.5 GHz, the
 nine-point law at the path outputs, the inversion taken as 180 degrees)
-the model's worst tone is the k = -3 or k = +5 tone, as in the transistor
-run, where k = -3 is the worst (design notes, Section 14.5).
+the model's k = -3 tone is -50.7 dBc at tt, where the transistor run shows
+-39.5 dBc as its worst tone. The transistor run steps 2.0 degrees at its
+handovers against the model's 0.4 to 0.5, most likely because its
+nine-point law is read before the path settles; the model's worst spur at
+10 MHz may therefore be optimistic (design notes, Section 14.5).
 
 .. image:: model_spur.png
    :width: 70 %
@@ -323,7 +515,7 @@ tracks swap sides at the centre line, and the compensation devices, the C0
 halves and the tails are placed symmetrically about the centre. The drawn
 section passes the kit's KLayout DRC with zero errors and matches its
 schematic in netgen, and its capacitance-only extraction is simulated in
-all four places of the macro. @@AREA@@
+all four places of the macro. The section measures 9517.1 um2 (signoff's area figure in the same run).
 
 .. image:: apf_section_layout.png
    :width: 80 %
@@ -335,4 +527,13 @@ all four places of the macro. @@AREA@@
 The items in the following list stand in signoff/pending, which CI prints,
 and are not met or not built.
 
-@@OPEN@@
+- gain_flatness_mismatch: 0.44 to 1.15 dB over the ten fixed-seed samples
+  at tt, seven over the 0.6 dB limit, after three recorded attempts. The
+  rest is a gain step between paths A and B and a balance error that flips
+  with the inversion, which an A/B gain trim or a limiting stage before the
+  combiner would take.
+- The planted big-pair mirror ratio of 2.1 does not fail the spur row: it
+  raises the model's worst spur to -39.5, -37.0 and -44.1 dBc (tt,
+  slow_cold, fast_hot), inside -33 dBc. pair_ratio catches the same slip.
+- The output level at rf_out is 21.0 to 51.4 mV peak differential over the
+  corners, against the plan's 250 mV.

@@ -182,6 +182,22 @@ Design notes
   degrees, in 86 s against about 140 s (signoff sim of tune_range at tt,
   against the sign-off run of the same design).
 
+1.12 CI time
+  The final clean-clone run of this landing took 2248 s (37.5 minutes),
+  over the 30 minutes that CI aims at: 1562 s of rows, 662 s of planted
+  faults and about 25 s of build, extraction and pytest, with the drawn
+  section's own sign-off (about 210 s) run beside the rows. The rows are
+  bound by the gain_flat bench, whose thirteen runs (three corners and ten
+  mismatch samples) took 350 to 546 s each once every state started from
+  its own operating point (1.10), and by the model bench, which signoff
+  starts after the transistor rows, in the order of the limits file, at
+  1054 s, and which ran 368 to 441 s. In the faults, each planted case
+  gets two workers, so the model's three corners under the mirror-ratio
+  patch run in two waves (659 s). Not yet tried: the states' transients at
+  reltol 1e-3 once all 160 operating points of gain_flat are shown to
+  converge there (each state now spends about 28 of its 40 s in the
+  transient), and the model's path sweep folded into its fit run.
+
 2 Bias
 ------
 
@@ -676,9 +692,11 @@ Design notes
   allows 55. A complex slope in the node current, fitted with the law,
   leaves 0.20 to 0.25 degrees. A quadratic left 0.18 to 0.20 and moved the
   fitted node capacitance between sections by 30 %, so the slope is kept.
-  The fitted gm ratio (1.45 to 1.6) trades against the slope and is not a
-  measured ratio. The model's path phase then meets the separate sweep
-  within 0.33, 0.35 and 0.32 degrees rms (tt, slow_cold, fast_hot).
+  The fitted gm ratio trades against the slope and is printed as an
+  effective ratio, not a measured one. The model's path phase meets the
+  separate sweep within 0.34, 0.35 and 0.31 degrees rms, with a gain error
+  of 0.041, 0.034 and 0.050 dB rms (tt, slow_cold, fast_hot, final
+  sign-off run).
 
 14.3 Offset of the V-to-I law
   When the fit codes were first stepped straight from the operating point
@@ -702,34 +720,54 @@ Design notes
   as not caught; pair_ratio catches the same slip.
 
 14.5 Worst tone against the serrodyne bench
-  Under the serrodyne bench's own conditions (+10 MHz at 7.5 GHz, the
-  nine-point law at the path outputs, the inversion taken as 180 degrees)
-  the model's largest tones are k = -3 and k = +5, both at -37.2 dBc at
-  tt, set by the path's gain over its quadrant (0.71 dB handover step).
-  The transistor bench also has k = -3 as its worst, 2 to 3 dB higher, and
-  k = +5 8 dB lower, so it carries a phase error that repeats each
-  quadrant and correlates with the gain, which the model's static law
-  does not hold. Its handover phase step is 1.9 degrees where the model
-  has 0.7. The sel_b edge lies 0.28 ns later than the bench's staircase
-  boundary (0.88 ns after the clock in the states bench at tt, 0.6 ns in
-  the serrodyne bench), but each path tracks past its boundary, and the
-  model moved its tones by under 0.6 dB for a 1 ns delay of the edge.
+  Before the small pair was degenerated, the model's largest tones under
+  the serrodyne bench's own conditions (+10 MHz at 7.5 GHz, the nine-point
+  law at the path outputs, the inversion taken as 180 degrees) were
+  k = -3 and k = +5 at -37.2 dBc at tt, set by the path's gain over its
+  quadrant, and the transistor bench also had k = -3 as its worst. With
+  the degeneration the model's k = -3 tone falls to -50.7 dBc and its
+  worst tone in the whole period is the staircase's image 2.57 GHz above
+  the carrier (-47.9 dBc), while the transistor bench still shows k = -3
+  as its worst, at -39.5 dBc, with k = +5 at -46.1 dBc (final sign-off
+  run, model and serrodyne at tt). So the model no longer shows the
+  transistors' worst tone. The transistor run steps 2.0 degrees of phase
+  at its handovers, where the model's paths meet within 0.4 to 0.5
+  degrees; the gain steps agree (0.08 dB against 0.06). The likely cause,
+  not yet checked by a run, is the serrodyne bench's own law: it reads
+  each of its 17 codes 0.75 ns after a 1 ns edge, where 1.10 found that
+  the static states take several nanoseconds to settle, so the staircase
+  is built on a law that differs from the one that the path follows along
+  a 10 MHz ramp, and by different amounts at the two ends of each path's
+  range, which meet at a handover. A delay of the sel_b edge against the
+  staircase's boundary (0.88 ns after the clock in the states bench, 0.6 ns
+  in the serrodyne bench) is not the cause: each path tracks past its
+  boundary, and the model moved its tones by under 0.6 dB for a 1 ns
+  delay. Until the law run reads settled codes, the model's worst spur at
+  tt (-47.8 dBc) may be optimistic at 10 MHz: it lies 8.3 dB below the
+  transistor run's worst tone, which is itself 6.5 dB inside the spur
+  limit.
 
 14.6 Settling of a tune step
   A first-order lag fitted to the tail of the 0.3 V step gave path A at
-  slow_cold a time constant of 0.24 ns and a 7.3 degree error 0.5 ns after
-  the edge, which the lag extrapolated to thousands of degrees per volt
-  at the step and a -11 dBc spur at 10 MHz. Fix: the tail is kept as the
-  measured step response per volt, held at its first reading before it and
-  zero after 5.4 ns, and convolved with the staircase's steps. Its share of
-  the worst spur at 10 MHz is -47.6 dBc at slow_cold.
+  slow_cold a time constant of 0.24 ns and a 7.3 degree error 1.5 ns after
+  the edge began, which the lag extrapolated to thousands of degrees per
+  volt at the step and a -11 dBc spur at 10 MHz. Path A had also been
+  switched back from inverted at the same instant. Fix: octant 0 is held
+  one route step before the tune step, the readings start at the end of
+  the edge, and the tail is kept as the measured step response per volt,
+  held at its first reading before it and zero after 5.5 ns, and convolved
+  with the staircase's steps. The 0.3 V step now leaves 0.29 to 0.93
+  degrees and at most 0.09 dB at the end of the edge, and the settling's
+  share of the worst spur is -47.8 to -47.9 dBc, the staircase's own level
+  (final sign-off run).
 
 14.7 Noise floor estimate
   ngspice has no periodic noise analysis, so the floor is an estimate from
-  .noise at the operating point of code 0, octant 0: 21.7 nV/rtHz at rf_out
-  at tt, 25.1 at slow_cold and 18.1 at fast_hot. Against the output
-  carrier read in the fit run at 0 dBm input this is -119.3, -121.3 and
-  -116.2 dBc/Hz. At -3 and +3 dBm the carrier is scaled by the input level
-  with the noise held, a linear estimate that ignores the pairs' partial
-  limiting. The fixture's RF source gets an AC magnitude for the analysis,
-  since ngspice refers the noise to it.
+  .noise at the operating point of code 0, octant 0: 21.6 nV/rtHz at rf_out
+  at tt, 25.0 at slow_cold and 18.0 at fast_hot. Against the output
+  carrier read in the fit run at 0 dBm available this is -121.3, -123.2
+  and -118.2 dBc/Hz, amplitude and phase noise together (final sign-off
+  run). At -3 and +3 dBm the carrier is scaled by the input level with the
+  noise held, a linear estimate that ignores the pairs' partial limiting.
+  The fixture's RF source gets an AC magnitude for the analysis, since
+  ngspice refers the noise to it.

@@ -21,7 +21,7 @@ from cometshift.measure import read_waveforms, period_spectrum, tone_levels
 import model as bench_model
 
 CORNERS = ["tt", "slow_cold", "fast_hot"]
-FIGURE = re.compile(r"(?m)^(\w+)\s*=\s*(\S+)\s*$")
+FIGURE = re.compile(r"(?m)^([\w.]+)\s*=\s*(\S+)\s*$")
 SIZE = (5.0, 3.2)
 
 
