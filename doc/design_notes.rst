@@ -193,10 +193,14 @@ Design notes
   starts after the transistor rows, in the order of the limits file, at
   1054 s, and which ran 368 to 441 s. In the faults, each planted case
   gets two workers, so the model's three corners under the mirror-ratio
-  patch run in two waves (659 s). Not yet tried: the states' transients at
-  reltol 1e-3 once all 160 operating points of gain_flat are shown to
-  converge there (each state now spends about 28 of its 40 s in the
-  transient), and the model's path sweep folded into its fit run.
+  patch run in two waves (659 s). On two gain_flat states at tt, reltol
+  1e-3 in place of 1e-4 took 21 s a state against 30 s, with gains 0.044
+  and 0.054 dB lower and phases 0.85 to 0.93 degrees earlier, their
+  difference within 0.01 dB (scratch copy of the final run's deck). Over
+  the thirteen runs that would save about 225 s, not enough on its own,
+  and the 160 operating points of a run were not tried at that tolerance,
+  so the bench keeps 1e-4. Folding the model's path sweep into its fit run
+  was not tried.
 
 2 Bias
 ------
