@@ -198,7 +198,9 @@ three sign-off corners combine them as given in Section 5.
   phase law (Section 6), 256 steps a period, generated with the clock from
   one time base. The quadrant boundary of the staircase lies at the centre
   of the sel_b edge, which arrives a register, a level shifter and a quad
-  driver after the clock (sel_b_edge_ns of the states bench).
+  driver after the clock: 0.88 ns at tt (sel_b_edge_ns of the states
+  bench). The serrodyne bench places it 0.6 ns after the clock, which the
+  paths' overlap absorbs (design notes, Section 14.5).
 
 4.2 Test mode
   With test asserted, the sequencer holds the switch states low, asserts
