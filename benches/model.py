@@ -18,7 +18,6 @@ from cometshift.model import (EFFECTS, Calibration, Macro, PathModel, Rest, emit
                               worst_spur)
 
 CARRIER = 7.5e9
-OMEGA = 2 * np.pi * CARRIER
 
 # Fit codes, which are also the production test's calibration codes, and
 # the codes between them for the separate path sweep

@@ -273,11 +273,6 @@ def path_law(macro):
 # Serrodyne period
 # ============================================================================
 
-def switch_states(octant):
-    """sel_b, inv_a and inv_b in one octant."""
-    return OCTANTS[octant % 8]
-
-
 EFFECTS = ("law", "am", "gain_step", "handover", "settling")
 
 
