@@ -324,8 +324,8 @@ and extracted all-pass section in all four places, or from the model.
      - routed layout
 
 The figures come from the whole `signoff run` of both configurations on a
-clean clone of commit 68329e9 through .ci/run (the final run of this
-landing). Over the ten fixed-seed mismatch samples at tt the gain flatness
+clean clone of commit 68329e9 through .ci/run. A second clean-clone run on
+commit 50c9213, after which only documents changed, gave the same figures. Over the ten fixed-seed mismatch samples at tt the gain flatness
 reads 0.728, 0.910, 0.730, 1.147, 0.671, 0.442, 0.724, 0.467, 0.494 and
 1.151 dB, three of them within the limit. The tone margin is the shifted
 tone at 7.51 GHz over the largest other tone within +/-500 MHz, from one

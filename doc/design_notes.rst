@@ -183,10 +183,12 @@ Design notes
   against the sign-off run of the same design).
 
 1.12 CI time
-  The final clean-clone run of this landing took 2248 s (37.5 minutes),
+  The clean-clone run of the final design took 2248 s (37.5 minutes),
   over the 30 minutes that CI aims at: 1562 s of rows, 662 s of planted
   faults and about 25 s of build, extraction and pytest, with the drawn
-  section's own sign-off (about 210 s) run beside the rows. The rows are
+  section's own sign-off (about 210 s) run beside the rows. A second run
+  of the same design on an idle machine took 1965 s (1424 s of rows,
+  525 s of faults), still 2.8 minutes over. The rows are
   bound by the gain_flat bench, whose thirteen runs (three corners and ten
   mismatch samples) took 350 to 546 s each once every state started from
   its own operating point (1.10), and by the model bench, which signoff

@@ -52,7 +52,7 @@ The table below gives each row's worst figure with its corner. Transistor figure
 | flow_slack_slow        | at least 0 ns                | 0.326 ns   | slow corner, hold       | yes                | routed layout            |
 | flow_slack_fast        | at least 0 ns                | 0.109 ns   | fast corner, hold       | yes                | routed layout            |
 
-The figures come from the whole `signoff run` of both configurations on a clean clone of commit 68329e9 through .ci/run, the final run of this landing; the datasheet gives every corner. "Transistors" means the whole macro with the extracted all-pass section in all four places. Over the ten mismatch samples the gain flatness reads 0.44 to 1.15 dB, three of them within the limit. The output level is 21.0 to 51.4 mV peak differential at rf_out over the corners (gain_flat, out_mv), against the plan's 250 mV, and stands on the list of open items with gain_flatness_mismatch and the planted mirror-ratio case against the spur row, which the model does not fail (design notes, Section 14.4). That run took 2248 s (37.5 minutes), over the 30 minutes that CI aims at (design notes, Section 1.12).
+The figures come from the whole `signoff run` of both configurations on a clean clone of commit 68329e9 through .ci/run; a second clean-clone run on 50c9213, whose later commits changed only documents, gave the same figures. The datasheet gives every corner. "Transistors" means the whole macro with the extracted all-pass section in all four places. Over the ten mismatch samples the gain flatness reads 0.44 to 1.15 dB, three of them within the limit. The output level is 21.0 to 51.4 mV peak differential at rf_out over the corners (gain_flat, out_mv), against the plan's 250 mV, and stands on the list of open items with gain_flatness_mismatch and the planted mirror-ratio case against the spur row, which the model does not fail (design notes, Section 14.4). The two runs took 2248 s and 1965 s (37.5 and 32.8 minutes), over the 30 minutes that CI aims at (design notes, Section 1.12).
 
 ## 3 Blocks
 
