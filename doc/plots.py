@@ -31,6 +31,15 @@ def figures(log):
     return {name: float(value) for name, value in FIGURE.findall(log.read_text(errors="replace"))}
 
 
+def finish(figure, axes, folder, name, xlabel, ylabel, legend=7):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.grid(alpha=0.3)
+    if legend:
+        axes.legend(fontsize=legend)
+    save(figure, folder, name)
+
+
 def save(figure, folder, name):
     figure.tight_layout()
     figure.savefig(folder / name, dpi=110)
@@ -51,11 +60,7 @@ def path_law(run, folder):
             phase = np.degrees(np.unwrap(np.angle(law["o" + path] / law["vin"])))
             axes.plot(bench_model.FIT_CODES, phase - phase[0], style, color=colour,
                       label=f"path {path.upper()}, {corner}")
-    axes.set_xlabel("tune code (V differential)")
-    axes.set_ylabel("phase from code -0.3 V (deg)")
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=7)
-    save(figure, folder, "path_law.png")
+    finish(figure, axes, folder, "path_law.png", "tune code (V differential)", "phase from code -0.3 V (deg)")
 
 
 def gain_states(run, folder):
@@ -64,11 +69,8 @@ def gain_states(run, folder):
         values = figures(run / "spec/gain_flat" / corner / "post.log")
         gains = np.array([values[f"state{index}_db"] for index in range(16)])
         axes.plot(range(16), gains - gains.mean(), "o-", label=corner)
-    axes.set_xlabel("state (four a quadrant, A, B inverted, A inverted, B)")
-    axes.set_ylabel("gain from its mean (dB)")
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=7)
-    save(figure, folder, "gain_states.png")
+    finish(figure, axes, folder, "gain_states.png", "state (four a quadrant, A, B inverted, A inverted, B)",
+           "gain from its mean (dB)")
 
 
 def serrodyne_spectrum(run, folder):
