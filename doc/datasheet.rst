@@ -475,8 +475,8 @@ flow for IHP SG13G2 by one configuration (flow/config.mk) and a per-corner
 timing script (flow/corner_timing.tcl), run by the flow bench. It is timed
 at a 10 ns clock (100 MHz) with a 5 % early and late derate on cell and net
 delays, against the slow (1.08 V, 125 C, extraction x 1.11) and fast
-(1.32 V, -40 C, extraction x 0.89) Liberty. The routed block is summarised
-in the following table.
+(1.32 V, -40 C, extraction x 0.89) Liberty. The routed block of the run
+named in Section 5 is summarised in the following table.
 
 .. list-table::
    :header-rows: 1
