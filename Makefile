@@ -19,9 +19,9 @@ $(VVP): logic/sequencer.sv
 	iverilog -g2012 -o $@ $<
 
 # ---------------------------------------------------------------- generated bench sources
-steps: benches/lib/flat_states.sp benches/lib/steps_supply.sp
+steps: benches/lib/flat_states.sp benches/lib/supply_states.sp
 
-benches/lib/flat_states.sp benches/lib/steps_supply.sp: benches/lib/make_steps.py
+benches/lib/flat_states.sp benches/lib/supply_states.sp: benches/lib/make_steps.py
 	cd benches/lib && $(PYTHON) make_steps.py
 
 # ---------------------------------------------------------------- layout

@@ -5,9 +5,9 @@
 .include ../design/comet_shift.sp
 .param arf=0.894 frf=7.5e9
 
-* Trapezoidal at 8 ps, reltol kept at 1e-4: with 1e-3 one mismatch sample
-* lost its operating point
-.option method=trap reltol=1e-4
+* Trapezoidal at 8 ps and reltol 1e-3: 0.025 dB off 1e-4 at tt, with 286
+* time points a state against 425 (design notes 1.13)
+.option method=trap reltol=1e-3
 .save v(rf_in_p) v(rf_in_n) v(rf_out_p) v(rf_out_n)
 .include lib/flat_states.sp
 .end

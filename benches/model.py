@@ -23,12 +23,16 @@ CARRIER = 7.5e9
 # the codes between them for the separate path sweep
 FIT_CODES = np.linspace(-0.3, 0.3, 9)
 CHECK_CODES = 0.5 * (FIT_CODES[1:] + FIT_CODES[:-1])
+LAW_CODES = np.concatenate((FIT_CODES, CHECK_CODES))
 
-# Stepped runs
-LAW_START = 0.5e-9
-STEP = 1.8e-9
-EDGE = 1e-9
+# Law runs: every code starts from its own operating point in octant 0 and
+# is read over four cycles ending 2.15 ns after the RF source starts. Read
+# 0.8 ns after each edge of one stepped run, the law lagged the settled one
+# by up to 2.4 deg at the top of the range (design notes 14.8).
+LAW_RUN = 2.2e-9
+LAW_WINDOW_END = 2.15e-9
 WINDOW_CYCLES = 4
+EDGE = 1e-9
 LOGIC_EDGE = 0.1e-9
 
 # Route states: octants 1, 2, 5 and 6 select A straight, B inverted, A
@@ -39,11 +43,11 @@ OCTANTS = [(0, 0, 0), (0, 0, 1), (1, 0, 1), (1, 1, 1), (0, 1, 1), (0, 1, 0), (1,
 ROUTE_START = 0.2e-9
 ROUTE_STEP = 2.5e-9
 ROUTE_CYCLES = 6
-# The first fit code follows a 0.3 V step from code 0 and is held 6 ns; the
-# path is read through the step's tail, which was gone by 5.5 ns in a 12.5 ns
-# hold at tt. Octant 0 is held one route step before it, so that path A's
-# inversion has settled, and the readings start at the end of the edge. The 12.5 ns hold stopped at slow_cold with a time step too
-# small at the next tune edge, whatever itl4 or gmin.
+# The route states end with a 0.3 V step from code 0 to the first fit code,
+# held 6 ns; the path is read through the step's tail, which was gone by
+# 5.5 ns in a 12.5 ns hold at tt. Octant 0 is held one route step before it,
+# so that path A's inversion has settled, and the readings start at the end
+# of the edge.
 FIRST_HOLD = 6e-9
 SETTLE_TIMES = np.array([1.0, 1.25, 1.5, 1.75, 2.0, 2.5, 3.0, 3.5, 4.0, 4.5, 5.0, 5.5]) * 1e-9
 SETTLE_CYCLES = 2
@@ -109,32 +113,43 @@ def stepped_sources(times, codes, logic):
     return text
 
 
-def sweep(codes, start, first_hold, previous):
-    """Tune points of a stepped sweep and the start of each code's window.
-
-    Each code is reached over EDGE and read in the last whole cycles before
-    the next edge. The first is held for first_hold, which lets the thermal
-    state follow a large step from the previous code.
-    """
-    times, values, windows = [0.0], [previous if start > 0 else codes[0]], []
-    length = WINDOW_CYCLES / CARRIER
-    end = start
-    for index, code in enumerate(codes):
-        if index or start > 0:
-            times += [end, end + EDGE]
-            values += [values[-1], code]
-        end += first_hold if index == 0 else STEP
-        windows.append(end - length - 0.05e-9)
-    times.append(end)
-    values.append(codes[-1])
-    return times, values, windows, end
+def fit_nodes():
+    nodes = ["rf_in_p", "rf_in_n", "rf_out_p", "rf_out_n", "xdut.i_p", "xdut.i_n", "xdut.q_p", "xdut.q_n"]
+    for path in "ab":
+        nodes += [f"xdut.xp{path}.{node}{side}" for node in ("s1_", "k1_", "s2_") for side in "pn"]
+        nodes += [f"xdut.{path}_p", f"xdut.{path}_n"]
+    return nodes
 
 
-def fit_deck(run):
-    """The four route states at code 0 from the operating point, then sections and V-to-I at the fit codes."""
+def fit_vectors():
+    """ngspice lines of the fit's differential voltages and node currents, and their names."""
+    text = differential("vin", "rf_in_p", "rf_in_n") + differential("vout", "rf_out_p", "rf_out_n")
+    text += differential("via", "xdut.i_p", "xdut.i_n") + differential("vib", "xdut.q_p", "xdut.q_n")
+    names = ["vin", "vout", "via", "vib"]
+    for path in "ab":
+        for node in ("s1", "k1", "s2"):
+            text += differential(f"{node}{path}", f"xdut.xp{path}.{node}_p", f"xdut.xp{path}.{node}_n")
+            names.append(f"{node}{path}")
+        text += differential(f"o{path}", f"xdut.{path}_p", f"xdut.{path}_n")
+        names.append(f"o{path}")
+        for section in (1, 2):
+            text += f"let n{section}{path} = {quad_current(path, section)}\n"
+            names.append(f"n{section}{path}")
+    return text, names
+
+
+def save_lines():
+    probes = [quad_current(path, section) for path in "ab" for section in (1, 2)]
+    return (".save " + " ".join(f"v({node})" for node in fit_nodes()) + "\n"
+            + ".save " + " ".join(probe.replace(" + ", " ") for probe in probes) + "\n")
+
+
+def route_deck(run):
+    """The four route states at code 0 from the operating point, then the 0.3 V tune step and its tail."""
     vdig = run["vdig"]
-    law_start = ROUTE_START + (len(ROUTE_OCTANTS) + 1) * ROUTE_STEP
-    times, codes, windows, stop = sweep(FIT_CODES, law_start, FIRST_HOLD, 0.0)
+    step_start = ROUTE_START + (len(ROUTE_OCTANTS) + 1) * ROUTE_STEP
+    stop = step_start + FIRST_HOLD
+    times, codes = [0.0, step_start, step_start + EDGE, stop], [0.0, 0.0, FIT_CODES[0], FIT_CODES[0]]
 
     logic_times, states = [0.0], [(0, 0, 0)]
     for index, octant in enumerate(ROUTE_OCTANTS + [0]):
@@ -147,49 +162,33 @@ def fit_deck(run):
     route_windows = [ROUTE_START + (index + 1) * ROUTE_STEP - ROUTE_CYCLES / CARRIER - 0.1e-9
                      for index in range(len(ROUTE_OCTANTS))]
 
-    deck = macro.deck_head("model fit run", run)
+    deck = macro.deck_head("model route and step run", run)
     deck += f".param arf=0.894 frf={CARRIER}\n" + OPTIONS + TUNE_WIRING
     deck += stepped_sources(times, codes, (logic_times, states))
-    nodes = ["rf_in_p", "rf_in_n", "rf_out_p", "rf_out_n", "xdut.i_p", "xdut.i_n", "xdut.q_p", "xdut.q_n"]
-    for path in "ab":
-        nodes += [f"xdut.xp{path}.{node}{side}" for node in ("s1_", "k1_", "s2_") for side in "pn"]
-        nodes += [f"xdut.{path}_p", f"xdut.{path}_n"]
-    probes = [quad_current(path, section) for path in "ab" for section in (1, 2)]
-    deck += ".save " + " ".join(f"v({node})" for node in nodes) + "\n"
-    deck += ".save " + " ".join(probe.replace(" + ", " ") for probe in probes) + "\n"
+    deck += save_lines()
     # Fifteen digits: at a tune edge the step can shrink below what ten
     # digits of time can tell apart
     deck += ".control\nset wr_singlescale\nset wr_vecnames\nset numdgt=15\n"
     deck += f"tran 1p {stop:.5e} 0 {MAX_STEP:.3e}\nrusage all\n"
-    deck += differential("vin", "rf_in_p", "rf_in_n") + differential("vout", "rf_out_p", "rf_out_n")
-    deck += differential("via", "xdut.i_p", "xdut.i_n") + differential("vib", "xdut.q_p", "xdut.q_n")
-    names = ["vin", "vout", "via", "vib"]
-    for path in "ab":
-        for node in ("s1", "k1", "s2"):
-            deck += differential(f"{node}{path}", f"xdut.xp{path}.{node}_p", f"xdut.xp{path}.{node}_n")
-            names.append(f"{node}{path}")
-        deck += differential(f"o{path}", f"xdut.{path}_p", f"xdut.{path}_n")
-        names.append(f"o{path}")
-        for section in (1, 2):
-            deck += f"let n{section}{path} = {quad_current(path, section)}\n"
-            names.append(f"n{section}{path}")
-    deck += f"wrdata fit.txt {' '.join(names)}\n.endc\n.end\n"
-    return deck, names, (windows, route_windows, list(law_start + SETTLE_TIMES))
+    vectors, names = fit_vectors()
+    deck += vectors + f"wrdata route.txt {' '.join(names)}\n.endc\n.end\n"
+    return deck, names, (route_windows, list(step_start + SETTLE_TIMES))
 
 
-def check_deck(run):
-    """The separate path sweep at the codes between the fit codes."""
-    times, codes, _, stop = sweep(CHECK_CODES, 0.0, LAW_START + STEP, CHECK_CODES[0])
-    deck = macro.deck_head("model path sweep", run)
+def law_deck(run):
+    """Both paths at the fit codes, then at the codes between them, each from its own operating point."""
+    deck = macro.deck_head("model law runs", run)
     deck += f".param arf=0.894 frf={CARRIER}\n" + OPTIONS + TUNE_WIRING
-    deck += stepped_sources(times, codes, ([0.0, stop], [(0, 0, 0), (0, 0, 0)]))
-    deck += ".save v(rf_in_p) v(rf_in_n) v(xdut.a_p) v(xdut.a_n) v(xdut.b_p) v(xdut.b_n)\n"
+    deck += ".param code=0\nvtdp td_p vtac {code/2}\nvtdn td_n vtac {-code/2}\n"
+    deck += "vselb selb_s 0 0\nvinva inva_s 0 0\nvinvb invb_s 0 0\n"
+    deck += save_lines()
     deck += ".control\nset wr_singlescale\nset wr_vecnames\nset numdgt=15\n"
-    deck += f"tran 1p {stop:.5e} 0 {MAX_STEP:.3e}\nrusage all\n"
-    deck += differential("vin", "rf_in_p", "rf_in_n")
-    deck += differential("oa", "xdut.a_p", "xdut.a_n") + differential("ob", "xdut.b_p", "xdut.b_n")
-    deck += "wrdata check.txt vin oa ob\n.endc\n.end\n"
-    return deck
+    vectors, names = fit_vectors()
+    for index, code in enumerate(LAW_CODES):
+        deck += f"alterparam code = {code:.6f}\nreset\ntran 1p {LAW_RUN:.4e} 0 {MAX_STEP:.3e}\nrusage all\n"
+        deck += vectors + f"wrdata law_{index}.txt {' '.join(names)}\n"
+    deck += ".endc\n.end\n"
+    return deck, names
 
 
 def noise_deck(run):
@@ -238,17 +237,28 @@ def window_means(time, signal, starts, length):
     return np.array([signal[(time >= start) & (time <= start + length)].mean() for start in starts])
 
 
-def read_fit(run, names, windows):
-    time, waves = read_waveforms(run["folder"] / "fit.txt", names)
-    law_windows, route_windows, settle_windows = windows
+def read_law(run, names, codes):
+    """Phasors and node currents over the reading window of each law run."""
     voltages = [name for name in names if not name.startswith("n")]
-    law = phasors(time, waves, voltages, law_windows, WINDOW_CYCLES)
-    length = WINDOW_CYCLES / CARRIER
-    currents = {name: window_means(time, waves[name], law_windows, length)
-                for name in names if name.startswith("n")}
+    start = LAW_WINDOW_END - WINDOW_CYCLES / CARRIER
+    law = {name: [] for name in voltages}
+    currents = {name: [] for name in names if name.startswith("n")}
+    for index in codes:
+        time, waves = read_waveforms(run["folder"] / f"law_{index}.txt", names)
+        for name in voltages:
+            law[name].append(tone_phasor(time, waves[name], CARRIER, start, WINDOW_CYCLES))
+        for name in currents:
+            currents[name].append(window_means(time, waves[name], [start], WINDOW_CYCLES / CARRIER)[0])
+    return ({name: np.array(values) for name, values in law.items()},
+            {name: np.array(values) for name, values in currents.items()})
+
+
+def read_route(run, names, windows):
+    time, waves = read_waveforms(run["folder"] / "route.txt", names)
+    route_windows, settle_windows = windows
     route = phasors(time, waves, ["vin", "vout", "oa", "ob"], route_windows, ROUTE_CYCLES)
     settle = phasors(time, waves, ["vin", "oa", "ob"], settle_windows, SETTLE_CYCLES)
-    return law, currents, route, settle
+    return route, settle
 
 
 def read_noise(run, log):
@@ -321,11 +331,9 @@ def build(law, currents, route, thermal, resistance):
     return Macro(paths, inversion, routes), printed
 
 
-def check_rms(run, model):
+def check_rms(run, model, names):
     """Phase error of each path's model against the separate sweep (deg rms), and the gain error (dB rms)."""
-    time, waves = read_waveforms(run["folder"] / "check.txt", ["vin", "oa", "ob"])
-    _, _, starts, _ = sweep(CHECK_CODES, 0.0, LAW_START + STEP, CHECK_CODES[0])
-    values = phasors(time, waves, ["vin", "oa", "ob"], starts, WINDOW_CYCLES)
+    values, _ = read_law(run, names, range(len(FIT_CODES), len(LAW_CODES)))
     phases, gains = {}, {}
     for path in "ab":
         ratio = model.paths[path].response(CHECK_CODES) / (values["o" + path] / values["vin"])
@@ -358,16 +366,18 @@ def handover_jumps(model, calibration):
 
 def main():
     run = macro.corner()
-    deck, names, windows = fit_deck(run)
-    macro.run_deck(run, "fit", deck)
-    macro.run_deck(run, "check", check_deck(run))
+    deck, names, windows = route_deck(run)
+    macro.run_deck(run, "route", deck)
+    deck, _ = law_deck(run)
+    macro.run_deck(run, "law", deck, runs=len(LAW_CODES))
     noise_log = macro.run_deck(run, "noise", noise_deck(run), runs=0)
     celsius = float(os.environ["SIGNOFF_TEMP"])
     report(run, names, windows, noise_log, celsius)
 
 
 def report(run, names, windows, noise_log, celsius):
-    law, currents, route, settle = read_fit(run, names, windows)
+    law, currents = read_law(run, names, range(len(FIT_CODES)))
+    route, settle = read_route(run, names, windows)
     resistance = emitter_resistance(QUAD_RE, kit_re_scale(run["header"]), celsius, units=QUAD_UNITS)
     model, printed = build(law, currents, route, thermal_voltage(celsius), resistance)
     model.settling = {}
@@ -379,7 +389,7 @@ def report(run, names, windows, noise_log, celsius):
     for name, value in printed.items():
         print(f"{name} = {value:.4f}")
 
-    phases, gains = check_rms(run, model)
+    phases, gains = check_rms(run, model, names)
     every = np.concatenate(list(phases.values()))
     for path in "ab":
         print(f"phase_rms_{path}_deg = {np.sqrt(np.mean(phases[path] ** 2)):.4f}")

@@ -13,38 +13,25 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
 sys.path.insert(0, str(HERE / "lib"))
 from cometshift.measure import read_waveforms, tone_phasor, peak_to_peak_db, wrap_degrees
-from make_steps import SETTLE, STEP, FLAT_CODES, FLAT_CYCLES, FLAT_WINDOW_END, QUADRANTS, SUPPLY_MEASURED
+from make_steps import FLAT_CODES, FLAT_CYCLES, FLAT_WINDOW_END, QUADRANTS, SUPPLY_CODES
 from check_op import check_run
 
 CARRIER = 7.5e9
-WINDOW = 0.8e-9
 
 
-def states(path, count, output=False):
-    """Output phasor of each static state against the input, from one run,
-    and with output set, the output phasor itself."""
+def state_gain(path):
+    """Output phasor against the input over the reading window, and the output phasor."""
     time, waves = read_waveforms(path, ["vin", "vout"])
-    cycles = int(WINDOW * CARRIER)
-    ratios, outputs = [], []
-    for state in range(count):
-        end = SETTLE + state * STEP - 0.1e-9
-        start = end - cycles / CARRIER
-        outputs.append(tone_phasor(time, waves["vout"], CARRIER, start, cycles))
-        ratios.append(outputs[-1] / tone_phasor(time, waves["vin"], CARRIER, start, cycles))
-    return (np.array(ratios), np.array(outputs)) if output else np.array(ratios)
+    start = FLAT_WINDOW_END - FLAT_CYCLES / CARRIER
+    output = tone_phasor(time, waves["vout"], CARRIER, start, FLAT_CYCLES)
+    return output / tone_phasor(time, waves["vin"], CARRIER, start, FLAT_CYCLES), output
 
 
 def flat(folder):
     codes = len(FLAT_CODES)
     count = 4 * codes
     check_run(count)
-    cycles = FLAT_CYCLES
-    start = FLAT_WINDOW_END - cycles / CARRIER
-    gains, outputs = [], []
-    for state in range(count):
-        time, waves = read_waveforms(folder / f"flat_{state}.txt", ["vin", "vout"])
-        outputs.append(tone_phasor(time, waves["vout"], CARRIER, start, cycles))
-        gains.append(outputs[-1] / tone_phasor(time, waves["vin"], CARRIER, start, cycles))
+    gains, outputs = zip(*(state_gain(folder / f"flat_{state}.txt") for state in range(count)))
     gains, outputs = np.array(gains), np.array(outputs)
     magnitude = np.abs(gains)
     for index, gain in enumerate(gains):
@@ -58,10 +45,10 @@ def flat(folder):
 
 
 def supply(folder):
-    check_run(2)
-    measured = list(SUPPLY_MEASURED)
-    base = states(folder / "supply_base.txt", measured[-1] + 1)[measured]
-    stepped = states(folder / "supply_step.txt", measured[-1] + 1)[measured]
+    count = 4 * len(SUPPLY_CODES)
+    check_run(2 * count)
+    base = np.array([state_gain(folder / f"supply_{state}_base.txt")[0] for state in range(count)])
+    stepped = np.array([state_gain(folder / f"supply_{state}_step.txt")[0] for state in range(count)])
     phase = wrap_degrees(np.angle(stepped / base, deg=True))
     gain = 20 * np.log10(np.abs(stepped) / np.abs(base))
     print(f"phase_deg = {np.max(np.abs(phase)):.4f}")

@@ -16,18 +16,20 @@ CARRIER = 7.5e9
 OFFSET = 10e6
 PERIOD = 1 / OFFSET
 OCTANT = PERIOD / 8
-# The staircase inverts the nine-point law. The law run also reads the eight
-# codes between them, which bound the interpolation residual.
+# The staircase inverts the nine-point law
 CODES = np.linspace(-0.3, 0.3, 9)
-LAW_CODES = np.linspace(-0.3, 0.3, 17)
-LAW_START = 0.5e-9
-STEP = 1.8e-9
-EDGE = 1e-9
 RESET_EDGE = 0.5e-9
 RELEASE = 1e-9
 FIRST_EDGE = 1.5e-9
 STAIRCASE = 256
 SPAN = 0.5e9
+
+# Each law code starts from its own operating point, as a production test
+# reads settled codes. Read in one stepped run, 0.75 ns after each edge, the
+# law came out 1.7 deg short and set the worst tone (design notes 10.2).
+LAW_RUN = 2.2e-9
+LAW_WINDOW_END = 2.15e-9
+LAW_CYCLES = 4
 
 # Step and integration of both runs
 # Gear at 8 ps damps the 7.5 GHz tone by 0.9 dB and turns it by 8 deg, and
@@ -61,65 +63,35 @@ def tune_sources(path, times, codes):
     return text
 
 
-def law_steps():
-    """Times and codes of the stepped law run, 1 ns edges between steps.
-
-    The first code holds from the operating point, LAW_START longer than
-    the others.
-    """
-    times, codes = [0.0], [LAW_CODES[0]]
-    for index, code in enumerate(LAW_CODES):
-        start = LAW_START + index * STEP
-        if index:
-            times += [start - EDGE, start]
-            codes += [LAW_CODES[index - 1], code]
-    times.append(LAW_START + len(LAW_CODES) * STEP)
-    codes.append(LAW_CODES[-1])
-    return np.array(times), np.array(codes)
-
-
 # ============================================================================
 # Law: phase of each path against its tune, measured in this run
 # ============================================================================
 
 def measure_law(run):
-    times, codes = law_steps()
+    """Phase of both paths at each law code, each code from its own operating point."""
     deck = macro.deck_head("serrodyne law", run)
     deck += f".param arf=0.894 frf={CARRIER}\n" + OPTIONS + LOGIC_LEVELS
-    deck += tune_sources("a", times, codes) + tune_sources("b", times, codes)
+    deck += ".param code=0\n"
+    for path in ("a", "b"):
+        deck += (f"vt{path}p vt{path}p_s vcc {{-1.0 + code/2}}\nvt{path}n vt{path}n_s vcc {{-1.0 - code/2}}\n"
+                 f"rt{path}p vt{path}p_s vt{path}_p 1k\nrt{path}n vt{path}n_s vt{path}_n 1k\n")
     deck += ".save v(rf_in_p) v(rf_in_n) v(xdut.a_p) v(xdut.a_n) v(xdut.b_p) v(xdut.b_n)\n"
-    deck += f""".control
-set wr_singlescale
-set wr_vecnames
-tran 1p {times[-1]:.4e} 0 {MAX_STEP:.3e}
-rusage all
-let vin = v(rf_in_p) - v(rf_in_n)
-let va = v(xdut.a_p) - v(xdut.a_n)
-let vb = v(xdut.b_p) - v(xdut.b_n)
-wrdata law.txt vin va vb
-.endc
-.end
-"""
-    macro.run_deck(run, "law", deck)
-    time, waves = read_waveforms(run["folder"] / "law.txt", ["vin", "va", "vb"])
-    cycles = int(0.6e-9 * CARRIER)
+    deck += ".control\nset wr_singlescale\nset wr_vecnames\n"
+    for index, code in enumerate(CODES):
+        deck += (f"alterparam code = {code:.6f}\nreset\ntran 1p {LAW_RUN:.4e} 0 {MAX_STEP:.3e}\nrusage all\n"
+                 "let vin = v(rf_in_p) - v(rf_in_n)\nlet va = v(xdut.a_p) - v(xdut.a_n)\n"
+                 f"let vb = v(xdut.b_p) - v(xdut.b_n)\nwrdata law_{index}.txt vin va vb\n")
+    deck += ".endc\n.end\n"
+    macro.run_deck(run, "law", deck, runs=len(CODES))
     phases = {"a": [], "b": []}
-    for index in range(len(LAW_CODES)):
-        start = LAW_START + (index + 1) * STEP - cycles / CARRIER - 0.05e-9
-        reference = tone_phasor(time, waves["vin"], CARRIER, start, cycles)
+    start = LAW_WINDOW_END - LAW_CYCLES / CARRIER
+    for index in range(len(CODES)):
+        time, waves = read_waveforms(run["folder"] / f"law_{index}.txt", ["vin", "va", "vb"])
+        reference = tone_phasor(time, waves["vin"], CARRIER, start, LAW_CYCLES)
         for path in phases:
-            phasor = tone_phasor(time, waves["v" + path], CARRIER, start, cycles)
+            phasor = tone_phasor(time, waves["v" + path], CARRIER, start, LAW_CYCLES)
             phases[path].append(np.angle(phasor / reference, deg=True))
     return {path: np.unwrap(np.array(values), period=360) for path, values in phases.items()}
-
-
-def law_residual(law):
-    """Largest error of the nine-point law at the codes between its points."""
-    worst = 0.0
-    for phases in law.values():
-        curve = PchipInterpolator(CODES, phases[::2])(LAW_CODES[1::2])
-        worst = max(worst, float(np.max(np.abs(curve - phases[1::2]))))
-    return worst
 
 
 # ============================================================================
@@ -144,7 +116,6 @@ def staircase(law, first_edge, delay, stop):
     its quadrant through the handover edge, then waits at the end of its range
     and drops to the start of the next quadrant when it inverts.
     """
-    law = {path: phases[::2] for path, phases in law.items()}
     centre = {path: (law[path].min() + law[path].max()) / 2 for path in law}
     boundary = first_edge + delay
     start_phase = centre["a"] - 45.0
@@ -210,7 +181,6 @@ def main():
     law = measure_law(run)
     for path in law:
         print(f"law_range_{path}_deg = {law[path].max() - law[path].min():.3f}")
-    print(f"law_residual_deg = {law_residual(law):.3f}")
     frequencies, amplitudes, (gains, phases) = serrodyne(run, law)
     margin, worst = tone_margin(frequencies, amplitudes, CARRIER, OFFSET, SPAN)
     print(f"tone_margin_db = {margin:.3f}")

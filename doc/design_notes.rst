@@ -171,9 +171,13 @@ Design notes
   the small pair was degenerated (3.4). The
   earlier gain_flat figures of these notes and of the review (0.29 to
   0.37 dB nominal, 0.35 to 1.40 dB under mismatch) come from the stepped
-  bench. supply_step still steps its states. Both of its runs follow the
-  same sequence, so the unsettled part of each state is common to both,
-  but that bench was not run with settled states.
+  bench. supply_step stepped its states in two runs, one at each supply,
+  so the unsettled part of each state was common to both. It now starts
+  each of its eight states from its own operating point at both supplies
+  too, and reads 0.158, 0.156 and 0.172 degrees and 0.0446, 0.0473 and
+  0.0450 dB at tt, slow_cold and fast_hot, against 0.137, 0.119 and 0.157
+  degrees and 0.0458, 0.0470 and 0.0456 dB stepped (signoff sim of
+  supply_step at each corner).
 
 1.11 Integration of the tune_range bench
   tune_range ran with gear at a 4 ps step. Trapezoidal integration at 8 ps
@@ -203,6 +207,30 @@ Design notes
   and the 160 operating points of a run were not tried at that tolerance,
   so the bench keeps 1e-4. Folding the model's path sweep into its fit run
   was not tried.
+
+1.13 Operating point iterations and tolerance of the static states
+  Every operating point of the whole macro spent its first 500 Newton
+  iterations without converging and then converged in dynamic gmin
+  stepping: one gain_flat state at tt took 1047 iterations and 12.0 s.
+  With noopiter, which goes straight to gmin stepping, it took 534
+  iterations and 4.9 s (scratch op runs of that state's deck). noopiter is
+  set in every configuration, and itl1 stays at 500 for the last gmin
+  step (1.5). gain_flat then moved to reltol 1e-3: each state took 286
+  time points with none rejected, against 350 and 75 rejected, and a run
+  of sixteen states took about 13 s a state against 31 s on a full
+  machine. The flatness read 0.203 dB at tt against 0.228 dB, and each of
+  the ten mismatch samples moved by at most 0.035 dB (0.476 to 1.177 dB
+  against 0.442 to 1.151 dB), with every operating point converged (signoff
+  sim of gain_flat at tt with its samples, against the final sign-off run
+  of the design). After the MOS merge of 11.5 one mismatch sample lost the
+  operating point of one state: dynamic gmin, true gmin and source
+  stepping failed and the transient op stopped with a time step too
+  small. The same state converged with reltol 1e-4, without noopiter, or
+  with rshunt 1e13, which puts 0.3 pA at most on any node (scratch op
+  runs of that state). rshunt = 1e13 is now set in every configuration,
+  and every operating point of the thirteen gain_flat runs converged with
+  it, the nominal flatness unchanged at 0.2033 dB (signoff sim of
+  gain_flat at tt with its samples).
 
 2 Bias
 ------
@@ -530,10 +558,10 @@ Design notes
   fix (7.3) and the changes of 9 and 11 the k = -3 tone reads -34.95 dBc
   and stays the worst, with k = +5 at -43.1 dBc, the image at -51.2 dBc
   and the carrier at -49.0 dBc (serrodyne bench at tt, drawn section).
-  The bench now prints a figure that bounds each contributor:
+  The bench then printed a figure that bounds each contributor:
 
   - the nine-point law's residual, 0.67 degrees at the codes between its
-    points, from a 17-point law run (law_residual_deg);
+    points, from a 17-point law run (law_residual_deg, dropped in 10.2);
   - the gain and phase steps across the four handovers of the period,
     0.57 dB and 1.9 degrees at most (handover_gain_db, handover_phase_deg).
     They include the difference of gain between the two paths at the two
@@ -544,8 +572,25 @@ Design notes
   The gain of a path over its range (gain_flat) repeats each quadrant as
   well. A residual phase error of 0.67 degrees alone would give a tone near
   -45 dBc, so the handover steps and the path's AM over its range are the
-  larger part. The error-and-noise model is to split the tone between them
-  from the same figures.
+  larger part. The error-and-noise model splits the tone between them
+  from the same figures (14.5), and 10.2 found the main cause.
+
+10.2 Stepped law of the serrodyne bench
+  The bench built its staircase from a law read in one stepped run, each
+  code 0.75 ns after its 1 ns edge, from -0.3 V upward. Those readings had
+  not settled (1.10): with each of the 17 codes started from its own
+  operating point and read over four cycles ending 2.15 ns after the RF
+  source starts, each path's law covered 129.5 degrees against 127.8, and
+  the nine-point residual fell from 0.72 to 0.48 degrees. The staircase
+  from the settled law took the k = -3 tone from -39.5 to -55.4 dBc and
+  the phase step at the handovers from 2.0 to 1.05 degrees, and the
+  tone margin rose from 39.5 to 45.5 dB. The worst tone is now k = +5,
+  +50 MHz from the carrier, at -45.5 dBc, with the carrier at -49.6 dBc
+  (signoff sim of serrodyne at tt, against the final sign-off run of the
+  design). The bench now reads its nine law codes that way, as a
+  production test would read settled codes. It no longer reads the codes
+  between them, so the residual is not printed; the 17-code run above
+  gave 0.48 degrees.
 
 11 Layout of the all-pass section
 ---------------------------------
@@ -589,6 +634,25 @@ Design notes
   output level, which stays on the list of open items. Shorter output
   wiring and lower loads are the next step.
 
+11.5 Parallel MOS units of the extraction
+  The extraction writes each MOS unit of the section's tail and replica
+  mirrors as its own device, 66 PSP instances a section where the
+  schematic has 8 with a multiplicity, so 264 of the macro's 499 MOS
+  instances sat in the four sections. split_units.py now merges each
+  parallel group into one device of that multiplicity, with the mean of
+  its units' junction areas and perimeters. A 1.5 ns stretch of the
+  model's fit run then took 11.8 s in place of 16.7 s, and every saved
+  node and current stayed within 1 uV and 1 uA (scratch copies of the fit
+  deck at tt). The kit scales the MOS mismatch draws with 1/sqrt(m W L),
+  so one device of m = 18 draws what 18 units average to. The merge does
+  change which draw falls to which later instance, so every mismatch
+  sample is a new fixed-seed draw after it. Over the ten samples at tt
+  the gain flatness read 0.476 to 1.177 dB, seven over the limit, before
+  the merge, and 0.351 to 0.912 dB, two over (samples 2 and 10), after it,
+  with the nominal figure unchanged at 0.2033 dB (signoff sim of gain_flat
+  at tt with its samples). Nothing in the design changed between the two,
+  so the difference is the spread of ten draws, not an improvement.
+
 12 Crossed corners
 ------------------
 
@@ -599,32 +663,37 @@ Design notes
   and hot at the bottom supply (ff, 85 C, 3.0 V, bcs), and the passives
   against the transistors at 3.3 V and 27 C (ff transistors and bcs HBTs
   with wcs rppd and cap_cmim, and the reverse). The table below gives the
-  run of this landing. Every operating point converged.
+  run on the final design (`make crossed`, drawn section, settled states,
+  merged MOS units of 11.5). Every operating point converged.
 
   ============================  =========  =========  ============  ============
   Figure                        cold_high  hot_low    fast_rc_slow  slow_rc_fast
   ============================  =========  =========  ============  ============
-  tune range, deg               125.3      126.2      124.1         129.1
-  gain flatness, dB             0.32       0.39       0.34          0.30
-  supply step, deg              0.26       0.40       0.29          0.36
-  supply step, dB               0.057      0.080      0.060         0.075
-  smallest advance, deg         26.6       21.4       26.5          19.9
-  largest VCE, V                1.383      1.137      1.310         1.226
+  tune range, deg               126.3      127.6      125.4         130.2
+  gain flatness, dB             0.26       0.36       0.16          0.26
+  supply step, deg              0.13       0.22       0.14          0.19
+  supply step, dB               0.039      0.055      0.040         0.050
+  smallest advance, deg         26.6       20.9       26.3          19.6
+  largest VCE, V                1.382      1.134      1.307         1.223
   quad level error, mV          27.6       8.4        19.2          13.7
-  power, mW                     58.2       48.3       53.5          53.0
-  pair ratio error, %           0.103      0.139      0.095         0.126
-  output level, mV              50.3       19.5       54.8          20.5
+  power, mW                     58.0       48.0       53.2          52.8
+  pair ratio error, %           0.106      0.138      0.094         0.125
+  output level, mV              52.2       20.1       56.2          21.2
   ============================  =========  =========  ============  ============
 
   Nothing stops working at a crossed corner. The supply step's gain misses
-  0.05 dB at every one of them, as at the three sign-off corners, and the
-  worst is fast and hot at 3.0 V (0.080 dB). The output level follows the
-  resistor corner: about 20 mV peak differential with bcs rppd, 48 to
-  55 mV with wcs rppd, and 34 mV at tt (gain_flat, out_mv). The
-  bias block and the quad driver were also run alone at these crossings
-  (scratch decks): their lines move at most 0.134 % for 100 mV, at fast and
-  hot at 3.0 V, and the driver settles within 4.7 mV 2 ns after the
-  shifter edge everywhere.
+  0.05 dB fast and hot at 3.0 V (0.0546 dB) and with bcs passives against
+  wcs transistors (0.0501 dB), where the three sign-off corners read 0.045
+  to 0.047 dB. Both misses are listed in signoff/pending; the locked
+  corners stay as they are. The output level follows the resistor corner:
+  about 20 mV peak differential with bcs rppd, 52 to 56 mV with wcs rppd.
+  The earlier run of this sweep, before the third supply-step attempt
+  (2.8) and the small-pair degeneration (3.4), missed the supply step's
+  gain at all four crossings (0.057 to 0.080 dB).
+  The bias block and the quad driver were also run alone at these
+  crossings (scratch decks, before those changes): their lines moved at
+  most 0.134 % for 100 mV, at fast and hot at 3.0 V, and the driver
+  settled within 4.7 mV 2 ns after the shifter edge everywhere.
 
 13 Sequencer
 ------------
@@ -673,15 +742,16 @@ Design notes
 
 14.1 Structure
   The model (cometshift/model.py) takes its parameters from three runs of
-  the whole macro at the corner it judges (benches/model.py). The fit run
-  holds code 0 from the operating point and steps the switch states
+  the whole macro at the corner it judges (benches/model.py). The route
+  run holds code 0 from the operating point and steps the switch states
   through octants 1, 2, 3, 5 and 6, which selects path A straight, path B
   inverted, path A inverted and path B straight, each path inverting while
-  idle. It then steps both paths through nine codes from -0.3 to +0.3 V,
-  the first after a 0.3 V step and held 6 ns. The separate path sweep
-  reads both paths at the eight codes between them. The third run is an
-  operating point with .noise at the carrier and an AC sweep of the tune
-  path. Each section's phase and gain are read against its own input,
+  idle. It then steps the tune 0.3 V to the first fit code and holds it
+  6 ns to read the step's tail. The law runs read both paths at nine
+  codes from -0.3 to +0.3 V, which give the fit, and at the eight codes
+  between them, the separate check; each code starts from its own
+  operating point in octant 0 (14.8). The third run is an operating point
+  with .noise at the carrier and an AC sweep of the tune path. Each section's phase and gain are read against its own input,
   and the current of its emitter node from the quad units. The V-to-I law
   is a degenerated pair with its floor and input offset, the section law
   a first-order all-pass against that current with the kit's emitter
@@ -722,8 +792,16 @@ Design notes
   to -37.0 and -44.1 dBc at slow_cold and fast_hot (model runs in scratch
   copies with and without the patch). The slip moves the model's figure by
   8.3 dB at tt but stays inside the -33 dBc limit at every corner, so the
-  planted case does not fail the spur row. It stays in and is listed
-  as not caught; pair_ratio catches the same slip.
+  planted case does not fail the spur row. With the settled law of 14.8
+  the nominal worst spur is -44.4 dBc at tt and the patch raises it to
+  -37.6, -35.7 and -40.5 dBc at tt, slow_cold and fast_hot (signoff sim of
+  model in a copy with the patch). The transistors agree: with
+  the patch the serrodyne bench's worst tone is k = +5 at -37.7 dBc, with
+  k = -3 at -38.3 dBc and a 0.56 dB gain step at the handovers, against
+  -45.5 dBc and 0.064 dB without it (signoff sim of serrodyne at tt in a
+  copy with the patch, settled law of 10.2). So the model does not miss
+  the effect; the slip is too small to reach -33 dBc. The case stays in
+  and is listed as not caught; pair_ratio catches the same slip.
 
 14.5 Worst tone against the serrodyne bench
   Before the small pair was degenerated, the model's largest tones under
@@ -735,23 +813,20 @@ Design notes
   worst tone in the whole period is the staircase's image 2.57 GHz above
   the carrier (-47.9 dBc), while the transistor bench still shows k = -3
   as its worst, at -39.5 dBc, with k = +5 at -46.1 dBc (final sign-off
-  run, model and serrodyne at tt). So the model no longer shows the
-  transistors' worst tone. The transistor run steps 2.0 degrees of phase
-  at its handovers, where the model's paths meet within 0.4 to 0.5
-  degrees; the gain steps agree (0.08 dB against 0.06). The likely cause,
-  not yet checked by a run, is the serrodyne bench's own law: it reads
-  each of its 17 codes 0.75 ns after a 1 ns edge, where 1.10 found that
-  the static states take several nanoseconds to settle, so the staircase
-  is built on a law that differs from the one that the path follows along
-  a 10 MHz ramp, and by different amounts at the two ends of each path's
-  range, which meet at a handover. A delay of the sel_b edge against the
-  staircase's boundary (0.88 ns after the clock in the states bench, 0.6 ns
-  in the serrodyne bench) is not the cause: each path tracks past its
-  boundary, and the model moved its tones by under 0.6 dB for a 1 ns
-  delay. Until the law run reads settled codes, the model's worst spur at
-  tt (-47.8 dBc) may be optimistic at 10 MHz: it lies 8.3 dB below the
-  transistor run's worst tone, which is itself 6.5 dB inside the spur
-  limit.
+  run, model and serrodyne at tt). So the model no longer showed the
+  transistors' worst tone. The transistor run stepped 2.0 degrees of phase
+  at its handovers, where the model's paths met within 0.4 to 0.5
+  degrees; the gain steps agreed (0.08 dB against 0.06). The cause was the
+  serrodyne bench's own law, read before its codes settled (10.2); a delay
+  of the sel_b edge against the staircase's boundary was not, since each
+  path tracks past its boundary and the model moved its tones by under
+  0.6 dB for a 1 ns delay. With the settled law the transistor bench's
+  worst tone within its 0.5 GHz span is k = +5 at -45.5 dBc, with k = -3
+  at -55.4 dBc and a 1.05 degree handover step, and the model's worst
+  within the same span is also k = +5, at -49.0 dBc, with k = -3 at
+  -50.7 dBc and 0.68 degrees (serrodyne and model at tt, signoff sim).
+  That model still read its law stepped; with its law settled too (14.8)
+  its k = +5 tone is -44.5 dBc, 1 dB from the transistor run.
 
 14.6 Settling of a tune step
   A first-order lag fitted to the tail of the 0.3 V step gave path A at
@@ -777,3 +852,29 @@ Design notes
   noise held, a linear estimate that ignores the pairs' partial limiting.
   The fixture's RF source gets an AC magnitude for the analysis, since
   ngspice refers the noise to it.
+
+14.8 Stepped law of the fit run
+  The model's fit run first read each path at its nine codes in one
+  stepped run, 0.8 ns after each 1 ns edge, and its check sweep the same
+  way. Against the settled law of the serrodyne bench (each code from its
+  own operating point) the stepped law agreed within 0.13 degrees from
+  -0.3 to 0.0 V, and fell behind by 0.9, 2.4 and 1.9 degrees at +0.15,
+  +0.225 and +0.3 V on path A, and by 0.8, 2.3 and 1.8 degrees on path B
+  (fit and serrodyne runs at tt of one sign-off run, read offline). The
+  gap grows along the sweep, as a lag of several nanoseconds would. The
+  kit's HBT self-heating has a time constant near 5 ns for the one- and
+  two-unit devices (rth times cth of the npn13G2 card), and the
+  interstage couplings settle over several nanoseconds (1.10); no run has
+  separated the two. Since the model calibrated with the same stepped law
+  that its paths followed, and model_agreement compared it with a sweep
+  read the same way, neither figure saw the gap. Fix: the fit and check
+  codes are read from their own operating points, as the serrodyne bench
+  reads its law. At tt the worst spur went from -47.8 to -44.4 dBc, set
+  now by the AM over the tune (-45.1 dBc alone), model_agreement from
+  0.34 to 0.50 degrees rms, and the V-to-I fit error from 0.81 to 0.16 uA
+  with offsets under 0.1 mV. Under the serrodyne bench's conditions the
+  model's worst tone is k = +5 at -44.5 dBc, against -45.5 dBc in the
+  transistor run, and its k = -3 tone -45.7 dBc against -55.4 dBc
+  (signoff sim of model at tt). The model's settling term still comes
+  from the 6 ns after the 0.3 V step, so a tail slower than that is not in
+  it.

@@ -197,9 +197,11 @@ were found. The following table gives each with its fix and cover.
      - serious
      - Contributors bounded by bench figures: the nine-point law's residual,
        the gain and phase steps at the handovers (serrodyne bench) and the
-       quad settling (states bench); see design notes 10.1.
-     - main_tone, and the serrodyne figures law_residual_deg,
-       handover_gain_db, handover_phase_deg, tone_m3_dbc.
+       quad settling (states bench); see design notes 10.1. The main
+       cause was the bench's own stepped law, read before it settled
+       (finding 34).
+     - main_tone, and the serrodyne figures handover_gain_db,
+       handover_phase_deg and tone_m3_dbc.
    * - 20
      - CI took 47 minutes, and the serrodyne bench stopped itself after 35
        minutes of wall time on a loaded machine, leaving main_tone without
@@ -366,3 +368,63 @@ edges are right for both directions; missing or garbled inputs raise
 errors; the V-to-I fit is within 0.87 uA and the section fit within 0.26
 degrees rms. Static checks at other corners, path B and mismatch were not
 run.
+
+6 Findings of the sign-off runs
+-------------------------------
+
+Comparing the model's tones with the serrodyne bench, and timing the
+sign-off runs, showed the faults below. Each was measured at tt in
+signoff sim runs of a working copy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 34
+     - The serrodyne bench's worst tone (k = -3, -39.5 dBc) lay 11 dB over
+       the model's, and its handovers stepped 2.0 degrees against the
+       model's 0.4 to 0.5. Its law was read 0.75 ns after each tune edge
+       in one stepped run and came out 1.7 degrees short of the settled
+       law.
+     - serious
+     - Each law code starts from its own operating point (design notes
+       10.2). The k = -3 tone fell to -55.4 dBc, the handover step to
+       1.05 degrees and the margin rose to 45.5 dB; the worst tone is now
+       k = +5 in both the transistor run and the model.
+     - main_tone; tone_p5_dbc and tone_m3_dbc of the serrodyne and model
+       benches at tt.
+   * - 35
+     - supply_step read its states in two stepped runs, 2.5 ns after
+       each switch, which 1.10 showed to be unsettled.
+     - minor
+     - Every state starts from its own operating point at both supplies
+       (design notes 1.10). The figures moved by at most 0.037 degrees and
+       0.0012 dB.
+     - supply_phase and supply_gain at every corner.
+   * - 36
+     - CI took 1965 to 2255 s on clean clones, over its 30-minute aim.
+       Every operating point spent 500 Newton iterations before the gmin
+       stepping that solved it, and gain_flat ran at reltol 1e-4.
+     - serious
+     - noopiter in every configuration, gain_flat at reltol 1e-3 (design
+       notes 1.13). CI_TIME_PLACEHOLDER
+     - CI run time printed by .ci/run.
+   * - 37
+     - The model's fit read its law stepped, 0.8 ns after each edge, and
+       lagged the settled law by up to 2.4 degrees at the top of each
+       path's range. The model calibrated with that same law, and
+       model_agreement compared it with a sweep read the same way, so
+       neither saw the gap; its k = +5 tone read -49.0 dBc where the
+       transistors read -45.5 dBc at tt.
+     - serious
+     - The fit and check codes start from their own operating points
+       (design notes 14.8). At tt the worst spur moved from -47.8 to
+       -44.4 dBc, model_agreement from 0.34 to 0.50 degrees, and the k = +5
+       tone to -44.5 dBc.
+     - spur and model_agreement at every corner; tone_p5_dbc of the
+       serrodyne and model benches at tt.

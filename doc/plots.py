@@ -54,8 +54,8 @@ def path_law(run, folder):
     figure, axes = plt.subplots(figsize=SIZE)
     for corner, style in zip(CORNERS, ["-", "--", ":"]):
         place = {"folder": run / "spec/model" / corner, "vdig": 1.2}
-        _, names, windows = bench_model.fit_deck({**place, "header": Path("h"), "netlist": Path("n")})
-        law, _, _, _ = bench_model.read_fit(place, names, windows)
+        _, names = bench_model.law_deck({**place, "header": Path("h"), "netlist": Path("n")})
+        law, _ = bench_model.read_law(place, names, range(len(bench_model.FIT_CODES)))
         for path, colour in (("a", "C0"), ("b", "C1")):
             phase = np.degrees(np.unwrap(np.angle(law["o" + path] / law["vin"])))
             axes.plot(bench_model.FIT_CODES, phase - phase[0], style, color=colour,

@@ -4,7 +4,10 @@
 # Magic merges parallel npn13G2 units into one device; the layout draws
 # each unit on its own, and each needs its own mismatch draw and probe
 # name. Every merged npn13G2 is replaced by the schematic's units on the
-# same nets; capacitors, resistors, MOS and dummies stay as extracted.
+# same nets. Parallel MOS units go the other way, into one device of their
+# total multiplicity: the kit scales their mismatch with m, and 264 PSP
+# instances in place of 32 cost a quarter of every run's time.
+# Capacitors, resistors and dummies stay as extracted.
 # Usage: split_units.py MAGIC_NETLIST SCHEMATIC OUTPUT
 
 import re
@@ -104,10 +107,45 @@ problems = [f"{' '.join(map(str, key))}: layout {have[key]}, schematic {wanted[k
 if problems:
     fail("units do not match (total Nx or count on the same nets):\n  " + "\n  ".join(problems))
 
+# ---------------------------------------------------------------- MOS groups
+JUNCTIONS = ("ad", "as", "pd", "ps")
+mos = defaultdict(list)
+for line in lines:
+    found = device(line)
+    if found and found[1].startswith("sg13_hv_"):
+        name, model, nodes, params = found
+        key, _ = key_size(model, nodes, params)
+        if int(params.get("m", 1)) != 1 or any(p not in params for p in JUNCTIONS):
+            fail(f"{name}: an extracted MOS unit needs m=1 and its junctions")
+        mos[key].append((nodes, params))
+
+
+def merged_mos(line, key):
+    """One device for a parallel MOS group, junctions per unit in the first unit's orientation."""
+    group = mos[key]
+    drain = group[0][0][0]
+    total = dict.fromkeys(JUNCTIONS, 0.0)
+    for nodes, params in group:
+        swap = nodes[0] != drain
+        for junction in JUNCTIONS:
+            source = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}[junction] if swap else junction
+            total[junction] += value(params[source])
+    words = [w for w in line.split() if w.split("=")[0].lower() not in JUNCTIONS + ("m",)]
+    words += [f"{junction}={total[junction] / len(group):.6g}" for junction in JUNCTIONS]
+    return " ".join(words + [f"m={len(group)}"])
+
+
 # ---------------------------------------------------------------- rewrite
 out = []
+seen = set()
 for k, line in enumerate(lines):
     found = device(line)
+    if found and found[1].startswith("sg13_hv_"):
+        key, _ = key_size(found[1], found[2], found[3])
+        if key not in seen:
+            seen.add(key)
+            out.append(merged_mos(line, key))
+        continue
     if found and found[1] == "npn13g2" and len(set(found[2])) > 1:
         name, model, nodes, params = found
         key, _ = key_size(model, nodes, params)
@@ -117,8 +155,9 @@ for k, line in enumerate(lines):
                 out.append(" ".join([unit, *nodes, line.split()[len(nodes) + 1], *rest, f"nx={nx}"]))
         continue
     if k == 0 and line.startswith("*"):
-        line += ", merged npn13G2 split into the schematic's units"
+        line += ", merged npn13G2 split into the schematic's units, parallel MOS merged"
     out.append(line)
 open(out_path, "w").write("\n".join(out) + "\n")
 split = sum(len(u) for u in units.values())
-print(f"split_units: {len(units)} npn13G2 groups, {split} units written to {out_path}")
+print(f"split_units: {len(units)} npn13G2 groups, {split} units, "
+      f"{sum(len(g) for g in mos.values())} MOS units in {len(mos)} devices written to {out_path}")
