@@ -229,7 +229,7 @@ and extracted all-pass section in all four places, or from the model.
      - Source
    * - main_tone
      - at least 20 dB
-     - 39.48 dB (tt only)
+     - 45.48 dB (tt only)
      - yes
      - transistors, drawn section
    * - eight_states
@@ -254,22 +254,22 @@ and extracted all-pass section in all four places, or from the model.
      - transistors, drawn section
    * - gain_flatness
      - at most 0.6 dB
-     - 0.228 / 0.2856 / 0.3354 dB
+     - 0.2033 / 0.2659 / 0.332 dB
      - yes
      - transistors, drawn section
    * - gain_flatness_mismatch
      - at most 0.6 dB
-     - 0.442 to 1.15 dB over 10 samples at tt
+     - 0.351 to 0.912 dB over 10 samples at tt
      - no (open item)
      - transistors, drawn section
    * - supply_phase
      - at most 0.5 deg
-     - 0.1373 / 0.1188 / 0.1569 deg
+     - 0.1582 / 0.1559 / 0.1719 deg
      - yes
      - transistors, drawn section
    * - supply_gain
      - at most 0.05 dB
-     - 0.04577 / 0.047 / 0.04564 dB
+     - 0.04462 / 0.04724 / 0.04498 dB
      - yes
      - transistors, drawn section
    * - power
@@ -279,22 +279,22 @@ and extracted all-pass section in all four places, or from the model.
      - transistors, drawn section
    * - pair_ratio
      - at most 0.5 %
-     - 0.1051 / 0.09127 / 0.1844 %
+     - 0.1051 / 0.09404 / 0.1844 %
      - yes
      - transistors, drawn section
    * - spur
      - at most -33 dBc
-     - -47.77 / -47.44 / -42.66 dBc
+     - -44.43 / -42.73 / -41.76 dBc
      - yes
      - model
    * - spur_stretch
      - at most -40 dBc (stretch)
-     - -47.77 / -47.44 / -42.66 dBc
-     - yes
+     - -44.43 / -42.73 / -41.76 dBc
+     - yes (stretch)
      - model
    * - model_agreement
      - at most 1 deg rms
-     - 0.3383 / 0.3456 / 0.3128 deg
+     - 0.4951 / 0.3764 / 0.4883 deg
      - yes
      - model against transistors
    * - sequencer_bench
@@ -324,14 +324,18 @@ and extracted all-pass section in all four places, or from the model.
      - routed layout
 
 The figures come from the whole `signoff run` of both configurations on a
-clean clone of commit 68329e9 through .ci/run. A second clean-clone run on
-commit 50c9213, after which only documents changed, gave the same figures. Over the ten fixed-seed mismatch samples at tt the gain flatness
-reads 0.728, 0.910, 0.730, 1.147, 0.671, 0.442, 0.724, 0.467, 0.494 and
-1.151 dB, three of them within the limit. The tone margin is the shifted
-tone at 7.51 GHz over the largest other tone within +/-500 MHz, from one
-100 ns period of the transistor run; its worst tone is the k = -3 tone
-30 MHz below the carrier. The path range is judged twice on the same
-extracted netlist, by both configurations.
+clean clone of commit b0bba91 through .ci/run. Over the ten fixed-seed
+mismatch samples at tt the gain flatness reads 0.521, 0.912, 0.351, 0.484,
+0.511, 0.573, 0.358, 0.449, 0.447 and 0.648 dB, eight of them within the
+limit. These are a new set of draws since the parallel MOS units of the
+extracted section were merged (design notes, Section 11.5); the set
+before it read 0.44 to 1.15 dB with seven over, on the same design. The tone margin is the shifted tone at 7.51 GHz over the largest
+other tone within +/-500 MHz, from one 100 ns period of the transistor
+run, with the staircase built from a law whose codes each start from
+their own operating point; its worst tone is the k = +5 tone 50 MHz above
+the carrier (-45.5 dBc), and the k = -3 tone reads -55.4 dBc. The path
+range is judged twice on the same extracted netlist, by both
+configurations.
 
 The gain at each state over the circle and the spectrum of the serrodyne
 run at tt follow.
@@ -347,10 +351,11 @@ run at tt follow.
 -----------------------
 
 The model (cometshift/model.py) takes its parameters from three runs of the
-whole macro at the corner that it judges: a fit run of the sections and
-their V-to-I converters at nine codes and of the four switch states, a
-separate path sweep at the eight codes between them, and a .noise run
-(design notes, Section 14). The one-pass calibration measures the output
+whole macro at the corner that it judges: a route run of the four switch
+states and a 0.3 V tune step, law runs of the sections and their V-to-I
+converters at nine codes and of both paths at the eight codes between
+them, each code from its own operating point, and a .noise run (design
+notes, Section 14). The one-pass calibration measures the output
 phase of each switch state at the nine codes, as a production test would,
 and inverts it into the 256-step staircase through a monotone cubic. The
 spur figures are taken from one period of the calibrated output at offsets
@@ -362,7 +367,7 @@ effect alone and every other effect ideal; the staircase's own images
 (about -48 dBc) stand under every share. The noise floor is an estimate:
 ngspice has no periodic noise analysis, so it is the .noise output density
 at rf_out at the operating point of code 0, over the output carrier of the
-fit run at 0 dBm, scaled by the input level at -3 and +3 dBm with the noise
+route run at 0 dBm, scaled by the input level at -3 and +3 dBm with the noise
 held.
 
 .. list-table::
@@ -374,33 +379,33 @@ held.
      - slow_cold
      - fast_hot
    * - Worst spur, dBc
-     - -47.8
-     - -47.4
+     - -44.4
      - -42.7
+     - -41.8
    * - Offset of the worst spur, MHz
-     - -0.55
+     - -10
      - -0.0055
      - 0.0055
    * - Tone of the worst spur from the carrier, MHz
-     - 140.25
+     - -50
      - -0.0275
      - 0.0275
    * - Model against path sweep, deg rms
-     - 0.34
-     - 0.35
-     - 0.31
+     - 0.50
+     - 0.38
+     - 0.49
    * - Largest phase error, deg
-     - 0.84
-     - 0.81
+     - 0.83
+     - 0.62
      - 0.82
    * - Gain error, dB rms
-     - 0.041
-     - 0.034
-     - 0.050
+     - 0.067
+     - 0.067
+     - 0.059
    * - Share: gain over the tune (AM), dBc
-     - -47.9
-     - -47.9
-     - -43.0
+     - -45.1
+     - -43.2
+     - -42.1
    * - Share: gain steps between switch states, dBc
      - -47.9
      - -47.9
@@ -410,7 +415,7 @@ held.
      - -47.9
      - -47.9
    * - Share: tune settling, dBc
-     - -47.8
+     - -47.9
      - -47.9
      - -47.9
    * - Share: staircase alone, dBc
@@ -418,19 +423,19 @@ held.
      - -47.9
      - -47.9
    * - Handover gain step, dB
-     - 0.06
-     - 0.21
-     - 0.31
+     - 0.05
+     - 0.29
+     - 0.29
    * - Handover phase step, deg
-     - 0.39
-     - 0.54
-     - 0.19
+     - 0.33
+     - 0.55
+     - 0.15
    * - Tone margin under the serrodyne bench's conditions, dB
-     - 48.6
-     - 47.6
-     - 42.7
+     - 44.5
+     - 43.0
+     - 41.8
    * - Its worst tone from the carrier, MHz
-     - 2570
+     - 50
      - 50
      - 50
    * - Output noise density, nV/rtHz (estimate)
@@ -444,11 +449,11 @@ held.
 
 Under the serrodyne bench's own conditions (+10 MHz at 7.5 GHz, the
 nine-point law at the path outputs, the inversion taken as 180 degrees)
-the model's k = -3 tone is -50.7 dBc at tt, where the transistor run shows
--39.5 dBc as its worst tone. The transistor run steps 2.0 degrees at its
-handovers against the model's 0.4 to 0.5, most likely because its
-nine-point law is read before the path settles; the model's worst spur at
-10 MHz may therefore be optimistic (design notes, Section 14.5).
+the model's worst tone is the k = +5 tone at -44.5 dBc at tt, where the
+transistor run shows the same tone as its worst at -45.5 dBc. The model
+reads its k = -3 tone at -45.7 dBc against the transistors' -55.4 dBc
+(design notes, Sections 14.5 and 14.8). The model's settling term comes
+from the 6 ns after a 0.3 V tune step, so a slower tail is not in it.
 
 .. image:: model_spur.png
    :width: 70 %
@@ -529,13 +534,19 @@ all four places of the macro. The section measures 9517.1 um2 (signoff's area fi
 The items in the following list stand in signoff/pending, which CI prints,
 and are not met or not built.
 
-- gain_flatness_mismatch: 0.44 to 1.15 dB over the ten fixed-seed samples
-  at tt, seven over the 0.6 dB limit, after three recorded attempts. The
-  rest is a gain step between paths A and B and a balance error that flips
-  with the inversion, which an A/B gain trim or a limiting stage before the
-  combiner would take.
+- gain_flatness_mismatch: 0.35 to 0.91 dB over the ten fixed-seed samples
+  at tt, two over the 0.6 dB limit (samples 2 and 10), after three
+  recorded attempts; the set of draws before the MOS merge read 0.44 to
+  1.15 dB with seven over. The rest is a gain step between paths A and B
+  and a balance error that flips with the inversion. A limiting stage
+  before the combiner would take it; a per-chip A/B gain trim would be a
+  calibration, which this uncalibrated row excludes.
 - The planted big-pair mirror ratio of 2.1 does not fail the spur row: it
-  raises the model's worst spur to -39.5, -37.0 and -44.1 dBc (tt,
-  slow_cold, fast_hot), inside -33 dBc. pair_ratio catches the same slip.
-- The output level at rf_out is 21.0 to 51.4 mV peak differential over the
+  raises the model's worst spur to -37.6, -35.7 and -40.5 dBc (tt,
+  slow_cold, fast_hot), inside -33 dBc, and the transistor serrodyne run
+  with it shows -37.7 dBc at tt. pair_ratio catches the same slip.
+- The supply step moves the gain 0.0546 and 0.0501 dB at two crossed
+  corners outside sign-off (fast and hot at 3.0 V, and bcs passives
+  against wcs transistors), over 0.05 dB (design notes, Section 12.1).
+- The output level at rf_out is 20.7 to 50.8 mV peak differential over the
   corners, against the plan's 250 mV.

@@ -208,6 +208,15 @@ Design notes
   so the bench keeps 1e-4. Folding the model's path sweep into its fit run
   was not tried.
 
+  The changes of 1.13 and 11.5 brought the clean-clone run to 1105 s
+  (18.4 minutes): 654 s of rows, 441 s of planted faults. The rows are now
+  bound by the serrodyne bench (471 s), and the faults by the model's
+  three corners under the mirror-ratio patch, which still run in two
+  waves (220 s and 216 s). The thirteen gain_flat runs took 132 to 179 s
+  each. Settling the serrodyne and model laws (10.2, 14.8) and the
+  supply_step states (1.10) came in the same landing and cost part of the
+  saving.
+
 1.13 Operating point iterations and tolerance of the static states
   Every operating point of the whole macro spent its first 500 Newton
   iterations without converging and then converged in dynamic gmin
@@ -770,16 +779,18 @@ Design notes
   fitted node capacitance between sections by 30 %, so the slope is kept.
   The fitted gm ratio trades against the slope and is printed as an
   effective ratio, not a measured one. The model's path phase meets the
-  separate sweep within 0.34, 0.35 and 0.31 degrees rms, with a gain error
-  of 0.041, 0.034 and 0.050 dB rms (tt, slow_cold, fast_hot, final
-  sign-off run).
+  separate sweep within 0.50, 0.38 and 0.49 degrees rms, with a gain error
+  of 0.067, 0.067 and 0.059 dB rms (tt, slow_cold, fast_hot, final
+  sign-off run, both from settled codes, 14.8).
 
 14.3 Offset of the V-to-I law
   When the fit codes were first stepped straight from the operating point
   at -0.3 V, the V-to-I fit needed an input offset of -47 mV and still left
   26 uA of error. Starting from code 0, with the route states first, the
   offset fits at 0 to 0.7 mV and the error is under 1 uA: the stepped
-  currents had not followed the first code's long hold. The route states
+  currents had not followed the first code's long hold. With every code
+  from its own operating point (14.8) the offsets are under 0.14 mV and
+  the error under 0.21 uA at every corner (final sign-off run). The route states
   read path A's inversion 0.46 dB off in that order, and 0.045 dB now.
 
 14.4 Planted mirror ratio and the spur row
@@ -839,14 +850,14 @@ Design notes
   held at its first reading before it and zero after 5.5 ns, and convolved
   with the staircase's steps. The 0.3 V step now leaves 0.29 to 0.93
   degrees and at most 0.09 dB at the end of the edge, and the settling's
-  share of the worst spur is -47.8 to -47.9 dBc, the staircase's own level
-  (final sign-off run).
+  share of the worst spur is -47.9 dBc at every corner, the staircase's
+  own level (final sign-off run).
 
 14.7 Noise floor estimate
   ngspice has no periodic noise analysis, so the floor is an estimate from
   .noise at the operating point of code 0, octant 0: 21.6 nV/rtHz at rf_out
   at tt, 25.0 at slow_cold and 18.0 at fast_hot. Against the output
-  carrier read in the fit run at 0 dBm available this is -121.3, -123.2
+  carrier read in the route run at 0 dBm available this is -121.3, -123.2
   and -118.2 dBc/Hz, amplitude and phase noise together (final sign-off
   run). At -3 and +3 dBm the carrier is scaled by the input level with the
   noise held, a linear estimate that ignores the pairs' partial limiting.

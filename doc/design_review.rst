@@ -411,8 +411,10 @@ signoff sim runs of a working copy.
        Every operating point spent 500 Newton iterations before the gmin
        stepping that solved it, and gain_flat ran at reltol 1e-4.
      - serious
-     - noopiter in every configuration, gain_flat at reltol 1e-3 (design
-       notes 1.13). CI_TIME_PLACEHOLDER
+     - noopiter and a 1e13 ohm node shunt in every configuration,
+       gain_flat at reltol 1e-3, and the extracted section's parallel MOS
+       units merged into one device each (design notes 1.13, 11.5). The
+       clean-clone run took 1105 s.
      - CI run time printed by .ci/run.
    * - 37
      - The model's fit read its law stepped, 0.8 ns after each edge, and

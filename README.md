@@ -32,27 +32,27 @@ The table below gives each row's worst figure with its corner. Transistor figure
 
 | Row                    | Limit                        | Figure     | Worst at                | Met                | Source                   |
 |------------------------|------------------------------|------------|-------------------------|--------------------|--------------------------|
-| main_tone              | at least 20 dB               | 39.5 dB    | tt (the only corner)    | yes                | transistors              |
+| main_tone              | at least 20 dB               | 45.5 dB    | tt (the only corner)    | yes                | transistors              |
 | eight_states           | smallest advance above 0 deg | 21.2 deg   | fast_hot                | yes                | transistors              |
 | eight_states_turn      | exactly 1 turn               | 1 turn     | every corner            | yes                | transistors              |
 | hbt_vce                | at most 1.5 V                | 1.38 V     | slow_cold               | yes                | transistors              |
 | path_range             | at least 100 deg             | 126.5 deg  | slow_cold               | yes                | transistors              |
-| gain_flatness          | at most 0.6 dB               | 0.34 dB    | fast_hot                | yes                | transistors              |
-| gain_flatness_mismatch | at most 0.6 dB               | 1.15 dB    | tt, fixed-seed sample 10| no (open item)     | transistors              |
-| supply_phase           | at most 0.5 deg              | 0.16 deg   | fast_hot                | yes                | transistors              |
+| gain_flatness          | at most 0.6 dB               | 0.33 dB    | fast_hot                | yes                | transistors              |
+| gain_flatness_mismatch | at most 0.6 dB               | 0.91 dB    | tt, fixed-seed sample 2 | no (open item)     | transistors              |
+| supply_phase           | at most 0.5 deg              | 0.17 deg   | fast_hot                | yes                | transistors              |
 | supply_gain            | at most 0.05 dB              | 0.047 dB   | slow_cold               | yes                | transistors              |
 | power                  | at most 65 mW                | 53.0 mW    | tt (the only corner)    | yes                | transistors              |
 | pair_ratio             | at most 0.5 %                | 0.18 %     | fast_hot                | yes                | transistors              |
-| spur                   | at most -33 dBc              | -42.7 dBc  | fast_hot                | yes                | model                    |
-| spur_stretch           | at most -40 dBc (stretch)    | -42.7 dBc  | fast_hot                | yes                | model                    |
-| model_agreement        | at most 1 deg rms            | 0.35 deg   | slow_cold               | yes                | model against transistors|
+| spur                   | at most -33 dBc              | -41.8 dBc  | fast_hot                | yes                | model                    |
+| spur_stretch           | at most -40 dBc (stretch)    | -41.8 dBc  | fast_hot                | yes                | model                    |
+| model_agreement        | at most 1 deg rms            | 0.50 deg   | tt                      | yes                | model against transistors|
 | sequencer_bench        | 0 errors                     | 0          | one run                 | yes                | RTL and gates            |
 | sequencer_reset        | 0 unknown outputs            | 0          | one run                 | yes                | RTL and gates            |
 | flow_violations        | 0                            | 0          | one run                 | yes                | routed layout            |
 | flow_slack_slow        | at least 0 ns                | 0.326 ns   | slow corner, hold       | yes                | routed layout            |
 | flow_slack_fast        | at least 0 ns                | 0.109 ns   | fast corner, hold       | yes                | routed layout            |
 
-The figures come from the whole `signoff run` of both configurations on a clean clone of commit 68329e9 through .ci/run; a second clean-clone run on 50c9213, whose later commits changed only documents, gave the same figures. The datasheet gives every corner. "Transistors" means the whole macro with the extracted all-pass section in all four places. Over the ten mismatch samples the gain flatness reads 0.44 to 1.15 dB, three of them within the limit. The output level is 21.0 to 51.4 mV peak differential at rf_out over the corners (gain_flat, out_mv), against the plan's 250 mV, and stands on the list of open items with gain_flatness_mismatch and the planted mirror-ratio case against the spur row, which the model does not fail (design notes, Section 14.4). The two runs took 2248 s and 1965 s (37.5 and 32.8 minutes), over the 30 minutes that CI aims at (design notes, Section 1.12).
+The figures come from the whole `signoff run` of both configurations on a clean clone of commit b0bba91 through .ci/run. The datasheet gives every corner. "Transistors" means the whole macro with the extracted all-pass section in all four places. Over the ten mismatch samples the gain flatness reads 0.35 to 0.91 dB, eight of them within the limit; these draws are new since the parallel MOS units of the extraction were merged, and the set before it read 0.44 to 1.15 dB on the same design (design notes, Section 11.5). The output level is 20.7 to 50.8 mV peak differential at rf_out over the corners (gain_flat, out_mv), against the plan's 250 mV, and stands on the list of open items with gain_flatness_mismatch, the supply step's gain at two crossed corners, and the planted mirror-ratio case against the spur row, which neither the model nor the transistors fail (design notes, Sections 12.1 and 14.4). The run took 1105 s (18.4 minutes) on 8 cores (design notes, Section 1.12).
 
 ## 3 Blocks
 
@@ -97,7 +97,7 @@ The ports of the macro are given in the table below.
 
 ## 5 Verification
 
-The benches are plain ngspice decks in benches/ (power, tune_range, gain_flat, supply_step and pair_ratio) and Python command benches that write their own decks (serrodyne, states and model) or run the logic tools (sequencer and flow). Every transient starts from the operating point with DC supplies, and every bench fails when its log shows that ngspice fell back to a transient operating point (design notes, Sections 1.3 and 1.5).
+The benches are plain ngspice decks in benches/ (power, tune_range, gain_flat, supply_step and pair_ratio) and Python command benches that write their own decks (serrodyne, states and model) or run the logic tools (sequencer and flow). Every transient starts from the operating point with DC supplies, and every bench fails when its log shows that ngspice fell back to a transient operating point (design notes, Sections 1.3, 1.5 and 1.13). The static benches (gain_flat, supply_step, and the laws of the serrodyne and model benches) start every state or code from its own operating point, because a stepped run reads them before the interstage couplings and the devices' self-heating have settled (design notes, Sections 1.10, 10.2 and 14.8).
 
 The benches run at the corners in the table below.
 
@@ -109,11 +109,11 @@ The benches run at the corners in the table below.
 
 The crossed corners (slow and cold at 3.6 V, fast and hot at 3.0 V, passives against transistors) are a sweep outside CI, `make crossed`, whose results stand in the design notes.
 
-The serrodyne bench measures the phase law of both paths in a short stepped run at 17 codes and builds the compressed 256-step staircase from the nine-point law. It then runs one full 100 ns sawtooth period for a +10 MHz offset, with the sequencer co-simulated in Icarus through the d_cosim model of ngspice. The tone margin is taken by a DFT over exactly one period.
+The serrodyne bench measures the phase law of both paths at nine codes, each from its own operating point, and builds the compressed 256-step staircase from that law. It then runs one full 100 ns sawtooth period for a +10 MHz offset, with the sequencer co-simulated in Icarus through the d_cosim model of ngspice. The tone margin is taken by a DFT over exactly one period.
 
-The gain_flat bench starts each of its sixteen states from its own operating point, so that every state is read settled (design notes, Section 1.10).
+The gain_flat bench starts each of its sixteen states from its own operating point, and supply_step each of its eight states at both supplies, so that every state is read settled (design notes, Section 1.10).
 
-The model bench runs a fit run, a separate path sweep and a .noise run of the whole macro at its corner, fits the model and prints the worst spur after a one-pass calibration for offsets from 5.5 kHz to 10 MHz of either sign, the model's agreement with the path sweep, the share of each effect and a noise floor estimate (design notes, Section 14). The sequencer bench runs the self-checking testbench and the reset test in Icarus on the RTL and on a Yosys gate netlist. The flow bench takes the sequencer through the stock OpenROAD flow and times the routed block at its slow and fast corners with a 5 % derate.
+The model bench runs a route run of the four switch states and a tune step, law runs at the nine fit codes and the eight codes between them, each from its own operating point, and a .noise run of the whole macro at its corner, fits the model and prints the worst spur after a one-pass calibration for offsets from 5.5 kHz to 10 MHz of either sign, the model's agreement with the path sweep, the share of each effect and a noise floor estimate (design notes, Section 14). The sequencer bench runs the self-checking testbench and the reset test in Icarus on the RTL and on a Yosys gate netlist. The flow bench takes the sequencer through the stock OpenROAD flow and times the routed block at its slow and fast corners with a 5 % derate.
 
 The measurement code and the model are the Python package cometshift, which is tested with pytest.
 
@@ -138,7 +138,7 @@ make test
 
 `make signoff` runs the main job. It builds the co-simulation object, draws the all-pass section's layout and extracts it (`make extract`), then runs `signoff run signoff/comet_shift.toml` and `signoff run signoff/apf_section.toml` as a whole, both at once; it fails if either ends in FAIL or ERROR. `make test` runs the pytest suite and then the same sign-off runs, and CI runs it through .ci/run.
 
-The extraction is two steps. `signoff extract layout/magic.toml apf_section` writes Magic's flat netlist to build/extracted/apf_section.spice, in which parallel npn13G2 units are merged into one device. layout/split_units.py then writes build/layout/apf_section_units.spice, with each merged device replaced by the schematic's unit instances under their own names, so that each unit keeps its own mismatch draw and probe. Both configurations take that netlist through their `extracted` key. `make layout-png` redraws doc/apf_section_layout.png, and `make plots RUN=build/signoff/comet_shift` redraws the datasheet's curves from one sign-off run (doc/plots.py). `make logic-test` runs the sequencer's testbenches alone, and `make crossed` the sweep of crossed corners outside CI.
+The extraction is two steps. `signoff extract layout/magic.toml apf_section` writes Magic's flat netlist to build/extracted/apf_section.spice, in which parallel npn13G2 units are merged into one device. layout/split_units.py then writes build/layout/apf_section_units.spice, with each merged device replaced by the schematic's unit instances under their own names, so that each unit keeps its own mismatch draw and probe, and each group of parallel MOS units merged into one device of that multiplicity, whose mismatch the kit scales with m (design notes, Section 11.5). Both configurations take that netlist through their `extracted` key. `make layout-png` redraws doc/apf_section_layout.png, and `make plots RUN=build/signoff/comet_shift` redraws the datasheet's curves from one sign-off run (doc/plots.py). `make logic-test` runs the sequencer's testbenches alone, and `make crossed` the sweep of crossed corners outside CI.
 
 The last line of a signoff run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which CI prints.
 
