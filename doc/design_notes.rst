@@ -812,7 +812,12 @@ Design notes
   -45.5 dBc and 0.064 dB without it (signoff sim of serrodyne at tt in a
   copy with the patch, settled law of 10.2). So the model does not miss
   the effect; the slip is too small to reach -33 dBc. The case stays in
-  and is listed as not caught; pair_ratio catches the same slip.
+  and is listed as not caught; pair_ratio catches the same slip. A second
+  circuit case, the path-B combiner tail drawn with 40 units in place of
+  48 (combiner_tail_b), is caught by the spur row: the model reads a
+  1.38 dB gain step at the handovers and a worst spur of -26.4 dBc at tt,
+  -26.4 dBc from the gain steps alone (signoff sim of model in a copy with
+  the patch).
 
 14.5 Worst tone against the serrodyne bench
   Before the small pair was degenerated, the model's largest tones under

@@ -327,7 +327,10 @@ tt. The findings are in the following table.
        to 1.7, traded against the law's slope).
      - minor
      - The case is listed as not caught (design notes 14.4), and the ratio
-       is printed as an effective one.
+       is printed as an effective one. The transistor serrodyne bench with
+       the patch reads -37.7 dBc at tt, beside the model's -37.6 dBc. A
+       second circuit case, a path-B combiner tail short of units, fails
+       the spur row (-26.4 dBc at tt).
      - faults of signoff/comet_shift.toml.
    * - 30
      - The settling of path A was read across its own inversion and the
