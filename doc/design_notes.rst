@@ -215,7 +215,11 @@ Design notes
   waves (220 s and 216 s). The thirteen gain_flat runs took 132 to 179 s
   each. Settling the serrodyne and model laws (10.2, 14.8) and the
   supply_step states (1.10) came in the same landing and cost part of the
-  saving.
+  saving. With the planted combiner-tail case added (14.4) a second
+  clean-clone run took 1243 s: 598 s of rows and 635 s of faults, in which
+  the two model cases ran their corners in two waves and some model runs
+  took 400 s on the loaded machine. Its figures matched the first run's
+  in every row.
 
 1.13 Operating point iterations and tolerance of the static states
   Every operating point of the whole macro spent its first 500 Newton
@@ -817,7 +821,8 @@ Design notes
   48 (combiner_tail_b), is caught by the spur row: the model reads a
   1.38 dB gain step at the handovers and a worst spur of -26.4 dBc at tt,
   -26.4 dBc from the gain steps alone (signoff sim of model in a copy with
-  the patch).
+  the patch), and -27.0 and -25.9 dBc at slow_cold and fast_hot (the
+  fault's run in the clean-clone sign-off of 1.12).
 
 14.5 Worst tone against the serrodyne bench
   Before the small pair was degenerated, the model's largest tones under
