@@ -560,6 +560,22 @@ Design notes
   loads again, degenerated as in 9.2, which holds the load current and the
   output level constant (0.34 dB nominal at tt, schematic).
 
+9.5 Where the remaining miss sits
+  Of the ten draws of the final run, samples 2 and 10 miss (0.912 and
+  0.648 dB). Sample 2 carries a 0.58 dB gain step between the paths.
+  Probing each stage with both paths at code 0.06 in octant 0 put it in
+  path B's first section: its gain from the quadrature input was
+  -5.41 dB against path A's -5.86 dB, where both read -5.86 dB nominal.
+  The filter's I/Q balance (0.04 dB), the second sections (0.004 dB
+  apart), the followers and couplings (0.08 dB) and the combiner (0.08 dB)
+  add little (scratch decks of that sample's gain_flat deck, read over the
+  same window). Sample 10 has no such step (0.05 dB); its spread lies
+  within each path over the tune. A section's gain at the carrier depends
+  on its emitter-node capacitance against its gm, and each HBT unit on
+  that node draws its own 10 % area, which makes those units the likely
+  cause; the draw responsible was not isolated. This is where a fourth
+  attempt would start; none was made in this landing.
+
 10 Serrodyne spectrum
 ---------------------
 
