@@ -219,7 +219,12 @@ Design notes
   clean-clone run took 1243 s: 598 s of rows and 635 s of faults, in which
   the two model cases ran their corners in two waves and some model runs
   took 400 s on the loaded machine. Its figures matched the first run's
-  in every row.
+  in every row. A third run, on a commit that changed only documents and
+  reason texts, took 1545 s (776 s of rows, 756 s of faults) with the same
+  figures; its model runs took 243 to 261 s among the rows and 246 to
+  503 s in the faults. The same design so runs in 18 to 26 minutes on
+  this machine, inside the 30-minute aim, with about 4 minutes to spare
+  at the slowest.
 
 1.13 Operating point iterations and tolerance of the static states
   Every operating point of the whole macro spent its first 500 Newton
