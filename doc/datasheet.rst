@@ -328,8 +328,9 @@ clean clone of commit b0bba91 through .ci/run. Over the ten fixed-seed
 mismatch samples at tt the gain flatness reads 0.521, 0.912, 0.351, 0.484,
 0.511, 0.573, 0.358, 0.449, 0.447 and 0.648 dB, eight of them within the
 limit. These are a new set of draws since the parallel MOS units of the
-extracted section were merged (design notes, Section 11.5); the set
-before it read 0.44 to 1.15 dB with seven over, on the same design. The tone margin is the shifted tone at 7.51 GHz over the largest
+extracted section were merged; the set before it read 0.48 to 1.18 dB
+with seven over, on the same design and bench (signoff sim of gain_flat at
+tt before the merge, design notes, Section 11.5). The tone margin is the shifted tone at 7.51 GHz over the largest
 other tone within +/-500 MHz, from one 100 ns period of the transistor
 run, with the staircase built from a law whose codes each start from
 their own operating point; its worst tone is the k = +5 tone 50 MHz above
@@ -450,7 +451,8 @@ held.
 Under the serrodyne bench's own conditions (+10 MHz at 7.5 GHz, the
 nine-point law at the path outputs, the inversion taken as 180 degrees)
 the model's worst tone is the k = +5 tone at -44.5 dBc at tt, where the
-transistor run shows the same tone as its worst at -45.5 dBc. The model
+transistor run shows the same tone as its worst at -45.5 dBc (both from
+the run named in Section 5). The model
 reads its k = -3 tone at -45.7 dBc against the transistors' -55.4 dBc
 (design notes, Sections 14.5 and 14.8). The model's settling term comes
 from the 6 ns after a 0.3 V tune step, so a slower tail is not in it.
@@ -536,17 +538,20 @@ and are not met or not built.
 
 - gain_flatness_mismatch: 0.35 to 0.91 dB over the ten fixed-seed samples
   at tt, two over the 0.6 dB limit (samples 2 and 10), after three
-  recorded attempts; the set of draws before the MOS merge read 0.44 to
-  1.15 dB with seven over. The rest is a gain step between paths A and B
+  recorded attempts; the set of draws before the MOS merge read 0.48 to
+  1.18 dB with seven over (signoff sim of gain_flat at tt). The rest is a gain step between paths A and B
   and a balance error that flips with the inversion. A limiting stage
   before the combiner would take it; a per-chip A/B gain trim would be a
   calibration, which this uncalibrated row excludes.
 - The planted big-pair mirror ratio of 2.1 does not fail the spur row: it
   raises the model's worst spur to -37.6, -35.7 and -40.5 dBc (tt,
-  slow_cold, fast_hot), inside -33 dBc, and the transistor serrodyne run
-  with it shows -37.7 dBc at tt. pair_ratio catches the same slip.
+  slow_cold, fast_hot), inside -33 dBc (the fault's runs in the sign-off
+  run of Section 5), and the transistor serrodyne bench with it shows
+  -37.7 dBc at tt (signoff sim in a copy with the patch, design notes,
+  Section 14.4). pair_ratio catches the same slip.
 - The supply step moves the gain 0.0546 and 0.0501 dB at two crossed
   corners outside sign-off (fast and hot at 3.0 V, and bcs passives
-  against wcs transistors), over 0.05 dB (design notes, Section 12.1).
+  against wcs transistors), over 0.05 dB (`make crossed` on the final
+  design, design notes, Section 12.1).
 - The output level at rf_out is 20.7 to 50.8 mV peak differential over the
   corners, against the plan's 250 mV.

@@ -239,8 +239,8 @@ Design notes
   machine. The flatness read 0.203 dB at tt against 0.228 dB, and each of
   the ten mismatch samples moved by at most 0.035 dB (0.476 to 1.177 dB
   against 0.442 to 1.151 dB), with every operating point converged (signoff
-  sim of gain_flat at tt with its samples, against the final sign-off run
-  of the design). After the MOS merge of 11.5 one mismatch sample lost the
+  sim of gain_flat at tt with its samples, against the clean-clone run on
+  d28c072). After the MOS merge of 11.5 one mismatch sample lost the
   operating point of one state: dynamic gmin, true gmin and source
   stepping failed and the transient op stopped with a time step too
   small. The same state converged with reltol 1e-4, without noopiter, or
@@ -566,7 +566,7 @@ Design notes
   output level constant (0.34 dB nominal at tt, schematic).
 
 9.5 Where the remaining miss sits
-  Of the ten draws of the final run, samples 2 and 10 miss (0.912 and
+  Of the ten draws of the clean-clone run on b0bba91, samples 2 and 10 miss (0.912 and
   0.648 dB). Sample 2 carries a 0.58 dB gain step between the paths.
   Probing each stage with both paths at code 0.06 in octant 0 put it in
   path B's first section: its gain from the quadrature input was
@@ -620,8 +620,8 @@ Design notes
   the phase step at the handovers from 2.0 to 1.05 degrees, and the
   tone margin rose from 39.5 to 45.5 dB. The worst tone is now k = +5,
   +50 MHz from the carrier, at -45.5 dBc, with the carrier at -49.6 dBc
-  (signoff sim of serrodyne at tt, against the final sign-off run of the
-  design). The bench now reads its nine law codes that way, as a
+  (signoff sim of serrodyne at tt, against the clean-clone run on
+  d28c072). The bench now reads its nine law codes that way, as a
   production test would read settled codes. It no longer reads the codes
   between them, so the residual is not printed; the 17-code run above
   gave 0.48 degrees.
@@ -806,7 +806,7 @@ Design notes
   effective ratio, not a measured one. The model's path phase meets the
   separate sweep within 0.50, 0.38 and 0.49 degrees rms, with a gain error
   of 0.067, 0.067 and 0.059 dB rms (tt, slow_cold, fast_hot, final
-  sign-off run, both from settled codes, 14.8).
+  clean-clone run on b0bba91, both from settled codes, 14.8).
 
 14.3 Offset of the V-to-I law
   When the fit codes were first stepped straight from the operating point
@@ -815,7 +815,7 @@ Design notes
   offset fits at 0 to 0.7 mV and the error is under 1 uA: the stepped
   currents had not followed the first code's long hold. With every code
   from its own operating point (14.8) the offsets are under 0.14 mV and
-  the error under 0.21 uA at every corner (final sign-off run). The route states
+  the error under 0.21 uA at every corner (clean-clone run on b0bba91). The route states
   read path A's inversion 0.46 dB off in that order, and 0.045 dB now.
 
 14.4 Planted mirror ratio and the spur row
@@ -854,8 +854,8 @@ Design notes
   the degeneration the model's k = -3 tone falls to -50.7 dBc and its
   worst tone in the whole period is the staircase's image 2.57 GHz above
   the carrier (-47.9 dBc), while the transistor bench still shows k = -3
-  as its worst, at -39.5 dBc, with k = +5 at -46.1 dBc (final sign-off
-  run, model and serrodyne at tt). So the model no longer showed the
+  as its worst, at -39.5 dBc, with k = +5 at -46.1 dBc (clean-clone
+  run on d28c072, model and serrodyne at tt). So the model no longer showed the
   transistors' worst tone. The transistor run stepped 2.0 degrees of phase
   at its handovers, where the model's paths met within 0.4 to 0.5
   degrees; the gain steps agreed (0.08 dB against 0.06). The cause was the
@@ -882,15 +882,15 @@ Design notes
   with the staircase's steps. The 0.3 V step now leaves 0.29 to 0.93
   degrees and at most 0.09 dB at the end of the edge, and the settling's
   share of the worst spur is -47.9 dBc at every corner, the staircase's
-  own level (final sign-off run).
+  own level (clean-clone run on b0bba91).
 
 14.7 Noise floor estimate
   ngspice has no periodic noise analysis, so the floor is an estimate from
   .noise at the operating point of code 0, octant 0: 21.6 nV/rtHz at rf_out
   at tt, 25.0 at slow_cold and 18.0 at fast_hot. Against the output
   carrier read in the route run at 0 dBm available this is -121.3, -123.2
-  and -118.2 dBc/Hz, amplitude and phase noise together (final sign-off
-  run). At -3 and +3 dBm the carrier is scaled by the input level with the
+  and -118.2 dBc/Hz, amplitude and phase noise together (clean-clone
+  run on b0bba91). At -3 and +3 dBm the carrier is scaled by the input level with the
   noise held, a linear estimate that ignores the pairs' partial limiting.
   The fixture's RF source gets an AC magnitude for the analysis, since
   ngspice refers the noise to it.
@@ -902,7 +902,8 @@ Design notes
   own operating point) the stepped law agreed within 0.13 degrees from
   -0.3 to 0.0 V, and fell behind by 0.9, 2.4 and 1.9 degrees at +0.15,
   +0.225 and +0.3 V on path A, and by 0.8, 2.3 and 1.8 degrees on path B
-  (fit and serrodyne runs at tt of one sign-off run, read offline). The
+  (fit and serrodyne runs at tt of one sign-off run of a working copy
+  with the changes of 1.13, read offline). The
   gap grows along the sweep, as a lag of several nanoseconds would. The
   kit's HBT self-heating has a time constant near 5 ns for the one- and
   two-unit devices (rth times cth of the npn13G2 card), and the

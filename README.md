@@ -52,7 +52,7 @@ The table below gives each row's worst figure with its corner. Transistor figure
 | flow_slack_slow        | at least 0 ns                | 0.326 ns   | slow corner, hold       | yes                | routed layout            |
 | flow_slack_fast        | at least 0 ns                | 0.109 ns   | fast corner, hold       | yes                | routed layout            |
 
-The figures come from the whole `signoff run` of both configurations on a clean clone of commit b0bba91 through .ci/run. The datasheet gives every corner. "Transistors" means the whole macro with the extracted all-pass section in all four places. Over the ten mismatch samples the gain flatness reads 0.35 to 0.91 dB, eight of them within the limit; these draws are new since the parallel MOS units of the extraction were merged, and the set before it read 0.44 to 1.15 dB on the same design (design notes, Section 11.5). The output level is 20.7 to 50.8 mV peak differential at rf_out over the corners (gain_flat, out_mv), against the plan's 250 mV, and stands on the list of open items with gain_flatness_mismatch, the supply step's gain at two crossed corners, and the planted mirror-ratio case against the spur row, which neither the model nor the transistors fail (design notes, Sections 12.1 and 14.4). The run took 1105 s (18.4 minutes) on 8 cores, and a second clean-clone run on ce74f00, which adds the planted combiner-tail case and changes no figure, took 1243 s, and a third on 423a7ee took 1545 s with the same figures (design notes, Section 1.12).
+The figures come from the whole `signoff run` of both configurations on a clean clone of commit b0bba91 through .ci/run. The datasheet gives every corner. "Transistors" means the whole macro with the extracted all-pass section in all four places. Over the ten mismatch samples the gain flatness reads 0.35 to 0.91 dB, eight of them within the limit; these draws are new since the parallel MOS units of the extraction were merged, and the set before it read 0.48 to 1.18 dB on the same design and bench (signoff sim of gain_flat at tt, design notes, Section 11.5). The output level is 20.7 to 50.8 mV peak differential at rf_out over the corners (gain_flat, out_mv), against the plan's 250 mV, and stands on the list of open items with gain_flatness_mismatch, the supply step's gain at two crossed corners, and the planted mirror-ratio case against the spur row, which neither the model nor the transistors fail (design notes, Sections 12.1 and 14.4). The run took 1105 s (18.4 minutes) on 8 cores, and a second clean-clone run on ce74f00, which adds the planted combiner-tail case and changes no figure, took 1243 s, and a third on 423a7ee took 1545 s with the same figures (design notes, Section 1.12).
 
 ## 3 Blocks
 
