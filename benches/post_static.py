@@ -20,19 +20,20 @@ CARRIER = 7.5e9
 
 
 def state_gain(path):
-    """Output phasor against the input over the reading window, and the output phasor."""
-    time, waves = read_waveforms(path, ["vin", "vout"])
+    """Output phasor against the input over the reading window, the output and the limiter input phasors."""
+    time, waves = read_waveforms(path, ["vin", "vout", "vcomb"])
     start = FLAT_WINDOW_END - FLAT_CYCLES / CARRIER
     output = tone_phasor(time, waves["vout"], CARRIER, start, FLAT_CYCLES)
-    return output / tone_phasor(time, waves["vin"], CARRIER, start, FLAT_CYCLES), output
+    combiner = tone_phasor(time, waves["vcomb"], CARRIER, start, FLAT_CYCLES)
+    return output / tone_phasor(time, waves["vin"], CARRIER, start, FLAT_CYCLES), output, combiner
 
 
 def flat(folder):
     codes = len(FLAT_CODES)
     count = 4 * codes
     check_run(count)
-    gains, outputs = zip(*(state_gain(folder / f"flat_{state}.txt") for state in range(count)))
-    gains, outputs = np.array(gains), np.array(outputs)
+    gains, outputs, combiner = zip(*(state_gain(folder / f"flat_{state}.txt") for state in range(count)))
+    gains, outputs, combiner = np.array(gains), np.array(outputs), np.array(combiner)
     magnitude = np.abs(gains)
     for index, gain in enumerate(gains):
         print(f"state{index}_db = {20 * np.log10(abs(gain)):.4f}")
@@ -42,6 +43,8 @@ def flat(folder):
     print(f"ab_step_db = {step:.4f}")
     print(f"pp_db = {peak_to_peak_db(magnitude):.4f}")
     print(f"out_mv = {1e3 * np.abs(outputs).min():.2f}")
+    print(f"lim_in_mv = {1e3 * np.abs(combiner).min():.2f}")
+    print(f"lim_in_pp_db = {peak_to_peak_db(np.abs(combiner)):.4f}")
 
 
 def supply(folder):

@@ -7,6 +7,6 @@
 
 * Trapezoidal at 8 ps and reltol 1e-3, as in gain_flat
 .option method=trap reltol=1e-3
-.save v(rf_in_p) v(rf_in_n) v(rf_out_p) v(rf_out_n)
+.save v(rf_in_p) v(rf_in_n) v(rf_out_p) v(rf_out_n) v(xdut.comb_p) v(xdut.comb_n)
 .include lib/supply_states.sp
 .end

@@ -19,7 +19,8 @@ xpb q_p q_n b_p b_n invb_p invb_n vtune_b_p vtune_b_n rbb rbs
 + vq vql vpin vcc nb nc nbig nsmall gnd path
 
 * ---------------------------------------------------------------- output
-xcomb a_p a_n b_p b_n selb_p selb_n rf_out_p rf_out_n vcc nb nc gnd combiner
+xcomb a_p a_n b_p b_n selb_p selb_n comb_p comb_n vcc nb nc gnd combiner
+xlim comb_p comb_n rf_out_p rf_out_n vq vcc nb nc gnd limiter
 
 * ---------------------------------------------------------------- level shifters
 xlsa inv_a lsa_h lsa_hn vcc vdig gnd level_shift

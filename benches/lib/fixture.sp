@@ -13,9 +13,16 @@ vvdig vdig 0 {vdig}
 iiref vcc iref 50u
 
 * ---------------------------------------------------------------- RF source
-* 100 ohm differential, 0 dBm available: 0.894 V peak EMF
-vrfp rfs_p 0 sin(0 {arf/2} {frf})
-vrfn rfs_n 0 sin(0 {-arf/2} {frf})
+* 100 ohm differential, 0 dBm available: 0.894 V peak EMF. The carrier
+* rises over a 0.4 ns raised cosine: switched on at full level, it left a
+* differential step in every AC coupling, which the limiter amplified into
+* a drift of tens of mV still leaking into the 4-cycle readings at 2 ns.
+* vrfp and vrfn stay as zero-volt sources for the AC and noise runs.
+.param ramp=0.4n
+vrfp rfs_p rfe_p 0
+vrfn rfs_n rfe_n 0
+brfp rfe_p 0 v={arf/2*sin(2*pi*frf*time)*(time < ramp ? 0.5-0.5*cos(pi*time/ramp) : 1)}
+brfn rfe_n 0 v={-arf/2*sin(2*pi*frf*time)*(time < ramp ? 0.5-0.5*cos(pi*time/ramp) : 1)}
 rrfp rfs_p rf_in_p 50
 rrfn rfs_n rf_in_n 50
 

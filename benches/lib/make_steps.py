@@ -39,7 +39,8 @@ def run_text(state, supply, output):
             + (f"alterparam dvcc = {supply}\n" if supply is not None else "")
             + f"reset\ntran 1p {FLAT_RUN * 1e9:g}n 0 8p\nrusage all\n"
             "let vin = v(rf_in_p) - v(rf_in_n)\nlet vout = v(rf_out_p) - v(rf_out_n)\n"
-            f"wrdata {output} vin vout\n")
+            "let vcomb = v(xdut.comb_p) - v(xdut.comb_n)\n"
+            f"wrdata {output} vin vout vcomb\n")
 
 
 def write(name, title, runs):

@@ -1,0 +1,119 @@
+# ============================================================================
+# limiter.py  AM-to-AM and AM-to-PM of the output limiter
+# ============================================================================
+
+import sys
+
+import numpy as np
+
+import macro
+sys.path.insert(0, str(macro.ROOT))
+from cometshift.measure import read_waveforms, tone_phasor
+
+CARRIER = 7.5e9
+# Source EMF of each run, peak differential, behind the combiner's loads
+SOURCES = [0.016, 0.02, 0.026, 0.032, 0.04, 0.05, 0.065, 0.085, 0.11, 0.15, 0.2, 0.28, 0.4]
+# Smallest combiner output of any corner, with margin (gain_flat, lim_in_mv)
+SMALLEST = 0.013
+RUN = 2.2e-9
+WINDOW_END = 2.15e-9
+CYCLES = 4
+
+FIXTURE = """
+* ---------------------------------------------------------------- supplies and bias
+vvcc  vcc  0 {vdd}
+iiref vcc iref 50u
+xbias iref nb nc nbig nsmall vq vql vpin vcc 0 bias
+
+* ---------------------------------------------------------------- combiner output
+* The combiner's loads and about 40 fF a side, at its output level
+.param emf=0.03 offset=0
+vcm  cm vcc -0.2
+vsp  sp cm sin(0 {emf/2} {frf})
+vsn  sn cm sin(0 {-emf/2} {frf})
+xrsp sp in_p 0 rppd w=2u l=2.4u
+xrsn sn in_n 0 rppd w=2u l=2.4u
+cin_p in_p 0 40f
+cin_n in_n 0 40f
+
+* ---------------------------------------------------------------- limiter
+xlim in_p in_n rf_out_p rf_out_n vq vcc nb nc 0 limiter
+
+* First-stage offset: a DC current into one 1 kohm input bias resistor,
+* 3 sigma of one unit a side with 10 % area sigma, 0.42 Vt
+boff vq xlim.b1_p i={offset*0.42*8.617e-5*(temper+273.15)/1k}
+
+* ---------------------------------------------------------------- next stage
+xcl_p rf_out_p ld_p cap_cmim w=11.5u l=11.5u
+xcl_n rf_out_n ld_n cap_cmim w=11.5u l=11.5u
+xrl_p ld_p vld 0 rppd w=0.5u l=10u
+xrl_n ld_n vld 0 rppd w=0.5u l=10u
+vvld vld vcc -1.2
+vload vload 0 {vdd}
+xql_p vload ld_p tl 0 npn13G2 Nx=2
+xql_n vload ld_n tl 0 npn13G2 Nx=2
+itl tl 0 1m
+"""
+
+
+def deck(run):
+    text = f'limiter\n.include "{run["header"]}"\n.include "{run["netlist"]}"\n'
+    text += f".param frf={CARRIER}\n" + FIXTURE
+    text += ".option method=trap reltol=1e-3\n"
+    text += ".save v(in_p) v(in_n) v(rf_out_p) v(rf_out_n) v(xlim.b1_p) v(xlim.b1_n)\n"
+    text += ".control\nset wr_singlescale\nset wr_vecnames\n"
+    for index, source in enumerate(SOURCES):
+        for offset in (0, 1):
+            text += (f"alterparam emf = {source}\nalterparam offset = {offset}\nreset\n"
+                     f"tran 1p {RUN:.4e} 0 8p\nrusage all\n"
+                     "let vin = v(in_p) - v(in_n)\nlet vout = v(rf_out_p) - v(rf_out_n)\n"
+                     "let voff = v(xlim.b1_p) - v(xlim.b1_n)\n"
+                     f"wrdata lim_{index}_{offset}.txt vin vout voff\n")
+    return text + ".endc\n.end\n"
+
+
+def curve(run, offset):
+    """Input amplitude, complex gain and DC offset of every run with or without the offset."""
+    start = WINDOW_END - CYCLES / CARRIER
+    inputs, outputs, offsets = [], [], []
+    for index in range(len(SOURCES)):
+        time, waves = read_waveforms(run["folder"] / f"lim_{index}_{offset}.txt", ["vin", "vout", "voff"])
+        inputs.append(tone_phasor(time, waves["vin"], CARRIER, start, CYCLES))
+        outputs.append(tone_phasor(time, waves["vout"], CARRIER, start, CYCLES))
+        offsets.append(waves["voff"][time >= start].mean())
+    return np.abs(inputs), np.array(outputs) / np.array(inputs) * np.abs(inputs), np.array(offsets)
+
+
+def slopes(amplitudes, outputs, at):
+    """d ln|out| / d ln|in| and d phase / d ln|in| (deg per dB) at one input amplitude."""
+    order = np.argsort(amplitudes)
+    log_in = np.log(amplitudes[order])
+    log_out = np.log(np.abs(outputs[order]))
+    phase = np.unwrap(np.angle(outputs[order]))
+    if not log_in[0] <= np.log(at) <= log_in[-1]:
+        raise SystemExit(f"{at * 1e3:.1f} mV lies outside the swept inputs "
+                         f"({amplitudes.min() * 1e3:.1f} to {amplitudes.max() * 1e3:.1f} mV)")
+    am = np.interp(np.log(at), log_in[:-1] + np.diff(log_in) / 2, np.diff(log_out) / np.diff(log_in))
+    pm = np.interp(np.log(at), log_in[:-1] + np.diff(log_in) / 2, np.diff(phase) / np.diff(log_in))
+    return am, np.degrees(pm) * np.log(10) / 20
+
+
+def main():
+    run = macro.corner()
+    macro.run_deck(run, "limiter", deck(run), runs=2 * len(SOURCES))
+    for offset, label in ((0, ""), (1, "_offset")):
+        amplitudes, outputs, offsets = curve(run, offset)
+        for amplitude, output in zip(amplitudes, outputs):
+            print(f"# in {amplitude * 1e3:8.2f} mV  out {abs(output) * 1e3:8.2f} mV  "
+                  f"phase {np.angle(output, deg=True):8.3f} deg")
+        am, pm = slopes(amplitudes, outputs, SMALLEST)
+        print(f"am_slope{label} = {am:.4f}")
+        print(f"am_pm{label}_deg_db = {pm:.4f}")
+        if offset:
+            print(f"first_stage_offset_mv = {1e3 * np.median(offsets):.3f}")
+        else:
+            print(f"out_mv = {1e3 * np.abs(outputs).min():.2f}")
+
+
+if __name__ == "__main__":
+    main()
