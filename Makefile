@@ -70,7 +70,7 @@ test: all extract pytest signoff
 # Crossed corners of supply, temperature, passives and transistors; the
 # results are recorded in the design notes.
 crossed: all extract
-	signoff sim sweeps/crossed.toml tune_range power states gain_flat supply_step pair_ratio \
+	signoff sim sweeps/crossed.toml tune_range power states gain_flat supply_step pair_ratio limiter \
 	    --samples 0 --out build/crossed
 
 # ---------------------------------------------------------------- datasheet curves

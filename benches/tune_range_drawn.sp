@@ -10,4 +10,5 @@
 .include ../design/quad_driver.sp
 .include ../design/test_mux.sp
 .include ../design/coupling.sp
+.include ../design/limiter.sp
 .include tune_range.sp
