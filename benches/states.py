@@ -10,6 +10,7 @@ import numpy as np
 import macro
 sys.path.insert(0, str(macro.ROOT))
 from cometshift.measure import read_waveforms, tone_phasor, phase_advances, turns
+from cometshift.netlist import NetlistError, hbt_nodes
 
 CARRIER = 7.5e9
 RESET_EDGE = 0.5e-9
@@ -30,46 +31,6 @@ TRAPEZOIDAL = ".option method=trap reltol=1e-3\n"
 
 # Octant table of the sequencer: sel_b, inv_a, inv_b
 TABLE = [(0, 0, 0), (0, 0, 1), (1, 0, 1), (1, 1, 1), (0, 1, 1), (0, 1, 0), (1, 1, 0), (1, 0, 0)]
-
-
-# ============================================================================
-# Netlist walk for the collector-emitter voltages
-# ============================================================================
-
-def subcircuits(texts):
-    """Subcircuit name -> (ports, instance lines), from SPICE texts."""
-    found, current = {}, None
-    for text in texts:
-        for line in re.sub(r"\n\+", " ", text).splitlines():
-            words = line.split()
-            if not words or words[0].startswith("*"):
-                continue
-            if words[0].lower() == ".subckt":
-                current = words[1].lower()
-                found[current] = ([word.lower() for word in words[2:] if "=" not in word], [])
-            elif words[0].lower().startswith(".ends"):
-                current = None
-            elif current and words[0][0].lower() == "x":
-                found[current][1].append([word.lower() for word in words if "=" not in word])
-    return found
-
-
-def hbt_nodes(texts, top="comet_shift", instance="xdut", ports=None):
-    """Flattened (name, collector, emitter) of every npn13G2 under the macro."""
-    cells = subcircuits(texts)
-    result = []
-
-    def walk(cell, path, mapping):
-        for words in cells[cell][1]:
-            name, nodes, kind = words[0], words[1:-1], words[-1]
-            full = [mapping.get(node, f"{path}.{node}") for node in nodes]
-            if kind == "npn13g2":
-                result.append((f"{path}.{name}", full[0], full[2]))
-            elif kind in cells:
-                walk(kind, f"{path}.{name}", dict(zip(cells[kind][0], full)))
-
-    walk(top, instance, {port: net for port, net in zip(cells[top][0], ports)})
-    return result
 
 
 # ============================================================================
@@ -136,7 +97,10 @@ def main():
                  "inv_a inv_b sel_b test_en mux_sel0 mux_sel1 vcc vdig 0").split()
     texts = [run["netlist"].read_text()] + [(macro.ROOT / f"design/{name}.sp").read_text()
                                              for name in ("path", "comet_shift")]
-    devices = hbt_nodes(texts, ports=top_ports)
+    try:
+        devices = hbt_nodes(texts, ports=top_ports)
+    except NetlistError as error:
+        raise SystemExit(f"netlist walk: {error}")
 
     # Dummy units of the drawn section have collector and emitter tied
     devices = [device for device in devices if device[1] != device[2]]
