@@ -20,14 +20,17 @@ rrfp rfs_p rf_in_p 50
 rrfn rfs_n rf_in_n 50
 
 * ---------------------------------------------------------------- next stage
-* An npn13G2 pair behind 200 fF coupling capacitors
+* An npn13G2 pair behind 200 fF coupling capacitors. It runs from a supply
+* of its own that follows vvcc and its step, so that the power bench reads
+* the macro alone.
+vvcc_load vcc_load 0 {vdd+dvcc*dstep}
 xcl_p rf_out_p ld_p cap_cmim w=11.5u l=11.5u
 xcl_n rf_out_n ld_n cap_cmim w=11.5u l=11.5u
 xrl_p ld_p vld 0 rppd w=0.5u l=10u
 xrl_n ld_n vld 0 rppd w=0.5u l=10u
-vvld vld vcc -1.2
-xql_p vcc ld_p tl 0 npn13G2 Nx=2
-xql_n vcc ld_n tl 0 npn13G2 Nx=2
+vvld vld vcc_load -1.2
+xql_p vcc_load ld_p tl 0 npn13G2 Nx=2
+xql_n vcc_load ld_n tl 0 npn13G2 Nx=2
 itl tl 0 1m
 
 * ---------------------------------------------------------------- macro
