@@ -1,5 +1,6 @@
 * gain_flat.sp  output amplitude over sixteen static states around the circle
 .include lib/fixture.sp
+.include lib/logic_inputs.sp
 .include lib/state_io.sp
 .include ../design/path.sp
 .include ../design/comet_shift.sp

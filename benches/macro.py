@@ -46,6 +46,7 @@ def deck_head(title, run):
         f'.include "{ROOT}/design/path.sp"',
         f'.include "{ROOT}/design/comet_shift.sp"',
         f'.include "{ROOT}/benches/lib/fixture.sp"',
+        f'.include "{ROOT}/benches/lib/logic_inputs.sp"',
     ]) + "\n"
 
 

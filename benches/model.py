@@ -69,19 +69,9 @@ NOISE = re.compile(r"(?m)^onoise_spectrum\s*=\s*(\S+)")
 MAX_STEP = 8e-12
 OPTIONS = ".option method=trap reltol=1e-3\n"
 
-TUNE_WIRING = """vtac vtac vcc -1.0
-rtap td_p vta_p 1k
-rtan td_n vta_n 1k
-rtbp td_p vtb_p 1k
-rtbn td_n vtb_n 1k
-vten ten_s 0 0
-rinva inva_s inv_a 300
-rinvb invb_s inv_b 300
-rselb selb_s sel_b 300
-rten  ten_s test_en 300
-rms0  ten_s mux_sel0 300
-rms1  ten_s mux_sel1 300
-"""
+# The static-state benches' wiring: the deck supplies td_p, td_n, inva_s,
+# invb_s and selb_s
+TUNE_WIRING = f'.include "{macro.ROOT}/benches/lib/state_io.sp"\n'
 
 
 # ============================================================================

@@ -1,5 +1,6 @@
 * pair_ratio.sp  test mode: pair ratios read at the DC pin
 .include lib/fixture.sp
+.include lib/logic_inputs.sp
 .include lib/sequencer_io.sp
 .include ../design/path.sp
 .include ../design/comet_shift.sp

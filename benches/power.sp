@@ -1,5 +1,6 @@
 * power.sp  supply power of the macro in operation
 .include lib/fixture.sp
+.include lib/logic_inputs.sp
 .include ../design/path.sp
 .include ../design/comet_shift.sp
 .param arf=0.894 frf=7.5e9 vtd=0.3
@@ -19,12 +20,7 @@ rtbn vtbn_s vtb_n 1k
 * ---------------------------------------------------------------- logic levels
 * Run mode, path A selected, nothing inverted
 vlog lg0 0 0
-rinva lg0 inv_a 300
-rinvb lg0 inv_b 300
-rselb lg0 sel_b 300
-rten  lg0 test_en 300
-rms0  lg0 mux_sel0 300
-rms1  lg0 mux_sel1 300
+xlogic lg0 lg0 lg0 lg0 lg0 lg0 inv_a inv_b sel_b test_en mux_sel0 mux_sel1 logic_inputs
 
 .control
 tran 1p 6n 0 4p

@@ -41,13 +41,9 @@ OPTIONS = ".option method=trap reltol=1e-3\n"
 # Octant table of the sequencer: sel_b, inv_a, inv_b
 TABLE = [(0, 0, 0), (0, 0, 1), (1, 0, 1), (1, 1, 1), (0, 1, 1), (0, 1, 0), (1, 1, 0), (1, 0, 0)]
 
+# Run mode, path A selected, nothing inverted
 LOGIC_LEVELS = """vlog lg0 0 0
-rinva lg0 inv_a 300
-rinvb lg0 inv_b 300
-rselb lg0 sel_b 300
-rten  lg0 test_en 300
-rms0  lg0 mux_sel0 300
-rms1  lg0 mux_sel1 300
+xlogic lg0 lg0 lg0 lg0 lg0 lg0 inv_a inv_b sel_b test_en mux_sel0 mux_sel1 logic_inputs
 """
 
 

@@ -1,5 +1,6 @@
 * supply_step.sp  phase and gain moved by a 100 mV supply step toward mid-supply
 .include lib/fixture.sp
+.include lib/logic_inputs.sp
 .include lib/state_io.sp
 .include ../design/path.sp
 .include ../design/comet_shift.sp

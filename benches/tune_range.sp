@@ -1,9 +1,14 @@
 * tune_range.sp  each path at both tune extremes, 7 and 8 GHz
 .include lib/fixture.sp
-.include lib/static_logic.sp
+.include lib/logic_inputs.sp
 .include ../design/path.sp
 .include ../design/comet_shift.sp
-.param arf=0.894 frf=7e9 inva=0 invb=0 selb=0
+.param arf=0.894 frf=7e9
+
+* ---------------------------------------------------------------- logic levels
+* Run mode, path A selected, nothing inverted
+vlog lg0 0 0
+xlogic lg0 lg0 lg0 lg0 lg0 lg0 inv_a inv_b sel_b test_en mux_sel0 mux_sel1 logic_inputs
 
 * ---------------------------------------------------------------- tune
 * Both paths step from the bottom to the top of the range at 3.6 ns.

@@ -29,12 +29,8 @@ adac [d_inv_a d_inv_b d_sel_b d_test_en d_mux_sel0 d_mux_sel1]
 .model seq_dac dac_bridge out_low=0 out_high={vdig} out_undef={vdig/2}
 + t_rise=80p t_fall=80p
 
-* Source resistance of an output driver
-rinv_a   inv_a_drv    inv_a    300
-rinv_b   inv_b_drv    inv_b    300
-rsel_b   sel_b_drv    sel_b    300
-rtest_en test_en_drv  test_en  300
-rmux0    mux_sel0_drv mux_sel0 300
-rmux1    mux_sel1_drv mux_sel1 300
+* Output drivers, defined in logic_inputs.sp, which the deck includes
+xdrv inv_a_drv inv_b_drv sel_b_drv test_en_drv mux_sel0_drv mux_sel1_drv
++ inv_a inv_b sel_b test_en mux_sel0 mux_sel1 logic_inputs
 
 .ends sequencer_io

@@ -9,11 +9,7 @@ rtan td_n vta_n 1k
 rtbp td_p vtb_p 1k
 rtbn td_n vtb_n 1k
 
-* Logic through 300 ohm, as from a register's output driver
+* Run mode, quad lines from inva_s, invb_s and selb_s
 vten  ten_s 0 0
-rinva inva_s inv_a 300
-rinvb invb_s inv_b 300
-rselb selb_s sel_b 300
-rten  ten_s test_en 300
-rms0  ten_s mux_sel0 300
-rms1  ten_s mux_sel1 300
+xlogic inva_s invb_s selb_s ten_s ten_s ten_s
++ inv_a inv_b sel_b test_en mux_sel0 mux_sel1 logic_inputs
