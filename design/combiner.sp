@@ -28,7 +28,7 @@ xsb3 out_p sel_p cb_n gnd npn13G2 Nx=4
 xsb4 vcc sel_n cb_n gnd npn13G2 Nx=4
 
 * ---------------------------------------------------------------- loads
-* 330 ohm at 0.6 mA a side gives more than 250 mV peak differential
+* 345 ohm at 0.59 mA a side, about 35 mV peak differential at rf_out at tt
 xrl1 vcc out_p gnd rppd w=2u l=2.4u
 xrl2 vcc out_n gnd rppd w=2u l=2.4u
 
