@@ -17,8 +17,8 @@ rtbn vtac vtb_n 1k
 * ---------------------------------------------------------------- tester
 * Test mode from reset, four 4 MHz tester clocks after one in reset: A big,
 * A small, B big, B small. The RF input is quiet, so the step can grow to
-* 1 ns: the error read 0.10544 % at tt as at 200 ps, in 2733 steps against
-* 7554.
+* 1 ns: the error read 0.10514 % at tt as at 200 ps, in 2739 steps against
+* 7558.
 xseq clk rst_n test down inv_a inv_b sel_b test_en mux_sel0 mux_sel1 vdig 0 sequencer_io
 vclk clk 0 pulse(0 {vdig} 2n 1n 1n {tclk/2} {tclk})
 vrst rst_n 0 pwl(0 0 5n 0 5.1n {vdig})

@@ -18,8 +18,8 @@ xqb2b em_n in_n tb gnd npn13G2 Nx=1
 * The 14.1 ohm emitter resistors trim the small path's gain. Without them
 * the big path reached the output a few percent short of twice the small
 * one, and the drawn section's gain flatness at tt read 0.73 dB peak to
-* peak. With them it reads 0.23 dB, where ideal 11 and 20 ohm resistors
-* gave 0.28 and 0.39 dB.
+* peak. With them it read 0.23 dB, where ideal 11 and 20 ohm resistors
+* gave 0.28 and 0.39 dB. The gain_flat bench now reads 0.20 dB at tt.
 xqs1 sm_p in_n es1 gnd npn13G2 Nx=1
 xqs2 sm_n in_p es2 gnd npn13G2 Nx=1
 xrs1 es1 ts gnd rppd w=14.2u l=0.5u
@@ -92,12 +92,14 @@ xc2ac e2a e2c cap_cmim w=18.3u l=18.3u
 xc2bd e2b e2d cap_cmim w=18.3u l=18.3u
 
 * ---------------------------------------------------------------- loads
-* 436 ohm at 0.82 mA a side at every tune state: VCC - 0.36 V at tt
+* 436 ohm, 0.81 to 0.84 mA a side over the tune range, VCC - 0.35 to
+* 0.36 V at tt
 xrl1 vcc out_p gnd rppd w=2u l=3.1u
 xrl2 vcc out_n gnd rppd w=2u l=3.1u
 
 * ---------------------------------------------------------------- tails
-* 25 uA units on the pair lines: 18 for the big tail, 9 for the small.
+* 26.4 uA units on the pair lines at tt, 18 for the big tail and 9 for
+* the small.
 * The mirror devices are long for matching; the cascodes are short to keep
 * the load on the cascode line small.
 * The replicas share each tail's gate line and cascode, at two ninths of

@@ -54,7 +54,7 @@ xns1 nsmallm nsmall gnd gnd sg13_hv_nmos w=10u l=1u m=8
 * diode, not on nb, because nb itself waits for nc: with the sink on nb the
 * bias had a second operating point with nb at VCC and nc near ground.
 * Every cascode gate of the macro hangs on nc, about 4 pF, so the follower
-* runs at 0.42 mA to settle the line in about a nanosecond.
+* runs at 0.46 mA to settle the line in about a nanosecond.
 xpc1 dc1 pb vcc vcc sg13_hv_pmos w=5u l=0.5u m=4
 xpc2 zc pc dc1 vcc sg13_hv_pmos w=15u l=1.5u m=4
 xnc3 zc zc wc gnd sg13_hv_nmos w=10u l=0.5u m=4
@@ -69,8 +69,8 @@ xnd1 nd nd gnd gnd sg13_hv_nmos w=5u l=0.5u m=2
 xnc2 nc nd gnd gnd sg13_hv_nmos w=5u l=0.5u m=16
 
 * ---------------------------------------------------------------- quad levels
-* 450 uA down a resistor string from VCC: vq = VCC - 0.30 V for the Q2
-* cascodes and the straight quads, vql = VCC - 0.55 V for their off side.
+* 457 uA down a resistor string from VCC at tt. vq = VCC - 0.306 V for the
+* Q2 cascodes and the straight quads, vql = VCC - 0.555 V for their off side.
 * The bases on vq make about 1 pF, so the string is kept near 700 ohm to
 * settle it within the benches' power-up.
 xrq1 vcc vq gnd rppd w=2u l=4.9u

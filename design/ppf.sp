@@ -14,7 +14,7 @@ xcc_n  ac_n  in_n  cap_cmim w=25.8u l=25.8u
 * Poles are placed at 6.1 and 9.0 GHz, not 5.5 and 10 GHz. The wider pair
 * gives 2.5 deg of quadrature error at 7.5 GHz at typical, the closer pair
 * at most 1.1 deg over 7 to 8 GHz at every corner.
-* Width 2 um carries the 1.5 mA rms of xr1_1 and xr1_3 at +3 dBm.
+* Width 2 um carries the 1.4 mA rms of xr1_1 and xr1_3 at +3 dBm.
 xr1_1  ac_p  mid1  gnd  rppd w=2u l=1.27u
 xr1_2  ac_p  mid2  gnd  rppd w=2u l=1.27u
 xr1_3  ac_n  mid3  gnd  rppd w=2u l=1.27u

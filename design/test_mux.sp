@@ -9,7 +9,7 @@
 * The cascode gates sit rcas*I below the mirror gate instead of one VGS, so the
 * switch and the replica keep their headroom at 3.0 V and -20 C. The cascodes
 * are twice as wide as the mirror pair, which leaves the pair saturated at
-* 112.5 uA and holds the big/small ratio error near 0.03 %.
+* the small replicas' 106 uA and holds the big/small ratio error near 0.03 %.
 xm_in   mid_in   mgate  vcc      vcc      sg13_hv_pmos w=400u l=1u ng=40
 xm_out  mid_out  mgate  vcc      vcc      sg13_hv_pmos w=400u l=1u ng=40
 xmc_in  mgate    cgate  mid_in   mid_in   sg13_hv_pmos w=800u l=1u ng=80
@@ -17,7 +17,7 @@ xmc_out dc_test  cgate  mid_out  mid_out  sg13_hv_pmos w=800u l=1u ng=80
 xrcas   mgate    cgate  gnd      rppd w=2u l=12.04u
 
 * ---------------------------------------------------------------- sense resistor
-* 1.26 kohm puts 0.28 V on dc_test for 225 uA
+* 1.25 kohm puts 0.265 V on dc_test for the big replicas' 212 uA at tt
 xrsense dc_test  gnd    gnd      rppd w=2u l=9.42u
 
 * ---------------------------------------------------------------- mirror off outside test mode

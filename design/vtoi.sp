@@ -16,7 +16,7 @@ xqf fold vt_n ef gnd npn13G2 Nx=4
 
 * ---------------------------------------------------------------- degeneration
 * 175 ohm a side (the injecting halves 350 ohm each): +/-0.3 V full scale
-* leaves a few percent on the far side, so neither side turns off.
+* leaves about 0.6 % on the far side at tt, so neither side turns off.
 xre1a eia tail gnd rppd w=1u l=1.1u
 xre1b eib tail gnd rppd w=1u l=1.1u
 xre2 ef tail gnd rppd w=2u l=1.1u
@@ -29,7 +29,8 @@ xnt2 tail nc tm gnd sg13_hv_nmos w=5u l=0.5u m=36
 * ---------------------------------------------------------------- fold
 * The Q2 common emitter sits one VBE below the emitter nodes, where no HBT
 * collector can reach, so the complement is folded through PMOS and NMOS
-* mirrors. Scaled 1:8 inside the fold to keep its own current near 0.1 mA.
+* mirrors. Scaled 1:8 inside the fold to keep its own current at most
+* 0.12 mA (0.06 mA at mid-range).
 xpd fold fold vcc vcc sg13_hv_pmos w=20u l=0.5u m=8
 xpm fm fold vcc vcc sg13_hv_pmos w=20u l=0.5u m=1
 xnd fm fm gnd gnd sg13_hv_nmos w=10u l=0.5u m=1
