@@ -250,6 +250,21 @@ Design notes
   it, the nominal flatness unchanged at 0.2033 dB (signoff sim of
   gain_flat at tt with its samples).
 
+1.14 Power of the macro alone
+  The next-stage load of the benches, an npn13G2 pair with a 1 mA tail
+  behind the 200 fF coupling capacitors, drew its collector current and
+  the bias of its base resistors from the macro's own supply source, so
+  the power row counted about 3.3 mW that the macro does not use. The load
+  now runs from a supply source of its own, which takes exactly the value
+  of the macro's VCC source, supply step included, and its signal path is
+  unchanged. The power row now reads the macro alone: 49.7 mW with
+  15.07 mA from VCC at tt, against 53.0 mW and 16.07 mA before (signoff
+  sim of power at tt on 28118ae and on this change, whole macro with the
+  extracted all-pass section). The power figures of the datasheet and of
+  Sections 3.4 and 12.1 come from runs before this change and include the
+  load. The states, gain_flat and pair_ratio benches printed the same
+  figures to the last digit before and after (signoff sim of each at tt).
+
 2 Bias
 ------
 
