@@ -264,6 +264,10 @@ Design notes
   Sections 3.4 and 12.1 come from runs before this change and include the
   load. The states, gain_flat and pair_ratio benches printed the same
   figures to the last digit before and after (signoff sim of each at tt).
+  The supply_step, serrodyne and model benches, run at tt after the change
+  only, read 0.1582 deg and 0.04462 dB, a 45.48 dB tone margin, and a
+  -44.43 dBc spur with 0.4951 deg of model agreement, as in the sign-off
+  run on b0bba91.
 
 2 Bias
 ------
