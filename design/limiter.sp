@@ -11,8 +11,8 @@ xk0 in_p in_n b1_p b1_n vq gnd coupling
 * ---------------------------------------------------------------- first stage
 xq1p c1_n b1_p e1 gnd npn13G2 Nx=2
 xq1n c1_p b1_n e1 gnd npn13G2 Nx=2
-xr1p vcc c1_p gnd rppd w=1u l=2.05u
-xr1n vcc c1_n gnd rppd w=1u l=2.05u
+xr1p vcc c1_p gnd rppd w=1u l=3.21u
+xr1n vcc c1_n gnd rppd w=1u l=3.21u
 xn1a t1m nb gnd gnd sg13_hv_nmos w=5u l=0.5u m=20
 xn1b e1 nc t1m gnd sg13_hv_nmos w=15u l=1.5u m=20
 
@@ -21,32 +21,44 @@ xn1b e1 nc t1m gnd sg13_hv_nmos w=15u l=1.5u m=20
 * offset stops here and does not shift the later zero crossings. Half the
 * cap of the coupling cell behind twice its resistance keeps 0.5 ns and
 * loads the first stage less.
-xck1p c1_p b2_p cap_cmim w=12.9u l=12.9u
-xck1n c1_n b2_n cap_cmim w=12.9u l=12.9u
-xrk1p b2_p vq gnd rppd w=1u l=7.47u
-xrk1n b2_n vq gnd rppd w=1u l=7.47u
+xck1p c1_p b2_p cap_cmim w=10u l=10u
+xck1n c1_n b2_n cap_cmim w=10u l=10u
+xrk1p b2_p vq gnd rppd w=1u l=12.5u
+xrk1n b2_n vq gnd rppd w=1u l=12.5u
 
 * ---------------------------------------------------------------- second stage
-xq2p c2_n b2_p e2 gnd npn13G2 Nx=2
-xq2n c2_p b2_n e2 gnd npn13G2 Nx=2
-xr2p vcc c2_p gnd rppd w=1u l=2.33u
-xr2n vcc c2_n gnd rppd w=1u l=2.33u
+xq2p c2_n b2_p e2 gnd npn13G2 Nx=1
+xq2n c2_p b2_n e2 gnd npn13G2 Nx=1
+xr2p vcc c2_p gnd rppd w=1u l=3.6u
+xr2n vcc c2_n gnd rppd w=1u l=3.6u
 xn2a t2m nb gnd gnd sg13_hv_nmos w=5u l=0.5u m=16
 xn2b e2 nc t2m gnd sg13_hv_nmos w=15u l=1.5u m=16
 
+* ---------------------------------------------------------------- coupling 2
+xck2p c2_p b3_p cap_cmim w=10u l=10u
+xck2n c2_n b3_n cap_cmim w=10u l=10u
+xrk2p b3_p vq gnd rppd w=1u l=12.5u
+xrk2n b3_n vq gnd rppd w=1u l=12.5u
+
 * ---------------------------------------------------------------- third stage
-xq3p c3_n c2_p e3 gnd npn13G2 Nx=2
-xq3n c3_p c2_n e3 gnd npn13G2 Nx=2
-xr3p vcc c3_p gnd rppd w=1u l=2.33u
-xr3n vcc c3_n gnd rppd w=1u l=2.33u
+xq3p c3_n b3_p e3 gnd npn13G2 Nx=1
+xq3n c3_p b3_n e3 gnd npn13G2 Nx=1
+xr3p vcc c3_p gnd rppd w=1u l=3.6u
+xr3n vcc c3_n gnd rppd w=1u l=3.6u
 xn3a t3m nb gnd gnd sg13_hv_nmos w=5u l=0.5u m=16
 xn3b e3 nc t3m gnd sg13_hv_nmos w=15u l=1.5u m=16
 
+* ---------------------------------------------------------------- coupling 3
+xck3p c3_p b4_p cap_cmim w=10u l=10u
+xck3n c3_n b4_n cap_cmim w=10u l=10u
+xrk3p b4_p vq gnd rppd w=1u l=12.5u
+xrk3n b4_n vq gnd rppd w=1u l=12.5u
+
 * ---------------------------------------------------------------- fourth stage
-xq4p c4_n c3_p e4 gnd npn13G2 Nx=2
-xq4n c4_p c3_n e4 gnd npn13G2 Nx=2
-xr4p vcc c4_p gnd rppd w=1u l=1.66u
-xr4n vcc c4_n gnd rppd w=1u l=1.66u
+xq4p c4_n b4_p e4 gnd npn13G2 Nx=1
+xq4n c4_p b4_n e4 gnd npn13G2 Nx=1
+xr4p vcc c4_p gnd rppd w=1u l=2.44u
+xr4n vcc c4_n gnd rppd w=1u l=2.44u
 xn4a t4m nb gnd gnd sg13_hv_nmos w=5u l=0.5u m=20
 xn4b e4 nc t4m gnd sg13_hv_nmos w=15u l=1.5u m=20
 
@@ -59,14 +71,18 @@ xn5a t5m nb gnd gnd sg13_hv_nmos w=5u l=0.5u m=48
 xn5b e5 nc t5m gnd sg13_hv_nmos w=15u l=1.5u m=48
 
 * ---------------------------------------------------------------- wire estimate
-cw_c1p c1_p gnd 12f
-cw_c1n c1_n gnd 12f
+cw_c1p c1_p gnd 10f
+cw_c1n c1_n gnd 10f
 cw_b2p b2_p gnd 3f
 cw_b2n b2_n gnd 3f
-cw_c2p c2_p gnd 5f
-cw_c2n c2_n gnd 5f
-cw_c3p c3_p gnd 5f
-cw_c3n c3_n gnd 5f
+cw_c2p c2_p gnd 10f
+cw_c2n c2_n gnd 10f
+cw_b3p b3_p gnd 3f
+cw_b3n b3_n gnd 3f
+cw_c3p c3_p gnd 10f
+cw_c3n c3_n gnd 10f
+cw_b4p b4_p gnd 3f
+cw_b4n b4_n gnd 3f
 cw_c4p c4_p gnd 5f
 cw_c4n c4_n gnd 5f
 cw_op  out_p gnd 15f
