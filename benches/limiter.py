@@ -13,8 +13,10 @@ from cometshift.measure import read_waveforms, tone_phasor
 CARRIER = 7.5e9
 # Source EMF of each run, peak differential, behind the combiner's loads
 SOURCES = [0.016, 0.02, 0.026, 0.032, 0.04, 0.05, 0.065, 0.085, 0.11, 0.15, 0.2, 0.28, 0.4]
-# Smallest combiner output of any corner, with margin (gain_flat, lim_in_mv)
-SMALLEST = 0.013
+# Smallest combiner output at 7 to 8 GHz of any corner and crossed corner,
+# with margin: gain_flat reads at least 13 mV at 7.5 GHz (limiter_input),
+# and 8 GHz reads 0.84 times that at fast_hot
+SMALLEST = 0.011
 RUN = 2.2e-9
 WINDOW_END = 2.15e-9
 CYCLES = 4
@@ -39,9 +41,11 @@ cin_n in_n 0 40f
 * ---------------------------------------------------------------- limiter
 xlim in_p in_n rf_out_p rf_out_n vq vcc nb nc 0 limiter
 
-* First-stage offset: a DC current into one 1 kohm input bias resistor,
-* 3 sigma of one unit a side with 10 % area sigma, 0.42 Vt
-boff vq xlim.b1_p i={offset*0.42*8.617e-5*(temper+273.15)/1k}
+* 3-sigma offsets as DC currents into the bias resistors: at the first
+* stage, and at the fourth, whose output reaches the output stage without
+* a coupling. One unit a side with 10 % area sigma gives 0.42 Vt.
+boff1 vq xlim.b1_p i={offset*0.42*8.617e-5*(temper+273.15)/1k}
+boff4 vq xlim.b4_p i={offset*0.42*8.617e-5*(temper+273.15)/3.3k}
 
 * ---------------------------------------------------------------- next stage
 xcl_p rf_out_p ld_p cap_cmim w=11.5u l=11.5u
@@ -60,15 +64,15 @@ def deck(run):
     text = f'limiter\n.include "{run["header"]}"\n.include "{run["netlist"]}"\n'
     text += f".param frf={CARRIER}\n" + FIXTURE
     text += ".option method=trap reltol=1e-3\n"
-    text += ".save v(in_p) v(in_n) v(rf_out_p) v(rf_out_n) v(xlim.b1_p) v(xlim.b1_n)\n"
+    text += ".save v(in_p) v(in_n) v(rf_out_p) v(rf_out_n) v(xlim.b1_p) v(xlim.b1_n) v(xlim.b4_p) v(xlim.b4_n)\n"
     text += ".control\nset wr_singlescale\nset wr_vecnames\n"
     for index, source in enumerate(SOURCES):
         for offset in (0, 1):
             text += (f"alterparam emf = {source}\nalterparam offset = {offset}\nreset\n"
                      f"tran 1p {RUN:.4e} 0 8p\nrusage all\n"
                      "let vin = v(in_p) - v(in_n)\nlet vout = v(rf_out_p) - v(rf_out_n)\n"
-                     "let voff = v(xlim.b1_p) - v(xlim.b1_n)\n"
-                     f"wrdata lim_{index}_{offset}.txt vin vout voff\n")
+                     "let voff = v(xlim.b1_p) - v(xlim.b1_n)\nlet voff4 = v(xlim.b4_p) - v(xlim.b4_n)\n"
+                     f"wrdata lim_{index}_{offset}.txt vin vout voff voff4\n")
     return text + ".endc\n.end\n"
 
 
@@ -77,10 +81,10 @@ def curve(run, offset):
     start = WINDOW_END - CYCLES / CARRIER
     inputs, outputs, offsets = [], [], []
     for index in range(len(SOURCES)):
-        time, waves = read_waveforms(run["folder"] / f"lim_{index}_{offset}.txt", ["vin", "vout", "voff"])
+        time, waves = read_waveforms(run["folder"] / f"lim_{index}_{offset}.txt", ["vin", "vout", "voff", "voff4"])
         inputs.append(tone_phasor(time, waves["vin"], CARRIER, start, CYCLES))
         outputs.append(tone_phasor(time, waves["vout"], CARRIER, start, CYCLES))
-        offsets.append(waves["voff"][time >= start].mean())
+        offsets.append([waves[name][time >= start].mean() for name in ("voff", "voff4")])
     return np.abs(inputs), np.array(outputs) / np.array(inputs) * np.abs(inputs), np.array(offsets)
 
 
@@ -110,7 +114,8 @@ def main():
         print(f"am_slope{label} = {am:.4f}")
         print(f"am_pm{label}_deg_db = {pm:.4f}")
         if offset:
-            print(f"first_stage_offset_mv = {1e3 * np.median(offsets):.3f}")
+            print(f"first_stage_offset_mv = {1e3 * np.median(offsets[:, 0]):.3f}")
+            print(f"fourth_stage_offset_mv = {1e3 * np.median(offsets[:, 1]):.3f}")
         else:
             print(f"out_mv = {1e3 * np.abs(outputs).min():.2f}")
 

@@ -6,14 +6,25 @@
 * ---------------------------------------------------------------- path pairs
 * 1.2 mA each. Each side is two Nx=2 units, each with its own mismatch
 * draw: one Nx=2 side left up to 0.6 dB of gain step between the paths.
-xqa1a ca_p a_p ta gnd npn13G2 Nx=2
-xqa1b ca_p a_p ta gnd npn13G2 Nx=2
-xqa2a ca_n a_n ta gnd npn13G2 Nx=2
-xqa2b ca_n a_n ta gnd npn13G2 Nx=2
-xqb1a cb_p b_p tb gnd npn13G2 Nx=2
-xqb1b cb_p b_p tb gnd npn13G2 Nx=2
-xqb2a cb_n b_n tb gnd npn13G2 Nx=2
-xqb2b cb_n b_n tb gnd npn13G2 Nx=2
+xqa1a ca_p a_p tap gnd npn13G2 Nx=2
+xqa1b ca_p a_p tap gnd npn13G2 Nx=2
+xqa2a ca_n a_n tan gnd npn13G2 Nx=2
+xqa2b ca_n a_n tan gnd npn13G2 Nx=2
+xqb1a cb_p b_p tbp gnd npn13G2 Nx=2
+xqb1b cb_p b_p tbp gnd npn13G2 Nx=2
+xqb2a cb_n b_n tbn gnd npn13G2 Nx=2
+xqb2b cb_n b_n tbn gnd npn13G2 Nx=2
+
+* ---------------------------------------------------------------- capacitive degeneration
+* Each pair's own offset steps into the limiter at every handover. 1.2 kohm
+* between the split tails cuts the DC gain, and so the offset current,
+* about thirteen times, while 1 pF across it keeps the gain at the carrier.
+xrea tap tan gnd rppd w=1u l=4.37u
+xcea1 tap tan cap_cmim w=18.3u l=18.3u
+xcea2 tan tap cap_cmim w=18.3u l=18.3u
+xreb tbp tbn gnd rppd w=1u l=4.37u
+xceb1 tbp tbn cap_cmim w=18.3u l=18.3u
+xceb2 tbn tbp cap_cmim w=18.3u l=18.3u
 
 * ---------------------------------------------------------------- steering quads
 * sel_n asserted (sel_b = 0) sends path A to the loads and path B to VCC.
@@ -28,17 +39,21 @@ xsb3 out_p sel_p cb_n gnd npn13G2 Nx=4
 xsb4 vcc sel_n cb_n gnd npn13G2 Nx=4
 
 * ---------------------------------------------------------------- loads
-* 345 ohm at 0.59 mA a side, about 35 mV peak differential at rf_out at tt
+* 345 ohm at 0.6 mA a side, about 25 mV peak differential into the limiter at tt
 xrl1 vcc out_p gnd rppd w=2u l=2.4u
 xrl2 vcc out_n gnd rppd w=2u l=2.4u
 
 * ---------------------------------------------------------------- tails
-* 48 units, 1.2 mA each. Long cascodes: a 100 mV supply step moves the
-* tail current by 0.033 %, where 0.5 um cascodes moved it by 0.092 %.
-xna1 tam nb gnd gnd sg13_hv_nmos w=5u l=0.5u m=48
-xna2 ta nc tam gnd sg13_hv_nmos w=15u l=1.5u m=48
-xnb1 tbm nb gnd gnd sg13_hv_nmos w=5u l=0.5u m=48
-xnb2 tb nc tbm gnd sg13_hv_nmos w=15u l=1.5u m=48
+* 24 units a side, 0.6 mA each. Long cascodes: a 100 mV supply step moves
+* the tail current by 0.033 %, where 0.5 um cascodes moved it by 0.092 %.
+xna1p tapm nb gnd gnd sg13_hv_nmos w=5u l=0.5u m=24
+xna2p tap nc tapm gnd sg13_hv_nmos w=15u l=1.5u m=24
+xna1n tanm nb gnd gnd sg13_hv_nmos w=5u l=0.5u m=24
+xna2n tan nc tanm gnd sg13_hv_nmos w=15u l=1.5u m=24
+xnb1p tbpm nb gnd gnd sg13_hv_nmos w=5u l=0.5u m=24
+xnb2p tbp nc tbpm gnd sg13_hv_nmos w=15u l=1.5u m=24
+xnb1n tbnm nb gnd gnd sg13_hv_nmos w=5u l=0.5u m=24
+xnb2n tbn nc tbnm gnd sg13_hv_nmos w=15u l=1.5u m=24
 
 * ---------------------------------------------------------------- wire estimate
 cw_op out_p gnd 15f
