@@ -250,6 +250,75 @@ Design notes
   it, the nominal flatness unchanged at 0.2033 dB (signoff sim of
   gain_flat at tt with its samples).
 
+1.14 Operating points under mismatch
+  With the extracted section, the model bench at tt lost one or two
+  operating points of its law deck in three of its ten fixed-seed mismatch
+  samples: code +0.225 in samples 3 and 9, +0.2625 in sample 3 and +0.3 in
+  sample 8. Dynamic gmin, true gmin and source stepping failed, and the
+  transient op stopped with a time step too small. Every other code of the
+  law deck converged in every sample, as did the nominal run (signoff sim
+  of model at tt with ten samples on 28118ae). The other seven samples
+  read a worst spur of -42.66, -32.57, -40.82, -41.80, -40.78, -44.58 and
+  -39.81 dBc (samples 1, 2, 4, 5, 6, 7 and 10) and the nominal run
+  -44.43 dBc.
+
+  Each failing point has one smooth solution, so no latch or second
+  operating point is involved. A dc sweep of the code from +0.15 to +0.3
+  in 2.5 mV steps, each point starting from the one before, passed both
+  failing codes of sample 3 without a jump. Where a plain op of the same
+  point converged at reltol 1e-4 or with the dummy's thermal network
+  removed (table below), its node voltages matched the sweep within 1 uV
+  on every node outside the test mux. No node of the bias, the
+  level shifters or the quad drivers sat at a rail. The only nodes held by
+  leakage alone are the internal nodes of the test mux's off gates and its
+  mirror with test mode off, which moved by up to 2.7 V between node
+  shunts of 1e13 and 1e9 ohm. The failing codes are all at the top of the
+  range, where the V-to-I fold runs at a few percent of its tail. The same
+  point of sample 9 converged in a deck of its own and failed after the
+  seven codes before it in the law deck.
+
+  The table below gives the scratch op runs of the three failing points
+  alone, each a copy of the law deck's netlist and draws with one change.
+  The grounded dummy is the pair row's two end units, which the extraction
+  merges into one Nx = 2 device with every terminal on gnd. One block means
+  the section, the V-to-I converters, or the followers, combiner and bias
+  together.
+
+  ============================================  =========  ==========  =========
+  Change                                        S3 +0.225  S3 +0.2625  S8 +0.3
+  ============================================  =========  ==========  =========
+  none                                          fails      fails       fails
+  reltol 1e-4 in place of 1e-3                  converges  converges   fails
+  gmin 1.1e-12                                  fails      not run     not run
+  rshunt 1.1e13                                 fails      not run     fails
+  rshunt 1e11                                   not run    not run     fails
+  rshunt 1e9                                    converges  converges   converges
+  1 Gohm on each of the mux's 18 leakage nodes  fails      fails       fails
+  10 uA more in every V-to-I fold               fails      fails       fails
+  selft=0 on the section's grounded dummy       converges  converges   converges
+  selft=0 on the fixture's load pair            converges  converges   converges
+  selft=0 on every HBT of one block             converges  not run     not run
+  ============================================  =========  ==========  =========
+
+  Removing the thermal network of any group of HBTs, including the
+  fixture's load pair outside the macro, saved every point it was tried
+  on, and so did a 1 nS shunt on every node. Neither points to one block.
+  With the dummy's thermal network removed, the whole law decks of samples
+  3, 8 and 9 converged at all 17 codes (scratch copies of those decks),
+  but the fixture's result shows that this is no proof against the dummy.
+  The 1 nS shunt was then tried in the whole bench and did not hold:
+  sample 9 still lost code +0.225, and sample 4 lost the operating point
+  of its noise run, which had converged with 1e13 ohm (signoff sim of model
+  at tt with ten samples, rshunt 1e9 in the configuration). The other
+  samples read -44.43 dBc nominal and -42.66, -32.57, -44.09, -41.79,
+  -40.78, -44.58, -44.26 and -39.80 dBc (samples 1, 2, 3, 5, 6, 7, 8 and
+  10). The shunt was not kept. The gmin stepping of the whole macro with
+  the kit's self-heating is the part that fails, and the cause inside it
+  is open. The gain_flat, states, tune_range, supply_step and pair_ratio
+  benches were not rerun for this note. Sample 2 reads -32.57 dBc in both
+  runs, over the spur limit of -33 dBc, which no row judges under
+  mismatch.
+
 2 Bias
 ------
 
