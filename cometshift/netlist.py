@@ -21,11 +21,14 @@ class NetlistError(ValueError):
 def subcircuits(texts):
     """Subcircuit name -> (ports, instance lines), from SPICE texts.
 
-    Every text must close each subcircuit that it opens.
+    Every text must close each subcircuit that it opens. ngspice keeps the
+    first of two definitions of one name, and a netlist that carries a cell
+    again beside the cell that uses it does so, so a repeat is accepted only
+    when it is the same.
     """
-    found = {}
+    found, repeats = {}, []
     for text in texts:
-        current = None
+        current, target = None, None
         for line in CONTINUATION.sub(" ", text).splitlines():
             words = line.split()
             if not words or words[0].startswith("*"):
@@ -37,22 +40,27 @@ def subcircuits(texts):
                 if current:
                     raise NetlistError(f"subcircuit {words[1]} opens inside {current}, which has no .ends")
                 current = words[1].lower()
+                target = ([word.lower() for word in words[2:] if "=" not in word], [])
                 if current in found:
-                    raise NetlistError(f"subcircuit {current} is defined twice")
-                found[current] = ([word.lower() for word in words[2:] if "=" not in word], [])
+                    repeats.append((current, target))
+                else:
+                    found[current] = target
             elif keyword.startswith(".ends"):
                 if not current:
                     raise NetlistError(f"'{line.strip()}' closes no subcircuit")
                 if len(words) > 1 and words[1].lower() != current:
                     raise NetlistError(f"'{line.strip()}' closes subcircuit {current}")
-                current = None
+                current, target = None, None
             elif current and keyword[0] == "x":
                 instance = [word.lower() for word in words if "=" not in word]
                 if len(instance) < 3:
                     raise NetlistError(f"instance {words[0]} in {current} has no nodes")
-                found[current][1].append(instance)
+                target[1].append(instance)
         if current:
             raise NetlistError(f"subcircuit {current} has no .ends")
+    for name, entry in repeats:
+        if entry != found[name]:
+            raise NetlistError(f"subcircuit {name} is defined twice, differently")
     return found
 
 

@@ -80,3 +80,19 @@ def test_port_count_mismatch_raises():
 def test_top_net_count_mismatch_raises():
     with pytest.raises(NetlistError, match="5 nets given for the 6 ports of top"):
         hbt_nodes(two_level(), top="top", ports=TOP_NETS[:5])
+
+
+# ---------------------------------------------------------------- repeated cells
+
+def test_same_cell_twice_is_kept_once():
+    text = two_level()[0]
+    cells = subcircuits([text, text])
+    assert sorted(cells) == ["pair", "stage", "top"]
+    assert len(cells["top"][1]) == 2
+    assert hbt_nodes([text, text], top="top", ports=TOP_NETS) == hbt_nodes([text], top="top", ports=TOP_NETS)
+
+
+def test_cell_redefined_differently_raises():
+    text = two_level()[0]
+    with pytest.raises(NetlistError, match="pair is defined twice, differently"):
+        subcircuits([text, garbled("t gnd pair", "t gnd pair")[0].replace("xq2", "xq9")])
