@@ -1009,3 +1009,118 @@ Design notes
   (signoff sim of model at tt). The model's settling term still comes
   from the 6 ns after the 0.3 V step, so a tail slower than that is not in
   it.
+
+15 Output limiter
+-----------------
+
+15.1 Stages and levels
+  The limiter (design/limiter.sp) follows the combiner and drives rf_out.
+  Its input is AC-coupled through the coupling cell to vq (VCC - 0.31 V),
+  so the first stage's collectors and every later base sit near VCC and
+  no HBT of the chain sees more than about 1.1 V of VCE. The first three
+  stages are each followed by a lighter coupling of 0.15 pF into 3.3 kohm
+  to vq (0.5 ns, about 4 fF of bottom plate), and only the fourth stage
+  drives the output stage directly. Every tail is an sg13_hv NMOS mirror
+  of the bias line nb with a long cascode on nc, as in the combiner. The
+  stages are listed in the table below.
+
+  =====  ===================  =======  ========  =====  ==================
+  Stage  Pair                 Tail     Load      Swing  Followed by
+  =====  ===================  =======  ========  =====  ==================
+  1      one Nx=2 unit a side 0.5 mA   900 ohm   0.45 V coupling
+  2      one Nx=1 unit a side 0.4 mA   1 kohm    0.40 V coupling
+  3      one Nx=1 unit a side 0.4 mA   1 kohm    0.40 V coupling
+  4      one Nx=1 unit a side 0.5 mA   700 ohm   0.35 V output stage
+  5      one Nx=2 unit a side 1.2 mA   270 ohm   0.32 V rf_out
+  =====  ===================  =======  ========  =====  ==================
+
+  The tails add up to 3.0 mA, and the power row moved from 49.7 mW to
+  59.5 mW with the limiter (signoff sim of power at tt). The block bench
+  (benches/limiter.py) drives the limiter alone from the combiner's
+  345 ohm loads and 40 fF a side, with the next-stage pair as its load, and
+  reads the AM slope d ln(out)/d ln(in) and the AM-to-PM at an 11 mV input,
+  with and without 3-sigma offsets at the first and fourth stages. The
+  figures of the final circuit are given in the table below (signoff sim
+  of limiter at each corner, schematic).
+
+  =========  =========  ===================  ============  ============
+  Corner     AM slope   AM slope, offsets    AM-to-PM      Output
+  =========  =========  ===================  ============  ============
+  tt         -0.013     -0.012               -0.17 deg/dB  421 mV
+  slow_cold   0.005      0.005               -0.25 deg/dB  455 mV
+  fast_hot   -0.006      0.002               -0.03 deg/dB  383 mV
+  =========  =========  ===================  ============  ============
+
+  The output column is the level at the smallest input of the sweep
+  (about 9 mV). Over ten fixed-seed mismatch samples of the block at each
+  corner the AM slope at 13 mV stayed within -0.021 to 0.012 and the
+  output at the smallest input within 377 to 485 mV (signoff sim of the
+  limiter bench under a scratch configuration with a samples row, before
+  the fourth-stage offset was added to the bench).
+
+15.2 Gain of the first cuts
+  The first cut had three stages: two Nx=1 units a side at 0.75 mA into
+  400 ohm, then 0.6 mA into 500 ohm and 1.6 mA into 250 ohm, behind the
+  coupling cell after the first stage. It read an AM slope of 0.54 at a
+  20 mV input at tt, and a small-signal gain of only 24 from the
+  combiner to rf_out. An AC run of the block gave the first stage a gain
+  of 2.0 even at 1 GHz, because the coupling cell's 1 kohm to vq loads its
+  400 ohm, and 1.74 at 7.5 GHz. Four stages with Nx=2 pairs read 0.09 at
+  fast_hot at 20 mV, and five stages 0.023 at 13 mV (block bench at each
+  corner). In the whole macro the five-stage cut read a gain flatness of
+  0.008, 0.007 and 0.012 dB and an output of 406, 444 and 364 mV at tt,
+  slow_cold and fast_hot (gain_flat).
+
+15.3 Start-up drift of the static benches
+  With the four-stage cut the whole macro read a gain flatness of 0.082,
+  0.145 and 0.084 dB although the limiter input moved only 0.2 to 0.3 dB
+  over the sixteen states. Two states run to 6 ns showed why: settled, the
+  output differed by 0.4 mV between them, but over the reading window from
+  1.62 to 2.15 ns it still drifted by a few mV. The carrier was switched on
+  at full level, which left a differential step in every AC coupling of
+  the chain; the limiter amplified it into a low-frequency swing of tens
+  of mV at rf_out (-132 mV at 0.5 ns), whose slope leaked into the 4-cycle
+  DFT. The carrier of every bench now rises over a 0.4 ns raised cosine
+  (benches/lib/fixture.sp). The drift fell under 1 mV and the flatness to
+  0.016, 0.011 and 0.051 dB with the same circuit (scratch runs of two
+  states to 6 ns, then gain_flat at each corner).
+
+15.4 Offsets through DC-coupled stages
+  The five-stage cut coupled only the first stage, and the next four were
+  DC-coupled. Under fixed-seed mismatch the gain flatness read 0.06 to
+  0.93 dB at tt, three samples over the limit, and the limiter output fell
+  to 319 mV in sample 2 while following its input (gain_flat at tt with
+  its samples). The block under mismatch read AM slopes up to 0.82 at tt.
+  The DC gain of each stage is about 4, so one sigma of the second stage's
+  offset (about 4 mV) reached the output stage as a few hundred mV and held
+  it to one side before any signal arrived. Couplings after the second and
+  third stages leave a DC-coupled run of one stage into the output stage.
+  The block's slopes under mismatch fell to 0.012 to 0.053 at tt, but the
+  couplings' load cut the gain at fast_hot to a slope of 0.21. Lighter
+  couplings (0.15 pF into 3.3 kohm, 0.17), Nx=1 pairs in the middle stages
+  (0.098) and swings of 0.35 to 0.45 V restored it to -0.014, with every
+  mismatch sample of the block within 0.021 at every corner (block bench,
+  nominal and with ten samples at each corner).
+
+15.5 Offset steps at the handover
+  The combiner pairs' own offsets put a different DC level on the
+  combiner output for each path, about 20 mV sigma against a carrier of
+  15 to 36 mV there. At every handover the level steps within the 1 ns
+  select edge, and the input coupling passes the step into the limiter,
+  where it exceeds the carrier for about a nanosecond. One handover at
+  fast_hot under mismatch dipped the output by up to 31 dB and swung its
+  phase by up to 45 degrees, and repeating such a handover every quadrant
+  at 10 MHz gives tones of -25 to -31 dBc (design review, Section 9,
+  finding 50). The combiner pairs now run on split tails with 1.2 kohm
+  between them and 1 pF across it (design/combiner.sp). The DC gain of a
+  pair, and with it the offset current, falls about thirteen times, while
+  at 7.5 GHz the capacitor holds the pair's gain. The offset steps fell to
+  1.2 to 4.6 mV in five samples at fast_hot, and the handover bench
+  (benches/handover.py) reads a tone of -48 to -71 dBc from them (handover
+  at fast_hot with six samples, one of which lost its operating point
+  before the gmin change of 1.15). At tt its row reads -65.3 dBc nominal
+  and -45.2 to -68.1 dBc over the ten samples, and -62.7 and -70.4 dBc at
+  slow_cold and fast_hot (handover at each corner). What is left in the
+  worst samples is a short glitch at the select edge itself, a few mV for
+  about 0.2 ns, which the steering quads' VBE mismatch makes while the
+  current crosses over.
