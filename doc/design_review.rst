@@ -433,3 +433,218 @@ signoff sim runs of a working copy.
        tone to -44.5 dBc.
      - spur and model_agreement at every corner; tone_p5_dbc of the
        serrodyne and model benches at tt.
+
+7 Review of the second landing
+------------------------------
+
+The second landing built the whole specification with 17 of 18 rows met.
+Its review measured the faults below on that landing, and the output
+limiter of the plan's Section 7 was added to remove them together. Each
+fix was measured by the runs named in the last column, on the whole macro
+with the extracted all-pass section unless the column says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 38
+     - Gain flatness under mismatch read 0.351 to 0.912 dB over the ten
+       samples at tt, two over 0.6 dB; sample 2 carried a 0.584 dB step
+       between paths A and B, a sideband near -33 dBc on its own.
+     - serious
+     - A five-stage CML limiter after the combiner (design notes 15), AC
+       couplings after its first three stages (15.4) and capacitively
+       degenerated combiner pairs (15.5). The ten samples read 0.012 to
+       0.137 dB at tt with the limiter (gain_flat at tt with its samples,
+       one sample lost two operating points before the change of 1.15).
+     - gain_flatness_mismatch at tt, ten samples.
+   * - 39
+     - The output level was 20.1 to 56.2 mV peak differential over the
+       seven corners, following the rppd corner, against the 250 mV that
+       the next stage needs.
+     - serious
+     - The limiter's output stage sets the level: 1.2 mA into 270 ohm.
+       It reads 425, 461 and 385 mV at tt, slow_cold and fast_hot
+       (gain_flat at each corner). The section's output pole was not
+       moved, because the limiter's AM slope meets its budget at the
+       smallest input without it.
+     - output_level (own row, gain_flat.out_mv, at least 250 mV) at every
+       corner; make crossed at the four crossed corners (design notes 12).
+   * - 40
+     - The supply step moved the gain 0.0446 to 0.0472 dB at the three
+       corners and 0.0546 and 0.0501 dB at hot_low and slow_rc_fast, over
+       the 0.05 dB limit at the crossed corners.
+     - serious
+     - The output follows the limiter's last tail, a long-cascoded mirror.
+       The step now moves the gain 0.0042, 0.0045 and 0.0061 dB at tt,
+       slow_cold and fast_hot (supply_step at each corner). The phase
+       moved from 0.16 to 0.28, 0.31 and 0.26 degrees, within the 0.5
+       degree limit.
+     - supply_gain at every corner; make crossed.
+   * - 41
+     - The noise floor estimate was -121 dBc/Hz at 0 dBm at tt, taken at
+       rf_out and scaled from 0 dBm to the other levels.
+     - moderate
+     - See Section 7.1 below.
+     - noise_floor figures of the model bench at every corner.
+   * - 42
+     - power.sp read every ampere of vvcc, the bench's 1 mA next-stage tail
+       included (about 3.3 mW of 53.02 mW).
+     - minor
+     - The next-stage load runs from a supply source of its own that
+       follows vvcc and its step (design notes 1.14). The macro alone read
+       49.7 mW before the limiter and 59.5 mW with it.
+     - power at tt.
+   * - 43
+     - combiner.sp said its loads gave more than 250 mV peak differential;
+       the run read 35.6 mV.
+     - minor
+     - Every numeric comment of design/ and benches/ that a scratch run
+       or a bench log could check was compared with the simulated value,
+       and the wrong ones were restated: the combiner loads, the section
+       loads and tails, the bias follower and string, the V-to-I floor and
+       fold, the filter current, the test-mux sense level and the pair
+       ratio bench's step count. Comments that quote earlier experiments,
+       and a few capacitances and timings that need their own runs, were
+       not rechecked.
+     - Scratch operating points and transients at tt; each bench's log.
+   * - 44
+     - The six 300 ohm logic inputs were written four times
+       (static_logic.sp, state_io.sp, serrodyne.py, model.py), and a SPICE
+       netlist walker in states.py had no test.
+     - minor
+     - One subcircuit, benches/lib/logic_inputs.sp, holds the six inputs
+       for every bench. The walker is cometshift/netlist.py, which raises
+       on an undefined cell, a missing .ends, a missing top cell, a port
+       count that does not match and a cell defined twice differently.
+     - tests/test_netlist.py (a two-level netlist with a known HBT list,
+       garbled netlists that must fail); states at every corner.
+   * - 45
+     - The model bench under the ten mismatch samples at tt lost operating
+       points of its law deck in samples 3, 8 and 9 ('timestep too
+       small' after every stepping method).
+     - serious
+     - See Section 7.2 below.
+     - model at tt with ten samples (make model-samples); gain_flat and
+       handover at tt with ten samples in sign-off.
+
+8 Review of the limiter plan
+----------------------------
+
+Before the limiter was designed, one reviewer read the specification, the
+plan with its new limiter section and the landed netlists, and worked the
+cases below by hand. The plan took each fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 46
+     - A limiter with an AM slope of 0.03 shrinks the planted path-B
+       combiner tail (a 1.38 dB path step, -26.4 dBc) to about -57 dBc,
+       and the 2.1 big-pair mirror's spur move is AM too, so no circuit
+       fault would move a figure of the model.
+     - serious
+     - Both cases stay as listed misses. A slip whose error survives the
+       limiter and the calibration becomes the fault against the spur row
+       (design notes 14).
+     - the new [[fault]] entry on spec:spur.
+   * - 47
+     - The combiner pairs' units give about 16.5 mV sigma of differential
+       DC at the combiner output, against 20 to 56 mV of carrier; DC
+       coupling into a limiter would make a path step, and even AC
+       coupled, the first stage's own offset at a 20 mV input gives a
+       slope of 0.11 to 0.47.
+     - serious
+     - The limiter input is AC-coupled through the coupling cell, the
+       AM slope is budgeted with 3-sigma offsets at the smallest input,
+       and the stages are unit devices that the mismatch samples see.
+     - gain_flatness_mismatch at tt; the limiter bench's AM slope with
+       offsets at every corner.
+   * - 48
+     - 53.02 mW plus a 12 mW limiter is 65.02 mW, over 65 mW, and the
+       53.02 mW holds about 3.3 mW of the bench's own next stage.
+     - minor
+     - The limiter gets at most 11 mW with its bias lines, and the power
+       bench feeds the next stage from its own source. The limiter takes
+       9.8 mW, and the macro reads 59.5 mW.
+     - power at tt.
+
+9 Review of the limiter circuit
+-------------------------------
+
+The first five-stage limiter, with only its first stage AC-coupled, was
+given to a reviewer who had no part in it, with the specification and the
+plan, to break at the worst corner. The reviewer ran the block bench and
+the whole macro under mismatch and at the crossed corners. The findings
+and their fixes are in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 49
+     - The limiter did not limit under its own mismatch: at fast_hot four
+       of nine block samples read AM slopes of 0.19 to 1.06 at 13 mV, and
+       an operating point of sample 9 with no input had 301 mV of
+       differential DC at rf_out. Stages 2 to 5 were DC-coupled with a DC
+       gain of about 4 each.
+     - serious
+     - Couplings after the second and third stages, lighter couplings,
+       Nx=1 middle stages and larger swings (design notes 15.4). Every
+       block sample reads a slope within 0.021 at every corner.
+     - gain_flatness_mismatch at tt; the block bench with ten samples at
+       each corner (scratch configuration, recorded in 15.1).
+   * - 50
+     - Each handover steps the combiner output from one path's offset to
+       the other's (30 mV rms over six samples at fast_hot), and the input
+       coupling passes the step into the limiter: dips of up to 31 dB and
+       phase swings of up to 45 degrees, tones of -25 to -31 dBc if
+       repeated every quadrant. No bench saw it.
+     - serious
+     - Capacitively degenerated combiner pairs cut the offset steps about
+       thirteen times (design notes 15.5). A handover bench with its own
+       row reads the tone of one handover's error repeated every quadrant.
+       The reviewer's other fix, couplings of 0.1 ns, was not taken.
+     - handover_spur (own row, at most -33 dBc) at every corner and on the
+       ten samples at tt.
+   * - 51
+     - The bench's offset case offset only the first stage, whose offset
+       the coupling blocks anyway, and no row read the AM slope, so the
+       0.1 budget was judged by nothing.
+     - moderate
+     - The bench offsets the first stage and the fourth, the first that
+       drives a stage without a coupling. The slope stays a printed figure,
+       as the plan asks; the rows that it protects, gain_flatness_mismatch
+       and handover_spur, run under mismatch.
+     - limiter bench at every corner.
+   * - 52
+     - 13 mV was not below the smallest limiter input over the band:
+       12.6 mV at 8 GHz at fast_hot, and about 12.2 mV estimated at hot_low.
+     - minor
+     - The bench reads the slope at 11 mV. limiter_input (own row, at least
+       13 mV at 7.5 GHz) holds the input that the 11 mV assumes, with the
+       0.84 ratio of 8 GHz to 7.5 GHz found at fast_hot.
+     - limiter_input at every corner; the limiter bench.
+   * - 53
+     - The locked limits of the drawn limiter, combiner and polyphase
+       filter were included by no configuration and listed nowhere.
+     - minor
+     - Listed in signoff/pending as parts not built until those blocks are
+       drawn.
+     - signoff/pending, printed by CI.
