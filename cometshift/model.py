@@ -204,19 +204,84 @@ class PathModel:
         return self.rest(code) * first * second
 
 
-class Macro:
-    """Both paths, the inversion of each path and the combiner route of each switch state."""
+# ============================================================================
+# Output limiter
+# ============================================================================
 
-    def __init__(self, paths, inversion, route, settling=None):
+class Limiter:
+    """Static AM-to-AM and AM-to-PM of the output limiter against its input amplitude.
+
+    Below the smallest swept input the gain of that input is kept, so the
+    output falls in proportion, and above the largest the output is held.
+    """
+
+    def __init__(self, amplitudes, gains):
+        amplitudes = np.asarray(amplitudes, dtype=float)
+        gains = np.asarray(gains, dtype=complex)
+        if amplitudes.ndim != 1 or amplitudes.shape != gains.shape or amplitudes.size < 3:
+            raise ValueError("the limiter curve needs at least three input amplitudes, each with one gain")
+        if not (np.all(np.isfinite(amplitudes)) and np.all(np.isfinite(gains))):
+            raise ValueError("the limiter curve holds a value that is not finite")
+        if np.any(amplitudes <= 0) or np.any(gains == 0):
+            raise ValueError("the limiter curve holds a zero or negative amplitude or a zero gain")
+        order = np.argsort(amplitudes)
+        levels = np.log(amplitudes[order])
+        if np.any(np.diff(levels) <= 0):
+            raise ValueError("the limiter curve repeats an input amplitude")
+        self.amplitudes = amplitudes[order]
+        self.low, self.high = levels[0], levels[-1]
+        self.magnitude = PchipInterpolator(levels, np.log(np.abs(gains[order])))
+        self.phase = PchipInterpolator(levels, np.unwrap(np.angle(gains[order])))
+
+    def covers(self, amplitudes):
+        amplitudes = np.asarray(amplitudes, dtype=float)
+        return bool(np.all(amplitudes >= self.amplitudes[0]) and np.all(amplitudes <= self.amplitudes[-1]))
+
+    def gain(self, amplitude):
+        level = np.log(np.maximum(np.asarray(amplitude, dtype=float), 1e-300))
+        clipped = np.clip(level, self.low, self.high)
+        held = np.minimum(self.high - level, 0.0)
+        return np.exp(self.magnitude(clipped) + held + 1j * self.phase(clipped))
+
+    def __call__(self, phasor):
+        phasor = np.asarray(phasor, dtype=complex)
+        return phasor * self.gain(np.abs(phasor))
+
+
+class Macro:
+    """Both paths, the inversion of each path, the combiner route of each switch state and the limiter.
+
+    Without a limiter the output is the combiner's. drive is the input
+    amplitude (V) at which the limiter sees the combiner output, and
+    residual, where given, multiplies each path's law by its measured
+    departure from the model.
+    """
+
+    def __init__(self, paths, inversion, route, settling=None, limiter=None, drive=1.0, residual=None):
         self.paths = paths          # {"a": PathModel, "b": PathModel}
         self.inversion = inversion  # {"a": complex, "b": complex}, inverted over straight
-        self.route = route          # {(path, inverted): complex}, rf_out over the path output
+        self.route = route          # {(path, inverted): complex}, combiner output over the path output
         self.settling = settling    # {"a": StepSettling, "b": StepSettling} or None
+        self.limiter = limiter      # Limiter or None
+        self.drive = drive
+        self.residual = residual    # {"a": Rest, "b": Rest} or None
+
+    def combined(self, path, inverted, code):
+        """Combiner output phasor over input phasor with one path selected."""
+        gain = self.paths[path].response(code) * self.route[(path, inverted)]
+        if self.residual:
+            gain = gain * self.residual[path](code)
+        return gain * (self.inversion[path] if inverted else 1.0)
+
+    def limit(self, combined):
+        """Output over input phasor for a combiner output over input phasor."""
+        if self.limiter is None:
+            return np.asarray(combined, dtype=complex)
+        return self.limiter(np.asarray(combined) * self.drive) / self.drive
 
     def output(self, path, inverted, code):
         """Output phasor over input phasor with one path selected."""
-        gain = self.paths[path].response(code) * self.route[(path, inverted)]
-        return gain * (self.inversion[path] if inverted else 1.0)
+        return self.limit(self.combined(path, inverted, code))
 
 
 # ============================================================================
@@ -249,13 +314,28 @@ class Calibration:
         phases = self.curves[key]
         return 0.5 * (phases.min() + phases.max())
 
-    def code(self, key, wanted):
-        """Code of the staircase for a wanted phase, mapped into and clipped to the key's range."""
+    def target(self, key, wanted):
+        """Wanted phase mapped into the key's range and clipped there, as the staircase's codes are."""
         phases = self.curves[key]
         centre = self.centre(key)
-        wanted = centre + wrap_degrees(np.asarray(wanted, dtype=float) - centre)
-        wanted = np.clip(wanted, phases.min(), phases.max())
-        return np.interp(wanted, *self.inverse[key])
+        return np.clip(centre + wrap_degrees(np.asarray(wanted, dtype=float) - centre), phases.min(), phases.max())
+
+    def code(self, key, wanted):
+        """Code of the staircase for a wanted phase, mapped into and clipped to the key's range."""
+        return np.interp(self.target(key, wanted), *self.inverse[key])
+
+
+def calibrated_miss(codes, phases, fit_codes):
+    """Largest miss (deg) of a monotone cubic through the law at fit_codes, at the other codes."""
+    codes, phases = np.asarray(codes, dtype=float), np.asarray(phases, dtype=float)
+    if codes.ndim != 1 or codes.shape != phases.shape or not np.all(np.isfinite(phases)):
+        raise ValueError("the law needs one finite phase at each code")
+    fit = np.isin(codes, fit_codes)
+    if fit.sum() != len(fit_codes) or fit.all():
+        raise ValueError("the law must hold every fit code and at least one code between them")
+    order = np.argsort(codes[fit])
+    cubic = PchipInterpolator(codes[fit][order], phases[fit][order])
+    return float(np.max(np.abs(cubic(codes[~fit]) - phases[~fit])))
 
 
 def output_law(macro):
@@ -264,8 +344,12 @@ def output_law(macro):
 
 
 def path_law(macro):
-    return {(path, inverted): (lambda code, p=path, i=inverted:
-                               np.angle(macro.paths[p].response(code), deg=True) + 180.0 * i)
+    def law(path, inverted, code):
+        response = macro.paths[path].response(code)
+        if macro.residual:
+            response = response * macro.residual[path](code)
+        return np.angle(response, deg=True) + 180.0 * inverted
+    return {(path, inverted): (lambda code, p=path, i=inverted: law(p, i, code))
             for path in ("a", "b") for inverted in (0, 1)}
 
 
@@ -342,6 +426,64 @@ def fit_step_settling(times, responses, step):
     return StepSettling(times, error / step)
 
 
+def handover_share(combined, outgoing, incoming):
+    """Share of the incoming path in combiner output readings.
+
+    outgoing and incoming are what each path alone gives at the same
+    moments. The share is the real s that best fits
+    combined = (1 - s) outgoing + s incoming.
+    """
+    combined, outgoing, incoming = (np.asarray(value, dtype=complex) for value in (combined, outgoing, incoming))
+    if combined.ndim != 1 or combined.shape != outgoing.shape or combined.shape != incoming.shape:
+        raise ValueError("the handover readings must be three arrays of one length")
+    if not (np.all(np.isfinite(combined)) and np.all(np.isfinite(outgoing)) and np.all(np.isfinite(incoming))):
+        raise ValueError("the handover readings hold a value that is not finite")
+    apart = incoming - outgoing
+    if np.any(np.abs(apart) < 0.01 * np.maximum(np.abs(incoming), np.abs(outgoing))):
+        raise ValueError("the two paths give the same output, so their shares cannot be told apart")
+    return np.real((combined - outgoing) * np.conj(apart)) / np.abs(apart) ** 2
+
+
+class Handover:
+    """Share of the incoming path against time from the staircase's octant boundary.
+
+    It is read at one handover of the transistors and holds 0 before its
+    first reading and 1 after its last. tail, where given, is the combiner
+    output over the blend of the settled paths at the same times, and
+    multiplies the output there.
+    """
+
+    def __init__(self, times, share, tail=None):
+        times, share = np.asarray(times, dtype=float), np.asarray(share, dtype=float)
+        tail = np.ones(times.shape, dtype=complex) if tail is None else np.asarray(tail, dtype=complex)
+        if times.ndim != 1 or times.shape != share.shape or times.shape != tail.shape or times.size < 3:
+            raise ValueError("the handover needs at least three times, each with one share and tail")
+        if not (np.all(np.isfinite(times)) and np.all(np.isfinite(share)) and np.all(np.isfinite(tail))):
+            raise ValueError("the handover holds a value that is not finite")
+        if np.any(np.diff(times) <= 0):
+            raise ValueError("the handover times must increase")
+        if abs(share[0]) > 0.05 or abs(share[-1] - 1) > 0.05:
+            raise ValueError(f"the handover runs from {share[0]:.3f} to {share[-1]:.3f}, not from 0 to 1")
+        self.times, self.share, self.tail = times, np.clip(share, 0.0, 1.0), tail
+
+    def __call__(self, time):
+        return np.interp(time, self.times, self.share, left=0.0, right=1.0)
+
+    def error(self, time):
+        """The tail at times from the boundary, 1 outside the readings."""
+        inside = (time >= self.times[0]) & (time <= self.times[-1])
+        real = np.interp(time, self.times, self.tail.real)
+        imaginary = np.interp(time, self.times, self.tail.imag)
+        return np.where(inside, real + 1j * imaginary, 1.0)
+
+    def crossing(self, level):
+        """Time at which the share first reaches level."""
+        index = int(np.nonzero(self.share >= level)[0][0])
+        if index == 0:
+            return self.times[0]
+        return float(np.interp(level, self.share[index - 1:index + 1], self.times[index - 1:index + 1]))
+
+
 def serrodyne_period(macro, calibration, offset, steps=256, oversample=8,
                      handover=1e-9, settling=0.0, effects=EFFECTS):
     """Output phasor over one sawtooth period of the calibrated staircase.
@@ -349,12 +491,14 @@ def serrodyne_period(macro, calibration, offset, steps=256, oversample=8,
     The staircase holds steps codes a period. Each path follows the phase
     ramp in its own law, tracks past its quadrant while idle, holds the end
     of its range and drops to the other end when it inverts. The sel_b
-    edges fall on octant boundaries, and the combiner blends the paths over
-    a raised-cosine edge of length handover. effects names the errors that
-    are kept; the others are replaced by their ideal: 'law' the phase of the
-    calibrated staircase, 'am' each quadrant's gain over its tune,
-    'gain_step' the mean gain of one quadrant state against another,
-    'handover' the soft edge, 'settling' the tune path's lag.
+    edges fall on octant boundaries, and the combiner blends the paths in
+    current over the handover: a raised cosine of that length centred on
+    the boundary, or a Handover read from the transistors. The limiter
+    follows the blend. effects names the errors that are kept; the others
+    are replaced by their ideal: 'law' the phase of the calibrated
+    staircase within each path's range, 'am' each quadrant's gain over its
+    tune, 'gain_step' the mean gain of one quadrant state against another,
+    'handover' the soft edge and its tail, 'settling' the tune path's lag.
     """
     effects = set(effects)
     if unknown := effects - set(EFFECTS):
@@ -372,7 +516,7 @@ def serrodyne_period(macro, calibration, offset, steps=256, oversample=8,
     octants = np.floor(position).astype(int) % 8
     wanted = calibration.centre(("a", 0)) - 45.0 + 45.0 * position
 
-    # Each path in its own law
+    # Each path in its own law, at the combiner output
     outputs = {}
     for path, column in (("a", 1), ("b", 2)):
         inverted = np.array([OCTANTS[o][column] for o in octants])
@@ -382,8 +526,8 @@ def serrodyne_period(macro, calibration, offset, steps=256, oversample=8,
             code = tune_settling(code, period / count, settling)
             if macro.settling:
                 lag = macro.settling[path].error(code, period / count)
-        response = np.where(inverted == 1, macro.output(path, 1, code), macro.output(path, 0, code))
-        magnitude, phase = np.abs(response), np.angle(response)
+        combined = np.where(inverted == 1, macro.combined(path, 1, code), macro.combined(path, 0, code))
+        magnitude, phase = np.abs(combined), np.angle(macro.limit(combined))
         # Means over the samples in which the path is selected
         live = np.array([OCTANTS[o][0] for o in octants]) == (1 if path == "b" else 0)
         means = {state: magnitude[live & (inverted == state)].mean()
@@ -394,31 +538,37 @@ def serrodyne_period(macro, calibration, offset, steps=256, oversample=8,
             magnitude = mean
         if "gain_step" not in effects:
             magnitude = magnitude / mean
+            magnitude = magnitude * np.mean([np.abs(macro.combined(name, 0, 0.0)) for name in ("a", "b")])
+        # The ideal law still ends where the path's range ends
         if "law" not in effects:
-            phase = np.radians(wanted)
-        magnitude, phase = magnitude * np.abs(lag), phase + np.angle(lag)
-        outputs[path] = magnitude * np.exp(1j * phase)
-    if "gain_step" not in effects:
-        scale = np.mean([np.abs(macro.output(path, 0, 0.0)) for path in ("a", "b")])
-        outputs = {path: value * scale for path, value in outputs.items()}
+            phase = np.radians(np.where(inverted == 1, calibration.target((path, 1), wanted),
+                                        calibration.target((path, 0), wanted)))
+        # phase is the path's static phase at the output, so the limiter's
+        # own phase at this level is taken off before the blend
+        phase = phase - np.angle(macro.limit(magnitude))
+        outputs[path] = magnitude * np.abs(lag) * np.exp(1j * (phase + np.angle(lag)))
 
-    # Share of path B: the instant switch, softened within half an edge of
-    # each sel_b change, and periodic across the ends of the period
+    # Share of path B: the instant switch, softened about each sel_b change,
+    # and periodic across the ends of the period
     def selected(moment):
         place = moment / octant if up else 1.0 - moment / octant
         return np.array([OCTANTS[o][0] for o in np.floor(place).astype(int) % 8], dtype=float)
 
+    edge = handover if callable(handover) else (lambda moment: raised_cosine_step(moment, handover))
     share = selected(time)
+    tail = np.ones(count, dtype=complex)
     if "handover" in effects:
         for boundary in range(1, 9):
-            edge = boundary * octant
-            before, after = selected(np.array([edge - 0.5 * octant, edge + 0.5 * octant]))
+            moment = boundary * octant
+            before, after = selected(np.array([moment - 0.5 * octant, moment + 0.5 * octant]))
             if before == after:
                 continue
-            for copy in (edge - period, edge, edge + period):
-                soft = raised_cosine_step(time - copy, handover) - (time >= copy)
-                share += (after - before) * soft
-    output = (1 - share) * outputs["a"] + share * outputs["b"]
+            for copy in (moment - period, moment, moment + period):
+                share += (after - before) * (edge(time - copy) - (time >= copy))
+                if isinstance(handover, Handover):
+                    tail *= handover.error(time - copy)
+    share = np.clip(share, 0.0, 1.0)
+    output = macro.limit(tail * ((1 - share) * outputs["a"] + share * outputs["b"]))
     return time, output
 
 

@@ -5,15 +5,24 @@
 import numpy as np
 import pytest
 
-from cometshift.model import (Calibration, Macro, PathModel, Rest, Section, emitter_resistance,
-                              envelope_spectrum, fit_node_current, fit_section, fit_step_settling,
-                              injected_fraction, node_current, noise_floor_dbc, output_law,
-                              section_response, serrodyne_period, thermal_voltage, worst_spur)
+from cometshift.model import (Calibration, Handover, Limiter, Macro, PathModel, Rest, Section, calibrated_miss,
+                              emitter_resistance, envelope_spectrum, fit_node_current, fit_section,
+                              fit_step_settling, handover_share, injected_fraction, node_current,
+                              noise_floor_dbc, output_law, raised_cosine_step, section_response,
+                              serrodyne_period, thermal_voltage, worst_spur)
 
 THERMAL = thermal_voltage(27.0)
 VTOI = (0.225e-3, 0.9e-3, 0.16, 0.0)
 
 CODES = np.linspace(-0.3, 0.3, 9)
+
+
+# Limiter input sweep, 8 to 220 mV
+LEVELS = np.geomspace(0.008, 0.22, 13)
+
+
+def ideal_limiter(output=0.4):
+    return Limiter(LEVELS, output / LEVELS * np.exp(0.3j))
 
 
 def ideal_macro(gain_b=1.0, ratio=2.0):
@@ -189,3 +198,165 @@ def test_step_settling_reproduces_its_step():
     assert np.allclose(settling.error(np.full(64, 0.1), 1e-10), 1.0)
     with pytest.raises(ValueError):
         fit_step_settling(times, np.append(responses[:-1], np.nan), -0.3)
+
+
+# ============================================================================
+# Output limiter
+# ============================================================================
+
+def test_ideal_limiter_removes_an_am_tone_and_a_linear_one_keeps_it():
+    time = np.arange(1024) / 1024
+    carrier = 0.03 * (1 + 0.1 * np.cos(4 * np.pi * time)) * np.exp(2j * np.pi * time)
+    assert worst_spur(ideal_limiter()(carrier), 1e6)[0] < -100
+    linear = Limiter(LEVELS, np.full(LEVELS.size, 8.0))
+    assert worst_spur(linear(carrier), 1e6)[0] == pytest.approx(20 * np.log10(0.05), abs=1e-6)
+
+
+def test_limiter_am_to_pm_and_ends():
+    # 2 deg of phase per neper of input, output held at 0.4 V
+    gains = 0.4 / LEVELS * np.exp(1j * np.radians(2.0) * np.log(LEVELS / LEVELS[0]))
+    curve = Limiter(LEVELS[::-1], gains[::-1])
+    assert np.angle(curve.gain(0.05), deg=True) == pytest.approx(2.0 * np.log(0.05 / 0.008), abs=1e-6)
+    # Below the sweep the output falls in proportion, above it the output is held
+    assert abs(curve(0.004)) == pytest.approx(0.2, rel=1e-6)
+    assert abs(curve(0.5)) == pytest.approx(0.4, rel=1e-6)
+    assert curve.covers([0.01, 0.2]) and not curve.covers([0.005, 0.1]) and not curve.covers([0.1, 0.3])
+
+
+@pytest.mark.parametrize("amplitudes, gains", [
+    (LEVELS, np.append(np.ones(12), np.nan)),
+    (np.append(LEVELS[:-1], LEVELS[0]), np.ones(13)),
+    (LEVELS, np.append(np.ones(12), 0.0)),
+    (LEVELS[:2], np.ones(2)),
+    (LEVELS, np.ones(12)),
+    (-LEVELS, np.ones(13)),
+])
+def test_garbled_limiter_curve_fails(amplitudes, gains):
+    with pytest.raises(ValueError):
+        Limiter(amplitudes, gains)
+
+
+def test_limiter_removes_the_gain_step_between_paths():
+    # 0.2 dB between the paths: -42.6 dBc through a linear output, only the
+    # staircase through the limiter
+    levels = []
+    for curve in (None, ideal_limiter()):
+        macro = ideal_macro(gain_b=10 ** (0.2 / 20))
+        macro.limiter, macro.drive = curve, 0.1
+        calibration = Calibration(output_law(macro), CODES)
+        for effects in (("gain_step",), ()):
+            levels.append(worst_spur(serrodyne_period(macro, calibration, 1e6, effects=effects)[1], 1e6)[0])
+    assert levels[0] == pytest.approx(-42.6, abs=0.5)
+    assert levels[2] == pytest.approx(levels[3], abs=0.05) and levels[2] < levels[0] - 5
+
+
+def test_macro_output_through_the_limiter():
+    macro = ideal_macro()
+    macro.limiter, macro.drive = ideal_limiter(), 0.1
+    combined = macro.combined("a", 0, CODES)
+    assert np.allclose(np.abs(macro.output("a", 0, CODES)), 4.0)
+    assert np.allclose(np.angle(macro.output("a", 0, CODES) / combined), 0.3)
+
+
+# ============================================================================
+# Law residual
+# ============================================================================
+
+def test_residual_moves_the_law_between_fit_codes_only():
+    between = 0.5 * (CODES[1:] + CODES[:-1])
+    every = np.sort(np.concatenate((CODES, between)))
+    bump = np.where(np.isclose(every, between[2]), np.exp(1j * np.radians(1.0)), 1.0)
+    macro = ideal_macro()
+    plain = macro.combined("a", 0, every)
+    macro.residual = {path: Rest(every, bump) for path in "ab"}
+    moved = np.angle(macro.combined("a", 0, every) / plain, deg=True)
+    assert moved[np.isclose(every, between[2])][0] == pytest.approx(1.0, abs=1e-9)
+    assert np.allclose(moved[np.isin(every, CODES)], 0.0, atol=1e-9)
+
+
+@pytest.mark.parametrize("first, second", [(0.5, 0.2), (0.2, 0.5)])
+def test_calibrated_miss_both_orders(first, second):
+    between = 0.5 * (CODES[1:] + CODES[:-1])
+    every = np.concatenate((CODES, between))
+    phases = 200 * every
+    phases[len(CODES) + 1] += first
+    phases[len(CODES) + 5] -= second
+    assert calibrated_miss(every, phases, CODES) == pytest.approx(max(first, second), abs=1e-9)
+
+
+def test_calibrated_miss_needs_the_fit_codes():
+    with pytest.raises(ValueError):
+        calibrated_miss(CODES[1:], 200 * CODES[1:], CODES)
+    with pytest.raises(ValueError):
+        calibrated_miss(CODES, 200 * CODES, CODES)
+
+
+# ============================================================================
+# Handover
+# ============================================================================
+
+def test_handover_share_known():
+    share = np.array([0.0, 0.1, 0.5, 0.9, 1.0])
+    outgoing, incoming = np.full(5, 0.02 + 0.0j), np.full(5, 0.02j)
+    combined = (1 - share) * outgoing + share * incoming
+    assert np.allclose(handover_share(combined, outgoing, incoming), share)
+    # A tail at right angles to the blend does not move the share
+    assert np.allclose(handover_share(combined + 1e-4 * (1 + 1j), outgoing, incoming), share)
+
+
+@pytest.mark.parametrize("combined, incoming", [
+    (np.array([0.02, np.nan, 0.02j]), np.full(3, 0.02j)),
+    (np.full(3, 0.02 + 0j), np.full(3, 0.02 + 0j)),
+    (np.full(2, 0.02 + 0j), np.full(3, 0.02j)),
+])
+def test_garbled_handover_readings_fail(combined, incoming):
+    with pytest.raises(ValueError):
+        handover_share(combined, np.full(3, 0.02 + 0j), incoming)
+
+
+def test_handover_crossings_and_incomplete_edge():
+    times = np.linspace(-1e-9, 3e-9, 41)
+    handover = Handover(times, np.clip(times / 2e-9, 0, 1))
+    assert handover.crossing(0.1) == pytest.approx(0.2e-9) and handover.crossing(0.9) == pytest.approx(1.8e-9)
+    with pytest.raises(ValueError):
+        Handover(times, np.clip(times / 4e-9, 0, 1))
+    with pytest.raises(ValueError):
+        Handover(times[::-1], np.clip(times / 2e-9, 0, 1))
+
+
+def test_measured_handover_matches_the_raised_cosine():
+    macro = ideal_macro()
+    calibration = Calibration(output_law(macro), CODES)
+    times = np.linspace(-1e-9, 1e-9, 401)
+    measured = Handover(times, raised_cosine_step(times, 1e-9))
+    first = serrodyne_period(macro, calibration, 10e6, handover=1e-9)[1]
+    second = serrodyne_period(macro, calibration, 10e6, handover=measured)[1]
+    assert np.allclose(first, second, atol=1e-4 * np.abs(first).max())
+
+
+def test_late_handover_raises_the_spur():
+    # Past the end of a path's range the blend mixes two phases
+    macro = ideal_macro()
+    calibration = Calibration(output_law(macro), CODES)
+    levels = []
+    for delay in (0.0, 8e-9):
+        times = np.linspace(-1e-9, 1e-9, 201) + delay
+        handover = Handover(times, raised_cosine_step(times - delay, 1e-9))
+        levels.append(worst_spur(serrodyne_period(macro, calibration, 10e6, handover=handover)[1], 10e6)[0])
+    assert levels[1] > levels[0] + 10
+
+
+def test_handover_tail_turns_the_output():
+    macro = ideal_macro()
+    calibration = Calibration(output_law(macro), CODES)
+    times = np.linspace(-1e-9, 5e-9, 61)
+    share = raised_cosine_step(times, 1e-9)
+    plain = Handover(times, share)
+    turned = Handover(times, share, np.where(times > 1e-9, np.exp(1j * np.radians(2.0)), 1.0))
+    time, first = serrodyne_period(macro, calibration, 10e6, handover=plain)
+    _, second = serrodyne_period(macro, calibration, 10e6, handover=turned)
+    # 3 ns after the first handover, at 25 ns, and halfway to the next
+    after = np.argmin(np.abs(time - 28e-9))
+    later = np.argmin(np.abs(time - 37.5e-9))
+    assert np.angle(second[after] / first[after], deg=True) == pytest.approx(2.0, abs=1e-6)
+    assert np.angle(second[later] / first[later], deg=True) == pytest.approx(0.0, abs=1e-9)
