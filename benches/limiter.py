@@ -56,14 +56,14 @@ itl tl 0 1m
 """
 
 
-def deck(run):
+def deck(run, offsets=(0, 1)):
     text = f'limiter\n.include "{run["header"]}"\n.include "{run["netlist"]}"\n'
     text += f".param frf={CARRIER}\n" + FIXTURE
     text += ".option method=trap reltol=1e-3\n"
     text += ".save v(in_p) v(in_n) v(rf_out_p) v(rf_out_n) v(xlim.b1_p) v(xlim.b1_n)\n"
     text += ".control\nset wr_singlescale\nset wr_vecnames\n"
     for index, source in enumerate(SOURCES):
-        for offset in (0, 1):
+        for offset in offsets:
             text += (f"alterparam emf = {source}\nalterparam offset = {offset}\nreset\n"
                      f"tran 1p {RUN:.4e} 0 8p\nrusage all\n"
                      "let vin = v(in_p) - v(in_n)\nlet vout = v(rf_out_p) - v(rf_out_n)\n"

@@ -9,13 +9,14 @@ from pathlib import Path
 
 import numpy as np
 
+import limiter
 import macro
 sys.path.insert(0, str(macro.ROOT))
 from cometshift.measure import read_waveforms, tone_levels, tone_phasor, wrap_degrees
-from cometshift.model import (EFFECTS, Calibration, Macro, PathModel, Rest, emitter_resistance, fit_node_current,
-                              envelope_spectrum, fit_section, fit_step_settling, node_current,
-                              noise_floor_dbc, output_law, path_law, serrodyne_period, thermal_voltage,
-                              worst_spur)
+from cometshift.model import (EFFECTS, Calibration, Handover, Limiter, Macro, PathModel, Rest, calibrated_miss,
+                              emitter_resistance, envelope_spectrum, fit_node_current, fit_section,
+                              fit_step_settling, handover_share, node_current, noise_floor_dbc, output_law,
+                              path_law, serrodyne_period, thermal_voltage, worst_spur)
 
 CARRIER = 7.5e9
 
@@ -36,21 +37,28 @@ EDGE = 1e-9
 LOGIC_EDGE = 0.1e-9
 
 # Route states: octants 1, 2, 5 and 6 select A straight, B inverted, A
-# inverted and B straight. Octant 3 comes between, so each path inverts
-# while idle, as in operation, and has a state to settle.
-ROUTE_OCTANTS = [1, 2, 3, 5, 6]
+# inverted and B straight. Each starts from its own operating point at
+# code 0 and is read as the law codes are, so a slow quad control cannot
+# leave a state unsettled.
+ROUTE_OCTANTS = [1, 2, 5, 6]
 OCTANTS = [(0, 0, 0), (0, 0, 1), (1, 0, 1), (1, 1, 1), (0, 1, 1), (0, 1, 0), (1, 1, 0), (1, 0, 0)]
-ROUTE_START = 0.2e-9
-ROUTE_STEP = 2.5e-9
-ROUTE_CYCLES = 6
-# The route states end with a 0.3 V step from code 0 to the first fit code,
-# held 6 ns; the path is read through the step's tail, which was gone by
-# 5.5 ns in a 12.5 ns hold at tt. Octant 0 is held one route step before it,
-# so that path A's inversion has settled, and the readings start at the end
-# of the edge.
-FIRST_HOLD = 6e-9
+
+# Edge run: octant 1 from the operating point at code 0, the handover to
+# octant 2 once the carrier has settled, then a 0.3 V step from code 0 to
+# the first fit code. The combiner output is read every carrier cycle
+# through the handover, against the settled route states. The step's tail
+# was gone by 5.5 ns in a 12.5 ns hold at tt, and its readings start at
+# the end of the edge.
+HANDOVER_EDGE = 2.2e-9
+HANDOVER_HOLD = 20e-9
+FIRST_HOLD = 6.4e-9
 SETTLE_TIMES = np.array([1.0, 1.25, 1.5, 1.75, 2.0, 2.5, 3.0, 3.5, 4.0, 4.5, 5.0, 5.5]) * 1e-9
 SETTLE_CYCLES = 2
+SHARE_CYCLES = 1
+# The serrodyne bench puts the staircase's octant boundary 0.6 ns after the
+# clock edge. The model puts it 0.6 ns after the sel_b edge at the pin,
+# which leaves out the sequencer's own clock-to-output delay.
+LOGIC_LEAD = 0.6e-9
 
 # Emitter resistance of an emitter node: four Nx = 2 quad units conduct, each
 # 7.13 ohm x 4 / Nx in the kit's card, scaled by the corner's vbic_re
@@ -61,7 +69,6 @@ HBT_CORNERS = re.compile(r"cornerHBT\.lib\s+(\w+)")
 # Serrodyne model
 OFFSETS = [5.5e3, 55e3, 550e3, 2.5e6, 5e6, 10e6]
 STAIRCASE = 256
-HANDOVER = 1e-9
 INPUT_LEVELS_DBM = [-3, 0, 3]
 NOISE = re.compile(r"(?m)^onoise_spectrum\s*=\s*(\S+)")
 
@@ -114,7 +121,8 @@ def stepped_sources(times, codes, logic):
 
 
 def fit_nodes():
-    nodes = ["rf_in_p", "rf_in_n", "rf_out_p", "rf_out_n", "xdut.i_p", "xdut.i_n", "xdut.q_p", "xdut.q_n"]
+    nodes = ["rf_in_p", "rf_in_n", "rf_out_p", "rf_out_n", "xdut.comb_p", "xdut.comb_n",
+             "xdut.i_p", "xdut.i_n", "xdut.q_p", "xdut.q_n"]
     for path in "ab":
         nodes += [f"xdut.xp{path}.{node}{side}" for node in ("s1_", "k1_", "s2_") for side in "pn"]
         nodes += [f"xdut.{path}_p", f"xdut.{path}_n"]
@@ -124,8 +132,9 @@ def fit_nodes():
 def fit_vectors():
     """ngspice lines of the fit's differential voltages and node currents, and their names."""
     text = differential("vin", "rf_in_p", "rf_in_n") + differential("vout", "rf_out_p", "rf_out_n")
+    text += differential("comb", "xdut.comb_p", "xdut.comb_n")
     text += differential("via", "xdut.i_p", "xdut.i_n") + differential("vib", "xdut.q_p", "xdut.q_n")
-    names = ["vin", "vout", "via", "vib"]
+    names = ["vin", "vout", "comb", "via", "vib"]
     for path in "ab":
         for node in ("s1", "k1", "s2"):
             text += differential(f"{node}{path}", f"xdut.xp{path}.{node}_p", f"xdut.xp{path}.{node}_n")
@@ -144,25 +153,43 @@ def save_lines():
             + ".save " + " ".join(probe.replace(" + ", " ") for probe in probes) + "\n")
 
 
-def route_deck(run):
-    """The four route states at code 0 from the operating point, then the 0.3 V tune step and its tail."""
+def logic_sources(levels):
+    """Switch-state sources held at sel_b, inv_a and inv_b levels given as parameter names or values."""
+    return "".join(f"{name} {node} 0 {{{level}}}\n"
+                   for name, node, level in zip(("vselb", "vinva", "vinvb"), ("selb_s", "inva_s", "invb_s"), levels))
+
+
+def state_deck(run):
+    """The four route states at code 0, each from its own operating point."""
+    deck = macro.deck_head("model route states", run)
+    deck += f".param arf=0.894 frf={CARRIER}\n" + OPTIONS + TUNE_WIRING
+    deck += "vtdp td_p vtac 0\nvtdn td_n vtac 0\n"
+    deck += ".param selb=0 inva=0 invb=0\n" + logic_sources(("selb", "inva", "invb"))
+    deck += save_lines()
+    deck += ".control\nset wr_singlescale\nset wr_vecnames\nset numdgt=15\n"
+    vectors, names = fit_vectors()
+    for octant in ROUTE_OCTANTS:
+        for name, value in zip(("selb", "inva", "invb"), OCTANTS[octant]):
+            deck += f"alterparam {name} = {value * run['vdig']:.4f}\n"
+        deck += f"reset\ntran 1p {LAW_RUN:.4e} 0 {MAX_STEP:.3e}\nrusage all\n"
+        deck += vectors + f"wrdata state_{octant}.txt {' '.join(names)}\n"
+    deck += ".endc\n.end\n"
+    return deck
+
+
+def edge_deck(run):
+    """The handover from octant 1 to octant 2 at code 0, then the 0.3 V tune step and its tail."""
     vdig = run["vdig"]
-    step_start = ROUTE_START + (len(ROUTE_OCTANTS) + 1) * ROUTE_STEP
+    step_start = HANDOVER_EDGE + HANDOVER_HOLD
     stop = step_start + FIRST_HOLD
-    times, codes = [0.0, step_start, step_start + EDGE, stop], [0.0, 0.0, FIT_CODES[0], FIT_CODES[0]]
+    # The sources run on past the end: with their last points on it the
+    # step collapsed there
+    end = stop + 1e-9
+    times, codes = [0.0, step_start, step_start + EDGE, end], [0.0, 0.0, FIT_CODES[0], FIT_CODES[0]]
+    logic_times = [0.0, HANDOVER_EDGE, HANDOVER_EDGE + LOGIC_EDGE, end]
+    states = [tuple(value * vdig for value in OCTANTS[octant]) for octant in (1, 1, 2, 2)]
 
-    logic_times, states = [0.0], [(0, 0, 0)]
-    for index, octant in enumerate(ROUTE_OCTANTS + [0]):
-        edge = ROUTE_START + index * ROUTE_STEP
-        logic_times += [edge, edge + LOGIC_EDGE]
-        states += [states[-1], OCTANTS[octant]]
-    logic_times.append(stop)
-    states.append(states[-1])
-    states = [tuple(value * vdig for value in state) for state in states]
-    route_windows = [ROUTE_START + (index + 1) * ROUTE_STEP - ROUTE_CYCLES / CARRIER - 0.1e-9
-                     for index in range(len(ROUTE_OCTANTS))]
-
-    deck = macro.deck_head("model route and step run", run)
+    deck = macro.deck_head("model handover and step run", run)
     deck += f".param arf=0.894 frf={CARRIER}\n" + OPTIONS + TUNE_WIRING
     deck += stepped_sources(times, codes, (logic_times, states))
     deck += save_lines()
@@ -171,8 +198,10 @@ def route_deck(run):
     deck += ".control\nset wr_singlescale\nset wr_vecnames\nset numdgt=15\n"
     deck += f"tran 1p {stop:.5e} 0 {MAX_STEP:.3e}\nrusage all\n"
     vectors, names = fit_vectors()
-    deck += vectors + f"wrdata route.txt {' '.join(names)}\n.endc\n.end\n"
-    return deck, names, (route_windows, list(step_start + SETTLE_TIMES))
+    deck += vectors + f"wrdata edge.txt {' '.join(names)}\n.endc\n.end\n"
+    cycle = SHARE_CYCLES / CARRIER
+    share_windows = list(np.arange(HANDOVER_EDGE - 0.5e-9, stop - cycle - 0.05e-9, cycle))
+    return deck, names, (share_windows, list(step_start + SETTLE_TIMES))
 
 
 def law_deck(run):
@@ -192,7 +221,7 @@ def law_deck(run):
 
 
 def noise_deck(run):
-    """Output noise at the carrier, and the tune path's bandwidth, from the operating point at code 0."""
+    """Noise at the limiter's input at the carrier, and the tune path's bandwidth, from the operating point at code 0."""
     deck = macro.deck_head("model noise and tune bandwidth", run)
     deck += f".param arf=0.894 frf={CARRIER}\n" + TUNE_WIRING
     deck += "vtdp td_p vtac dc 0 ac 0.5\nvtdn td_n vtac dc 0 ac 0.5 180\n"
@@ -200,7 +229,7 @@ def noise_deck(run):
     # The injected current is read across the V-to-I's emitter resistor
     deck += f""".control
 alter vrfp acmag=1
-noise v(rf_out_p, rf_out_n) vrfp lin 1 {CARRIER:.4e} {CARRIER:.4e}
+noise v(xdut.comb_p, xdut.comb_n) vrfp lin 1 {CARRIER:.4e} {CARRIER:.4e}
 print onoise_spectrum
 ac dec 20 1e7 1e11
 let injected = xdut.xpa.xv1.eia - xdut.xpa.xv1.tail
@@ -253,12 +282,41 @@ def read_law(run, names, codes):
             {name: np.array(values) for name, values in currents.items()})
 
 
-def read_route(run, names, windows):
-    time, waves = read_waveforms(run["folder"] / "route.txt", names)
-    route_windows, settle_windows = windows
-    route = phasors(time, waves, ["vin", "vout", "oa", "ob"], route_windows, ROUTE_CYCLES)
+def read_states(run, names):
+    """Phasors of each route state over the law runs' reading window."""
+    start = LAW_WINDOW_END - WINDOW_CYCLES / CARRIER
+    states = {name: [] for name in ("vin", "vout", "comb", "oa", "ob")}
+    for octant in ROUTE_OCTANTS:
+        time, waves = read_waveforms(run["folder"] / f"state_{octant}.txt", names)
+        for name in states:
+            states[name].append(tone_phasor(time, waves[name], CARRIER, start, WINDOW_CYCLES))
+    return {name: np.array(values) for name, values in states.items()}
+
+
+def read_edge(run, names, windows):
+    time, waves = read_waveforms(run["folder"] / "edge.txt", names)
+    share_windows, settle_windows = windows
+    edge = phasors(time, waves, ["vin", "comb", "oa", "ob"], share_windows, SHARE_CYCLES)
     settle = phasors(time, waves, ["vin", "oa", "ob"], settle_windows, SETTLE_CYCLES)
-    return route, settle
+    return edge, settle, np.array(share_windows) + 0.5 * SHARE_CYCLES / CARRIER
+
+
+def read_handover(model, edge, moments):
+    """Share of path B and the tail through the handover of the edge run, against the staircase's boundary."""
+    outgoing = model.route[("a", 0)] * edge["oa"] / edge["vin"]
+    incoming = model.route[("b", 1)] * edge["ob"] / edge["vin"]
+    combined = edge["comb"] / edge["vin"]
+    share = handover_share(combined, outgoing, incoming)
+    # The tail is read only before the tune step, since the route moves a
+    # little with the code
+    tail = combined / ((1 - share) * outgoing + share * incoming)
+    tail = np.where(moments < HANDOVER_EDGE + HANDOVER_HOLD, tail, 1.0)
+    times = moments - (HANDOVER_EDGE + 0.5 * LOGIC_EDGE) - LOGIC_LEAD
+    handover = Handover(times, share, tail)
+    printed = {"handover_start_ns": 1e9 * handover.crossing(0.1),
+               "handover_length_ns": 1e9 * (handover.crossing(0.9) - handover.crossing(0.1)),
+               "handover_tail_deg": float(np.max(np.abs(np.angle(tail, deg=True))))}
+    return handover, printed
 
 
 def read_noise(run, log):
@@ -319,16 +377,43 @@ def build(law, currents, route, thermal, resistance):
     nodes = {"a": route["oa"], "b": route["ob"]}
     inversion = {"a": nodes["a"][select[5]] / nodes["a"][select[1]],
                  "b": nodes["b"][select[2]] / nodes["b"][select[6]]}
-    routes = {("a", 0): route["vout"][select[1]] / nodes["a"][select[1]],
-              ("b", 1): route["vout"][select[2]] / nodes["b"][select[2]],
-              ("a", 1): route["vout"][select[5]] / nodes["a"][select[5]],
-              ("b", 0): route["vout"][select[6]] / nodes["b"][select[6]]}
-    # The route divides by the path output, which already holds the inversion
-    routes = {key: value for key, value in routes.items()}
+    # The route divides the combiner output by the path output, which
+    # already holds the inversion
+    routes = {("a", 0): route["comb"][select[1]] / nodes["a"][select[1]],
+              ("b", 1): route["comb"][select[2]] / nodes["b"][select[2]],
+              ("a", 1): route["comb"][select[5]] / nodes["a"][select[5]],
+              ("b", 0): route["comb"][select[6]] / nodes["b"][select[6]]}
     for path in "ab":
         printed[f"inversion_{path}_db"] = 20 * np.log10(abs(inversion[path]))
         printed[f"inversion_{path}_deg"] = float(wrap_degrees(np.angle(inversion[path], deg=True) - 180))
     return Macro(paths, inversion, routes), printed
+
+
+def law_residual(model, law):
+    """Each path's transistor law over its model law at the fit and check codes, interpolated between."""
+    order = np.argsort(LAW_CODES)
+    residual, printed = {}, {}
+    for path in "ab":
+        measured = law["o" + path] / law["vin"]
+        ratio = measured / model.paths[path].response(LAW_CODES)
+        residual[path] = Rest(LAW_CODES[order], ratio[order])
+
+        # A monotone cubic through the nine transistor codes against the
+        # transistor law at the codes between them
+        phases = np.degrees(np.unwrap(np.angle(measured[order])))
+        printed[f"calibrated_law_max_{path}_deg"] = calibrated_miss(LAW_CODES[order], phases, FIT_CODES)
+    return residual, printed
+
+
+def limiter_curve(run, law):
+    """The limiter block's complex gain against its input amplitude, which must cover every law code."""
+    amplitudes, outputs, _ = limiter.curve(run, 0)
+    curve = Limiter(amplitudes, outputs / amplitudes)
+    levels = np.abs(law["comb"])
+    if not curve.covers(levels):
+        raise SystemExit(f"combiner output {levels.min() * 1e3:.2f} to {levels.max() * 1e3:.2f} mV lies outside "
+                         f"the limiter sweep ({amplitudes.min() * 1e3:.2f} to {amplitudes.max() * 1e3:.2f} mV)")
+    return curve, {"comb_min_mv": 1e3 * levels.min(), "comb_max_mv": 1e3 * levels.max()}
 
 
 def check_rms(run, model, names):
@@ -366,10 +451,12 @@ def handover_jumps(model, calibration):
 
 def main():
     run = macro.corner()
-    deck, names, windows = route_deck(run)
-    macro.run_deck(run, "route", deck)
+    deck, names, windows = edge_deck(run)
+    macro.run_deck(run, "edge", deck)
+    macro.run_deck(run, "states", state_deck(run), runs=len(ROUTE_OCTANTS))
     deck, _ = law_deck(run)
     macro.run_deck(run, "law", deck, runs=len(LAW_CODES))
+    macro.run_deck(run, "limiter", limiter.deck(run, offsets=(0,)), runs=len(limiter.SOURCES))
     noise_log = macro.run_deck(run, "noise", noise_deck(run), runs=0)
     celsius = float(os.environ["SIGNOFF_TEMP"])
     report(run, names, windows, noise_log, celsius)
@@ -377,9 +464,18 @@ def main():
 
 def report(run, names, windows, noise_log, celsius):
     law, currents = read_law(run, names, range(len(FIT_CODES)))
-    route, settle = read_route(run, names, windows)
+    route = read_states(run, names)
+    edge, settle, moments = read_edge(run, names, windows)
     resistance = emitter_resistance(QUAD_RE, kit_re_scale(run["header"]), celsius, units=QUAD_UNITS)
     model, printed = build(law, currents, route, thermal_voltage(celsius), resistance)
+    every_law, _ = read_law(run, names, range(len(LAW_CODES)))
+    model.residual, found = law_residual(model, every_law)
+    printed.update(found)
+    model.limiter, found = limiter_curve(run, {"comb": np.concatenate((every_law["comb"], route["comb"]))})
+    model.drive = float(np.abs(route["vin"][0]))
+    printed.update(found)
+    handover, found = read_handover(model, edge, moments)
+    printed.update(found)
     model.settling = {}
     for path in "ab":
         model.settling[path] = fit_step_settling(SETTLE_TIMES, settle["o" + path] / settle["vin"], FIT_CODES[0])
@@ -404,7 +500,7 @@ def report(run, names, windows, noise_log, celsius):
     production = Calibration(output_law(model), FIT_CODES)
     worst, worst_offset, worst_tone = -np.inf, None, None
     for offset in OFFSETS + [-value for value in OFFSETS]:
-        _, output = serrodyne_period(model, production, offset, STAIRCASE, handover=HANDOVER, settling=settling)
+        _, output = serrodyne_period(model, production, offset, STAIRCASE, handover=handover, settling=settling)
         level, tone = worst_spur(output, offset)
         print(f"spur_{'p' if offset > 0 else 'm'}{abs(offset) / 1e3:g}k_dbc = {level:.2f}")
         if level > worst:
@@ -415,7 +511,7 @@ def report(run, names, windows, noise_log, celsius):
 
     # Share of each effect: its level alone at the worst case
     for effect in EFFECTS:
-        _, output = serrodyne_period(model, production, worst_offset, STAIRCASE, handover=HANDOVER,
+        _, output = serrodyne_period(model, production, worst_offset, STAIRCASE, handover=handover,
                                      settling=settling, effects=(effect,))
         level, _ = worst_spur(output, worst_offset)
         print(f"share_{effect}_dbc = {level:.2f}")
@@ -429,7 +525,7 @@ def report(run, names, windows, noise_log, celsius):
     # The serrodyne bench's conditions: +10 MHz, the nine-point law at the
     # path outputs, the inversion taken as 180 degrees
     bench = Calibration(path_law(model), FIT_CODES)
-    _, output = serrodyne_period(model, bench, 10e6, STAIRCASE, handover=HANDOVER, settling=settling)
+    _, output = serrodyne_period(model, bench, 10e6, STAIRCASE, handover=handover, settling=settling)
     level, tone = worst_spur(output, 10e6)
     print(f"tone_margin_db = {-level:.3f}")
     print(f"worst_tone_mhz = {tone / 1e6:.3f}")
@@ -442,11 +538,13 @@ def report(run, names, windows, noise_log, celsius):
     print(f"bench_handover_phase_deg = {np.max(np.abs(phases)):.4f}")
 
     # Noise floor estimate
-    # The carrier at rf_out in the first route state, at 0 dBm available
-    amplitude = abs(route["vout"][0])
+    # At the limiter's input, against the combiner's carrier in the first
+    # route state at 0 dBm available. The limiter removes the amplitude
+    # half of that noise, so the phase half is printed.
+    amplitude = abs(route["comb"][0])
     print(f"noise_nv_rthz = {1e9 * density:.3f}")
     for level in INPUT_LEVELS_DBM:
-        floor = noise_floor_dbc(density, amplitude * 10 ** (level / 20))
+        floor = noise_floor_dbc(density, amplitude * 10 ** (level / 20)) - 10 * np.log10(2)
         print(f"noise_floor_{'m' if level < 0 else 'p'}{abs(level)}dbm_dbc_hz = {floor:.2f}")
 
 
