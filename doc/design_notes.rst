@@ -775,25 +775,30 @@ Design notes
 ------------------------
 
 14.1 Structure
-  The model (cometshift/model.py) takes its parameters from three runs of
-  the whole macro at the corner it judges (benches/model.py). The route
-  run holds code 0 from the operating point and steps the switch states
-  through octants 1, 2, 3, 5 and 6, which selects path A straight, path B
-  inverted, path A inverted and path B straight, each path inverting while
-  idle. It then steps the tune 0.3 V to the first fit code and holds it
-  6 ns to read the step's tail. The law runs read both paths at nine
-  codes from -0.3 to +0.3 V, which give the fit, and at the eight codes
-  between them, the separate check; each code starts from its own
-  operating point in octant 0 (14.8). The third run is an operating point
-  with .noise at the carrier and an AC sweep of the tune path. Each section's phase and gain are read against its own input,
-  and the current of its emitter node from the quad units. The V-to-I law
-  is a degenerated pair with its floor and input offset, the section law
-  a first-order all-pass against that current with the kit's emitter
-  resistance at the corner, and the rest of the path (filter, followers,
-  couplings) a measured gain against code. The route of each switch state
-  to rf_out and the inversion of each path come from the four states at
-  code 0, and the tail of the tune step is kept as a measured step
-  response, convolved with the staircase's steps.
+  The model (cometshift/model.py) takes its parameters from runs of the
+  whole macro and of the limiter block at the corner it judges
+  (benches/model.py). The route states, octants 1, 2, 5 and 6, select path
+  A straight, path B inverted, path A inverted and path B straight at
+  code 0, each from its own operating point (14.11). The handover run
+  starts in octant 1, hands over to octant 2 and holds it 20 ns, reading
+  the combiner output every carrier cycle; it then steps the tune 0.3 V
+  to the first fit code and holds it 6.4 ns to read the step's tail. The
+  law runs read both paths at nine codes from -0.3 to +0.3 V, which give
+  the fit, and at the eight codes between them, the separate check; each
+  code starts from its own operating point in octant 0 (14.8). The
+  limiter block run is the limiter bench's own deck without the offset
+  (14.9). The last run is an operating point with .noise at the carrier
+  and an AC sweep of the tune path. Each section's phase and gain are read
+  against its own input, and the current of its emitter node from the
+  quad units. The V-to-I law is a degenerated pair with its floor and
+  input offset, the section law a first-order all-pass against that
+  current with the kit's emitter resistance at the corner, and the rest of
+  the path (filter, followers, couplings) a measured gain against code.
+  The route of each switch state to the combiner output and the inversion
+  of each path come from the four route states, the limiter's gain
+  against its input amplitude from the block run, and the tail of the
+  tune step is kept as a measured step response, convolved with the
+  staircase's steps.
 
 14.2 Section law
   A pure first-order all-pass against the measured node current missed
@@ -921,3 +926,167 @@ Design notes
   (signoff sim of model at tt). The model's settling term still comes
   from the 6 ns after the 0.3 V step, so a tail slower than that is not in
   it.
+
+14.9 Output limiter
+  The limiter removes what the model found as the largest share before it,
+  the AM over the tune (-45.0 dBc alone at tt) and the gain step between
+  the paths. The model now carries it as a static curve: the limiter
+  bench's own deck, without the first stage's offset, runs in the model's
+  run folder and gives the complex gain at 13 input amplitudes from 8.4 to
+  219 mV peak differential at the combiner loads. A monotone cubic in log
+  amplitude interpolates it; below the sweep the gain of the smallest
+  input is kept and above it the largest output is held. The route of
+  each switch state is read to the combiner output (comb_p, comb_n), and
+  the output of a path is its combiner phasor times the limiter's gain at
+  that phasor's amplitude, with the input amplitude at rf_in from the
+  route states. In the serrodyne period the paths are blended at the
+  combiner and the blend passes the limiter, so the AM share, the
+  gain-step share and the spur rows are taken after it. The bench fails
+  when the combiner output at any law code or route state lies outside the
+  sweep. The first run with the limiter and the residual of 14.10, still
+  with the stepped route run, gave -47.8 dBc at tt against -44.3 dBc
+  before (signoff sim of model at tt before and after the change), every
+  share at the staircase's own -47.9 dBc, and model_agreement unchanged
+  at 0.50 degrees rms, since the agreement compares the paths ahead of
+  the combiner.
+
+  The noise estimate moved with it. .noise at the limiter's operating
+  point gave 2.9 uV/rtHz at rf_out, the small-signal gain of five stages
+  that limit in operation, so the estimate is now taken at the limiter's
+  input against the combiner's carrier, and only its phase half (3 dB
+  under the total) is printed, since the limiter removes the amplitude
+  half. The figures are in 14.13.
+
+14.10 Calibrated law error from the transistor readings
+  The one-pass calibration had been built from the model's own law at the
+  nine fit codes, so the law share held only the model's departure from a
+  monotone cubic through its own points. The chip's calibrated error is
+  the transistor law's departure from that cubic. The model now
+  multiplies each path's law by its measured residual (transistor over
+  model) at the seventeen fit and check codes, interpolated between them
+  by a monotone cubic. The production calibration reads that law at the
+  nine fit codes, and the serrodyne period follows the same law, so the
+  law share is the transistor's calibrated error. model_agreement still
+  compares the model without the residual against the check codes. The
+  bench prints the transistor law's own miss (calibrated_law_max), 0.48,
+  0.73 and 0.35 degrees on path A at tt, slow_cold and fast_hot (path B
+  within 0.01 degrees of it). With the limiter in place even that error
+  leaves the law share at the staircase's level at every corner (14.13).
+
+14.11 Handover edge and tail
+  The route states had been read in one stepped run, each 2.5 ns after
+  its switch edge. A slow quad control would leave them unsettled and the
+  model would take a half-switched state for a settled one, so each route
+  state now starts from its own operating point and is read as the law
+  codes are. The sel_b edge is read in a separate run: octant 1 from the
+  operating point, the handover to octant 2 at 2.2 ns, and 20 ns of
+  hold, with the combiner output read every carrier cycle. At each
+  reading the share of path B is the real number that best fits the
+  combiner output to the blend of the two settled routes times the path
+  outputs of the same moment, so the tune step later in the run does not
+  disturb it. The model blends the paths with that share instead of an
+  assumed 1 ns raised cosine. It puts the staircase's octant boundary
+  0.6 ns after the sel_b edge, as the serrodyne bench puts it after the
+  clock edge; the sequencer's own clock-to-output delay is left out. What
+  the blend cannot explain (the combiner output over the blend) is kept as
+  a tail and multiplies the output after each handover, up to the tune
+  step. The same share and tail serve the B-to-A handovers, which the run
+  does not read. At tt the share rises from 10 to 90 % between 0.04 and
+  0.24 ns after the boundary (14.13). The printed tail
+  (handover_tail_deg) is the largest over the blend and after it, 2.9
+  degrees at tt; within the 0.2 ns blend a one-cycle reading is not a
+  blend of settled phasors, and from 1 ns after the 90 % point the tail
+  stays within 0.05 degrees at all three corners (the final run of 14.13,
+  read offline). The handover's share of the worst spur stays at the
+  staircase's level.
+
+  The transistor serrodyne run at tt showed the output envelope stepping
+  by about 1 degree at the A-to-B handover near 15 ns and the B-to-A one
+  near 40 ns, then relaxing over about 10 ns. Three scratch runs at tt
+  located it. A run that held code 0 and handed over from A to B and back,
+  holding each state 12.5 ns, moved the output by under 0.15 degrees after
+  each handover, and a run that jumped the tune across the whole range,
+  -0.3 to +0.3 V and back with the inversions, left under 0.1 degrees
+  12.5 ns after each jump. The serrodyne bench, run again with the path
+  outputs and the combiner output saved, showed the combiner output
+  following the selected path within 0.15 degrees, and each path, against
+  the shifted tone, drifting 1.5 to 2 degrees behind during its two
+  selected octants and starting 1.2 to 1.7 degrees ahead of the outgoing
+  path. So the step is neither a handover tail nor the tail of the
+  inversion jump, but a drift of each path while its code ramps, which the
+  static law, the step response and this handover run do not read. It is
+  not carried. Its share is bounded by the same transistor run: the tones
+  that a disturbance repeating at every handover makes for +10 MHz
+  (k = -3 and k = +5) read -52.3 and -52.7 dBc, with a tone margin of
+  52.2 dB (serrodyne bench at tt with the extra nodes saved, scratch
+  copy). A sawtooth of 1.7 degrees peak to peak repeated four times a
+  period would give -46.5 dBc, so the drift is smaller than the envelope
+  readings suggest. No run bounds it at the other corners or at -10 MHz.
+
+14.12 Planted cases against the spur row
+  With the limiter the two planted cases aimed at the spur row lose their
+  effect, since both act on gain. The path-B combiner tail short of units
+  (combiner_tail_b) had read -26.4 dBc at tt (14.4) and now reads
+  -47.83 dBc, the 2.1 big-pair mirror (big_pair_mirror_ratio_model) -47.82
+  dBc, both at the staircase's level with every share at -47.9 dBc
+  (signoff sim of model at tt in copies with each patch). OLD_CORNERS_TEXT
+  Both entries stay and are no longer caught by the spur row;
+  pair_ratio still catches the mirror.
+
+  The case that replaces them, quad_driver_line_cap, draws both
+  antiparallel line caps of the quad driver 41 um square in place of
+  4.1 um. Every soft edge then settles as a single pole of about 17 ns, and
+  the sel_b edge blends the paths from 7.6 to 17.0 ns after the boundary
+  at tt, past the end of the outgoing path's range. The limiter keeps the
+  phase error and the calibration of static states cannot trim it. The
+  model reads the slow edge from its handover run, and its worst spur is
+  -28.7, -24.6 and -32.7 dBc at tt, slow_cold and fast_hot, all from the
+  handover share (-28.6, -24.6 and -32.7 dBc alone), against the -33 dBc
+  limit; the share's 10 to 90 % time is 9.4, 9.1 and 9.9 ns (signoff sim
+  of model at the three corners in a copy with the patch). The same slip
+  also slows the inversions, which the route states read settled from
+  their operating points. The model's period takes an idle path's
+  inversion as immediate. A single pole of 17 ns brings the quad control
+  of the incoming path past 95 % of its swing 20 ns after its inversion
+  edge, where its share begins at tt, so that inversion costs amplitude
+  rather than phase (an estimate, not a run). Without the patch the same
+  model reads -47.83, -47.85 and -47.82 dBc, with the share rising from
+  10 to 90 % within 0.22 ns (14.13).
+
+14.13 Figures after the limiter change
+  The figures of the model after 14.9 to 14.11 are given in the table
+  below, from `signoff sim signoff/comet_shift.toml model --corner
+  tt,slow_cold,fast_hot -j 2` on this design (model, with the extracted
+  all-pass section in the transistor runs). Every share sits at the
+  8-bit staircase's own -47.9 dBc, so the worst spur is the staircase's.
+
+  ==========================  ========  =========  ========
+  Figure                      tt        slow_cold  fast_hot
+  ==========================  ========  =========  ========
+  worst_spur_dbc              -47.83    -47.85     -47.82
+  worst_spur_offset_mhz       +0.55     -0.55      +0.55
+  share_law_dbc               -47.91    -47.91     -47.91
+  share_am_dbc                -47.91    -47.91     -47.91
+  share_gain_step_dbc         -47.91    -47.91     -47.91
+  share_handover_dbc          -47.90    -47.91     -47.91
+  share_settling_dbc          -47.83    -47.85     -47.82
+  share_staircase_dbc         -47.91    -47.91     -47.91
+  phase_rms_deg               0.498     0.380      0.491
+  gain_rms_db                 0.067     0.067      0.059
+  calibrated_law_max_a_deg    0.48      0.73       0.35
+  comb_min_mv                 25.0      35.6       15.0
+  handover_start_ns           0.04      0.29       -0.01
+  handover_length_ns          0.21      0.22       0.20
+  handover_phase_deg          0.23      0.44       0.03
+  tone_margin_db              48.98     48.44      48.10
+  noise_nv_rthz               15.4      17.5       13.1
+  noise_floor_p0dbm_dbc_hz    -124.2    -126.2     -121.2
+  run time (s)                272       332        242
+  ==========================  ========  =========  ========
+
+  The run times are wall times of each corner's bench with two corners
+  at once on a machine shared with other jobs. Of them the handover run
+  took 73, 107 and 51 s, the route states 36, 49 and 31 s, the law runs
+  142, 153 and 131 s and the limiter block 9 to 11 s. Before the change
+  the bench took 160 s at tt, its route run 40 s (signoff sim of model at
+  tt on the design with the limiter, before these changes).

@@ -113,7 +113,7 @@ The serrodyne bench measures the phase law of both paths at nine codes, each fro
 
 The gain_flat bench starts each of its sixteen states from its own operating point, and supply_step each of its eight states at both supplies, so that every state is read settled (design notes, Section 1.10).
 
-The model bench runs a route run of the four switch states and a tune step, law runs at the nine fit codes and the eight codes between them, each from its own operating point, and a .noise run of the whole macro at its corner, fits the model and prints the worst spur after a one-pass calibration for offsets from 5.5 kHz to 10 MHz of either sign, the model's agreement with the path sweep, the share of each effect and a noise floor estimate (design notes, Section 14). The sequencer bench runs the self-checking testbench and the reset test in Icarus on the RTL and on a Yosys gate netlist. The flow bench takes the sequencer through the stock OpenROAD flow and times the routed block at its slow and fast corners with a 5 % derate.
+The model bench runs the four switch states and the law at the nine fit codes and the eight codes between them, each from its own operating point, a handover run with a tune step, the limiter bench's deck, and a .noise run of the whole macro at its corner, fits the model and prints the worst spur after a one-pass calibration for offsets from 5.5 kHz to 10 MHz of either sign, the model's agreement with the path sweep, the share of each effect and a noise floor estimate (design notes, Section 14). The sequencer bench runs the self-checking testbench and the reset test in Icarus on the RTL and on a Yosys gate netlist. The flow bench takes the sequencer through the stock OpenROAD flow and times the routed block at its slow and fast corners with a 5 % derate.
 
 The measurement code and the model are the Python package cometshift, which is tested with pytest.
 
