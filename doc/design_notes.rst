@@ -1029,9 +1029,11 @@ Design notes
   (combiner_tail_b) had read -26.4 dBc at tt (14.4) and now reads
   -47.83 dBc, the 2.1 big-pair mirror (big_pair_mirror_ratio_model) -47.82
   dBc, both at the staircase's level with every share at -47.9 dBc
-  (signoff sim of model at tt in copies with each patch). OLD_CORNERS_TEXT
-  Both entries stay and are no longer caught by the spur row;
-  pair_ratio still catches the mirror.
+  (signoff sim of model at tt in copies with each patch). At slow_cold
+  and fast_hot they read -47.84 and -47.82 dBc with the tail patch and
+  -47.85 and -47.82 dBc with the mirror patch (signoff sim of model at
+  both corners in the same copies). Both entries stay and are no longer
+  caught by the spur row; pair_ratio still catches the mirror.
 
   The case that replaces them, quad_driver_line_cap, draws both
   antiparallel line caps of the quad driver 41 um square in place of
