@@ -14,9 +14,9 @@ import macro
 sys.path.insert(0, str(macro.ROOT))
 from cometshift.measure import read_waveforms, tone_levels, tone_phasor, wrap_degrees
 from cometshift.model import (EFFECTS, Calibration, Handover, Limiter, Macro, PathModel, Rest, calibrated_miss,
-                              emitter_resistance, envelope_spectrum, fit_node_current, fit_section,
-                              fit_step_settling, handover_share, node_current, noise_floor_dbc, output_law,
-                              path_law, serrodyne_period, thermal_voltage, worst_spur)
+                              device_noise, emitter_resistance, envelope_spectrum, fit_node_current, fit_section,
+                              fit_step_settling, handover_share, node_current, noise_floor_dbc, noise_groups,
+                              output_law, path_law, serrodyne_period, thermal_voltage, worst_spur)
 
 CARRIER = 7.5e9
 
@@ -71,6 +71,8 @@ OFFSETS = [5.5e3, 55e3, 550e3, 2.5e6, 5e6, 10e6]
 STAIRCASE = 256
 INPUT_LEVELS_DBM = [-3, 0, 3]
 NOISE = re.compile(r"(?m)^onoise_spectrum\s*=\s*(\S+)")
+DEVICE_NOISE = re.compile(r"(?m)^onoise_(\S+)\s*=\s*(\S+)")
+LEVEL_RUN = 2.2e-9
 
 # Trapezoidal at 8 ps, as the serrodyne bench
 MAX_STEP = 8e-12
@@ -219,7 +221,8 @@ def noise_deck(run):
     # The injected current is read across the V-to-I's emitter resistor
     deck += f""".control
 alter vrfp acmag=1
-noise v(xdut.comb_p, xdut.comb_n) vrfp lin 1 {CARRIER:.4e} {CARRIER:.4e}
+noise v(xdut.comb_p, xdut.comb_n) vrfp lin 1 {CARRIER:.4e} {CARRIER:.4e} 1
+print all > devices.txt
 print onoise_spectrum
 ac dec 20 1e7 1e11
 let injected = xdut.xpa.xv1.eia - xdut.xpa.xv1.tail
@@ -228,6 +231,42 @@ wrdata tune_ac.txt mag(injected)
 .end
 """
     return deck
+
+
+def level_deck(run):
+    """The combiner's carrier at each input level, code 0 in octant 0, each from its own operating point."""
+    deck = macro.deck_head("model carrier at the input levels", run)
+    deck += f".param arf=0.894 frf={CARRIER}\n" + OPTIONS + TUNE_WIRING
+    deck += "vtdp td_p vtac 0\nvtdn td_n vtac 0\nvselb selb_s 0 0\nvinva inva_s 0 0\nvinvb invb_s 0 0\n"
+    deck += ".save v(rf_in_p) v(rf_in_n) v(xdut.comb_p) v(xdut.comb_n)\n"
+    deck += ".control\nset wr_singlescale\nset wr_vecnames\n"
+    for index, level in enumerate(INPUT_LEVELS_DBM):
+        deck += (f"alterparam arf = {0.894 * 10 ** (level / 20):.6f}\nreset\n"
+                 f"tran 1p {LEVEL_RUN:.4e} 0 {MAX_STEP:.3e}\nrusage all\n"
+                 "let vin = v(rf_in_p) - v(rf_in_n)\nlet comb = v(xdut.comb_p) - v(xdut.comb_n)\n"
+                 f"wrdata level_{index}.txt vin comb\n")
+    return deck + ".endc\n.end\n"
+
+
+def read_levels(run):
+    """Carrier amplitude at the limiter's input at each input level."""
+    start = LAW_WINDOW_END - WINDOW_CYCLES / CARRIER
+    amplitudes = []
+    for index in range(len(INPUT_LEVELS_DBM)):
+        time, waves = read_waveforms(run["folder"] / f"level_{index}.txt", ["vin", "comb"])
+        amplitudes.append(abs(tone_phasor(time, waves["comb"], CARRIER, start, WINDOW_CYCLES)))
+    return np.array(amplitudes)
+
+
+def read_device_noise(run, density):
+    path = run["folder"] / "devices.txt"
+    if not path.is_file():
+        raise SystemExit(f"{path} is missing")
+    found = {name: float(value) for name, value in DEVICE_NOISE.findall(path.read_text()) if name != "spectrum"}
+    try:
+        return device_noise(found, density)
+    except ValueError as error:
+        raise SystemExit(f"{path}: {error}")
 
 
 def kit_re_scale(header):
@@ -448,6 +487,7 @@ def main():
     macro.run_deck(run, "law", deck, runs=len(LAW_CODES))
     macro.run_deck(run, "limiter", limiter.deck(run, offsets=(0,)), runs=len(limiter.SOURCES))
     noise_log = macro.run_deck(run, "noise", noise_deck(run), runs=0)
+    macro.run_deck(run, "levels", level_deck(run), runs=len(INPUT_LEVELS_DBM))
     celsius = float(os.environ["SIGNOFF_TEMP"])
     report(run, names, windows, noise_log, celsius)
 
@@ -528,15 +568,21 @@ def report(run, names, windows, noise_log, celsius):
     print(f"bench_handover_phase_deg = {np.max(np.abs(phases)):.4f}")
 
     # Noise floor estimate
-    # At the limiter's input, against the combiner's carrier in the first
-    # route state at 0 dBm available. The limiter removes the amplitude
-    # half of that noise, so the phase half is printed.
-    amplitude = abs(route["comb"][0])
+    # At the limiter's input, against the combiner's carrier read at each
+    # input level. The limiter removes the amplitude half of that noise,
+    # so the phase half is printed.
+    carriers = read_levels(run)
+    totals = read_device_noise(run, density)
     print(f"noise_nv_rthz = {1e9 * density:.3f}")
-    for level in INPUT_LEVELS_DBM:
-        floor = noise_floor_dbc(density, amplitude * 10 ** (level / 20)) - 10 * np.log10(2)
-        print(f"noise_floor_{'m' if level < 0 else 'p'}{abs(level)}dbm_dbc_hz = {floor:.2f}")
-
+    for level, carrier in zip(INPUT_LEVELS_DBM, carriers):
+        tag = f"{'m' if level < 0 else 'p'}{abs(level)}dbm"
+        print(f"carrier_{tag}_mv = {1e3 * carrier:.3f}")
+        floor = noise_floor_dbc(density, carrier) - 10 * np.log10(2)
+        print(f"noise_floor_{tag}_dbc_hz = {floor:.2f}")
+    for name, value in sorted(totals.items(), key=lambda item: -item[1])[:8]:
+        print(f"# noise device {name} {1e9 * value:.2f} nV/rtHz {100 * value ** 2 / density ** 2:.1f} %")
+    for name, share in list(noise_groups(totals).items())[:8]:
+        print(f"# noise block {name} {100 * share:.1f} %")
 
 if __name__ == "__main__":
     main()

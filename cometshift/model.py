@@ -607,6 +607,42 @@ def worst_spur(output, offset, span=np.inf, carrier=7.5e9):
 # Noise floor estimate
 # ============================================================================
 
+def device_noise(densities, total, tolerance=0.01):
+    """Each device's total output noise (V/rtHz) from ngspice's per-device noise output.
+
+    densities maps every onoise name (without the prefix) to its value. A
+    device with several sources is listed beside its parts, which carry its
+    name and a suffix, so a name that extends another name by '_...' is a
+    part. The totals' powers must add up to the whole spectrum.
+    """
+    names = sorted(densities)
+    parts = set()
+    for index, name in enumerate(names):
+        following = index + 1
+        while following < len(names) and names[following].startswith(name + "_"):
+            parts.add(names[following])
+            following += 1
+    totals = {name: densities[name] for name in names if name not in parts}
+    if not totals or not all(np.isfinite(value) and value >= 0 for value in totals.values()):
+        raise ValueError("no finite device totals in the noise output")
+    summed = math.sqrt(sum(value ** 2 for value in totals.values()))
+    if total <= 0 or abs(summed / total - 1) > tolerance:
+        raise ValueError(f"the device totals add up to {summed:.4g} V/rtHz, not {total:.4g}")
+    return totals
+
+
+def noise_groups(totals, depth=2):
+    """Share of the noise power of each block, by the first instance levels under the macro."""
+    power = sum(value ** 2 for value in totals.values())
+    groups = {}
+    for name, value in totals.items():
+        levels = name.split(".")
+        inside = levels[levels.index("xdut") + 1:] if "xdut" in levels else ["outside"]
+        key = ".".join(inside[:depth if inside[0] in ("xpa", "xpb") else 1])
+        groups[key] = groups.get(key, 0.0) + value ** 2 / power
+    return dict(sorted(groups.items(), key=lambda item: -item[1]))
+
+
 def noise_floor_dbc(noise_density, amplitude):
     """Output noise density (V/rtHz) over the carrier power of a peak amplitude, in dBc/Hz."""
     if amplitude <= 0 or noise_density <= 0:

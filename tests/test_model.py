@@ -5,10 +5,10 @@
 import numpy as np
 import pytest
 
-from cometshift.model import (Calibration, Handover, Limiter, Macro, PathModel, Rest, Section, calibrated_miss,
+from cometshift.model import (Calibration, Handover, Limiter, Macro, PathModel, Rest, Section, calibrated_miss, device_noise,
                               emitter_resistance, envelope_spectrum, fit_node_current, fit_section,
                               fit_step_settling, handover_share, injected_fraction, node_current,
-                              noise_floor_dbc, output_law, raised_cosine_step, section_response,
+                              noise_floor_dbc, noise_groups, output_law, raised_cosine_step, section_response,
                               serrodyne_period, thermal_voltage, worst_spur)
 
 THERMAL = thermal_voltage(27.0)
@@ -360,3 +360,42 @@ def test_handover_tail_turns_the_output():
     later = np.argmin(np.abs(time - 37.5e-9))
     assert np.angle(second[after] / first[after], deg=True) == pytest.approx(2.0, abs=1e-6)
     assert np.angle(second[later] / first[later], deg=True) == pytest.approx(0.0, abs=1e-9)
+
+
+# ============================================================================
+# Noise contributions
+# ============================================================================
+
+def noise_rows():
+    """Two devices with parts and one without, as ngspice lists them."""
+    return {"q.xdut.xpa.xs1.xq1": 3e-9, "q.xdut.xpa.xs1.xq1_ib": 1e-9, "q.xdut.xpa.xs1.xq1_ic": 2.8e-9,
+            "n.xdut.xcomb.xrl1.nr1": 4e-9,
+            "n.xdut.xbias.xn1": 1e-9, "n.xdut.xbias.xn1_flicker": 0.2e-9, "n.xdut.xbias.xn1_idid": 0.98e-9}
+
+
+def test_device_noise_takes_totals_not_parts():
+    total = np.sqrt(3e-9 ** 2 + 4e-9 ** 2 + 1e-9 ** 2)
+    totals = device_noise(noise_rows(), total)
+    assert sorted(totals) == ["n.xdut.xbias.xn1", "n.xdut.xcomb.xrl1.nr1", "q.xdut.xpa.xs1.xq1"]
+    assert totals["n.xdut.xcomb.xrl1.nr1"] == 4e-9
+
+
+def test_device_noise_fails_when_totals_miss_the_spectrum():
+    with pytest.raises(ValueError, match="add up"):
+        device_noise(noise_rows(), 2 * np.sqrt(26) * 1e-9)
+    with pytest.raises(ValueError, match="no finite"):
+        device_noise({}, 1e-9)
+    rows = noise_rows()
+    rows["n.xdut.xcomb.xrl1.nr1"] = float("nan")
+    with pytest.raises(ValueError):
+        device_noise(rows, np.sqrt(26) * 1e-9)
+
+
+def test_noise_groups_share_by_block_in_both_orders():
+    totals = {"q.xdut.xpa.xs1.xq1": 3e-9, "n.xdut.xcomb.xrl1.nr1": 4e-9, "n.xdut.xbias.xn1": 1e-9}
+    groups = noise_groups(totals)
+    assert list(groups) == ["xcomb", "xpa.xs1", "xbias"]
+    assert groups["xcomb"] == pytest.approx(16 / 26)
+    reversed_totals = dict(reversed(list(totals.items())))
+    assert noise_groups(reversed_totals) == pytest.approx(groups)
+    assert list(noise_groups(reversed_totals)) == list(groups)
