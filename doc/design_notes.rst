@@ -817,6 +817,42 @@ Design notes
   most 0.134 % for 100 mV, at fast and hot at 3.0 V, and the driver
   settled within 4.7 mV 2 ns after the shifter edge everywhere.
 
+12.2 Sweep with the limiter
+  The sweep was run again with the limiter and the degenerated combiner
+  (`make crossed` on the design of commit 2a46d20 with the gmin steps of
+  1.15, drawn section in all four places, schematic limiter and combiner).
+  Every operating point converged, and every row of the sweep is met but
+  the power at cold_high, which the specification bounds at typical
+  alone. The figures are given in the table below.
+
+  ============================  =========  =========  ============  ============
+  Figure                        cold_high  hot_low    fast_rc_slow  slow_rc_fast
+  ============================  =========  =========  ============  ============
+  tune range, deg               126.19     127.29     125.32        130.11
+  gain flatness, dB             0.0045     0.0082     0.0040        0.0078
+  supply step, deg              0.262      0.308      0.297         0.277
+  supply step, dB               0.0034     0.0053     0.0031        0.0044
+  smallest advance, deg         26.88      21.22      26.50         19.82
+  largest VCE, V                1.382      1.134      1.307         1.223
+  quad level error, mV          27.8       8.6        19.5          13.9
+  power, mW                     65.03      53.80      59.69         59.22
+  pair ratio error, %           0.106      0.138      0.094         0.125
+  output level, mV              462.3      383.9      467.6         381.1
+  limiter input, mV             34.8       14.0       37.7          14.7
+  limiter AM slope, offsets     0.0045     0.0025     0.0013        -0.0020
+  ============================  =========  =========  ============  ============
+
+  The supply step's gain, which missed 0.05 dB at hot_low and
+  slow_rc_fast before (12.1), is now under 0.006 dB at every crossing,
+  and the output level is at least 381 mV. Its phase rose from 0.14 to
+  0.22 degrees to 0.26 to 0.31 degrees, because the limiter's own delay
+  moves with the supply; which part of it moves was not separated by a
+  run. The
+  power reads 65.03 mW at cold_high (3.6 V), over 65 mW; at 3.3 V and
+  typical, where the specification bounds it, the macro reads 59.5 mW.
+  The limiter input at hot_low, 14.0 mV, is the smallest of all seven
+  corners and stays above the 13 mV of the limiter_input row.
+
 13 Sequencer
 ------------
 

@@ -648,3 +648,27 @@ and their fixes are in the following table.
      - Listed in signoff/pending as parts not built until those blocks are
        drawn.
      - signoff/pending, printed by CI.
+
+7.1 Noise floor
+~~~~~~~~~~~~~~~
+
+The estimate is now taken where the plan's limiter section puts it: at the
+limiter's input, the combiner output, since .noise at the operating point
+of a limiting stage is not the noise of the running macro. The limiter
+removes the amplitude half of that noise, so the floor is the phase half
+over the combiner's carrier. The carrier is read at -3, 0 and +3 dBm
+available from three short runs at those levels (18.2, 24.0 and 29.9 mV
+peak differential at tt), not scaled from 0 dBm, because the first
+sections compress at +3 dBm. The model bench prints the floor at each
+level and corner, and lists the largest contributors from the per-device
+totals of .noise, whose powers must add up to the whole spectrum. At tt the
+floor reads -121.8, -124.2 and -126.1 dBc/Hz at -3, 0 and +3 dBm (14.7
+nV/rtHz at the combiner output; signoff sim of model at tt). The second
+section of the selected path gives 56 % of the noise power, its
+small-pair units and big-pair units first, then the second followers
+(13 %), the combiner (12 %) and the first section (11 %); the limiter adds
+0.5 %. The aim of -130 dBc/Hz at 0 dBm is not reached. It needs about
+6 dB more carrier against the noise of the sections, followers and
+combiner together, since even without the second section the floor
+would improve by only 3.6 dB. A stronger drive of the sections could give
+it at the cost of their linearity; no change of that kind was tried.
