@@ -1324,9 +1324,10 @@ Design notes
   1.2 to 4.6 mV in five samples at fast_hot, and the handover bench
   (benches/handover.py) reads a tone of -48 to -71 dBc from them (handover
   at fast_hot with six samples, one of which lost its operating point
-  before the gmin change of 1.15). At tt its row reads -65.3 dBc nominal
+  before the gmin change of 1.15). At tt its rows read -65.3 dBc nominal
   and -45.2 to -68.1 dBc over the ten samples, and -62.7 and -70.4 dBc at
-  slow_cold and fast_hot (handover at each corner). What is left in the
+  slow_cold and fast_hot (handover at each corner, and at tt with its
+  samples). What is left in the
   worst samples is a short glitch at the select edge itself, a few mV for
   about 0.2 ns, which the steering quads' VBE mismatch makes while the
   current crosses over.

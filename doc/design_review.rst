@@ -621,8 +621,8 @@ and their fixes are in the following table.
        thirteen times (design notes 15.5). A handover bench with its own
        row reads the tone of one handover's error repeated every quadrant.
        The reviewer's other fix, couplings of 0.1 ns, was not taken.
-     - handover_spur (own row, at most -33 dBc) at every corner and on the
-       ten samples at tt.
+     - handover_spur and handover_spur_mismatch (own rows, at most
+       -33 dBc) at every corner and on the ten samples at tt.
    * - 51
      - The bench's offset case offset only the first stage, whose offset
        the coupling blocks anyway, and no row read the AM slope, so the
@@ -631,7 +631,7 @@ and their fixes are in the following table.
      - The bench offsets the first stage and the fourth, the first that
        drives a stage without a coupling. The slope stays a printed figure,
        as the plan asks; the rows that it protects, gain_flatness_mismatch
-       and handover_spur, run under mismatch.
+       and handover_spur_mismatch, run under mismatch.
      - limiter bench at every corner.
    * - 52
      - 13 mV was not below the smallest limiter input over the band:
