@@ -12,11 +12,11 @@ from cometshift.measure import read_waveforms, tone_phasor
 
 CARRIER = 7.5e9
 # Source EMF of each run, peak differential, behind the combiner's loads
-SOURCES = [0.016, 0.02, 0.026, 0.032, 0.04, 0.05, 0.065, 0.085, 0.11, 0.15, 0.2, 0.28, 0.4]
-# Smallest combiner output at 7 to 8 GHz of any corner and crossed corner,
-# with margin: gain_flat reads at least 13 mV at 7.5 GHz (limiter_input),
-# and 8 GHz reads 0.84 times that at fast_hot
-SMALLEST = 0.011
+SOURCES = [0.012, 0.014, 0.016, 0.02, 0.026, 0.032, 0.04, 0.05, 0.065, 0.085, 0.11, 0.15, 0.2, 0.28, 0.4]
+# Smallest combiner output of any corner and crossed corner at 7 to 8 GHz
+# and -3 dBm, with margin: 10.7 mV at -3 dBm and 7.5 GHz at fast_hot
+# (model, carrier_m3dbm_mv), and 8 GHz reads 0.84 times 7.5 GHz there
+SMALLEST = 0.009
 RUN = 2.2e-9
 WINDOW_END = 2.15e-9
 CYCLES = 4
@@ -105,12 +105,14 @@ def slopes(amplitudes, outputs, at):
 def main():
     run = macro.corner()
     macro.run_deck(run, "limiter", deck(run), runs=2 * len(SOURCES))
+    worst = 0.0
     for offset, label in ((0, ""), (1, "_offset")):
         amplitudes, outputs, offsets = curve(run, offset)
         for amplitude, output in zip(amplitudes, outputs):
             print(f"# in {amplitude * 1e3:8.2f} mV  out {abs(output) * 1e3:8.2f} mV  "
                   f"phase {np.angle(output, deg=True):8.3f} deg")
         am, pm = slopes(amplitudes, outputs, SMALLEST)
+        worst = max(worst, abs(am))
         print(f"am_slope{label} = {am:.4f}")
         print(f"am_pm{label}_deg_db = {pm:.4f}")
         if offset:
@@ -118,6 +120,7 @@ def main():
             print(f"fourth_stage_offset_mv = {1e3 * np.median(offsets[:, 1]):.3f}")
         else:
             print(f"out_mv = {1e3 * np.abs(outputs).min():.2f}")
+    print(f"am_slope_worst = {worst:.4f}")
 
 
 if __name__ == "__main__":

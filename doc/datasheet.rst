@@ -24,7 +24,13 @@ and 14.1 ohm in each small-pair emitter trims the small path's gain against
 the big path's loss through the emitter node. The first section of each path inverts its path through a Gilbert quad,
 so path A covers two opposite quadrants and path B the other two. A slow
 soft-switching Gilbert combiner hands the output from one path to the other
-while both show the same phase. A 1.2 V SystemVerilog sequencer sets the
+while both show the same phase; its pairs are capacitively degenerated, so
+their own offsets barely step at a handover. A five-stage CML limiter
+follows the combiner and drives rf_out. It removes the amplitude error left
+after the phase is set (the gain step between the paths, the AM over the
+tune, the gain's move with the supply), which the Sawtooth phase shifter
+paper (Section IV) names as the limit of the spur-free range, and its last
+tail and loads set the output level. A 1.2 V SystemVerilog sequencer sets the
 switch states through sg13_hv level shifters, and a test multiplexer brings
 each pair's tail replica to one DC pin for production test.
 
@@ -32,15 +38,16 @@ The block diagram follows.
 
 .. code-block:: text
 
-               +--------+    +----------+    +----+    +----------+    +----+    +-----------+
-   rf_in --AC--|  ppf   |-I--| section  |----| ef |-AC-| section  |----| ef |-AC-|           |
-               | 2-stage|    | (inv_a)  |    +----+    | (static) |    +----+    | combiner  |-- rf_out
-               |  RC    |-Q--| section  |----| ef |-AC-| section  |----| ef |-AC-| (sel_b)   |
-               +--------+    | (inv_b)  |    +----+    | (static) |    +----+    +-----------+
+               +--------+    +----------+    +----+    +----------+    +----+    +-----------+    +---------+
+   rf_in --AC--|  ppf   |-I--| section  |----| ef |-AC-| section  |----| ef |-AC-|           |    |         |
+               | 2-stage|    | (inv_a)  |    +----+    | (static) |    +----+    | combiner  |-AC-| limiter |-- rf_out
+               |  RC    |-Q--| section  |----| ef |-AC-| section  |----| ef |-AC-| (sel_b)   |    | 5 x CML |
+               +--------+    | (inv_b)  |    +----+    | (static) |    +----+    +-----------+    +---------+
                              +----------+              +----------+
                     vtune_a --> vtoi x2 (path A)   vtune_b --> vtoi x2 (path B)
      clk, rst_n, test, down --> sequencer (1.2 V) --> level_shift x6 --> quad_driver x3, test mux
                           iref --> bias --> tails, cascode and quad levels; replicas --> test_mux --> dc_test
+
 
 2 Ports
 -------
@@ -61,7 +68,8 @@ table.
        source, AC coupled
    * - rf_out_p, rf_out_n
      - output
-     - On-chip loads to VCC, driving an npn13G2 pair behind 200 fF
+     - On-chip loads to VCC (270 ohm, 1.2 mA), at least 250 mV peak
+       differential into an npn13G2 pair behind 200 fF
    * - vtune_a_p/n, vtune_b_p/n
      - input
      - Differential, common mode VCC - 1.0 V, +/-0.3 V full scale, from
@@ -229,12 +237,12 @@ and extracted all-pass section in all four places, or from the model.
      - Source
    * - main_tone
      - at least 20 dB
-     - 45.48 dB (tt only)
+     - 51.87 dB (tt only)
      - yes
      - transistors, drawn section
    * - eight_states
      - above 0 deg
-     - 22.25 / 26.29 / 21.23 deg
+     - 22.44 / 26.59 / 21.48 deg
      - yes
      - transistors, drawn section
    * - eight_states_turn
@@ -249,32 +257,32 @@ and extracted all-pass section in all four places, or from the model.
      - transistors, drawn section
    * - path_range
      - at least 100 deg
-     - 127.8 / 126.5 / 127.3 deg
+     - 127.7 / 126.5 / 127.1 deg
      - yes
      - transistors, drawn section
    * - gain_flatness
      - at most 0.6 dB
-     - 0.2033 / 0.2659 / 0.332 dB
+     - 0.0058 / 0.0043 / 0.0074 dB
      - yes
      - transistors, drawn section
    * - gain_flatness_mismatch
      - at most 0.6 dB
-     - 0.351 to 0.912 dB over 10 samples at tt
-     - no (open item)
+     - 0.012 to 0.137 dB over 10 samples at tt
+     - yes
      - transistors, drawn section
    * - supply_phase
      - at most 0.5 deg
-     - 0.1582 / 0.1559 / 0.1719 deg
+     - 0.2783 / 0.3068 / 0.2562 deg
      - yes
      - transistors, drawn section
    * - supply_gain
      - at most 0.05 dB
-     - 0.04462 / 0.04724 / 0.04498 dB
+     - 0.00415 / 0.00452 / 0.00611 dB
      - yes
      - transistors, drawn section
    * - power
      - at most 65 mW
-     - 53.02 mW (tt only)
+     - 59.49 mW (tt only), the macro alone
      - yes
      - transistors, drawn section
    * - pair_ratio
@@ -284,17 +292,17 @@ and extracted all-pass section in all four places, or from the model.
      - transistors, drawn section
    * - spur
      - at most -33 dBc
-     - -44.43 / -42.73 / -41.76 dBc
+     - -47.82 / -47.84 / -47.81 dBc
      - yes
      - model
    * - spur_stretch
      - at most -40 dBc (stretch)
-     - -44.43 / -42.73 / -41.76 dBc
+     - -47.82 / -47.84 / -47.81 dBc
      - yes (stretch)
      - model
    * - model_agreement
      - at most 1 deg rms
-     - 0.4951 / 0.3764 / 0.4883 deg
+     - 0.4989 / 0.3813 / 0.4922 deg
      - yes
      - model against transistors
    * - sequencer_bench
@@ -322,21 +330,41 @@ and extracted all-pass section in all four places, or from the model.
      - 0.1092 ns
      - yes
      - routed layout
+   * - output_level (own row)
+     - at least 250 mV
+     - 425.0 / 461.2 / 385.3 mV peak differential
+     - yes
+     - transistors, drawn section
+   * - limiter_input (own row)
+     - at least 13 mV
+     - 23.9 / 33.9 / 14.5 mV peak differential
+     - yes
+     - transistors, drawn section
+   * - handover_spur (own row)
+     - at most -33 dBc
+     - -65.3 / -62.7 / -70.4 dBc
+     - yes
+     - transistors, drawn section
+   * - handover_spur_mismatch (own row)
+     - at most -33 dBc
+     - -45.2 to -68.1 dBc over 10 samples at tt
+     - yes
+     - transistors, drawn section
 
 The figures come from the whole `signoff run` of both configurations on a
-clean clone of commit b0bba91 through .ci/run. Over the ten fixed-seed
-mismatch samples at tt the gain flatness reads 0.521, 0.912, 0.351, 0.484,
-0.511, 0.573, 0.358, 0.449, 0.447 and 0.648 dB, eight of them within the
-limit. These are a new set of draws since the parallel MOS units of the
-extracted section were merged; the set before it read 0.48 to 1.18 dB
-with seven over, on the same design and bench (signoff sim of gain_flat at
-tt before the merge, design notes, Section 11.5). The tone margin is the shifted tone at 7.51 GHz over the largest
-other tone within +/-500 MHz, from one 100 ns period of the transistor
-run, with the staircase built from a law whose codes each start from
-their own operating point; its worst tone is the k = +5 tone 50 MHz above
-the carrier (-45.5 dBc), and the k = -3 tone reads -55.4 dBc. The path
-range is judged twice on the same extracted netlist, by both
-configurations.
+clean clone of commit RUNCOMMIT through .ci/run. The four rows marked as own rows
+are the project's, beside the specification's. Over the ten fixed-seed
+mismatch samples at tt the gain flatness reads 0.0121, 0.0277, 0.0564,
+0.0187, 0.1368, 0.1271, 0.0731, 0.0997, 0.0869 and 0.0244 dB (samples 1 to
+10); before the limiter the same row read 0.351 to 0.912 dB, two samples
+over the limit (clean-clone run on b0bba91). The tone margin is the shifted
+tone at 7.51 GHz over the largest other tone within +/-500 MHz, from one
+100 ns period of the transistor run, with the staircase built from a law
+whose codes each start from their own operating point; its worst tone is
+the k = -3 tone 30 MHz below the carrier (-51.9 dBc), and the k = +5 tone
+reads -52.9 dBc. The output steps by 1.14 degrees and 0.021 dB across a
+handover in that run. The path range is judged twice on the same extracted
+netlist, by both configurations.
 
 The gain at each state over the circle and the spectrum of the serrodyne
 run at tt follow.
@@ -348,28 +376,64 @@ run at tt follow.
    :width: 70 %
 
 
+
+5.1 Output stage
+  The limiter sets the output level with its last tail and loads, so the
+  level follows the rppd corner and the temperature, not the chain's gain.
+  The following table gives, at every sign-off and crossed corner, the
+  smallest output level and the smallest limiter input over the sixteen
+  static states (gain_flat, whole macro), and the limiter alone at its
+  smallest input of 9 mV: the largest AM slope with and without 3-sigma
+  offsets, and the AM-to-PM with the offsets (limiter bench).
+
+  ============  ===========  ============  ==========  ==============
+  Corner        Output, mV   Limiter       AM slope    AM-to-PM,
+                             input, mV                 deg/dB
+  ============  ===========  ============  ==========  ==============
+  tt            425.0        23.9          0.022       -0.25
+  slow_cold     461.2        33.9          0.005       -0.35
+  fast_hot      385.3        14.5          0.027       -0.11
+  cold_high     462.3        34.8          0.005       -0.32
+  hot_low       383.9        14.0          0.028       -0.11
+  fast_rc_slow  467.6        37.7          0.010       -0.28
+  slow_rc_fast  381.1        14.7          0.016       -0.13
+  ============  ===========  ============  ==========  ==============
+
+  The output and input levels of the sign-off corners come from the run of
+  Section 5, and those of the crossed corners from `make crossed` (design
+  notes, Section 12.2). The limiter figures come from the limiter bench in
+  the run of Section 5 and, for the crossed corners, from the same bench
+  under sweeps/crossed.toml (signoff sim). At 8 GHz the limiter input is
+  about 0.84 times its 7.5 GHz level, and at -3 dBm the combiner carrier at
+  fast_hot is 10.7 mV, so 9 mV covers the band and the input range.
+
 6 Error-and-noise model
 -----------------------
 
-The model (cometshift/model.py) takes its parameters from three runs of the
-whole macro at the corner that it judges: a route run of the four switch
-states and a 0.3 V tune step, law runs of the sections and their V-to-I
-converters at nine codes and of both paths at the eight codes between
-them, each code from its own operating point, and a .noise run (design
-notes, Section 14). The one-pass calibration measures the output
-phase of each switch state at the nine codes, as a production test would,
-and inverts it into the 256-step staircase through a monotone cubic. The
-spur figures are taken from one period of the calibrated output at offsets
-of 5.5 kHz, 55 kHz, 550 kHz, 2.5 MHz, 5 MHz and 10 MHz of either sign.
+The model (cometshift/model.py) takes its parameters from runs of the whole
+macro at the corner that it judges: the four switch states and the law of
+the sections and their V-to-I converters at nine codes and of both paths
+at the eight codes between them, each from its own operating point, a
+handover run with a 0.3 V tune step, the limiter block alone over its input
+level, three short runs of the carrier at -3, 0 and +3 dBm, and a .noise run
+(design notes, Section 14). The limiter is carried as its static AM-to-AM
+and AM-to-PM curve, the handover as the share of path B against time that
+the handover run reads, and the law as the model plus its measured residual
+against the transistors at all seventeen codes. The one-pass calibration
+measures the output phase of each switch state at the nine codes, as a
+production test would, and inverts it into the 256-step staircase through
+a monotone cubic. The spur figures are taken from one period of the
+calibrated output at offsets of 5.5 kHz, 55 kHz, 550 kHz, 2.5 MHz, 5 MHz and
+10 MHz of either sign.
 
 The model's figures at each corner are given in the following table, from
 the run named in Section 5. The shares are the worst spur's level with one
 effect alone and every other effect ideal; the staircase's own images
-(about -48 dBc) stand under every share. The noise floor is an estimate:
-ngspice has no periodic noise analysis, so it is the .noise output density
-at rf_out at the operating point of code 0, over the output carrier of the
-route run at 0 dBm, scaled by the input level at -3 and +3 dBm with the noise
-held.
+(-47.9 dBc) stand under every share. The noise floor is an estimate:
+ngspice has no periodic noise analysis, so it is the .noise density at the
+limiter's input, the combiner output, at the operating point of code 0,
+less the amplitude half that the limiter removes, over the combiner's
+carrier read in a run at each input level.
 
 .. list-table::
    :header-rows: 1
@@ -380,33 +444,33 @@ held.
      - slow_cold
      - fast_hot
    * - Worst spur, dBc
-     - -44.4
-     - -42.7
-     - -41.8
+     - -47.82
+     - -47.84
+     - -47.81
    * - Offset of the worst spur, MHz
-     - -10
-     - -0.0055
-     - 0.0055
-   * - Tone of the worst spur from the carrier, MHz
-     - -50
-     - -0.0275
-     - 0.0275
+     - 0.55
+     - -0.55
+     - 0.55
    * - Model against path sweep, deg rms
      - 0.50
      - 0.38
      - 0.49
    * - Largest phase error, deg
-     - 0.83
-     - 0.62
-     - 0.82
+     - 0.84
+     - 0.64
+     - 0.84
    * - Gain error, dB rms
      - 0.067
      - 0.067
      - 0.059
+   * - Calibrated law error, largest, deg (A / B)
+     - 0.48 / 0.47
+     - 0.73 / 0.72
+     - 0.36 / 0.35
    * - Share: gain over the tune (AM), dBc
-     - -45.1
-     - -43.2
-     - -42.1
+     - -47.9
+     - -47.9
+     - -47.9
    * - Share: gain steps between switch states, dBc
      - -47.9
      - -47.9
@@ -415,47 +479,51 @@ held.
      - -47.9
      - -47.9
      - -47.9
+   * - Share: handover, dBc
+     - -47.9
+     - -47.9
+     - -47.9
    * - Share: tune settling, dBc
+     - -47.8
      - -47.9
-     - -47.9
-     - -47.9
-   * - Share: staircase alone, dBc
-     - -47.9
-     - -47.9
-     - -47.9
-   * - Handover gain step, dB
-     - 0.05
-     - 0.29
-     - 0.29
+     - -47.8
+   * - Handover start and 10 to 90 % time, ns
+     - 0.04, 0.21
+     - 0.29, 0.22
+     - -0.01, 0.20
    * - Handover phase step, deg
-     - 0.33
-     - 0.55
-     - 0.15
+     - 0.22
+     - 0.44
+     - 0.03
    * - Tone margin under the serrodyne bench's conditions, dB
-     - 44.5
-     - 43.0
-     - 41.8
-   * - Its worst tone from the carrier, MHz
-     - 50
-     - 50
-     - 50
-   * - Output noise density, nV/rtHz (estimate)
-     - 21.6
-     - 25.0
-     - 18.0
+     - 49.2
+     - 48.4
+     - 48.0
+   * - Combiner carrier at -3 / 0 / +3 dBm, mV peak differential
+     - 18.2 / 24.0 / 29.9
+     - 26.7 / 34.1 / 40.9
+     - 10.7 / 14.4 / 18.7
+   * - Noise density at the combiner output, nV/rtHz (estimate)
+     - 14.7
+     - 16.7
+     - 12.7
    * - Noise floor at -3 / 0 / +3 dBm, dBc/Hz (estimate)
-     - -118.2 / -121.2 / -124.2
-     - -120.2 / -123.2 / -126.2
-     - -115.2 / -118.2 / -121.2
+     - -121.8 / -124.2 / -126.1
+     - -124.1 / -126.2 / -127.8
+     - -118.6 / -121.2 / -123.4
 
-Under the serrodyne bench's own conditions (+10 MHz at 7.5 GHz, the
-nine-point law at the path outputs, the inversion taken as 180 degrees)
-the model's worst tone is the k = +5 tone at -44.5 dBc at tt, where the
-transistor run shows the same tone as its worst at -45.5 dBc (both from
-the run named in Section 5). The model
-reads its k = -3 tone at -45.7 dBc against the transistors' -55.4 dBc
-(design notes, Sections 14.5 and 14.8). The model's settling term comes
-from the 6 ns after a 0.3 V tune step, so a slower tail is not in it.
+The staircase's own images set the worst spur at every corner: with the
+limiter, every other effect alone stays at the staircase's level. The
+second all-pass section of the selected path gives 55 to 56 % of the noise
+power at every corner, then its followers (12 to 14 %), the combiner (10
+to 14 %) and the first section (8 to 14 %); the limiter adds 0.5 %. The
+floor misses the -130 dBc/Hz at 0 dBm that was aimed at (design review,
+Section 7.1). On the ten fixed-seed mismatch samples at tt the worst spur
+reads -46.3 to -47.8 dBc and the agreement 0.42 to 0.53 degrees rms
+(make model-samples, design notes, Section 1.15). A drift of each path
+while its code ramps, 1.5 to 2 degrees behind the wanted phase, is not in
+the model; the serrodyne run bounds it, with every tone under -51.8 dBc at
+tt (design notes, Section 14.11).
 
 .. image:: model_spur.png
    :width: 70 %
@@ -533,25 +601,25 @@ all four places of the macro. The section measures 9517.1 um2 (signoff's area fi
 10 Open items
 -------------
 
-The items in the following list stand in signoff/pending, which CI prints,
-and are not met or not built.
+The items in the following list stand in signoff/pending, which CI prints.
+Every row of the specification is met; what stays open are planted cases
+that no longer fail their row and the blocks that are not drawn yet.
 
-- gain_flatness_mismatch: 0.35 to 0.91 dB over the ten fixed-seed samples
-  at tt, two over the 0.6 dB limit (samples 2 and 10), after three
-  recorded attempts; the set of draws before the MOS merge read 0.48 to
-  1.18 dB with seven over (signoff sim of gain_flat at tt). The rest is a gain step between paths A and B
-  and a balance error that flips with the inversion. A limiting stage
-  before the combiner would take it; a per-chip A/B gain trim would be a
-  calibration, which this uncalibrated row excludes.
-- The planted big-pair mirror ratio of 2.1 does not fail the spur row: it
-  raises the model's worst spur to -37.6, -35.7 and -40.5 dBc (tt,
-  slow_cold, fast_hot), inside -33 dBc (the fault's runs in the sign-off
-  run of Section 5), and the transistor serrodyne bench with it shows
-  -37.7 dBc at tt (signoff sim in a copy with the patch, design notes,
-  Section 14.4). pair_ratio catches the same slip.
-- The supply step moves the gain 0.0546 and 0.0501 dB at two crossed
-  corners outside sign-off (fast and hot at 3.0 V, and bcs passives
-  against wcs transistors), over 0.05 dB (`make crossed` on the final
-  design, design notes, Section 12.1).
-- The output level at rf_out is 20.7 to 50.8 mV peak differential over the
-  corners, against the plan's 250 mV.
+- The planted path-B combiner tail of 20 units a side in place of 24, and
+  the planted big-pair mirror ratio of 2.1, no longer fail the spur row:
+  the limiter removes the gain errors by which they moved it, and with
+  either patch the model reads the staircase's own level of about
+  -47.8 dBc at every corner (the faults' runs in the sign-off run of
+  Section 5). pair_ratio still catches the mirror slip. A quad-driver
+  line cap drawn a hundred times too large, which slows the sel_b edge
+  past the end of the outgoing path's range, fails the spur row in their
+  place.
+- The polyphase filter, the combiner and the limiter are not drawn, so
+  their locked rows on the extracted blocks have no configuration yet; the
+  macro simulates their schematics with estimated wire loads.
+
+Two figures fall short of what was aimed at without failing a row. The
+noise floor estimate at 0 dBm is -124.2 dBc/Hz at tt against the -130
+dBc/Hz aimed at (Section 6). The supply step moves the phase 0.26 to 0.31
+degrees at the seven corners, within the 0.5 degree limit but over the
+plan's 0.2 degree target, because the limiter's delay moves with the supply.

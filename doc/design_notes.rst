@@ -338,6 +338,28 @@ Design notes
   runs, over the spur limit of -33 dBc, which no row judges under
   mismatch.
 
+  The limiter change brought the same failure to other benches: one state
+  of gain_flat's sample 6 at tt, two states of sample 8 after a later
+  change, and the handover run of sample 2 at fast_hot, each at a high
+  tune code or with sel_b asserted. Dynamic gmin stepping divides gmin by
+  gminfactor at each step, 10 by default. With a factor of 3 the failing
+  points of samples 3, 8 and 9 above and the handover point converged, but
+  the two gain_flat states of sample 8 did not; with a factor of 2 every
+  one of them converged (scratch op runs of each point, then gain_flat at
+  tt with its samples). A typical operating point then takes between 1
+  and 3 times its iterations, up to about 1700 against 550. The
+  configurations now set gminfactor=2. With it every operating point of
+  gain_flat and handover converged on all ten samples at tt, and so did
+  every operating point of the model bench (signoff sim of gain_flat and
+  handover at tt with their samples, and make model-samples, on commit
+  d8da7c6). The model's worst spur over the ten samples reads -47.29,
+  -47.83, -47.49, -47.81, -47.84, -47.79, -47.73, -47.23, -47.67 and
+  -46.34 dBc (samples 1 to 10) against -47.82 dBc nominal, and its
+  agreement 0.42 to 0.53 degrees rms. The mechanism inside the gmin
+  stepping that needs the finer steps is still not known, so a new
+  circuit or draw can bring the failure back; each bench then fails,
+  since it checks that every operating point converged.
+
 2 Bias
 ------
 

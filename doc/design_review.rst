@@ -460,8 +460,8 @@ with the extracted all-pass section unless the column says otherwise.
      - A five-stage CML limiter after the combiner (design notes 15), AC
        couplings after its first three stages (15.4) and capacitively
        degenerated combiner pairs (15.5). The ten samples read 0.012 to
-       0.137 dB at tt with the limiter (gain_flat at tt with its samples,
-       one sample lost two operating points before the change of 1.15).
+       0.137 dB at tt, and the largest step between the paths 0.074 dB
+       (sign-off run on a clean clone of RUNCOMMIT).
      - gain_flatness_mismatch at tt, ten samples.
    * - 39
      - The output level was 20.1 to 56.2 mV peak differential over the
@@ -672,3 +672,21 @@ small-pair units and big-pair units first, then the second followers
 combiner together, since even without the second section the floor
 would improve by only 3.6 dB. A stronger drive of the sections could give
 it at the cost of their linearity; no change of that kind was tried.
+
+7.2 Operating points under mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each failing point has one smooth DC solution: a DC sweep of the code
+through the failing codes of sample 3 moved without a jump, and where a
+plain operating point of the same point converged another way it matched
+the sweep within 1 uV outside the test mux (design notes 1.15). So no
+latch or second operating point is involved, and the circuit was not
+changed for it. The dynamic gmin stepping of the whole macro with the
+kit's self-heating stalls, and removing the thermal network of any group
+of HBTs, or a 1 nS shunt on every node, rescued single points without a
+pattern. Finer gmin steps (gminfactor=2 in every configuration in place
+of 10) solved every failing point found, and with them every operating
+point of the model, gain_flat and handover benches converged on all ten
+samples at tt. The model's worst spur over the ten samples reads -46.3 to
+-47.8 dBc, against -47.8 dBc nominal (make model-samples, a figure that
+gates nothing). Which part of the stepping stalls is still open.

@@ -28,31 +28,35 @@ rf_in --AC--|  ppf   |-I--| section  |----| ef |-AC-| section  |----| ef |-AC-| 
 
 ## 2 Results
 
-The table below gives each row's worst figure with its corner. Transistor figures come from the whole macro with the all-pass section as its extracted layout (capacitance only) in all four places; the spur rows come from the error-and-noise model, whose parameters come from runs of the same macro at the same corner.
+The table below gives each row's worst figure with its corner. Transistor figures come from the whole macro with the all-pass section as its extracted layout (capacitance only) in all four places and every other block as its schematic; no other block is drawn yet. The spur rows come from the error-and-noise model, whose parameters come from runs of the same macro at the same corner. The last four rows are the project's own, beside the specification's.
 
 | Row                    | Limit                        | Figure     | Worst at                | Met                | Source                   |
 |------------------------|------------------------------|------------|-------------------------|--------------------|--------------------------|
-| main_tone              | at least 20 dB               | 45.5 dB    | tt (the only corner)    | yes                | transistors              |
-| eight_states           | smallest advance above 0 deg | 21.2 deg   | fast_hot                | yes                | transistors              |
+| main_tone              | at least 20 dB               | 51.9 dB    | tt (the only corner)    | yes                | transistors              |
+| eight_states           | smallest advance above 0 deg | 21.5 deg   | fast_hot                | yes                | transistors              |
 | eight_states_turn      | exactly 1 turn               | 1 turn     | every corner            | yes                | transistors              |
 | hbt_vce                | at most 1.5 V                | 1.38 V     | slow_cold               | yes                | transistors              |
 | path_range             | at least 100 deg             | 126.5 deg  | slow_cold               | yes                | transistors              |
-| gain_flatness          | at most 0.6 dB               | 0.33 dB    | fast_hot                | yes                | transistors              |
-| gain_flatness_mismatch | at most 0.6 dB               | 0.91 dB    | tt, fixed-seed sample 2 | no (open item)     | transistors              |
-| supply_phase           | at most 0.5 deg              | 0.17 deg   | fast_hot                | yes                | transistors              |
-| supply_gain            | at most 0.05 dB              | 0.047 dB   | slow_cold               | yes                | transistors              |
-| power                  | at most 65 mW                | 53.0 mW    | tt (the only corner)    | yes                | transistors              |
+| gain_flatness          | at most 0.6 dB               | 0.0074 dB  | fast_hot                | yes                | transistors              |
+| gain_flatness_mismatch | at most 0.6 dB               | 0.137 dB   | tt, fixed-seed sample 5 | yes                | transistors              |
+| supply_phase           | at most 0.5 deg              | 0.31 deg   | slow_cold               | yes                | transistors              |
+| supply_gain            | at most 0.05 dB              | 0.0061 dB  | fast_hot                | yes                | transistors              |
+| power                  | at most 65 mW                | 59.5 mW    | tt (the only corner)    | yes                | transistors              |
 | pair_ratio             | at most 0.5 %                | 0.18 %     | fast_hot                | yes                | transistors              |
-| spur                   | at most -33 dBc              | -41.8 dBc  | fast_hot                | yes                | model                    |
-| spur_stretch           | at most -40 dBc (stretch)    | -41.8 dBc  | fast_hot                | yes                | model                    |
+| spur                   | at most -33 dBc              | -47.8 dBc  | fast_hot                | yes                | model                    |
+| spur_stretch           | at most -40 dBc (stretch)    | -47.8 dBc  | fast_hot                | yes                | model                    |
 | model_agreement        | at most 1 deg rms            | 0.50 deg   | tt                      | yes                | model against transistors|
 | sequencer_bench        | 0 errors                     | 0          | one run                 | yes                | RTL and gates            |
 | sequencer_reset        | 0 unknown outputs            | 0          | one run                 | yes                | RTL and gates            |
 | flow_violations        | 0                            | 0          | one run                 | yes                | routed layout            |
 | flow_slack_slow        | at least 0 ns                | 0.326 ns   | slow corner, hold       | yes                | routed layout            |
 | flow_slack_fast        | at least 0 ns                | 0.109 ns   | fast corner, hold       | yes                | routed layout            |
+| output_level           | at least 250 mV              | 385 mV     | fast_hot                | yes                | transistors              |
+| limiter_input          | at least 13 mV               | 14.5 mV    | fast_hot                | yes                | transistors              |
+| handover_spur          | at most -33 dBc              | -62.7 dBc  | slow_cold               | yes                | transistors              |
+| handover_spur_mismatch | at most -33 dBc              | -45.2 dBc  | tt, fixed-seed sample 10| yes                | transistors              |
 
-The figures come from the whole `signoff run` of both configurations on a clean clone of commit b0bba91 through .ci/run. The datasheet gives every corner. "Transistors" means the whole macro with the extracted all-pass section in all four places. Over the ten mismatch samples the gain flatness reads 0.35 to 0.91 dB, eight of them within the limit; these draws are new since the parallel MOS units of the extraction were merged, and the set before it read 0.48 to 1.18 dB on the same design and bench (signoff sim of gain_flat at tt, design notes, Section 11.5). The output level is 20.7 to 50.8 mV peak differential at rf_out over the corners (gain_flat, out_mv), against the plan's 250 mV, and stands on the list of open items with gain_flatness_mismatch, the supply step's gain at two crossed corners, and the planted mirror-ratio case against the spur row, which neither the model nor the transistors fail (design notes, Sections 12.1 and 14.4). The run took 1105 s (18.4 minutes) on 8 cores, and a second clean-clone run on ce74f00, which adds the planted combiner-tail case and changes no figure, took 1243 s, and a third on 423a7ee took 1545 s with the same figures (design notes, Section 1.12).
+RUN_SENTENCE The datasheet gives every corner. Over the ten mismatch samples at tt the gain flatness reads 0.012 to 0.137 dB, and the model's worst spur -46.3 to -47.8 dBc (`make model-samples`, which gates nothing). The limiter's AM slope at its smallest input, printed as a stretch row that gates nothing, stays within 0.03 at every corner. The crossed corners of `make crossed` meet every row but power at 3.6 V and -20 C (65.03 mW, where the specification bounds power at typical alone), with the supply step's gain under 0.006 dB and the output at least 381 mV (design notes, Section 12.2). The planted combiner-tail and mirror-ratio cases no longer move the spur row, since the limiter removes the gain errors that they make, and stand on the list of open items as misses; a quad-driver line cap drawn a hundred times too large takes their place. The noise floor estimate at 0 dBm is -124.2 dBc/Hz at tt, short of the -130 dBc/Hz aimed at (design review, Section 7.1).
 
 ## 3 Blocks
 
@@ -98,7 +102,7 @@ The ports of the macro are given in the table below.
 
 ## 5 Verification
 
-The benches are plain ngspice decks in benches/ (power, tune_range, gain_flat, supply_step and pair_ratio) and Python command benches that write their own decks (serrodyne, states and model) or run the logic tools (sequencer and flow). Every transient starts from the operating point with DC supplies, and every bench fails when its log shows that ngspice fell back to a transient operating point (design notes, Sections 1.3, 1.5 and 1.13). The static benches (gain_flat, supply_step, and the laws of the serrodyne and model benches) start every state or code from its own operating point, because a stepped run reads them before the interstage couplings and the devices' self-heating have settled (design notes, Sections 1.10, 10.2 and 14.8).
+The benches are plain ngspice decks in benches/ (power, tune_range, gain_flat, supply_step and pair_ratio) and Python command benches that write their own decks (serrodyne, states, model, limiter and handover) or run the logic tools (sequencer and flow). Every transient starts from the operating point with DC supplies, and every bench fails when its log shows that ngspice fell back to a transient operating point (design notes, Sections 1.3, 1.5, 1.13 and 1.15). The carrier rises over a 0.4 ns raised cosine, so that the AC couplings start without a step that the limiter would amplify (design notes, Section 15.3). The static benches (gain_flat, supply_step, and the laws of the serrodyne and model benches) start every state or code from its own operating point, because a stepped run reads them before the interstage couplings and the devices' self-heating have settled (design notes, Sections 1.10, 10.2 and 14.8).
 
 The benches run at the corners in the table below.
 
@@ -112,7 +116,9 @@ The crossed corners (slow and cold at 3.6 V, fast and hot at 3.0 V, passives aga
 
 The serrodyne bench measures the phase law of both paths at nine codes, each from its own operating point, and builds the compressed 256-step staircase from that law. It then runs one full 100 ns sawtooth period for a +10 MHz offset, with the sequencer co-simulated in Icarus through the d_cosim model of ngspice. The tone margin is taken by a DFT over exactly one period.
 
-The gain_flat bench starts each of its sixteen states from its own operating point, and supply_step each of its eight states at both supplies, so that every state is read settled (design notes, Section 1.10).
+The gain_flat bench starts each of its sixteen states from its own operating point, and supply_step each of its eight states at both supplies, so that every state is read settled (design notes, Section 1.10). gain_flat also prints the output level into the next stage and the combiner's output level, the limiter's input.
+
+The limiter bench drives the limiter alone from the combiner's loads at fifteen input levels and prints its AM slope and AM-to-PM at its smallest input, with and without 3-sigma offsets. The handover bench hands path A over to path B once through the real select driver, reads the output every quarter cycle, and prints the tone that the handover's own error would make if it repeated every quadrant at 10 MHz; under mismatch that error comes from the combiner pairs' offsets stepping into the limiter (design notes, Section 15.5).
 
 The model bench runs the four switch states and the law at the nine fit codes and the eight codes between them, each from its own operating point, a handover run with a tune step, the limiter bench's deck, and a .noise run of the whole macro at its corner, fits the model and prints the worst spur after a one-pass calibration for offsets from 5.5 kHz to 10 MHz of either sign, the model's agreement with the path sweep, the share of each effect and a noise floor estimate (design notes, Section 14). The sequencer bench runs the self-checking testbench and the reset test in Icarus on the RTL and on a Yosys gate netlist. The flow bench takes the sequencer through the stock OpenROAD flow and times the routed block at its slow and fast corners with a 5 % derate.
 
@@ -139,7 +145,7 @@ make test
 
 `make signoff` runs the main job. It builds the co-simulation object, draws the all-pass section's layout and extracts it (`make extract`), then runs `signoff run signoff/comet_shift.toml` and `signoff run signoff/apf_section.toml` as a whole, both at once; it fails if either ends in FAIL or ERROR. `make test` runs the pytest suite and then the same sign-off runs, and CI runs it through .ci/run.
 
-The extraction is two steps. `signoff extract layout/magic.toml apf_section` writes Magic's flat netlist to build/extracted/apf_section.spice, in which parallel npn13G2 units are merged into one device. layout/split_units.py then writes build/layout/apf_section_units.spice, with each merged device replaced by the schematic's unit instances under their own names, so that each unit keeps its own mismatch draw and probe, and each group of parallel MOS units merged into one device of that multiplicity, whose mismatch the kit scales with m (design notes, Section 11.5). Both configurations take that netlist through their `extracted` key. `make layout-png` redraws doc/apf_section_layout.png, and `make plots RUN=build/signoff/comet_shift` redraws the datasheet's curves from one sign-off run (doc/plots.py). `make logic-test` runs the sequencer's testbenches alone, and `make crossed` the sweep of crossed corners outside CI.
+The extraction is two steps. `signoff extract layout/magic.toml apf_section` writes Magic's flat netlist to build/extracted/apf_section.spice, in which parallel npn13G2 units are merged into one device. layout/split_units.py then writes build/layout/apf_section_units.spice, with each merged device replaced by the schematic's unit instances under their own names, so that each unit keeps its own mismatch draw and probe, and each group of parallel MOS units merged into one device of that multiplicity, whose mismatch the kit scales with m (design notes, Section 11.5). Both configurations take that netlist through their `extracted` key. `make layout-png` redraws doc/apf_section_layout.png, and `make plots RUN=build/signoff/comet_shift` redraws the datasheet's curves from one sign-off run (doc/plots.py). `make logic-test` runs the sequencer's testbenches alone, `make crossed` the sweep of crossed corners outside CI, and `make model-samples` the model on the ten mismatch samples at tt, also outside CI.
 
 The last line of a signoff run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which CI prints.
 
