@@ -9,7 +9,7 @@ import numpy as np
 
 import macro
 sys.path.insert(0, str(macro.ROOT))
-from cometshift.measure import read_waveforms, tone_phasor
+from cometshift.measure import handover_error, quadrant_spur, read_waveforms, tone_phasor
 
 CARRIER = 7.5e9
 CYCLE = 1 / CARRIER
@@ -62,31 +62,6 @@ def envelope(time, waves):
     return starts, gain, levels["vcomb"], levels["vsel"]
 
 
-def handover_error(starts, gain, select, thermal):
-    """Output over the blend of the settled states that the select line asks for.
-
-    The steering quads share their current as a logistic function of the
-    select line, so the blend follows it. What is left is the handover's
-    own error, which the calibration does not see.
-    """
-    before, after = gain[starts < SWITCH].mean(), gain[starts > STOP - SETTLED].mean()
-    low, high = select[starts < SWITCH].mean(), select[starts > STOP - SETTLED].mean()
-    if abs(high - low) < 0.1:
-        raise SystemExit(f"the select line moved only {1e3 * abs(high - low):.1f} mV")
-    centred = (select - 0.5 * (low + high)) * np.sign(high - low)
-    share = 1 / (1 + np.exp(-np.clip(centred / thermal, -50, 50)))
-    return gain / (before * (1 - share) + after * share)
-
-
-def quadrant_spur(starts, error, quadrant):
-    """Tone of the output envelope, dBc, if this handover repeats every quadrant:
-    the mean of the error over one quadrant."""
-    if starts[-1] - starts[0] > quadrant:
-        raise SystemExit("the handover record is longer than a quadrant")
-    mean = np.trapezoid(error - 1, starts) / quadrant
-    return 20 * np.log10(max(abs(mean), 1e-12))
-
-
 def main():
     run = macro.corner()
     macro.run_deck(run, "handover", deck(run))
@@ -103,10 +78,14 @@ def main():
     print(f"phase_overshoot_deg = {max(overshoot, 0.0):.3f}")
     print(f"offset_step_mv = {1e3 * (level[starts > STOP - SETTLED].mean() - level[starts < SWITCH].mean()):.2f}")
     thermal = 8.617e-5 * (float(os.environ["SIGNOFF_TEMP"]) + 273.15)
-    error = handover_error(starts, gain, select, thermal)
+    try:
+        error = handover_error(starts, gain, select, SWITCH, STOP - SETTLED, thermal)
+        spur = quadrant_spur(starts, error, QUADRANT)
+    except ValueError as problem:
+        raise SystemExit(f"handover: {problem}")
     print(f"error_peak_db = {20 * np.log10(np.abs(error).min()):.3f}")
     print(f"error_peak_deg = {np.max(np.abs(np.angle(error, deg=True))):.3f}")
-    print(f"spur_dbc = {quadrant_spur(starts, error, QUADRANT):.2f}")
+    print(f"spur_dbc = {spur:.2f}")
 
 
 if __name__ == "__main__":

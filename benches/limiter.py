@@ -8,7 +8,7 @@ import numpy as np
 
 import macro
 sys.path.insert(0, str(macro.ROOT))
-from cometshift.measure import read_waveforms, tone_phasor
+from cometshift.measure import am_slopes, read_waveforms, tone_phasor
 
 CARRIER = 7.5e9
 # Source EMF of each run, peak differential, behind the combiner's loads
@@ -88,20 +88,6 @@ def curve(run, offset):
     return np.abs(inputs), np.array(outputs) / np.array(inputs) * np.abs(inputs), np.array(offsets)
 
 
-def slopes(amplitudes, outputs, at):
-    """d ln|out| / d ln|in| and d phase / d ln|in| (deg per dB) at one input amplitude."""
-    order = np.argsort(amplitudes)
-    log_in = np.log(amplitudes[order])
-    log_out = np.log(np.abs(outputs[order]))
-    phase = np.unwrap(np.angle(outputs[order]))
-    if not log_in[0] <= np.log(at) <= log_in[-1]:
-        raise SystemExit(f"{at * 1e3:.1f} mV lies outside the swept inputs "
-                         f"({amplitudes.min() * 1e3:.1f} to {amplitudes.max() * 1e3:.1f} mV)")
-    am = np.interp(np.log(at), log_in[:-1] + np.diff(log_in) / 2, np.diff(log_out) / np.diff(log_in))
-    pm = np.interp(np.log(at), log_in[:-1] + np.diff(log_in) / 2, np.diff(phase) / np.diff(log_in))
-    return am, np.degrees(pm) * np.log(10) / 20
-
-
 def main():
     run = macro.corner()
     macro.run_deck(run, "limiter", deck(run), runs=2 * len(SOURCES))
@@ -111,7 +97,10 @@ def main():
         for amplitude, output in zip(amplitudes, outputs):
             print(f"# in {amplitude * 1e3:8.2f} mV  out {abs(output) * 1e3:8.2f} mV  "
                   f"phase {np.angle(output, deg=True):8.3f} deg")
-        am, pm = slopes(amplitudes, outputs, SMALLEST)
+        try:
+            am, pm = am_slopes(amplitudes, outputs, SMALLEST)
+        except ValueError as problem:
+            raise SystemExit(f"limiter: {problem}")
         worst = max(worst, abs(am))
         print(f"am_slope{label} = {am:.4f}")
         print(f"am_pm{label}_deg_db = {pm:.4f}")

@@ -3,11 +3,14 @@
 # ============================================================================
 
 from cometshift.measure import (
+    am_slopes,
     bin_index,
+    handover_error,
     handover_steps,
     peak_to_peak_db,
     period_spectrum,
     phase_advances,
+    quadrant_spur,
     read_waveforms,
     tone_levels,
     tone_margin,
@@ -17,11 +20,14 @@ from cometshift.measure import (
 )
 
 __all__ = [
+    "am_slopes",
     "bin_index",
+    "handover_error",
     "handover_steps",
     "peak_to_peak_db",
     "period_spectrum",
     "phase_advances",
+    "quadrant_spur",
     "read_waveforms",
     "tone_levels",
     "tone_margin",

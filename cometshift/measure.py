@@ -239,3 +239,77 @@ def peak_to_peak_db(amplitudes):
     if np.any(amplitudes <= 0) or not np.all(np.isfinite(amplitudes)):
         raise ValueError("amplitudes must be positive and finite")
     return float(20.0 * np.log10(amplitudes.max() / amplitudes.min()))
+
+
+# ============================================================================
+# Limiter and handover
+# ============================================================================
+
+def am_slopes(amplitudes, outputs, at):
+    """Return d ln|out| / d ln|in| and the AM-to-PM in deg/dB at one input amplitude.
+
+    amplitudes are the input levels, outputs the complex outputs, in any
+    order. The slopes of neighbouring points are interpolated at their
+    midpoints in ln|in|.
+    """
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    outputs = np.asarray(outputs, dtype=complex)
+    if amplitudes.size < 3 or amplitudes.shape != outputs.shape:
+        raise ValueError("at least three inputs, each with its output, are needed")
+    if np.any(amplitudes <= 0) or np.any(outputs == 0) or not np.all(np.isfinite(outputs)):
+        raise ValueError("inputs must be positive and outputs finite and non-zero")
+    order = np.argsort(amplitudes)
+    log_in = np.log(amplitudes[order])
+    if np.any(np.diff(log_in) <= 0):
+        raise ValueError("two runs share one input level")
+    if not log_in[0] <= math.log(at) <= log_in[-1]:
+        raise ValueError(f"{at:.4g} lies outside the inputs ({amplitudes.min():.4g} to {amplitudes.max():.4g})")
+    log_out = np.log(np.abs(outputs[order]))
+    phase = np.unwrap(np.angle(outputs[order]))
+    middle = log_in[:-1] + np.diff(log_in) / 2
+    am = np.interp(math.log(at), middle, np.diff(log_out) / np.diff(log_in))
+    pm = np.interp(math.log(at), middle, np.diff(phase) / np.diff(log_in))
+    return float(am), float(np.degrees(pm) * math.log(10) / 20)
+
+
+def handover_error(times, gains, select, before_end, after_start, thermal):
+    """Return the output over the blend of its settled states that the select line asks for.
+
+    gains are complex output-over-input readings at times, select the
+    steering quads' differential control at the same times. The quads share
+    their current as a logistic function of that control, so the blend
+    follows it. What is left is the handover's own error.
+    """
+    times = np.asarray(times, dtype=float)
+    gains = np.asarray(gains, dtype=complex)
+    select = np.asarray(select, dtype=float)
+    if not (times.shape == gains.shape == select.shape) or times.size < 4:
+        raise ValueError("times, gains and select must be equal in length, at least four")
+    early, late = times < before_end, times > after_start
+    if not early.any() or not late.any():
+        raise ValueError("no reading before the handover or none after it")
+    if not np.all(np.isfinite(gains)) or np.any(gains == 0):
+        raise ValueError("gains must be finite and non-zero")
+    before, after = gains[early].mean(), gains[late].mean()
+    low, high = select[early].mean(), select[late].mean()
+    if abs(high - low) < 4 * thermal:
+        raise ValueError(f"the select line moved only {abs(high - low):.3g} V")
+    centred = (select - 0.5 * (low + high)) * np.sign(high - low)
+    share = 1 / (1 + np.exp(-np.clip(centred / thermal, -50, 50)))
+    return gains / (before * (1 - share) + after * share)
+
+
+def quadrant_spur(times, error, quadrant):
+    """Return the tone in dBc that an error repeated every quadrant makes: its mean over one quadrant.
+
+    The error is the complex output over its ideal, 1 where there is none,
+    and the record must be shorter than a quadrant.
+    """
+    times = np.asarray(times, dtype=float)
+    error = np.asarray(error, dtype=complex)
+    if times.size < 2 or times.shape != error.shape or np.any(np.diff(times) <= 0):
+        raise ValueError("times must rise, one for each error reading")
+    if times[-1] - times[0] > quadrant:
+        raise ValueError("the record is longer than a quadrant")
+    mean = np.trapezoid(error - 1, times) / quadrant
+    return float(20 * np.log10(max(abs(mean), 1e-12)))

@@ -9,6 +9,9 @@ import numpy as np
 import pytest
 
 from cometshift.measure import (
+    am_slopes,
+    handover_error,
+    quadrant_spur,
     handover_steps,
     peak_to_peak_db,
     period_spectrum,
@@ -290,3 +293,92 @@ def test_handover_steps_outside_waveform_fails():
     signal = stepped_carrier(time, 2e-9, 0.0, 0.0)
     with pytest.raises(ValueError):
         handover_steps(time, signal, CARRIER, [4.5e-9], 0.3e-9, 1.5e-9, 15, OFFSET)
+
+
+# ============================================================================
+# Limiter slopes
+# ============================================================================
+
+def power_law(exponent, pm_deg_per_db, amplitudes):
+    """Outputs of a limiter whose output goes as in**exponent and turns by a fixed deg/dB."""
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    decibels = 20 * np.log10(amplitudes)
+    return amplitudes ** exponent * np.exp(1j * np.radians(pm_deg_per_db * decibels))
+
+
+def test_am_slopes_known_answer():
+    amplitudes = [0.005, 0.008, 0.012, 0.02, 0.04]
+    am, pm = am_slopes(amplitudes, power_law(0.05, -0.3, amplitudes), 0.01)
+    assert am == pytest.approx(0.05, abs=1e-9)
+    assert pm == pytest.approx(-0.3, abs=1e-9)
+    linear, _ = am_slopes(amplitudes, power_law(1.0, 0.0, amplitudes), 0.01)
+    assert linear == pytest.approx(1.0, abs=1e-9)
+
+
+def test_am_slopes_in_either_order():
+    amplitudes = np.array([0.005, 0.008, 0.012, 0.02, 0.04])
+    outputs = np.tanh(amplitudes / 0.01) + 0j
+    forward = am_slopes(amplitudes, outputs, 0.01)
+    backward = am_slopes(amplitudes[::-1], outputs[::-1], 0.01)
+    assert forward == pytest.approx(backward)
+    assert 0 < forward[0] < 1
+
+
+def test_am_slopes_garbled():
+    amplitudes = [0.005, 0.008, 0.012]
+    with pytest.raises(ValueError, match="outside"):
+        am_slopes(amplitudes, power_law(0.1, 0, amplitudes), 0.002)
+    with pytest.raises(ValueError, match="three"):
+        am_slopes(amplitudes[:2], power_law(0.1, 0, amplitudes[:2]), 0.006)
+    with pytest.raises(ValueError, match="finite"):
+        am_slopes(amplitudes, [1, 0, 1], 0.006)
+    with pytest.raises(ValueError, match="share"):
+        am_slopes([0.005, 0.005, 0.012], [1, 1, 1], 0.006)
+
+
+# ============================================================================
+# Handover error and its tone
+# ============================================================================
+
+THERMAL = 0.0259
+
+
+def handover_record(dip=0.0, dip_phase_deg=0.0, step_deg=0.0):
+    """A select line swinging 0.5 V at 3 ns, the states 'step_deg' apart, and a
+    1 ns dip of the given depth and phase centred on the switch."""
+    times = np.arange(0, 7e-9, 0.02e-9)
+    select = 0.25 * np.tanh((times - 3e-9) / 0.1e-9)
+    share = 1 / (1 + np.exp(-select / THERMAL))
+    blend = (1 - share) + share * np.exp(1j * np.radians(step_deg))
+    window = np.abs(times - 3e-9) < 0.5e-9
+    error = np.where(window, (1 - dip) * np.exp(1j * np.radians(dip_phase_deg)), 1.0)
+    return times, blend * error, select
+
+
+def test_handover_error_removes_the_blend():
+    times, gains, select = handover_record(step_deg=10.0)
+    error = handover_error(times, gains, select, 2e-9, 5e-9, THERMAL)
+    assert np.max(np.abs(error - 1)) < 1e-3
+
+
+def test_quadrant_spur_known_answer():
+    times, gains, select = handover_record(dip=0.1)
+    error = handover_error(times, gains, select, 2e-9, 5e-9, THERMAL)
+    # A dip of 0.1 for 1 ns in a 25 ns quadrant: a mean of 0.004
+    assert quadrant_spur(times, error, 25e-9) == pytest.approx(20 * np.log10(0.004), abs=0.2)
+    deeper = handover_error(*handover_record(dip=0.2)[:2], handover_record(dip=0.2)[2], 2e-9, 5e-9, THERMAL)
+    assert quadrant_spur(times, deeper, 25e-9) == pytest.approx(20 * np.log10(0.008), abs=0.2)
+
+
+def test_handover_garbled():
+    times, gains, select = handover_record()
+    with pytest.raises(ValueError, match="select line moved"):
+        handover_error(times, gains, np.zeros_like(select), 2e-9, 5e-9, THERMAL)
+    with pytest.raises(ValueError, match="before the handover"):
+        handover_error(times, gains, select, 0.0, 5e-9, THERMAL)
+    with pytest.raises(ValueError, match="equal in length"):
+        handover_error(times[:-1], gains, select, 2e-9, 5e-9, THERMAL)
+    with pytest.raises(ValueError, match="longer than a quadrant"):
+        quadrant_spur(times, np.ones_like(gains), 5e-9)
+    with pytest.raises(ValueError, match="rise"):
+        quadrant_spur(times[::-1], np.ones_like(gains), 25e-9)
