@@ -587,7 +587,9 @@ The first five-stage limiter, with only its first stage AC-coupled, was
 given to a reviewer who had no part in it, with the specification and the
 plan, to break at the worst corner. The reviewer ran the block bench and
 the whole macro under mismatch and at the crossed corners. The findings
-and their fixes are in the following table.
+and their fixes are in the following table. The fixes themselves (the
+further couplings and the degenerated combiner pairs) were not given to a
+reviewer again; the runs in the last column cover them.
 
 .. list-table::
    :header-rows: 1
@@ -690,3 +692,47 @@ point of the model, gain_flat and handover benches converged on all ten
 samples at tt. The model's worst spur over the ten samples reads -46.3 to
 -47.8 dBc, against -47.8 dBc nominal (make model-samples, a figure that
 gates nothing). Which part of the stepping stalls is still open.
+
+10 Model findings of the limiter change
+---------------------------------------
+
+The review of the second landing also named two faults of the model,
+which the limiter change had to fix with it. They are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 54
+     - The calibration inside the model was built from the model's own
+       law at the nine codes, so the law share held only the model's
+       departure from a monotone cubic through its own points. A cubic
+       through the nine transistor codes misses the transistor law at the
+       codes between them by up to 0.48 degrees.
+     - moderate
+     - The law that the calibration and the period see is the model plus
+       its measured residual against the transistors at all seventeen
+       codes (design notes 14.10); the model's agreement is still judged
+       without it. The calibrated law error reads 0.48, 0.73 and 0.36
+       degrees at its largest at tt, slow_cold and fast_hot, and its share
+       of the spur stays at the staircase's level.
+     - spur and model_agreement at every corner; calibrated_law_max of the
+       model bench.
+   * - 55
+     - The serrodyne run's envelope stepped by about 1 degree at the
+       handovers and relaxed over about 10 ns, slower than the 6 ns step
+       tail that the model read.
+     - moderate
+     - Scratch runs placed it in a drift of each path while its code
+       ramps, neither a handover tail nor an inversion tail (design notes
+       14.11). It is not carried: the transistor serrodyne run bounds it,
+       with every tone at -51.9 dBc or lower at tt. The model now reads the
+       handover's share against time and its tail from a run of its own,
+       in place of an assumed 1 ns edge.
+     - main_tone at tt; the model's handover figures at every corner.
