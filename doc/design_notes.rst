@@ -861,11 +861,13 @@ Design notes
   pair ratio error, %           0.106      0.138      0.094         0.125
   output level, mV              462.3      383.9      467.6         381.1
   limiter input, mV             34.8       14.0       37.7          14.7
-  limiter AM slope, offsets     0.0045     0.0025     0.0013        -0.0020
+  limiter AM slope, offsets     -0.0050    0.0279     -0.0103       0.0158
   ============================  =========  =========  ============  ============
 
-  The supply step's gain, which missed 0.05 dB at hot_low and
-  slow_rc_fast before (12.1), is now under 0.006 dB at every crossing,
+  The limiter's AM slope comes from its bench run again at these corners
+  after it moved its reading to 9 mV (signoff sim of limiter under
+  sweeps/crossed.toml). The supply step's gain, which missed 0.05 dB at
+  hot_low and slow_rc_fast before (12.1), is now under 0.006 dB at every crossing,
   and the output level is at least 381 mV. Its phase rose from 0.14 to
   0.22 degrees to 0.26 to 0.31 degrees, because the limiter's own delay
   moves with the supply; which part of it moves was not separated by a
@@ -1266,25 +1268,29 @@ Design notes
   59.5 mW with the limiter (signoff sim of power at tt). The block bench
   (benches/limiter.py) drives the limiter alone from the combiner's
   345 ohm loads and 40 fF a side, with the next-stage pair as its load, and
-  reads the AM slope d ln(out)/d ln(in) and the AM-to-PM at an 11 mV input,
+  reads the AM slope d ln(out)/d ln(in) and the AM-to-PM at a 9 mV input,
   with and without 3-sigma offsets at the first and fourth stages. The
-  figures of the final circuit are given in the table below (signoff sim
-  of limiter at each corner, schematic).
+  9 mV covers -3 dBm at 8 GHz at fast_hot, where the combiner carrier is
+  10.7 mV at 7.5 GHz (model, carrier_m3dbm_mv) and 8 GHz reads 0.84 times
+  7.5 GHz (design review, finding 52). The figures of the final circuit are
+  given in the table below (limiter bench at each corner in the sign-off
+  run of the README, schematic).
 
   =========  =========  ===================  ============  ============
   Corner     AM slope   AM slope, offsets    AM-to-PM      Output
   =========  =========  ===================  ============  ============
-  tt         -0.013     -0.012               -0.17 deg/dB  421 mV
-  slow_cold   0.005      0.005               -0.25 deg/dB  455 mV
-  fast_hot   -0.006      0.002               -0.03 deg/dB  383 mV
+  tt         -0.022     -0.019               -0.25 deg/dB  421 mV
+  slow_cold  -0.005     -0.005               -0.35 deg/dB  455 mV
+  fast_hot    0.014      0.027               -0.11 deg/dB  381 mV
   =========  =========  ===================  ============  ============
 
-  The output column is the level at the smallest input of the sweep
-  (about 9 mV). Over ten fixed-seed mismatch samples of the block at each
-  corner the AM slope at 13 mV stayed within -0.021 to 0.012 and the
-  output at the smallest input within 377 to 485 mV (signoff sim of the
-  limiter bench under a scratch configuration with a samples row, before
-  the fourth-stage offset was added to the bench).
+  The AM-to-PM is the one with the offsets, and the output column is the
+  level at the smallest input of the sweep (about 6.5 mV). Over ten
+  fixed-seed mismatch samples of the block at each corner the AM slope at
+  13 mV stayed within -0.021 to 0.012 and the output at the smallest input
+  within 377 to 485 mV (signoff sim of the limiter bench under a scratch
+  configuration with a samples row, on the final circuit, before the bench
+  read at 9 mV and offset the fourth stage).
 
 15.2 Gain of the first cuts
   The first cut had three stages: two Nx=1 units a side at 0.75 mA into
