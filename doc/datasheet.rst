@@ -352,7 +352,7 @@ and extracted all-pass section in all four places, or from the model.
      - transistors, drawn section
 
 The figures come from the whole `signoff run` of both configurations on a
-clean clone of commit RUNCOMMIT through .ci/run. The four rows marked as own rows
+clean clone of commit 3911c68 through .ci/run. The four rows marked as own rows
 are the project's, beside the specification's. Over the ten fixed-seed
 mismatch samples at tt the gain flatness reads 0.0121, 0.0277, 0.0564,
 0.0187, 0.1368, 0.1271, 0.0731, 0.0997, 0.0869 and 0.0244 dB (samples 1 to

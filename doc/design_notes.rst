@@ -226,6 +226,18 @@ Design notes
   this machine, inside the 30-minute aim, with about 4 minutes to spare
   at the slowest.
 
+  With the limiter, the handover bench, the limiter bench and the
+  quad-driver fault, a clean-clone run on d8da7c6 took 1609 s: 709 s of
+  rows and 890 s of planted faults. Each fault runs its row with one
+  worker, so the three model cases ran their three corners one after
+  another, about 14 minutes each, beside each other. The rows are bound
+  by the thirteen gain_flat runs and the serrodyne bench. The final run,
+  on 3911c68 with the same design and an idle machine, took 1171 s
+  (19.5 minutes): 549 s of rows and 612 s of planted faults. Its bench
+  runs add up to about 60 core-minutes in the rows and 60 in the faults
+  (run folders' times, one ngspice thread each), so two cores would need
+  about an hour for them, inside CI's 120-minute cut; that was not tried.
+
 1.13 Operating point iterations and tolerance of the static states
   Every operating point of the whole macro spent its first 500 Newton
   iterations without converging and then converged in dynamic gmin
@@ -1193,7 +1205,11 @@ Design notes
   -28.7, -24.6 and -32.7 dBc at tt, slow_cold and fast_hot, all from the
   handover share (-28.6, -24.6 and -32.7 dBc alone), against the -33 dBc
   limit; the share's 10 to 90 % time is 9.4, 9.1 and 9.9 ns (signoff sim
-  of model at the three corners in a copy with the patch). The same slip
+  of model at the three corners in a copy with the patch, on the first
+  five-stage limiter). On the final design the fault's runs in the
+  clean-clone run on d8da7c6 read -28.81, -24.62 and -32.81 dBc, and the
+  two earlier cases -47.77, -47.82 and -47.81 dBc (combiner tail) and
+  -47.77, -47.84 and -47.81 dBc (mirror). The same slip
   also slows the inversions, which the route states read settled from
   their operating points. The model's period takes an idle path's
   inversion as immediate. A single pole of 17 ns brings the quad control
@@ -1204,42 +1220,47 @@ Design notes
   10 to 90 % within 0.22 ns (14.13).
 
 14.13 Figures after the limiter change
-  The figures of the model after 14.9 to 14.11 are given in the table
-  below, from `signoff sim signoff/comet_shift.toml model --corner
-  tt,slow_cold,fast_hot -j 2` on this design (model, with the extracted
-  all-pass section in the transistor runs). Every share sits at the
-  8-bit staircase's own -47.9 dBc, so the worst spur is the staircase's.
+  The figures of the model after 14.9 to 14.11, on the final design with
+  the degenerated combiner (15.5) and the limiter's couplings (15.4), are
+  given in the table below, from the model bench in the sign-off run of
+  the README (model, with the extracted all-pass section in the transistor
+  runs; the clean-clone run on d8da7c6 read the same to the last digit).
+  Every share sits at the 8-bit staircase's own -47.9 dBc, so the worst
+  spur is the staircase's.
 
   ==========================  ========  =========  ========
   Figure                      tt        slow_cold  fast_hot
   ==========================  ========  =========  ========
-  worst_spur_dbc              -47.83    -47.85     -47.82
+  worst_spur_dbc              -47.82    -47.84     -47.81
   worst_spur_offset_mhz       +0.55     -0.55      +0.55
   share_law_dbc               -47.91    -47.91     -47.91
   share_am_dbc                -47.91    -47.91     -47.91
   share_gain_step_dbc         -47.91    -47.91     -47.91
-  share_handover_dbc          -47.90    -47.91     -47.91
+  share_handover_dbc          -47.90    -47.90     -47.90
   share_settling_dbc          -47.83    -47.85     -47.82
   share_staircase_dbc         -47.91    -47.91     -47.91
-  phase_rms_deg               0.498     0.380      0.491
+  phase_rms_deg               0.499     0.381      0.492
   gain_rms_db                 0.067     0.067      0.059
-  calibrated_law_max_a_deg    0.48      0.73       0.35
-  comb_min_mv                 25.0      35.6       15.0
+  calibrated_law_max_a_deg    0.48      0.73       0.36
+  comb_min_mv                 23.9      33.9       14.4
   handover_start_ns           0.04      0.29       -0.01
   handover_length_ns          0.21      0.22       0.20
-  handover_phase_deg          0.23      0.44       0.03
-  tone_margin_db              48.98     48.44      48.10
-  noise_nv_rthz               15.4      17.5       13.1
+  handover_phase_deg          0.22      0.44       0.03
+  tone_margin_db              49.21     48.39      47.97
+  noise_nv_rthz               14.7      16.7       12.7
   noise_floor_p0dbm_dbc_hz    -124.2    -126.2     -121.2
-  run time (s)                272       332        242
   ==========================  ========  =========  ========
 
-  The run times are wall times of each corner's bench with two corners
-  at once on a machine shared with other jobs. Of them the handover run
-  took 73, 107 and 51 s, the route states 36, 49 and 31 s, the law runs
-  142, 153 and 131 s and the limiter block 9 to 11 s. Before the change
-  the bench took 160 s at tt, its route run 40 s (signoff sim of model at
-  tt on the design with the limiter, before these changes).
+  On the first five-stage limiter, before those two changes, the same
+  bench read a worst spur within 0.01 dB and an agreement within 0.001
+  degrees of these figures, a tone margin 0.23 dB higher at tt and a
+  combiner output 1.1 mV higher (signoff sim of model at the three corners
+  on a machine shared with other jobs), where
+  its corners took 272, 332 and 242 s of wall time: the handover run 73,
+  107 and 51 s, the route states 36, 49 and 31 s, the law runs 142, 153
+  and 131 s and the limiter block 9 to 11 s. Before the limiter change the
+  bench took 160 s at tt.
+
 15 Output limiter
 -----------------
 

@@ -461,7 +461,7 @@ with the extracted all-pass section unless the column says otherwise.
        couplings after its first three stages (15.4) and capacitively
        degenerated combiner pairs (15.5). The ten samples read 0.012 to
        0.137 dB at tt, and the largest step between the paths 0.074 dB
-       (sign-off run on a clean clone of RUNCOMMIT).
+       (sign-off run on a clean clone of 3911c68).
      - gain_flatness_mismatch at tt, ten samples.
    * - 39
      - The output level was 20.1 to 56.2 mV peak differential over the
