@@ -17,8 +17,9 @@ xqb2b cb_n b_n tbn gnd npn13G2 Nx=2
 
 * ---------------------------------------------------------------- capacitive degeneration
 * Each pair's own offset steps into the limiter at every handover. 1.2 kohm
-* between the split tails cuts the DC gain, and so the offset current,
-* about thirteen times, while 1 pF across it keeps the gain at the carrier.
+* between the split tails cuts the pair's DC gain and so its offset
+* current, while 1 pF across it keeps the gain at the carrier. The steps
+* fell from up to 57 mV to under 5 mV in six samples at fast_hot.
 xrea tap tan gnd rppd w=1u l=4.37u
 xcea1 tap tan cap_cmim w=18.3u l=18.3u
 xcea2 tan tap cap_cmim w=18.3u l=18.3u
@@ -44,8 +45,9 @@ xrl1 vcc out_p gnd rppd w=2u l=2.4u
 xrl2 vcc out_n gnd rppd w=2u l=2.4u
 
 * ---------------------------------------------------------------- tails
-* 24 units a side, 0.6 mA each. Long cascodes: a 100 mV supply step moves
-* the tail current by 0.033 %, where 0.5 um cascodes moved it by 0.092 %.
+* 24 units a side, 0.6 mA each, with long cascodes: the single 48-unit
+* tails before them moved 0.033 % for a 100 mV supply step, where 0.5 um
+* cascodes moved 0.092 %.
 xna1p tapm nb gnd gnd sg13_hv_nmos w=5u l=0.5u m=24
 xna2p tap nc tapm gnd sg13_hv_nmos w=15u l=1.5u m=24
 xna1n tanm nb gnd gnd sg13_hv_nmos w=5u l=0.5u m=24

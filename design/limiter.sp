@@ -9,6 +9,7 @@
 xk0 in_p in_n b1_p b1_n vq gnd coupling
 
 * ---------------------------------------------------------------- first stage
+* 0.5 mA into 900 ohm, a 0.45 V swing
 xq1p c1_n b1_p e1 gnd npn13G2 Nx=2
 xq1n c1_p b1_n e1 gnd npn13G2 Nx=2
 xr1p vcc c1_p gnd rppd w=1u l=3.21u
@@ -18,15 +19,17 @@ xn1b e1 nc t1m gnd sg13_hv_nmos w=15u l=1.5u m=20
 
 * ---------------------------------------------------------------- interstage coupling
 * The first stage is still nearly linear at the smallest input, so its
-* offset stops here and does not shift the later zero crossings. Half the
-* cap of the coupling cell behind twice its resistance keeps 0.5 ns and
-* loads the first stage less.
+* offset stops here and does not shift the later zero crossings. 0.15 pF
+* into 3.3 kohm keeps the coupling cell's 0.5 ns with about a third of its
+* load on the stage before.
 xck1p c1_p b2_p cap_cmim w=10u l=10u
 xck1n c1_n b2_n cap_cmim w=10u l=10u
 xrk1p b2_p vq gnd rppd w=1u l=12.5u
 xrk1n b2_n vq gnd rppd w=1u l=12.5u
 
 * ---------------------------------------------------------------- second stage
+* Nx=1 and 0.4 V swings in the middle stages: with Nx=2 and 0.26 V the
+* couplings' load left an AM slope of 0.17 at fast_hot.
 xq2p c2_n b2_p e2 gnd npn13G2 Nx=1
 xq2n c2_p b2_n e2 gnd npn13G2 Nx=1
 xr2p vcc c2_p gnd rppd w=1u l=3.6u
@@ -35,6 +38,8 @@ xn2a t2m nb gnd gnd sg13_hv_nmos w=5u l=0.5u m=16
 xn2b e2 nc t2m gnd sg13_hv_nmos w=15u l=1.5u m=16
 
 * ---------------------------------------------------------------- coupling 2
+* Without it the DC gain of four per stage carried one stage's offset into
+* the output stage as a few hundred mV and held it to one side.
 xck2p c2_p b3_p cap_cmim w=10u l=10u
 xck2n c2_n b3_n cap_cmim w=10u l=10u
 xrk2p b3_p vq gnd rppd w=1u l=12.5u
@@ -63,6 +68,8 @@ xn4a t4m nb gnd gnd sg13_hv_nmos w=5u l=0.5u m=20
 xn4b e4 nc t4m gnd sg13_hv_nmos w=15u l=1.5u m=20
 
 * ---------------------------------------------------------------- output stage
+* 1.2 mA into 270 ohm sets the output level: 425 mV peak differential into
+* the next stage at tt, 385 mV at fast_hot.
 xq5p out_n c4_p e5 gnd npn13G2 Nx=2
 xq5n out_p c4_n e5 gnd npn13G2 Nx=2
 xr5p vcc out_p gnd rppd w=2u l=1.82u
