@@ -237,6 +237,8 @@ Design notes
   runs add up to about 60 core-minutes in the rows and 60 in the faults
   (run folders' times, one ngspice thread each), so two cores would need
   about an hour for them, inside CI's 120-minute cut; that was not tried.
+  A last run on 10414cf, after comments and documents only, took 1003 s
+  (434 s of rows, 563 s of faults) with every figure the same.
 
 1.13 Operating point iterations and tolerance of the static states
   Every operating point of the whole macro spent its first 500 Newton

@@ -56,7 +56,7 @@ The table below gives each row's worst figure with its corner. Transistor figure
 | handover_spur          | at most -33 dBc              | -62.7 dBc  | slow_cold               | yes                | transistors              |
 | handover_spur_mismatch | at most -33 dBc              | -45.2 dBc  | tt, fixed-seed sample 10| yes                | transistors              |
 
-The figures come from the whole `signoff run` of both configurations on a clean clone of commit 3911c68 through .ci/run, which took 1171 s (19.5 minutes) on 8 cores; comet_shift ends SIGNOFF OPEN, with the two planted cases below as its only open items, and the drawn section SIGNOFF PASS. The datasheet gives every corner. Over the ten mismatch samples at tt the gain flatness reads 0.012 to 0.137 dB, and the model's worst spur -46.3 to -47.8 dBc (`make model-samples`, which gates nothing). The limiter's AM slope at its smallest input, printed as a stretch row that gates nothing, stays within 0.03 at every corner. The crossed corners of `make crossed` meet every row but power at 3.6 V and -20 C (65.03 mW, where the specification bounds power at typical alone), with the supply step's gain under 0.006 dB and the output at least 381 mV (design notes, Section 12.2). The planted combiner-tail and mirror-ratio cases no longer move the spur row, since the limiter removes the gain errors that they make, and stand on the list of open items as misses; a quad-driver line cap drawn a hundred times too large takes their place. The noise floor estimate at 0 dBm is -124.2 dBc/Hz at tt, short of the -130 dBc/Hz aimed at (design review, Section 7.1).
+The figures come from the whole `signoff run` of both configurations on a clean clone of commit 3911c68 through .ci/run, which took 1171 s (19.5 minutes) on 8 cores, and a last run on 10414cf, which changed only comments, the combiner-tail patch's context and documents, took 1003 s with every figure the same; comet_shift ends SIGNOFF OPEN, with the two planted cases below as its only open items, and the drawn section SIGNOFF PASS. The datasheet gives every corner. Over the ten mismatch samples at tt the gain flatness reads 0.012 to 0.137 dB, and the model's worst spur -46.3 to -47.8 dBc (`make model-samples`, which gates nothing). The limiter's AM slope at its smallest input, printed as a stretch row that gates nothing, stays within 0.03 at every corner. The crossed corners of `make crossed` meet every row but power at 3.6 V and -20 C (65.03 mW, where the specification bounds power at typical alone), with the supply step's gain under 0.006 dB and the output at least 381 mV (design notes, Section 12.2). The planted combiner-tail and mirror-ratio cases no longer move the spur row, since the limiter removes the gain errors that they make, and stand on the list of open items as misses; a quad-driver line cap drawn a hundred times too large takes their place. The noise floor estimate at 0 dBm is -124.2 dBc/Hz at tt, short of the -130 dBc/Hz aimed at (design review, Section 7.1).
 
 ## 3 Blocks
 
