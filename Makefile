@@ -25,21 +25,30 @@ benches/lib/flat_states.sp benches/lib/supply_states.sp: benches/lib/make_steps.
 	cd benches/lib && $(PYTHON) make_steps.py
 
 # ---------------------------------------------------------------- layout
-# The GDS is always rebuilt from the script: it takes about a second.
+# The drawn blocks, each from its own script layout/BLOCK.py
+DRAWN ?= apf_section ppf combiner limiter
+
+# The GDS are always rebuilt from the scripts: they take seconds.
 layout:
 	mkdir -p build/layout
-	$(KLAYOUT_PYTHON) layout/apf_section.py build/layout/apf_section.gds
+	for block in $(DRAWN); do \
+	    $(KLAYOUT_PYTHON) layout/$$block.py build/layout/$$block.gds || exit 1; \
+	done
 
-# The committed picture is rewritten only on request.
+# The committed pictures are rewritten only on request.
 layout-png: layout
-	$(KLAYOUT_PYTHON) layout/render.py build/layout/apf_section.gds doc/apf_section_layout.png
+	for block in $(DRAWN); do \
+	    $(KLAYOUT_PYTHON) layout/render.py build/layout/$$block.gds doc/$${block}_layout.png || exit 1; \
+	done
 
-# Magic's flat netlist, then the schematic's unit devices in place of the
-# merged ones: the netlist that both configurations simulate.
+# Magic's flat netlists, then the schematic's unit devices in place of the
+# merged ones: the netlists that the configurations simulate.
 extract: layout
-	signoff extract layout/magic.toml apf_section
-	$(PYTHON) layout/split_units.py build/extracted/apf_section.spice \
-	    design/apf_section.sp build/layout/apf_section_units.spice
+	signoff extract layout/magic.toml $(DRAWN)
+	for block in $(DRAWN); do \
+	    $(PYTHON) layout/split_units.py build/extracted/$$block.spice \
+	        design/$$block.sp build/layout/$${block}_units.spice || exit 1; \
+	done
 
 # ---------------------------------------------------------------- checks
 # The sequencer's Icarus benches on the RTL and its gates, as signoff runs them

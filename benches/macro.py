@@ -37,12 +37,28 @@ def corner():
 # Deck text
 # ============================================================================
 
+# Leaf cells of the macro, each in design/CELL.sp
+LEAVES = ("ppf", "apf_section", "vtoi", "follower", "combiner", "limiter", "bias",
+          "level_shift", "quad_driver", "test_mux", "coupling")
+
+
+def other_cells(netlist):
+    """Schematics of the leaf cells that signoff's netlist does not define.
+
+    A configuration of one drawn block supplies that block alone; the deck
+    takes every other cell from its schematic.
+    """
+    defined = {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", Path(netlist).read_text())}
+    return [ROOT / f"design/{cell}.sp" for cell in LEAVES if cell not in defined]
+
+
 def deck_head(title, run):
     """Title, models, cells and the macro's upper levels, as a command deck needs them."""
     return "\n".join([
         title,
         f'.include "{run["header"]}"',
         f'.include "{run["netlist"]}"',
+        *(f'.include "{path}"' for path in other_cells(run["netlist"])),
         f'.include "{ROOT}/design/path.sp"',
         f'.include "{ROOT}/design/comet_shift.sp"',
         f'.include "{ROOT}/benches/lib/fixture.sp"',

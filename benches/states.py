@@ -95,8 +95,8 @@ def main():
     vdig = run["vdig"]
     top_ports = ("rf_in_p rf_in_n rf_out_p rf_out_n vta_p vta_n vtb_p vtb_n iref dc_test "
                  "inv_a inv_b sel_b test_en mux_sel0 mux_sel1 vcc vdig 0").split()
-    texts = [run["netlist"].read_text()] + [(macro.ROOT / f"design/{name}.sp").read_text()
-                                             for name in ("path", "comet_shift")]
+    texts = [run["netlist"].read_text()] + [path.read_text() for path in macro.other_cells(run["netlist"])]
+    texts += [(macro.ROOT / f"design/{name}.sp").read_text() for name in ("path", "comet_shift")]
     try:
         devices = hbt_nodes(texts, ports=top_ports)
     except NetlistError as error:

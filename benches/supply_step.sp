@@ -2,6 +2,7 @@
 .include lib/fixture.sp
 .include lib/logic_inputs.sp
 .include lib/state_io.sp
+.include lib/cells.sp
 .include ../design/path.sp
 .include ../design/comet_shift.sp
 .param arf=0.894 frf=7.5e9

@@ -5,8 +5,13 @@
 
 * ---------------------------------------------------------------- input coupling
 * The combiner's own offset stays behind the caps. The first stage sits
-* at vq, so its collectors and the next bases stay near VCC.
-xk0 in_p in_n b1_p b1_n vq gnd coupling
+* at vq, so its collectors and the next bases stay near VCC. The devices
+* of the interstage coupling cell, drawn here with the limiter: 0.5 pF
+* into 1 kohm is 0.5 ns, and the bottom plates face the combiner's loads.
+xck0p b1_p in_p cap_cmim w=18.3u l=18.3u
+xck0n b1_n in_n cap_cmim w=18.3u l=18.3u
+xrk0p b1_p vq gnd rppd w=1u l=3.62u
+xrk0n b1_n vq gnd rppd w=1u l=3.62u
 
 * ---------------------------------------------------------------- first stage
 * 0.5 mA into 900 ohm, a 0.45 V swing
@@ -78,6 +83,10 @@ xn5a t5m nb gnd gnd sg13_hv_nmos w=5u l=0.5u m=48
 xn5b e5 nc t5m gnd sg13_hv_nmos w=15u l=1.5u m=48
 
 * ---------------------------------------------------------------- wire estimate
+cw_bp_k0p in_p gnd 13f
+cw_bp_k0n in_n gnd 13f
+cw_k0p b1_p gnd 4f
+cw_k0n b1_n gnd 4f
 cw_c1p c1_p gnd 10f
 cw_c1n c1_n gnd 10f
 cw_b2p b2_p gnd 3f
