@@ -57,11 +57,4 @@ xnb2p tbp nc tbpm gnd sg13_hv_nmos w=15u l=1.5u m=24
 xnb1n tbnm nb gnd gnd sg13_hv_nmos w=5u l=0.5u m=24
 xnb2n tbn nc tbnm gnd sg13_hv_nmos w=15u l=1.5u m=24
 
-* ---------------------------------------------------------------- wire estimate
-cw_op out_p gnd 15f
-cw_on out_n gnd 15f
-cw_cap ca_p gnd 5f
-cw_can ca_n gnd 5f
-cw_cbp cb_p gnd 5f
-cw_cbn cb_n gnd 5f
 .ends combiner

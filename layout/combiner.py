@@ -1,0 +1,420 @@
+# ============================================================================
+# combiner.py  drawn output combiner for IHP SG13G2
+# ============================================================================
+
+import os
+import sys
+
+KLAYOUT_PATH = os.environ.get("KLAYOUT_PATH") or os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
+sys.path[:0] = [KLAYOUT_PATH + "/python", KLAYOUT_PATH + "/python/pycell4klayout-api/source/python"]
+
+import pya  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+# ---------------------------------------------------------------- device sizes
+# Emitter fingers (Nx), resistor and capacitor w x l in um, MOS finger w x l
+# in um with the number of unit fingers (the schematic's m).
+SIZES = {
+    "pair":       {"nx": 2},
+    "steer":      {"nx": 4},
+    "r_degen":    {"w": 1.0, "l": 4.37},
+    "c_degen":    {"w": 18.3, "l": 18.3},
+    "r_load":     {"w": 2.0, "l": 2.4},
+    "tail":       {"w": 5.0, "l": 0.5},
+    "tail_casc":  {"w": 15.0, "l": 1.5},
+    "units":      24,
+}
+
+# ---------------------------------------------------------------- layers
+LAYER = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "tgo": (44, 0),
+         1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
+CUT = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
+TEXT = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25), 5: (67, 25), 6: (126, 25)}
+
+TRACK = 0.8      # channel pitch
+WIRE = 0.4       # track and strap width
+PAD = 0.4        # intermediate via landing
+
+layout = pya.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("combiner")
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def rect(layer, x1, y1, x2, y2):
+    key = LAYER.get(layer, layer)
+    x1, y1, x2, y2 = map(snap, (x1, y1, x2, y2))
+    top.shapes(layout.layer(*key)).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def label(level, text, x, y):
+    top.shapes(layout.layer(*TEXT[level])).insert(pya.DText(text, snap(x), snap(y)))
+
+
+def via(x, y, low, high):
+    """Stacked vias at (x, y) from metal level low to high, with landings."""
+    x, y = snap(x), snap(y)
+    for level in range(low, high):
+        size = 0.42 if level == 5 else 0.19
+        top.shapes(layout.layer(*CUT[level])).insert(pya.DBox(x - size / 2, y - size / 2, x + size / 2, y + size / 2))
+    for level in range(low, high + 1):
+        half = {5: 0.35, 6: 0.82}.get(level, PAD / 2)
+        if level == 5 and high == 5:
+            half = PAD / 2
+        rect(level, x - half, y - half, x + half, y + half)
+
+
+def vwire(level, x, y1, y2, width=WIRE):
+    rect(level, x - width / 2, y1, x + width / 2, y2)
+
+
+def hwire(level, y, x1, x2, width=WIRE):
+    rect(level, x1, y - width / 2, x2, y + width / 2)
+
+
+def pcell(name, **params):
+    cell = layout.create_cell(name, "SG13_dev", params)
+    if cell is None:
+        raise SystemExit(f"no PCell {name}")
+    given = cell.pcell_parameters_by_name()
+    for key, value in params.items():
+        if str(given.get(key)) != str(value):
+            raise SystemExit(f"{name}: {key} reads back as {given.get(key)}, not {value}")
+    return cell
+
+
+def place(cell, x, y, rotation=0, mirror=False):
+    trans = pya.DCplxTrans(1, rotation, mirror, snap(x), snap(y))
+    top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+    return trans
+
+
+def shapes_of(cell, trans, key):
+    boxes = []
+    iterator = cell.begin_shapes_rec(layout.layer(*key))
+    while not iterator.at_end():
+        boxes.append(iterator.shape().dbbox().transformed(trans * iterator.dtrans()))
+        iterator.next()
+    return boxes
+
+
+def um(value):
+    return f"{value:g}u"
+
+
+# ---------------------------------------------------------------- npn13G2
+class Npn:
+    """One npn13G2 placed with its bounding-box centre at (x, y)."""
+
+    def __init__(self, nx, x, y, rotation=0, mirror=False):
+        cell = pcell("npn13G2", Nx=nx)
+        trans = pya.DCplxTrans(1, rotation, mirror, 0, 0)
+        box = cell.dbbox().transformed(trans)
+        trans = place(cell, x - box.center().x, y - box.center().y, rotation, mirror)
+        self.box = cell.dbbox().transformed(trans)
+        pins = shapes_of(cell, trans, (8, 2))
+        # the collector strip lies above the base strip before the turn
+        upper = max(pins, key=lambda b: b.transformed(trans.inverted()).center().y)
+        lower = min(pins, key=lambda b: b.transformed(trans.inverted()).center().y)
+        self.c, self.b = upper, lower
+        self.e = shapes_of(cell, trans, (10, 0))[0]
+
+
+def column_device(nx, x, y_bottom, side):
+    """npn13G2 turned upright with its strips vertical, base towards the
+    centre line on both sides."""
+    rotation, mirror = (90, False) if side < 0 else (90, True)
+    height = 1.85 * (nx - 1) + 6.7
+    return Npn(nx, x, y_bottom + height / 2, rotation, mirror)
+
+
+# ---------------------------------------------------------------- nmosHV group
+def mos(x, y, finger_w, l, fingers, gate_top):
+    """Fingered nmosHV with its left edge at x and Activ from y. Returns the
+    S/D strip centres (source first) and the gate M1 bar's box."""
+    cell = pcell("nmosHV", w=um(finger_w * fingers), l=um(l), ng=str(fingers))
+    trans = place(cell, x, y)
+    strips = sorted((b for b in shapes_of(cell, trans, (8, 0))), key=lambda b: b.left)
+    gates = sorted(shapes_of(cell, trans, (5, 0)), key=lambda b: b.left)
+    edge = y + finger_w + 0.1 if gate_top else y - 0.1
+    far = edge + 0.64 if gate_top else edge - 0.64
+    rect("poly", gates[0].left, edge, gates[-1].right, far)
+    mid = (edge + far) / 2
+    for gate in gates:
+        cx = gate.center().x
+        rect("cont", cx - 0.08, mid - 0.08, cx + 0.08, mid + 0.08)
+    bar = pya.DBox(gates[0].left, mid - 0.14, gates[-1].right, mid + 0.14)
+    rect(1, bar.left, bar.bottom, bar.right, bar.top)
+    centres = [s.center().x for s in strips]
+    return centres[0::2], centres[1::2], bar
+
+
+def strip_pad(x, y):
+    rect(1, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    via(x, y, 1, 2)
+
+
+# ================================================================ floorplan
+# Bands from the bottom: two rows of tails, the degeneration capacitors and
+# resistors, channel P, path pairs, channel M, steering quads, channel T,
+# loads. Path A is drawn on the left, path B is its mirror image on the
+# right.
+RING = 1.0
+X_EDGE = 50.0
+SIDES = (-1, 1)
+NET = {-1: {"tp": "tap", "tn": "tan", "in_p": "a_p", "in_n": "a_n", "c_p": "ca_p", "c_n": "ca_n"},
+       1: {"tp": "tbp", "tn": "tbn", "in_p": "b_p", "in_n": "b_n", "c_p": "cb_p", "c_n": "cb_n"}}
+
+# ---------------------------------------------------------------- tails
+# Each row holds one tail a side: the mirror below, its cascode above. The
+# lower row carries the tap/tbp tails, the upper row tan/tbn.
+tail, casc, units = SIZES["tail"], SIZES["tail_casc"], SIZES["units"]
+casc_width = units * (casc["l"] + 0.38) + 0.3
+mirror_width = units * (tail["l"] + 0.38) + 0.3
+TAIL_GAP = 0.8
+ROW_PITCH = 26.0
+Y_TAIL = 3.0
+gate_bars = {"nb": [], "nc": []}
+drain_bars = {}
+gnd_bars = []
+for row, drain in enumerate(("tp", "tn")):
+    y = Y_TAIL + row * ROW_PITCH
+    y_bar_mid = y + tail["w"] + 0.5
+    y_casc = y_bar_mid + 0.9
+    y_drain = y_casc + casc["w"] + 1.2
+    y_gnd = y - 2.2
+    nb_row, nc_row = [], []
+    for side in SIDES:
+        x_casc = -TAIL_GAP - casc_width if side < 0 else TAIL_GAP
+        x_mirror = x_casc + (casc_width - mirror_width) / 2
+        sources, drains, bar = mos(x_mirror, y, tail["w"], tail["l"], units, gate_top=False)
+        nb_row.append(bar)
+        for sx in sources:
+            strip_pad(sx, y + 0.3)
+            vwire(2, sx, y + 0.3, y_gnd)
+        for dx in drains:
+            vwire(1, dx, y + tail["w"] - 0.1, y_bar_mid + 0.2, 0.16)
+        c_sources, c_drains, c_bar = mos(x_casc, y_casc, casc["w"], casc["l"], units, gate_top=True)
+        nc_row.append(c_bar)
+        for sx in c_sources:
+            vwire(1, sx, y_bar_mid - 0.2, y_casc + 0.1, 0.16)
+        hwire(1, y_bar_mid, min(drains + c_sources) - 0.08, max(drains + c_sources) + 0.08)
+        for dx in c_drains:
+            strip_pad(dx, y_casc + casc["w"] - 0.3)
+            vwire(2, dx, y_casc + casc["w"] - 0.3, y_drain)
+        hwire(2, y_drain, min(c_drains) - 0.2, max(c_drains) + 0.2)
+        drain_bars[NET[side][drain]] = (c_drains, y_drain, c_sources)
+    gate_bars["nb"].append(nb_row)
+    gate_bars["nc"].append(nc_row)
+    hwire(2, y_gnd, -X_EDGE + 0.3, X_EDGE - 0.3, 1.0)
+    gnd_bars.append(y_gnd)
+    left = -TAIL_GAP - casc_width
+    rect("tgo", left - 0.9, y - 1.0, -left + 0.9, y_casc + casc["w"] + 1.0)
+Y_TAILS_TOP = Y_TAIL + ROW_PITCH + tail["w"] + 0.5 + 0.9 + casc["w"] + 1.2
+
+# gate lines: each row's bars joined across, the rows joined on Metal3
+# outside the mirrors (nb, left) and over a cascode source strip (nc, right)
+nb_x = -TAIL_GAP - casc_width + 4.0
+nc_x = drain_bars["tbp"][2][-2]
+for gate, rows in gate_bars.items():
+    for bars in rows:
+        x_join = nb_x if gate == "nb" else nc_x
+        y_bar = bars[0].center().y
+        rect(1, min(bars[0].left, x_join - 0.3), bars[0].bottom, max(bars[-1].right, x_join + 0.3), bars[0].top)
+        via(x_join, y_bar, 1, 3)
+    vwire(3, x_join, rows[0][0].center().y, rows[1][0].center().y)
+    label(1, gate, x_join, rows[0][0].center().y)
+
+# ================================================================ channel P
+Y_CAP = Y_TAILS_TOP + 1.2
+c_degen = SIZES["c_degen"]
+CAP_SIZE = c_degen["w"] + 1.2
+Y_P = Y_CAP + CAP_SIZE + 1.0
+chP = {name: Y_P + k * TRACK for k, name in enumerate(["tp", "tn", "in_p", "in_n"])}
+spans = {}
+
+
+def span(net, x):
+    lo, hi = spans.get(net, (x, x))
+    spans[net] = (min(lo, x), max(hi, x))
+
+
+def tap(net, x, y, level_from):
+    """Via from a strap end at (x, y) up to its channel track on Metal3."""
+    via(x, y, level_from, 3)
+    span(net, x)
+
+
+def tap4(net, x, y):
+    """Via from a Metal4 strap end down to its channel track on Metal3."""
+    via(x, y, 3, 4)
+    span(net, x)
+
+
+# ---------------------------------------------------------------- tail risers
+# On Metal4 beside the centre line, clear of the capacitors: the lower row's
+# at its last drain strip, the upper row's 1.07 um further out.
+for side in SIDES:
+    for drain, offset in (("tp", 0.0), ("tn", 1.07)):
+        net = NET[side][drain]
+        c_drains, y_drain, _ = drain_bars[net]
+        inner = max(c_drains) if side < 0 else min(c_drains)
+        x = inner + side * offset
+        via(x, y_drain, 2, 4)
+        vwire(4, x, y_drain, chP[drain])
+        tap4(net, x, chP[drain])
+
+# ---------------------------------------------------------------- degeneration
+# Two antiparallel MIM halves a side, so both tails see the same bottom
+# plate, with the rppd in the gap between them. Plates rise to channel P.
+
+
+def mim(w, l, x_left, y_bottom):
+    cell = pcell("cmim", w=um(w), l=um(l))
+    trans = place(cell, x_left + 0.6, y_bottom + 0.6)
+    return cell.dbbox().transformed(trans)
+
+
+CAP_INNER = 5.4
+R_GAP = 3.6
+r_degen = SIZES["r_degen"]
+for side in SIDES:
+    net = NET[side]
+    for k, (plate_top, plate_bottom) in enumerate((("tp", "tn"), ("tn", "tp"))):
+        x_near = side * (CAP_INNER + k * (CAP_SIZE + R_GAP))
+        x_left = x_near - CAP_SIZE if side < 0 else x_near
+        box = mim(c_degen["w"], c_degen["l"], x_left, Y_CAP)
+        x_top = box.center().x - side * 4.0
+        x_bottom = box.center().x + side * 4.0
+        y_via = chP[plate_top]
+        rect(6, x_top - 0.82, box.top - 0.75 - 1.64, x_top + 0.82, y_via + 0.82)
+        via(x_top, y_via, 3, 6)
+        span(net[plate_top], x_top)
+        y_via = chP[plate_bottom]
+        rect(5, x_bottom - 0.35, box.top - 0.1, x_bottom + 0.35, y_via)
+        via(x_bottom, y_via, 3, 5)
+        span(net[plate_bottom], x_bottom)
+
+    # resistor: upper contact up on Metal1 to tp, lower one out towards the
+    # centre and up on Metal2 to tn
+    # set 0.5 um off the gap centre, clear of the outer pair emitter strap
+    xr = side * (CAP_INNER + CAP_SIZE + R_GAP / 2 - 0.5)
+    cell = pcell("rppd", w=um(r_degen["w"]), l=um(r_degen["l"]))
+    lower, upper = sorted(shapes_of(cell, pya.DCplxTrans(), (8, 0)), key=lambda b: b.bottom)
+    trans = place(cell, xr - r_degen["w"] / 2, Y_CAP + CAP_SIZE - 1.0 - upper.center().y)
+    y_upper = upper.transformed(trans).center().y
+    y_lower = lower.transformed(trans).center().y
+    vwire(1, xr + side * 0.25, y_upper - 0.15, chP["tp"], 0.3)
+    tap(net["tp"], xr + side * 0.25, chP["tp"], 1)
+    x_strap = xr - side * 1.0
+    via(xr - side * 0.25, y_lower, 1, 2)
+    hwire(2, y_lower, min(xr - side * 0.25, x_strap), max(xr - side * 0.25, x_strap))
+    vwire(2, x_strap, y_lower, chP["tn"])
+    tap(net["tn"], x_strap, chP["tn"], 2)
+
+# ================================================================ pairs and quads
+# Four columns a side, the pair unit under its steering device. Pair row
+# from the centre out: q1b q2b q2a q1a, so both halves of the pair share a
+# centroid. Steering row from the centre out: s4 s3 s1 s2, so the devices
+# to the loads (s1, s3) and those to VCC (s2, s4) each share it too.
+C_HALF = 1.0
+COLUMN = 7.6
+PAIRS = [("c_p", "in_p", "tp"), ("c_n", "in_n", "tn"), ("c_n", "in_n", "tn"), ("c_p", "in_p", "tp")]
+# (collector, base, emitter) from the centre out, sel_a on path A and its
+# complement on path B
+STEER = {-1: [("vcc", "sel_p", "c_n"), ("out_p", "sel_n", "c_n"), ("out_n", "sel_n", "c_p"), ("vcc", "sel_p", "c_p")],
+         1: [("vcc", "sel_n", "c_n"), ("out_p", "sel_p", "c_n"), ("out_n", "sel_p", "c_p"), ("vcc", "sel_n", "c_p")]}
+Y_PAIR = chP["in_n"] + 1.2
+pair_height = 1.85 * (SIZES["pair"]["nx"] - 1) + 6.7
+Y_M = Y_PAIR + pair_height + 1.0
+chM = {name: Y_M + k * TRACK for k, name in enumerate(["c_p", "c_n", "sel_p", "sel_n"])}
+Y_QUAD = chM["sel_n"] + 1.2
+quad_height = 1.85 * (SIZES["steer"]["nx"] - 1) + 6.7
+Y_T = Y_QUAD + quad_height + 1.0
+chT = {name: Y_T + k * TRACK for k, name in enumerate(["out_p", "out_n"])}
+r_load = SIZES["r_load"]
+Y_LOAD = chT["out_n"] + 1.6
+Y_VCC = Y_LOAD + 0.43 + 2.68 + 1.4
+
+
+def net_of(side, name):
+    return NET[side].get(name, name)
+
+
+for side in SIDES:
+    for k in range(4):
+        xc = side * (C_HALF + COLUMN / 2 + k * COLUMN)
+
+        # pair unit: base and emitter down to channel P, collector up to M
+        collector, base, emitter = PAIRS[k]
+        unit = column_device(SIZES["pair"]["nx"], xc, Y_PAIR, side)
+        cx, bx, ex = unit.c.center().x, unit.b.center().x + side * -0.08, unit.e.center().x
+        vwire(1, bx, unit.b.bottom + 0.1, chP[base], 0.3)
+        tap(net_of(side, base), bx, chP[base], 1)
+        vwire(2, ex, unit.e.bottom + 0.1, chP[emitter])
+        tap(net_of(side, emitter), ex, chP[emitter], 2)
+        vwire(1, cx, unit.c.top - 0.1, chM[collector], 0.3)
+        tap(net_of(side, collector), cx, chM[collector], 1)
+
+        # steering device: base and emitter down to channel M, collector up
+        collector, base, emitter = STEER[side][k]
+        quad = column_device(SIZES["steer"]["nx"], xc, Y_QUAD, side)
+        cx, bx, ex = quad.c.center().x, quad.b.center().x + side * -0.08, quad.e.center().x
+        vwire(1, bx, quad.b.bottom + 0.1, chM[base], 0.3)
+        tap(base, bx, chM[base], 1)
+        vwire(2, ex, quad.e.bottom + 0.1, chM[emitter])
+        tap(net_of(side, emitter), ex, chM[emitter], 2)
+        y_collector = Y_VCC if collector == "vcc" else chT[collector]
+        vwire(1, cx, quad.c.top - 0.1, y_collector, 0.3)
+        tap(collector, cx, y_collector, 1)
+
+# ---------------------------------------------------------------- loads
+# Side by side at the centre line in one orientation, out_p on the left.
+# Both paths share them, so their mismatch scales both alike and needs no
+# dummies.
+LOAD_X = 2.2
+for side, net in ((-1, "out_p"), (1, "out_n")):
+    cell = pcell("rppd", w=um(r_load["w"]), l=um(r_load["l"]))
+    xm = side * LOAD_X
+    trans = place(cell, xm - r_load["w"] / 2, Y_LOAD + 0.43)
+    contacts = sorted(shapes_of(cell, trans, (8, 0)), key=lambda b: b.bottom)
+    vwire(1, xm, chT[net], contacts[0].center().y)
+    tap(net, xm, chT[net], 1)
+    vwire(1, xm, contacts[-1].center().y, Y_VCC)
+    tap("vcc", xm, Y_VCC, 1)
+
+# ---------------------------------------------------------------- tracks and labels
+tracks = {}
+for side in SIDES:
+    for name, y in {**chP, **chM}.items():
+        tracks[net_of(side, name)] = y
+tracks.update(chT)
+tracks["vcc"] = Y_VCC
+PORTS = ("a_p", "a_n", "b_p", "b_n", "sel_p", "sel_n", "out_p", "out_n", "vcc")
+for net, (lo, hi) in spans.items():
+    hwire(3, tracks[net], lo - 0.2, hi + 0.2)
+    if net in PORTS:
+        label(3, net, (lo + hi) / 2, tracks[net])
+
+# ---------------------------------------------------------------- substrate ring
+# ptap1 bars on all four sides, joined on Metal1; each tail row's source bar
+# lands on the ring at both ends.
+Y_TOP = Y_VCC + 1.6
+for y0 in (0.0, Y_TOP):
+    cell = pcell("ptap1", w=um(2 * X_EDGE), l=um(RING))
+    place(cell, -X_EDGE, y0)
+for x0 in (-X_EDGE, X_EDGE - RING):
+    cell = pcell("ptap1", w=um(RING), l=um(Y_TOP - RING - 1.0))
+    place(cell, x0, RING + 0.5)
+    rect(1, x0 + 0.1, 0.1, x0 + RING - 0.1, Y_TOP + RING - 0.1)
+rect(1, -X_EDGE + 0.1, 0.1, X_EDGE - 0.1, RING - 0.1)
+rect(1, -X_EDGE + 0.1, Y_TOP + 0.1, X_EDGE - 0.1, Y_TOP + RING - 0.1)
+for y_gnd in gnd_bars:
+    for x in (-X_EDGE + 0.5, X_EDGE - 0.5):
+        via(x, y_gnd, 1, 2)
+label(1, "gnd", -X_EDGE + 0.5, Y_TOP / 2)
+
+layout.write(sys.argv[1] if len(sys.argv) > 1 else "combiner.gds")
