@@ -163,24 +163,30 @@ def strip_pad(x, y):
 # loads. Path A is drawn on the left, path B is its mirror image on the
 # right.
 RING = 1.0
-X_EDGE = 50.0
+X_EDGE = 51.5
 SIDES = (-1, 1)
 NET = {-1: {"tp": "tap", "tn": "tan", "in_p": "a_p", "in_n": "a_n", "c_p": "ca_p", "c_n": "ca_n"},
        1: {"tp": "tbp", "tn": "tbn", "in_p": "b_p", "in_n": "b_n", "c_p": "cb_p", "c_n": "cb_n"}}
 
 # ---------------------------------------------------------------- tails
-# Each row holds one tail a side: the mirror below, its cascode above. The
-# lower row carries the tap/tbp tails, the upper row tan/tbn.
-tail, casc, units = SIZES["tail"], SIZES["tail_casc"], SIZES["units"]
-casc_width = units * (casc["l"] + 0.38) + 0.3
-mirror_width = units * (tail["l"] + 0.38) + 0.3
+# Each tail is two halves of twelve units, the mirror below its cascode. On
+# each side the halves cross between the rows (lower row tn outside and tp
+# inside, upper row the reverse), so both tails of a path share a centroid
+# and the same riser lengths.
+tail, casc = SIZES["tail"], SIZES["tail_casc"]
+half = SIZES["units"] // 2
+casc_width = half * (casc["l"] + 0.38) + 0.3
+mirror_width = half * (tail["l"] + 0.38) + 0.3
 TAIL_GAP = 0.8
+PIECE_GAP = 1.6
 ROW_PITCH = 26.0
 Y_TAIL = 3.0
+ROWS = (("tn", "tp"), ("tp", "tn"))
+TAIL_EDGE = TAIL_GAP + 2 * casc_width + PIECE_GAP
 gate_bars = {"nb": [], "nc": []}
-drain_bars = {}
+pieces = []
 gnd_bars = []
-for row, drain in enumerate(("tp", "tn")):
+for row, drains_of_row in enumerate(ROWS):
     y = Y_TAIL + row * ROW_PITCH
     y_bar_mid = y + tail["w"] + 0.5
     y_casc = y_bar_mid + 0.9
@@ -188,42 +194,70 @@ for row, drain in enumerate(("tp", "tn")):
     y_gnd = y - 2.2
     nb_row, nc_row = [], []
     for side in SIDES:
-        x_casc = -TAIL_GAP - casc_width if side < 0 else TAIL_GAP
-        x_mirror = x_casc + (casc_width - mirror_width) / 2
-        sources, drains, bar = mos(x_mirror, y, tail["w"], tail["l"], units, gate_top=False)
-        nb_row.append(bar)
-        for sx in sources:
-            strip_pad(sx, y + 0.3)
-            vwire(2, sx, y + 0.3, y_gnd)
-        for dx in drains:
-            vwire(1, dx, y + tail["w"] - 0.1, y_bar_mid + 0.2, 0.16)
-        c_sources, c_drains, c_bar = mos(x_casc, y_casc, casc["w"], casc["l"], units, gate_top=True)
-        nc_row.append(c_bar)
-        for sx in c_sources:
-            vwire(1, sx, y_bar_mid - 0.2, y_casc + 0.1, 0.16)
-        hwire(1, y_bar_mid, min(drains + c_sources) - 0.08, max(drains + c_sources) + 0.08)
-        for dx in c_drains:
-            strip_pad(dx, y_casc + casc["w"] - 0.3)
-            vwire(2, dx, y_casc + casc["w"] - 0.3, y_drain)
-        hwire(2, y_drain, min(c_drains) - 0.2, max(c_drains) + 0.2)
-        drain_bars[NET[side][drain]] = (c_drains, y_drain, c_sources)
+        for inner, drain in enumerate(drains_of_row):
+            offset = TAIL_GAP + (1 - inner) * (casc_width + PIECE_GAP)
+            x_casc = -offset - casc_width if side < 0 else offset
+            x_mirror = x_casc + (casc_width - mirror_width) / 2
+            sources, drains, bar = mos(x_mirror, y, tail["w"], tail["l"], half, gate_top=False)
+            nb_row.append(bar)
+            for sx in sources:
+                strip_pad(sx, y + 0.3)
+                vwire(2, sx, y + 0.3, y_gnd)
+            for dx in drains:
+                vwire(1, dx, y + tail["w"] - 0.1, y_bar_mid + 0.2, 0.16)
+            c_sources, c_drains, c_bar = mos(x_casc, y_casc, casc["w"], casc["l"], half, gate_top=True)
+            nc_row.append(c_bar)
+            for sx in c_sources:
+                vwire(1, sx, y_bar_mid - 0.2, y_casc + 0.1, 0.16)
+            hwire(1, y_bar_mid, min(drains + c_sources) - 0.08, max(drains + c_sources) + 0.08)
+            for dx in c_drains:
+                strip_pad(dx, y_casc + casc["w"] - 0.3)
+                vwire(2, dx, y_casc + casc["w"] - 0.3, y_drain)
+            hwire(2, y_drain, min(c_drains) - 0.2, max(c_drains) + 0.2)
+            pieces.append({"row": row, "side": side, "inner": inner, "drain": drain, "y_mid": y_bar_mid,
+                           "drains": c_drains, "sources": c_sources, "y_drain": y_drain})
     gate_bars["nb"].append(nb_row)
     gate_bars["nc"].append(nc_row)
     hwire(2, y_gnd, -X_EDGE + 0.3, X_EDGE - 0.3, 1.0)
     gnd_bars.append(y_gnd)
-    left = -TAIL_GAP - casc_width
-    rect("tgo", left - 0.9, y - 1.0, -left + 0.9, y_casc + casc["w"] + 1.0)
+    rect("tgo", -TAIL_EDGE - 0.9, y - 1.0, TAIL_EDGE + 0.9, y_casc + casc["w"] + 1.0)
 Y_TAILS_TOP = Y_TAIL + ROW_PITCH + tail["w"] + 0.5 + 0.9 + casc["w"] + 1.2
+
+# ptap bar under the upper row's source bar: the rows' centres lie beyond
+# the latch-up distance (LU.b, 20 um) from the ring
+cell = pcell("ptap1", w=um(2 * TAIL_EDGE), l=um(RING))
+place(cell, -TAIL_EDGE, gnd_bars[1] - RING / 2)
+for k in range(int(2 * TAIL_EDGE / 1.0)):
+    via(-TAIL_EDGE + 0.5 + k, gnd_bars[1], 1, 2)
+
+# mid nodes: the halves of a tail join across the rows, Metal4 up from each
+# mid bar to a Metal3 crossing between the rows
+CROSSINGS = {"tp": (14.0, 35.0, 1.1), "tn": (38.0, 10.0, 1.9)}
+for side in SIDES:
+    for drain, (x_lower, x_upper, above) in CROSSINGS.items():
+        lower, upper = (next(p for p in pieces if p["side"] == side and p["drain"] == drain and p["row"] == row)
+                        for row in (0, 1))
+        y_cross = gnd_bars[1] + above
+        x_lower, x_upper = side * x_lower, side * x_upper
+        via(x_lower, lower["y_mid"], 1, 4)
+        vwire(4, x_lower, lower["y_mid"], y_cross)
+        via(x_lower, y_cross, 3, 4)
+        hwire(3, y_cross, min(x_lower, x_upper), max(x_lower, x_upper))
+        via(x_upper, y_cross, 3, 4)
+        vwire(4, x_upper, y_cross, upper["y_mid"])
+        via(x_upper, upper["y_mid"], 1, 4)
 
 # gate lines: each row's bars joined across, the rows joined on Metal3
 # outside the mirrors (nb, left) and over a cascode source strip (nc, right)
-nb_x = -TAIL_GAP - casc_width + 4.0
-nc_x = drain_bars["tbp"][2][-2]
+nb_x = -TAIL_EDGE + 3.0
+nc_x = [p for p in pieces if p["row"] == 0 and p["side"] > 0 and not p["inner"]][0]["sources"][-2]
 for gate, rows in gate_bars.items():
+    x_join = nb_x if gate == "nb" else nc_x
     for bars in rows:
-        x_join = nb_x if gate == "nb" else nc_x
         y_bar = bars[0].center().y
-        rect(1, min(bars[0].left, x_join - 0.3), bars[0].bottom, max(bars[-1].right, x_join + 0.3), bars[0].top)
+        left = min(min(b.left for b in bars), x_join - 0.3)
+        right = max(max(b.right for b in bars), x_join + 0.3)
+        rect(1, left, bars[0].bottom, right, bars[0].top)
         via(x_join, y_bar, 1, 3)
     vwire(3, x_join, rows[0][0].center().y, rows[1][0].center().y)
     label(1, gate, x_join, rows[0][0].center().y)
@@ -233,7 +267,8 @@ Y_CAP = Y_TAILS_TOP + 1.2
 c_degen = SIZES["c_degen"]
 CAP_SIZE = c_degen["w"] + 1.2
 Y_P = Y_CAP + CAP_SIZE + 1.0
-chP = {name: Y_P + k * TRACK for k, name in enumerate(["tp", "tn", "in_p", "in_n"])}
+# Each base track lies beside its own emitter track and away from the other.
+chP = {name: Y_P + k * TRACK for k, name in enumerate(["tp", "in_p", "in_n", "tn"])}
 spans = {}
 
 
@@ -255,17 +290,23 @@ def tap4(net, x, y):
 
 
 # ---------------------------------------------------------------- tail risers
-# On Metal4 beside the centre line, clear of the capacitors: the lower row's
-# at its last drain strip, the upper row's 1.07 um further out.
-for side in SIDES:
-    for drain, offset in (("tp", 0.0), ("tn", 1.07)):
-        net = NET[side][drain]
-        c_drains, y_drain, _ = drain_bars[net]
-        inner = max(c_drains) if side < 0 else min(c_drains)
-        x = inner + side * offset
+# On Metal4 beside the centre line, clear of the capacitors, 1.07 um apart.
+# The outer half reaches its riser on Metal3 over the inner half's drain
+# bar.
+x_first = min(abs(x) for piece in pieces if piece["inner"] for x in piece["drains"])
+for piece in pieces:
+    side, net = piece["side"], NET[piece["side"]][piece["drain"]]
+    x = side * (x_first + 1.07 * (2 * piece["row"] + 1 - piece["inner"]))
+    y_drain = piece["y_drain"]
+    if piece["inner"]:
         via(x, y_drain, 2, 4)
-        vwire(4, x, y_drain, chP[drain])
-        tap4(net, x, chP[drain])
+    else:
+        x_end = max(piece["drains"]) if side < 0 else min(piece["drains"])
+        via(x_end, y_drain, 2, 3)
+        hwire(3, y_drain, min(x, x_end), max(x, x_end))
+        via(x, y_drain, 3, 4)
+    vwire(4, x, y_drain, chP[piece["drain"]])
+    tap4(net, x, chP[piece["drain"]])
 
 # ---------------------------------------------------------------- degeneration
 # Two antiparallel MIM halves a side, so both tails see the same bottom
@@ -278,7 +319,7 @@ def mim(w, l, x_left, y_bottom):
     return cell.dbbox().transformed(trans)
 
 
-CAP_INNER = 5.4
+CAP_INNER = 6.6
 R_GAP = 3.6
 r_degen = SIZES["r_degen"]
 for side in SIDES:
@@ -298,10 +339,10 @@ for side in SIDES:
         via(x_bottom, y_via, 3, 5)
         span(net[plate_bottom], x_bottom)
 
-    # resistor: upper contact up on Metal1 to tp, lower one out towards the
-    # centre and up on Metal2 to tn
-    # set 0.5 um off the gap centre, clear of the outer pair emitter strap
-    xr = side * (CAP_INNER + CAP_SIZE + R_GAP / 2 - 0.5)
+    # resistor: upper contact up on Metal1 to tp, lower one outwards and up
+    # on Metal2 to tn
+    # set 0.45 um outwards, clear of the outer pair emitter strap
+    xr = side * (CAP_INNER + CAP_SIZE + R_GAP / 2 + 0.45)
     cell = pcell("rppd", w=um(r_degen["w"]), l=um(r_degen["l"]))
     lower, upper = sorted(shapes_of(cell, pya.DCplxTrans(), (8, 0)), key=lambda b: b.bottom)
     trans = place(cell, xr - r_degen["w"] / 2, Y_CAP + CAP_SIZE - 1.0 - upper.center().y)
@@ -309,7 +350,7 @@ for side in SIDES:
     y_lower = lower.transformed(trans).center().y
     vwire(1, xr + side * 0.25, y_upper - 0.15, chP["tp"], 0.3)
     tap(net["tp"], xr + side * 0.25, chP["tp"], 1)
-    x_strap = xr - side * 1.0
+    x_strap = xr + side * 1.0
     via(xr - side * 0.25, y_lower, 1, 2)
     hwire(2, y_lower, min(xr - side * 0.25, x_strap), max(xr - side * 0.25, x_strap))
     vwire(2, x_strap, y_lower, chP["tn"])
@@ -327,7 +368,7 @@ PAIRS = [("c_p", "in_p", "tp"), ("c_n", "in_n", "tn"), ("c_n", "in_n", "tn"), ("
 # complement on path B
 STEER = {-1: [("vcc", "sel_p", "c_n"), ("out_p", "sel_n", "c_n"), ("out_n", "sel_n", "c_p"), ("vcc", "sel_p", "c_p")],
          1: [("vcc", "sel_n", "c_n"), ("out_p", "sel_p", "c_n"), ("out_n", "sel_p", "c_p"), ("vcc", "sel_n", "c_p")]}
-Y_PAIR = chP["in_n"] + 1.2
+Y_PAIR = chP["tn"] + 1.2
 pair_height = 1.85 * (SIZES["pair"]["nx"] - 1) + 6.7
 Y_M = Y_PAIR + pair_height + 1.0
 chM = {name: Y_M + k * TRACK for k, name in enumerate(["c_p", "c_n", "sel_p", "sel_n"])}
