@@ -339,9 +339,8 @@ for side in SIDES:
         via(x_bottom, y_via, 3, 5)
         span(net[plate_bottom], x_bottom)
 
-    # resistor: upper contact up on Metal1 to tp, lower one outwards and up
-    # on Metal2 to tn
-    # set 0.45 um outwards, clear of the outer pair emitter strap
+    # resistor, set 0.45 um outwards to clear the outer pair unit's emitter
+    # strap: upper contact up to tp on Metal1, lower one to tn on Metal2
     xr = side * (CAP_INNER + CAP_SIZE + R_GAP / 2 + 0.45)
     cell = pcell("rppd", w=um(r_degen["w"]), l=um(r_degen["l"]))
     lower, upper = sorted(shapes_of(cell, pya.DCplxTrans(), (8, 0)), key=lambda b: b.bottom)
@@ -363,9 +362,9 @@ for side in SIDES:
 # to the loads (s1, s3) and those to VCC (s2, s4) each share it too.
 C_HALF = 1.0
 COLUMN = 7.6
+# (collector, base, emitter) from the centre out. Path B takes the other
+# select line wherever path A takes one.
 PAIRS = [("c_p", "in_p", "tp"), ("c_n", "in_n", "tn"), ("c_n", "in_n", "tn"), ("c_p", "in_p", "tp")]
-# (collector, base, emitter) from the centre out, sel_a on path A and its
-# complement on path B
 STEER = {-1: [("vcc", "sel_p", "c_n"), ("out_p", "sel_n", "c_n"), ("out_n", "sel_n", "c_p"), ("vcc", "sel_p", "c_p")],
          1: [("vcc", "sel_n", "c_n"), ("out_p", "sel_p", "c_n"), ("out_n", "sel_p", "c_p"), ("vcc", "sel_n", "c_p")]}
 Y_PAIR = chP["tn"] + 1.2
