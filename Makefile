@@ -62,15 +62,19 @@ logic-test:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Both configurations run at once, the drawn section's in the background
-# with its log printed after; either one's FAIL or ERROR fails the target.
+# The macro's configuration on six cores, and the drawn blocks' own one
+# after another on the other two, their logs printed after; any FAIL or
+# ERROR fails the target.
 signoff: all extract
 	mkdir -p build
-	signoff run signoff/apf_section.toml > build/apf_section.log 2>&1 & drawn=$$!; \
+	( status=0; \
+	  for block in $(DRAWN); do \
+	      signoff run -j 2 signoff/$$block.toml > build/$$block.log 2>&1 || status=1; \
+	  done; exit $$status ) & drawn=$$!; \
 	status=0; \
-	signoff run $(CONFIG) || status=1; \
+	signoff run -j 6 $(CONFIG) || status=1; \
 	wait $$drawn || status=1; \
-	cat build/apf_section.log; \
+	for block in $(DRAWN); do cat build/$$block.log; done; \
 	exit $$status
 
 test: all extract pytest signoff
