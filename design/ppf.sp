@@ -45,28 +45,4 @@ xrb_in i_n   vbias gnd  rppd w=10u l=0.885u
 xrb_qp q_p   vbias gnd  rppd w=10u l=0.885u
 xrb_qn q_n   vbias gnd  rppd w=10u l=0.885u
 
-* ---------------------------------------------------------------- bottom-plate estimate
-cw_bp_inp  in_p  gnd  100f
-cw_bp_inn  in_n  gnd  100f
-cw_bp_acp  ac_p  gnd  26f
-cw_bp_acn  ac_n  gnd  26f
-cw_bp_m1   mid1  gnd  6f
-cw_bp_m2   mid2  gnd  6f
-cw_bp_m3   mid3  gnd  6f
-cw_bp_m4   mid4  gnd  6f
-
-* ---------------------------------------------------------------- wire estimate
-cw_inp     in_p  gnd  10f
-cw_inn     in_n  gnd  10f
-cw_acp     ac_p  gnd  5f
-cw_acn     ac_n  gnd  5f
-cw_m1      mid1  gnd  3f
-cw_m2      mid2  gnd  3f
-cw_m3      mid3  gnd  3f
-cw_m4      mid4  gnd  3f
-cw_ip      i_p   gnd  3f
-cw_in      i_n   gnd  3f
-cw_qp      q_p   gnd  3f
-cw_qn      q_n   gnd  3f
-
 .ends ppf
