@@ -23,7 +23,7 @@ SIZES = {
 }
 
 # ---------------------------------------------------------------- layers
-LAYER = {"activ": (1, 0), 1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
+LAYER = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
 CUT = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
 TEXT = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25), 5: (67, 25), 6: (126, 25)}
 
@@ -212,8 +212,9 @@ for side, net, port in ((1, "ac_p", "in_p"), (-1, "ac_n", "in_n")):
         via(x, side * BUS, 5, 6)
     label(5, port, bottom_plate.center().x, bottom_plate.center().y)
 
-    # Grounded Metal4 under the bus: the Q outputs cross it, and their
-    # coupling to the bus fed the input straight into Q (0.2 deg).
+    # Grounded Metal4 under the bus, where the Q outputs cross it. Their
+    # coupling to the bus feeds the input straight into Q, about 0.1 deg of
+    # quadrature error for every 0.1 fF.
     rect(4, bottom_plate.right + 0.6, side * BUS - SHIELD / 2, corner + 1.6, side * BUS + SHIELD / 2)
     vwire(4, SHIELD_X, side * BUS, side * (RING_Y + 0.5), 1.0)
 
@@ -221,8 +222,8 @@ for side, net, port in ((1, "ac_p", "in_p"), (-1, "ac_n", "in_n")):
 # Each output leaves the core on its own side and runs on Metal2 to its
 # riser east of the core, then on Metal3 to its bias resistor, with vbias
 # on the far contacts. The I pair takes the shortest and the longest route
-# and the Q pair two mirror routes of the same length, so both pairs carry
-# the same total wire.
+# and the Q pair two near-mirror routes, so both pairs carry about the same
+# total wire and the same load.
 R_BIAS_X = HALF + 13.0
 ROWS = {"q_n": 18.0, "i_p": 6.0, "q_p": -6.0, "i_n": -18.0}
 RISERS = {"q_n": HALF + 6.0, "i_p": HALF + 6.0, "q_p": HALF + 7.5, "i_n": HALF + 10.0}
