@@ -8,7 +8,7 @@ VVP     := build/logic/sequencer.vvp
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all steps layout layout-png extract logic-test pytest signoff test crossed model-samples plots clean
+.PHONY: all steps layout layout-png extract logic-test pytest signoff test crossed quadrature model-samples plots clean
 
 all: $(VVP) steps
 
@@ -85,6 +85,11 @@ test: all extract pytest signoff
 crossed: all extract
 	signoff sim sweeps/crossed.toml tune_range power states gain_flat supply_step pair_ratio limiter \
 	    --samples 0 --out build/crossed
+
+# Quadrature error and I/Q balance of the extracted polyphase filter in
+# its place in the macro, at every corner; recorded in the design notes.
+quadrature: all extract
+	signoff sim signoff/ppf.toml quadrature --out build/quadrature
 
 # The model on the ten fixed-seed mismatch samples at tt; its worst spur
 # over the samples gates nothing and is recorded in the design notes.
