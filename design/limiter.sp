@@ -15,8 +15,12 @@ xrk0n b1_n vq gnd rppd w=1u l=3.62u
 
 * ---------------------------------------------------------------- first stage
 * 0.5 mA into 900 ohm, a 0.45 V swing
-xq1p c1_n b1_p e1 gnd npn13G2 Nx=2
-xq1n c1_p b1_n e1 gnd npn13G2 Nx=2
+* Two Nx=1 units a side, drawn A B B A in a common-centroid row, each
+* with its own mismatch draw
+xq1pa c1_n b1_p e1 gnd npn13G2 Nx=1
+xq1pb c1_n b1_p e1 gnd npn13G2 Nx=1
+xq1na c1_p b1_n e1 gnd npn13G2 Nx=1
+xq1nb c1_p b1_n e1 gnd npn13G2 Nx=1
 xr1p vcc c1_p gnd rppd w=1u l=3.21u
 xr1n vcc c1_n gnd rppd w=1u l=3.21u
 xn1a t1m nb gnd gnd sg13_hv_nmos w=5u l=0.5u m=20
@@ -75,32 +79,14 @@ xn4b e4 nc t4m gnd sg13_hv_nmos w=15u l=1.5u m=20
 * ---------------------------------------------------------------- output stage
 * 1.2 mA into 270 ohm sets the output level: 425 mV peak differential into
 * the next stage at tt, 385 mV at fast_hot.
-xq5p out_n c4_p e5 gnd npn13G2 Nx=2
-xq5n out_p c4_n e5 gnd npn13G2 Nx=2
+* Split as the first stage for the same common-centroid row
+xq5pa out_n c4_p e5 gnd npn13G2 Nx=1
+xq5pb out_n c4_p e5 gnd npn13G2 Nx=1
+xq5na out_p c4_n e5 gnd npn13G2 Nx=1
+xq5nb out_p c4_n e5 gnd npn13G2 Nx=1
 xr5p vcc out_p gnd rppd w=2u l=1.82u
 xr5n vcc out_n gnd rppd w=2u l=1.82u
 xn5a t5m nb gnd gnd sg13_hv_nmos w=5u l=0.5u m=48
 xn5b e5 nc t5m gnd sg13_hv_nmos w=15u l=1.5u m=48
 
-* ---------------------------------------------------------------- wire estimate
-cw_bp_k0p in_p gnd 13f
-cw_bp_k0n in_n gnd 13f
-cw_k0p b1_p gnd 4f
-cw_k0n b1_n gnd 4f
-cw_c1p c1_p gnd 10f
-cw_c1n c1_n gnd 10f
-cw_b2p b2_p gnd 3f
-cw_b2n b2_n gnd 3f
-cw_c2p c2_p gnd 10f
-cw_c2n c2_n gnd 10f
-cw_b3p b3_p gnd 3f
-cw_b3n b3_n gnd 3f
-cw_c3p c3_p gnd 10f
-cw_c3n c3_n gnd 10f
-cw_b4p b4_p gnd 3f
-cw_b4n b4_n gnd 3f
-cw_c4p c4_p gnd 5f
-cw_c4n c4_n gnd 5f
-cw_op  out_p gnd 15f
-cw_on  out_n gnd 15f
 .ends limiter
