@@ -79,7 +79,8 @@ xn4b e4 nc t4m gnd sg13_hv_nmos w=15u l=1.5u m=20
 * ---------------------------------------------------------------- output stage
 * 1.2 mA into 270 ohm sets the output level: 425 mV peak differential into
 * the next stage at tt, 385 mV at fast_hot.
-* Split as the first stage for the same common-centroid row
+* Two Nx=1 units a side, as in the first stage, for the same
+* common-centroid row
 xq5pa out_n c4_p e5 gnd npn13G2 Nx=1
 xq5pb out_n c4_p e5 gnd npn13G2 Nx=1
 xq5na out_p c4_n e5 gnd npn13G2 Nx=1

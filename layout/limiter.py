@@ -215,10 +215,12 @@ Y_BAR_MID = Y_TAIL + mirror_w + 0.5
 Y_CASC = Y_BAR_MID + 0.9
 Y_DRAIN = Y_CASC + casc_w + 1.2
 E_TRACKS = (Y_DRAIN + 1.0, Y_DRAIN + 1.8)
-CH0 = {"n": E_TRACKS[1] + 1.2, "p": E_TRACKS[1] + 2.0}
+# The p and n tracks of a channel are 1.6 um apart: at the 0.8 um pitch
+# their coupling more than doubled the AM slope at the smallest input.
+CH0 = {"n": E_TRACKS[1] + 1.2, "p": E_TRACKS[1] + 2.8}
 Y_AXIS = (CH0["n"] + CH0["p"]) / 2
 Y_VQ = CH0["p"] + 15.0
-CH1 = {"vq": Y_VQ, "p": Y_VQ + 0.8, "n": Y_VQ + 1.6}
+CH1 = {"vq": Y_VQ, "p": Y_VQ + 0.8, "n": Y_VQ + 2.4}
 Y_LOAD = CH1["n"] + 1.0
 Y_VCC = Y_LOAD + 5.0
 Y_TOP = Y_VCC + 1.2
@@ -340,14 +342,14 @@ for k in range(1, 5):
         x = coupling(k, x) + GAP
 
 # stage 4's collectors drop on Metal4 to the output stage's bases
-for offset, half in ((0.0, "p"), (1.0, "n")):
+for offset, half in ((0.0, "p"), (2.0, "n")):
     xd = x + offset
     via(xd, CH1[half], 3, 4)
     vwire(4, xd, CH0[half], CH1[half])
     via(xd, CH0[half], 3, 4)
     widen(f"c4_{half}", xd, CH1[half])
     widen(f"c4_{half}", xd, CH0[half])
-x = stage(5, x + 1.0 + GAP)
+x = stage(5, x + 2.0 + GAP)
 x_signal_end = x
 
 # ---------------------------------------------------------------- tails
@@ -378,8 +380,8 @@ for k, spec in enumerate(STAGES, start=1):
         strip_pad(dx, Y_CASC + casc_w - 0.3)
         vwire(2, dx, Y_CASC + casc_w - 0.3, Y_DRAIN)
     hwire(2, Y_DRAIN, min(c_drains) - 0.2, max(c_drains) + 0.2)
-    # the riser sits on the drain nearest the stage
-    riser = min(c_drains, key=lambda d: abs(d - stage_centres[k - 1]))
+    # the riser sits on the drain bar as near the stage centre as it goes
+    riser = min(max(stage_centres[k - 1], min(c_drains)), max(c_drains))
     track = E_TRACKS[(k - 1) % 2]
     vwire(2, riser, Y_DRAIN, track)
     tap(f"e{k}", riser, track, 2)
