@@ -43,7 +43,8 @@ xlim in_p in_n rf_out_p rf_out_n vq vcc nb nc 0 limiter
 
 * 3-sigma offsets as DC currents into the bias resistors: at the first
 * stage, and at the fourth, whose output reaches the output stage without
-* a coupling. One unit a side with 10 % area sigma gives 0.42 Vt.
+* a coupling. One unit a side with 10 % area sigma gives 0.42 Vt; the
+* first stage's two units a side give 0.30 Vt, so it is injected high.
 boff1 vq xlim.b1_p i={offset*0.42*8.617e-5*(temper+273.15)/1k}
 boff4 vq xlim.b4_p i={offset*0.42*8.617e-5*(temper+273.15)/3.3k}
 
