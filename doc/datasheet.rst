@@ -584,18 +584,60 @@ Both run on the RTL and on the gate netlist (design notes, Section 13).
 9 Layout
 --------
 
-One all-pass section is drawn by layout/apf_section.py, a klayout.db script
-that places the kit's PCells one at a time. The big and small pairs form a
-common-centroid row of unit devices with dummies at both ends, the big quad
-is an array of sixteen Nx = 2 units around the two emitter nodes whose
-tracks swap sides at the centre line, and the compensation devices, the C0
-halves and the tails are placed symmetrically about the centre. The drawn
-section passes the kit's KLayout DRC with zero errors and matches its
-schematic in netgen, and its capacitance-only extraction is simulated in
-all four places of the macro. The section measures 9517.1 um2 (signoff's area figure in the same run).
+Four blocks are drawn, each by its own klayout.db script in layout/ that
+places the kit's PCells one at a time: the polyphase filter, the all-pass
+section (in all four places of the paths), the combiner and the limiter.
+So the RF path from rf_in to rf_out runs on extracted layout except for
+the followers and the interstage couplings of the paths. Each block
+passes the kit's KLayout DRC with zero errors and matches its schematic
+in netgen, and its capacitance-only extraction, with every drawn unit
+device as its own instance and mismatch draw, is what the macro's
+configuration simulates. The following table gives each block's size,
+from signoff's area figure, and the matching it uses.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 62
+
+   * - Block
+     - Area
+     - Matching
+   * - ppf
+     - 8143 um2 (101.7 x 80.1 um)
+     - One branch of both stages drawn once and placed four times, turned
+       by 90 degrees about the centre; coupling capacitors mirrored on the
+       input side, four identical bias-resistor rows on the output side
+   * - apf_section
+     - 9517 um2
+     - Common-centroid pair row with end dummies, big-quad array around
+       the two emitter nodes whose tracks swap sides at the centre line,
+       compensation devices, C0 halves and tails symmetric about the
+       centre
+   * - combiner
+     - 11632 um2 (103.1 x 112.9 um)
+     - Path B the mirror image of path A; pair units and steering devices
+       on common centroids; the two loads side by side at the centre
+       line; the halves of each path's two tails crossed between two rows
+   * - limiter
+     - 14745 um2 (264.0 x 55.9 um)
+     - Common-centroid A B B A rows of unit devices in the first and
+       output stages, interdigitated pairs in the middle stages, loads and
+       coupling cells mirrored about each stage's centre, p and n tracks
+       1.6 um apart
+
+The layouts of the four blocks follow, in the order of the table.
+
+.. image:: ppf_layout.png
+   :width: 70 %
 
 .. image:: apf_section_layout.png
    :width: 80 %
+
+.. image:: combiner_layout.png
+   :width: 70 %
+
+.. image:: limiter_layout.png
+   :width: 90 %
 
 
 10 Open items

@@ -1382,3 +1382,234 @@ Design notes
   worst samples is a short glitch at the select edge itself, a few mV for
   about 0.2 ns, which the steering quads' VBE mismatch makes while the
   current crosses over.
+
+16 Layout of the polyphase filter, the combiner and the limiter
+----------------------------------------------------------------
+
+Each block is drawn by its own klayout.db script in layout/ in the manner
+of the all-pass section, extracted with capacitance only and put back
+through layout/split_units.py, so every drawn unit keeps its own mismatch
+draw. The figures of this section come from each block's own
+`signoff run` and from `signoff sim` of the named benches on the commits
+that drew the blocks (8749dce for the filter, d291cc5 for the combiner,
+eb51d06 for the limiter), all on extracted layout. signoff's lvs refuses ideal elements, so every
+estimated wire load was deleted from the three schematics once they were
+drawn.
+
+16.1 Polyphase filter
+  One branch of both stages (r1, r2, c1, c2) is drawn in the first
+  quadrant and placed four times, turned by 90 degrees about the centre,
+  so every branch sees the same neighbours and wiring. The inputs enter
+  on the west through the two mirrored coupling capacitors, whose bottom
+  plates are the in_p and in_n ports, and the outputs leave on the east
+  through four identical bias-resistor rows. The I pair has the shortest
+  and the longest route and the Q pair two near-mirror routes, so both
+  pairs carry 18.2 fF to ground in total.
+
+  The first extraction gave 1.25 degrees of quadrature error at tt
+  against 1.08 on the schematic. Removing the extracted capacitors group
+  by group placed the cause in about 0.2 fF from each Q output route to
+  the TopMetal1 input bus above it, which feeds the input straight into Q
+  at about 0.1 degree for every 0.1 fF of unbalanced coupling. Fix:
+  grounded Metal4 strips under the input buses and the risers moved 2 um
+  further from the core. Equal loads on all four mid nodes (100 fF each)
+  left the quadrature unchanged to five digits, so only unequal loads and
+  couplings count.
+
+  The following table gives the quadrature error and the I/Q gain balance
+  at the filter's outputs in the macro, from an AC run of the whole macro
+  at one static state (benches/ppf_quadrature.sp, `make quadrature`, run
+  at each corner on 8749dce), with the schematic's worst figure in
+  brackets.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Error at 7.0 / 7.5 / 8.0 GHz
+       - Worst error
+       - Balance at 7.0 / 7.5 / 8.0 GHz
+       - Worst balance
+     * - tt
+       - 1.075 / 1.150 / 0.974 deg
+       - 1.157 deg (1.085)
+       - 0.017 / 0.014 / 0.010 dB
+       - 0.017 dB (0.0005)
+     * - slow_cold
+       - 0.719 / 0.109 / -0.701 deg
+       - 0.719 deg (0.708)
+       - 0.007 / 0.003 / -0.002 dB
+       - 0.007 dB (0.0009)
+     * - fast_hot
+       - -0.527 / 0.292 / 0.819 deg
+       - 0.819 deg (0.746)
+       - 0.026 / 0.024 / 0.021 dB
+       - 0.026 dB (0.0003)
+
+  A first fault patch that only moved the two output routes onto each
+  other's rows made their Metal2 risers overlap, which is a short and not
+  a swap. Each route now has its own riser and a last leg on Metal3, so
+  the planted swap of i_p and q_p is a clean exchange that lvs catches.
+
+16.2 Combiner
+  Path A is drawn on the left and path B as its mirror image on the
+  right. Each pair side is two Nx = 2 units in their own columns, ordered
+  q1b q2b q2a q1a from the centre out, so both halves of a pair share a
+  centroid, and each steering device is one Nx = 4 unit above a pair
+  column, with the devices to the loads (s1, s3) and those to VCC (s2, s4)
+  on common centroids. The two loads sit side by side at the centre line
+  in the same orientation and without dummies: both paths share them, so
+  a load mismatch scales both paths alike. Each tail is two halves of
+  twelve units, the halves of the two tails of a path crossed between two
+  rows, so tap and tan share a centroid and equal riser lengths.
+
+  Three drawing failures were met. The degeneration resistor's Metal2
+  landing sat 0.02 um from the outer pair unit's emitter strap (M2.b), so
+  the resistor was moved off the centre of its gap. After the tails were
+  split into halves, the upper row lay more than 20 um from any substrate
+  tie (LU.b), so a ptap bar was added under its source bar. The two halves
+  of each tail first had separate mid nodes and lvs counted 16 MOS groups
+  against 8, so their mid bars are now joined across the rows on Metal4.
+
+  The planted path-B tail slip was a patch to the schematic alone. With
+  the macro simulating the extracted combiner such a patch no longer
+  reaches any simulated netlist, so it now draws the path-B tail halves
+  with 10 units in place of 12 as well, and the fault's build extracts
+  the patched layout, which matches its patched schematic.
+
+16.3 Limiter
+  The stages run left to right from in_p and in_n at the west edge to
+  out_p and out_n at the east. The pairs of stages 1 and 5 are common
+  centroid rows A B B A, for which each of their Nx = 2 devices was
+  split into two Nx = 1 units on the same nets, each with its own
+  mismatch draw; stages 2 to 4 are interdigitated A B. Each stage's loads
+  sit side by side as mirror images about the stage centre, each coupling
+  cell is a mirror image about its own centre, and the two input coupling
+  capacitors are stacked as mirror images about the base channel. The
+  tails lie in one band under a single ThickGateOx shape, each mirror
+  centred under its cascode.
+
+  In the first cut the p and n tracks of each channel ran 0.8 um apart,
+  and their coupling of 2.3 to 5.8 fF a pair raised the block's worst AM
+  slope from 0.022 to 0.052 and cut its output to 413 mV (limiter bench at
+  tt). Removing only the p-to-n capacitors from a scratch copy of the
+  extracted netlist restored both. Fix: 1.6 um between the p and n tracks
+  and 2 um between the two stage-4 drops, after which the slope reads
+  0.005. A Via2 of the stage-5 tail riser landed 0.1 um from the pair's
+  own emitter via (V2.b), so the riser now sits on the drain bar at the
+  stage centre, where the two vias coincide.
+
+  The drawn limiter adds about 0.05 degrees to the supply step's phase:
+  0.370, 0.399 and 0.342 degrees at tt, slow_cold and fast_hot in the
+  limiter's own configuration, against 0.318, 0.343 and 0.306 degrees
+  with the schematic limiter in the same configuration. The limiter
+  bench still drives the block from the combiner's loads with 40 fF a
+  side, which stands for the combiner's output with its quad collectors;
+  the extracted wiring on that node is about 8 fF a side where the
+  schematic estimated 15 fF, so the bench's load is slightly high.
+
+16.4 Wiring capacitance against the estimates
+  The following table gives, for the RF nodes of each drawn block, the
+  extracted capacitance to ground and the total with every coupling
+  capacitor on the node (Magic, capacitance only, the final layout of
+  each block), against the schematic estimate that the extraction
+  replaced. The filter's in_p and in_n estimate held the capacitor's
+  bottom plate, which was pessimistic: a 27 um Metal5 plate extracts at
+  about 7.5 fF.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Block
+       - Node
+       - To ground (fF)
+       - Total (fF)
+       - Estimate (fF)
+     * - ppf
+       - in_p / in_n
+       - 7.46 / 7.69
+       - 10.28 / 10.56
+       - 110 / 110
+     * - ppf
+       - ac_p / ac_n
+       - 16.91 / 17.12
+       - 23.34 / 23.52
+       - 31 / 31
+     * - ppf
+       - mid1, mid3 / mid2, mid4
+       - 3.66 / 3.40
+       - 6.59 / 6.71
+       - 9 each
+     * - ppf
+       - i_p / i_n
+       - 5.36 / 12.82
+       - 8.26 / 16.76
+       - 3 / 3
+     * - ppf
+       - q_p / q_n
+       - 9.05 / 9.11
+       - 12.78 / 12.08
+       - 3 / 3
+     * - combiner
+       - out_p / out_n
+       - 3.06 / 3.62
+       - 7.67 / 8.53
+       - 15 / 15
+     * - combiner
+       - ca_p / ca_n
+       - 4.35 / 3.54
+       - 9.65 / 10.66
+       - 5 / 5
+     * - combiner
+       - cb_p / cb_n
+       - 4.36 / 3.54
+       - 9.62 / 10.50
+       - 5 / 5
+     * - combiner
+       - tap, tbp / tan, tbn
+       - 16.2 / 15.3
+       - 56.4 / 55.1
+       - none
+     * - limiter
+       - in_p / in_n
+       - 4.78 / 4.67
+       - 6.55 / 6.48
+       - 13 / 13
+     * - limiter
+       - b1_p / b1_n
+       - 5.60 / 5.18
+       - 9.27 / 9.04
+       - 4 / 4
+     * - limiter
+       - c1_p / c1_n
+       - 3.74 / 5.24
+       - 9.86 / 8.94
+       - 10 / 10
+     * - limiter
+       - c2_p / c2_n (c3 alike)
+       - 2.88 / 3.69
+       - 7.53 / 6.74
+       - 10 / 10
+     * - limiter
+       - b2, b3, b4 (p / n)
+       - 4.05 / 4.31
+       - 6.68 / 7.20
+       - 3 / 3
+     * - limiter
+       - c4_p / c4_n
+       - 5.00 / 4.70
+       - 7.56 / 7.60
+       - 5 / 5
+     * - limiter
+       - out_p / out_n
+       - 4.26 / 4.81
+       - 6.56 / 7.25
+       - 15 / 15
+
+  The filter's i_n carries 12.8 fF against 5.4 fF on i_p because the I
+  pair has the shortest and the longest route; the Q pair is balanced, and
+  the quadrature figures of 16.1 include the difference. The limiter's
+  c_n nodes carry about 1.5 fF more than the c_p nodes because each n
+  collector track runs about 9 um further, past the p capacitor. The
+  combiner's tail nodes carry 12.7 fF between them, across the 1 pF of
+  degeneration.

@@ -736,3 +736,71 @@ following table.
        handover's share against time and its tail from a run of its own,
        in place of an assumed 1 ns edge.
      - main_tone at tt; the model's handover figures at every corner.
+
+
+11 Findings of the drawn RF blocks
+----------------------------------
+
+Drawing the polyphase filter, the combiner and the limiter put the whole
+RF path on extracted layout except for the followers and the couplings
+of the paths. The findings met on the way are given in the following
+table, with the run that covers each (design notes, Section 16).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 56
+     - The filter's Q output routes picked up about 0.2 fF each from the
+       TopMetal1 input buses above them, which fed the input straight
+       into Q. The extracted quadrature error read 1.25 degrees at tt
+       against 1.08 degrees on the schematic.
+     - minor
+     - Grounded Metal4 strips under the input buses and the output
+       risers moved 2 um further from the core: 1.16 degrees at tt, and
+       at most 0.72 and 0.82 degrees at slow_cold and fast_hot.
+     - `make quadrature` at each corner (recorded in the design notes);
+       eight_states on the extracted filter at every corner in its own
+       configuration and in the macro's.
+   * - 57
+     - The limiter's p and n tracks ran 0.8 um apart, and their 2.3 to
+       5.8 fF of coupling raised the block's worst AM slope from 0.022 to
+       0.052 and cut its output to 413 mV at tt.
+     - moderate
+     - 1.6 um between the p and n tracks and 2 um between the stage-4
+       drops: a slope of 0.005 at tt.
+     - limiter_am_slope (stretch), output_level and limiter_input at
+       every corner on the extracted limiter.
+   * - 58
+     - The planted path-B combiner tail slip patched the schematic alone.
+       Once the macro simulates the extracted combiner, such a patch no
+       longer reaches any simulated netlist.
+     - moderate
+     - The patch draws the path-B tail halves with 10 units in place of
+       12 as well, and the fault's build extracts the patched layout,
+       which matches its patched schematic.
+     - The faults check of the macro's configuration, where the case
+       stays a listed miss of the spur row (signoff/pending).
+   * - 59
+     - The estimated wire loads of the three schematics departed from
+       the extraction by up to a factor of fifteen (110 fF estimated for
+       the filter's input bottom plates, 7.5 fF extracted), and signoff's
+       lvs refuses ideal elements.
+     - minor
+     - The estimates are deleted from the drawn schematics, and every
+       transistor bench of the macro simulates the extracted blocks
+       (design notes 16.4 compares the two).
+     - Every transistor row of the macro's configuration at every corner;
+       each block's locked row in its own configuration.
+   * - 60
+     - A layout slip that swaps two of the filter's outputs must not reach
+       the macro unnoticed.
+     - moderate
+     - The planted patch to the filter's script that exchanges the i_p
+       and q_p routes, labels in place.
+     - The faults check of the filter's configuration, caught by lvs.

@@ -15,4 +15,8 @@ view.load_layout(gds, True)
 view.load_layer_props(properties)
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 900, 800)
+
+# image height follows the block's aspect, for long blocks such as the limiter
+box = view.active_cellview().cell.dbbox()
+height = max(250, min(800, round(900 * box.height() / box.width()) + 60))
+view.save_image(png, 900, height)
