@@ -62,8 +62,8 @@ logic-test:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# The macro's configuration on six cores, and the drawn blocks' own one
-# after another on the other two, their logs printed after; any FAIL or
+# The macro's configuration on every core, and beside it the drawn blocks'
+# own one after another on two, their logs printed after; any FAIL or
 # ERROR fails the target.
 signoff: all extract
 	mkdir -p build
@@ -72,7 +72,7 @@ signoff: all extract
 	      signoff run -j 2 signoff/$$block.toml > build/$$block.log 2>&1 || status=1; \
 	  done; exit $$status ) & drawn=$$!; \
 	status=0; \
-	signoff run -j 6 $(CONFIG) || status=1; \
+	signoff run $(CONFIG) || status=1; \
 	wait $$drawn || status=1; \
 	for block in $(DRAWN); do cat build/$$block.log; done; \
 	exit $$status

@@ -10,7 +10,7 @@ The macro is an interleaved two-path all-pass phase shifter (Sawtooth phase shif
 
 A Gilbert quad in the first section of each path inverts that path. A slow soft-switching combiner hands the output from one path to the other while both show the same phase. Its pairs are capacitively degenerated, so their offsets barely step at a handover. A five-stage CML limiter follows the combiner and drives rf_out: it removes the amplitude error that the phase setting leaves (the gain step between the paths, the AM over the tune, the supply's effect on gain), and its last tail and loads set the output level (Sawtooth phase shifter paper, Section IV, names that AM as the limit of the spur-free range). Every stage after the polyphase filter is AC-coupled, except the limiter's output stage, which its fourth stage drives directly, so no offset passes from one stage into the next. The tune currents are made by degenerated bipolar V-to-I converters. A 1.2 V SystemVerilog sequencer steps the switch states through sg13_hv level shifters, and three quad drivers give the quads their soft edges.
 
-One all-pass section is drawn (layout/apf_section.py, picture in doc/apf_section_layout.png): its pairs form a common-centroid row of unit devices, its big quad is an array of sixteen units around the two emitter nodes, and its compensation devices, C0 halves and tails are placed symmetrically about the centre line. Every transistor bench simulates that extracted section in all four places.
+Four blocks are drawn, each by its own klayout.db script in layout/: the polyphase filter, the all-pass section, the combiner and the limiter, so the RF path from rf_in to rf_out runs on extracted layout except for the paths' followers and couplings. Each is drawn with the matching it needs (rotated branches in the filter, common-centroid unit rows in the section, the combiner and the limiter, mirrored paths in the combiner), and every transistor bench of the macro simulates their extractions. The datasheet's layout section shows each block with its area.
 
 The block diagram below shows the signal path and the control.
 
@@ -80,7 +80,10 @@ The leaf blocks of the macro are listed in the table below.
 | logic/tb_sequencer_reset.sv | Reset test of the sequencer                           |
 | flow/                 | Stock OpenROAD flow settings and per-corner timing check    |
 | cometshift/model.py   | Error-and-noise model                                       |
+| layout/ppf.py         | Layout of the polyphase filter (klayout.db script)          |
 | layout/apf_section.py | Layout of the all-pass section (klayout.db script)          |
+| layout/combiner.py    | Layout of the combiner (klayout.db script)                  |
+| layout/limiter.py     | Layout of the limiter (klayout.db script)                   |
 
 The upper levels design/path.sp and design/comet_shift.sp contain these blocks and are included by the testbenches.
 
@@ -143,9 +146,9 @@ make signoff
 make test
 ```
 
-`make signoff` runs the main job. It builds the co-simulation object, draws the all-pass section's layout and extracts it (`make extract`), then runs `signoff run signoff/comet_shift.toml` and `signoff run signoff/apf_section.toml` as a whole, both at once; it fails if either ends in FAIL or ERROR. `make test` runs the pytest suite and then the same sign-off runs, and CI runs it through .ci/run.
+`make signoff` runs the main job. It builds the co-simulation object, draws the four blocks' layouts and extracts them (`make extract`), then runs `signoff run signoff/comet_shift.toml` on every core and, beside it on two cores, the drawn blocks' own configurations one after another (signoff/apf_section.toml, ppf.toml, combiner.toml and limiter.toml); it fails if any of them ends in FAIL or ERROR. `make test` runs the pytest suite and then the same sign-off runs, and CI runs it through .ci/run.
 
-The extraction is two steps. `signoff extract layout/magic.toml apf_section` writes Magic's flat netlist to build/extracted/apf_section.spice, in which parallel npn13G2 units are merged into one device. layout/split_units.py then writes build/layout/apf_section_units.spice, with each merged device replaced by the schematic's unit instances under their own names, so that each unit keeps its own mismatch draw and probe, and each group of parallel MOS units merged into one device of that multiplicity, whose mismatch the kit scales with m (design notes, Section 11.5). Both configurations take that netlist through their `extracted` key. `make layout-png` redraws doc/apf_section_layout.png, and `make plots RUN=build/signoff/comet_shift` redraws the datasheet's curves from one sign-off run (doc/plots.py). `make logic-test` runs the sequencer's testbenches alone, `make crossed` the sweep of crossed corners outside CI, and `make model-samples` the model on the ten mismatch samples at tt, also outside CI.
+The extraction is two steps for each drawn block. `signoff extract layout/magic.toml BLOCK` writes Magic's flat netlist to build/extracted/BLOCK.spice, in which parallel npn13G2 units are merged into one device. layout/split_units.py then writes build/layout/BLOCK_units.spice, with each merged device replaced by the schematic's unit instances under their own names, so that each unit keeps its own mismatch draw and probe, and each group of parallel MOS units merged into one device of that multiplicity, whose mismatch the kit scales with m (design notes, Section 11.5). The block's configuration and the macro's take that netlist through their `extracted` key. `make layout-png` redraws the layout pictures in doc/, and `make plots RUN=build/signoff/comet_shift` redraws the datasheet's curves from one sign-off run (doc/plots.py). `make logic-test` runs the sequencer's testbenches alone, `make crossed` the sweep of crossed corners outside CI, `make quadrature` the polyphase filter's quadrature error and I/Q balance at every corner, and `make model-samples` the model on the ten mismatch samples at tt, the last three also outside CI.
 
 The last line of a signoff run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which CI prints.
 
