@@ -2,14 +2,9 @@
 # apf_section.py  drawn all-pass section for IHP SG13G2
 # ============================================================================
 
-import os
 import sys
 
-KLAYOUT_PATH = os.environ.get("KLAYOUT_PATH") or os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
-sys.path[:0] = [KLAYOUT_PATH + "/python", KLAYOUT_PATH + "/python/pycell4klayout-api/source/python"]
-
-import pya  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401
+from sg13 import Drawing, pya, um
 
 # ---------------------------------------------------------------- device sizes
 # Emitter fingers (Nx), resistor and capacitor w x l in um, MOS finger w x l
@@ -30,125 +25,14 @@ SIZES = {
     "units":       {"big": 18, "small": 9, "rep_big": 4, "rep_small": 2},
 }
 
-# ---------------------------------------------------------------- layers
-LAYER = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "tgo": (44, 0), "psd": (14, 0),
-         1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
-CUT = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
-TEXT = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25), 5: (67, 25), 6: (126, 25)}
-
+# ---------------------------------------------------------------- drawing
 TRACK = 0.8      # channel pitch
-WIRE = 0.4       # track and strap width
-PAD = 0.4        # intermediate via landing
 
-layout = pya.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("apf_section")
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def rect(layer, x1, y1, x2, y2):
-    key = LAYER.get(layer, layer)
-    x1, y1, x2, y2 = map(snap, (x1, y1, x2, y2))
-    top.shapes(layout.layer(*key)).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def label(level, text, x, y):
-    top.shapes(layout.layer(*TEXT[level])).insert(pya.DText(text, snap(x), snap(y)))
-
-
-def via(x, y, low, high):
-    """Stacked vias at (x, y) from metal level low to high, with landings."""
-    x, y = snap(x), snap(y)
-    for level in range(low, high):
-        size = 0.42 if level == 5 else 0.19
-        top.shapes(layout.layer(*CUT[level])).insert(pya.DBox(x - size / 2, y - size / 2, x + size / 2, y + size / 2))
-    for level in range(low, high + 1):
-        half = {5: 0.35, 6: 0.82}.get(level, PAD / 2)
-        if level == 5 and high == 5:
-            half = PAD / 2
-        rect(level, x - half, y - half, x + half, y + half)
-
-
-def vwire(level, x, y1, y2, width=WIRE):
-    rect(level, x - width / 2, y1, x + width / 2, y2)
-
-
-def hwire(level, y, x1, x2, width=WIRE):
-    rect(level, x1, y - width / 2, x2, y + width / 2)
-
-
-def pcell(name, **params):
-    cell = layout.create_cell(name, "SG13_dev", params)
-    if cell is None:
-        raise SystemExit(f"no PCell {name}")
-    given = cell.pcell_parameters_by_name()
-    for key, value in params.items():
-        if str(given.get(key)) != str(value):
-            raise SystemExit(f"{name}: {key} reads back as {given.get(key)}, not {value}")
-    return cell
-
-
-def shapes_of(cell, trans, key):
-    boxes = []
-    iterator = cell.begin_shapes_rec(layout.layer(*key))
-    while not iterator.at_end():
-        boxes.append(iterator.shape().dbbox().transformed(trans * iterator.dtrans()))
-        iterator.next()
-    return boxes
-
-
-def um(value):
-    return f"{value:g}u"
-
-
-# ---------------------------------------------------------------- npn13G2
-class Npn:
-    """One npn13G2 placed with its bounding-box centre at (x, y)."""
-
-    def __init__(self, nx, x, y, rotation=0, mirror=False):
-        cell = pcell("npn13G2", Nx=nx)
-        trans = pya.DCplxTrans(1, rotation, mirror, 0, 0)
-        box = cell.dbbox().transformed(trans)
-        trans = pya.DCplxTrans(1, rotation, mirror, snap(x - box.center().x), snap(y - box.center().y))
-        top.insert(pya.DCellInstArray(cell.cell_index(), trans))
-        self.box = cell.dbbox().transformed(trans)
-        pins = shapes_of(cell, trans, (8, 2))
-        # the collector strip lies above the base strip before the turn
-        upper = max(pins, key=lambda b: b.transformed(trans.inverted()).center().y)
-        lower = min(pins, key=lambda b: b.transformed(trans.inverted()).center().y)
-        self.c, self.b = upper, lower
-        self.e = shapes_of(cell, trans, (10, 0))[0]
-
-
-# ---------------------------------------------------------------- nmosHV group
-def mos(x, y, finger_w, l, fingers, gate_top):
-    """Fingered nmosHV with its left edge at x and Activ from y. Returns the
-    S/D strip centres (source first) and the gate M1 bar's box."""
-    cell = pcell("nmosHV", w=um(finger_w * fingers), l=um(l), ng=str(fingers))
-    trans = pya.DCplxTrans(1, 0, False, snap(x), snap(y))
-    top.insert(pya.DCellInstArray(cell.cell_index(), trans))
-    strips = sorted((b for b in shapes_of(cell, trans, (8, 0))), key=lambda b: b.left)
-    gates = sorted(shapes_of(cell, trans, (5, 0)), key=lambda b: b.left)
-    edge = y + finger_w + 0.1 if gate_top else y - 0.1
-    far = edge + 0.64 if gate_top else edge - 0.64
-    rect("poly", gates[0].left, edge, gates[-1].right, far)
-    mid = (edge + far) / 2
-    for gate in gates:
-        cx = gate.center().x
-        rect("cont", cx - 0.08, mid - 0.08, cx + 0.08, mid + 0.08)
-    bar = pya.DBox(gates[0].left, mid - 0.14, gates[-1].right, mid + 0.14)
-    rect(1, bar.left, bar.bottom, bar.right, bar.top)
-    centres = [s.center().x for s in strips]
-    return centres[0::2], centres[1::2], bar, cell.dbbox().transformed(trans)
-
-
-def strip_pad(x, y):
-    rect(1, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-    via(x, y, 1, 2)
-
+kit = Drawing("apf_section")
+layout = kit.layout
+rect, label, via, vwire, hwire = kit.rect, kit.label, kit.via, kit.vwire, kit.hwire
+pcell, place, shapes_of = kit.pcell, kit.place, kit.shapes_of
+mos, strip_pad, column_device, mim = kit.mos, kit.strip_pad, kit.column_device, kit.mim
 
 # ================================================================ floorplan
 # Bands from the bottom: tails with the bypass caps, channel 0, pairs with
@@ -173,7 +57,7 @@ gate_bars = {}
 tail_left = x
 for (group, drain, gate), width in zip(groups, widths):
     n = units[group]
-    sources, drains, bar, _ = mos(x, Y_TAIL, tail["w"], tail["l"], n, gate_top=False)
+    sources, drains, bar = mos(x, Y_TAIL, tail["w"], tail["l"], n, gate_top=False)
     gate_bars.setdefault(gate, []).append(bar)
     for sx in sources:
         strip_pad(sx, Y_TAIL + 0.3)
@@ -182,7 +66,7 @@ for (group, drain, gate), width in zip(groups, widths):
         vwire(1, dx, Y_TAIL + tail["w"] - 0.1, y_bar_mid + 0.2, 0.16)
     casc_width = n * (casc["l"] + 0.38) + 0.3
     cx = x + (width - casc_width) / 2
-    c_sources, c_drains, c_bar, _ = mos(cx, y_casc, casc["w"], casc["l"], n, gate_top=True)
+    c_sources, c_drains, c_bar = mos(cx, y_casc, casc["w"], casc["l"], n, gate_top=True)
     gate_bars.setdefault("nc", []).append(c_bar)
     for sx in c_sources:
         vwire(1, sx, y_bar_mid - 0.2, y_casc + 0.1, 0.16)
@@ -262,8 +146,7 @@ def degeneration(x, y_emitter):
     r_degen = SIZES["r_degen"]
     cell = pcell("rppd", w=um(r_degen["w"]), l=um(r_degen["l"]))
     lower, upper = sorted(shapes_of(cell, pya.DCplxTrans(), (8, 0)), key=lambda b: b.bottom)
-    trans = pya.DCplxTrans(1, 0, False, snap(x - r_degen["w"] / 2), snap(ch0["ts"] - lower.center().y))
-    top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+    trans = place(cell, x - r_degen["w"] / 2, ch0["ts"] - lower.center().y)
     y_upper = upper.transformed(trans).center().y
     vwire(2, x, y_emitter, y_upper)
     via(x, y_upper, 1, 2)
@@ -273,7 +156,7 @@ def degeneration(x, y_emitter):
 pair_units = []
 for k, (name, collector, base, emitter) in enumerate(row):
     ux = (k - (len(row) - 1) / 2) * PAIR_PITCH
-    unit = Npn(SIZES["pair"]["nx"], ux, Y_PAIR)
+    unit = kit.npn(SIZES["pair"]["nx"], ux, Y_PAIR)
     pair_units.append(unit)
     cx = unit.c.center().x
     if collector is None:
@@ -322,12 +205,6 @@ QUAD = {"a": ("out_n", "inv_n", "em_p"), "b": ("out_p", "inv_p", "em_p"),
 # and d share one centroid.
 columns = {-1: [("3b", "3a"), ("a", "d"), ("c", "b"), ("b", "c"), ("d", "a")],
           1: [("3c", "3d"), ("a", "d"), ("c", "b"), ("b", "c"), ("d", "a")]}
-
-
-def column_device(nx, x, y_bottom, side):
-    rotation, mirror = (90, False) if side < 0 else (90, True)
-    height = 1.85 * (nx - 1) + 6.7
-    return Npn(nx, x, y_bottom + height / 2, rotation, mirror)
 
 
 def tap4(net, x, y):
@@ -398,8 +275,7 @@ for name, node, collector, side, k in comp:
     ex = q2.e.center().x
     cell = pcell("rppd", w=um(r_comp["w"]), l=um(r_comp["l"]))
     r_top = Y_PAIR + 2.0
-    trans = pya.DCplxTrans(1, 0, False, snap(ex - r_comp["w"] / 2), snap(r_top - 4.05))
-    top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+    trans = place(cell, ex - r_comp["w"] / 2, r_top - 4.05)
     contacts = sorted(shapes_of(cell, trans, (8, 0)), key=lambda b: b.bottom)
     upper, lower = contacts[-1], contacts[0]
     vwire(2, ex, q2.e.bottom + 0.1, upper.center().y)
@@ -413,13 +289,6 @@ for name, node, collector, side, k in comp:
 # Two antiparallel halves at the centre of the quad band: the left half has
 # its top plate on em_p, the right half on em_n.
 c0 = SIZES["c0"]
-
-
-def mim(w, l, x_left, y_bottom):
-    cell = pcell("cmim", w=um(w), l=um(l))
-    trans = pya.DCplxTrans(1, 0, False, snap(x_left + 0.6), snap(y_bottom + 0.6))
-    top.insert(pya.DCellInstArray(cell.cell_index(), trans))
-    return cell.dbbox().transformed(trans)
 
 
 def top_plate_down(box, x, y):
@@ -480,8 +349,7 @@ Y_LOAD = ch2["out_n"] + 1.6
 for side, net in ((-1, "out_p"), (1, "out_n")):
     cell = pcell("rppd", w=um(r_load["w"]), l=um(r_load["l"]))
     x_left = side * 6.0 - r_load["w"] / 2
-    trans = pya.DCplxTrans(1, 0, False, snap(x_left), snap(Y_LOAD + 0.43))
-    top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+    trans = place(cell, x_left, Y_LOAD + 0.43)
     contacts = sorted(shapes_of(cell, trans, (8, 0)), key=lambda b: b.bottom)
     xm = side * 6.0
     vwire(1, xm, ch2[net], contacts[0].center().y)
@@ -519,10 +387,10 @@ for net, (lo, hi) in spans.items():
 Y_TOP = Y_VCC + 1.6
 for y0 in (0.0, Y_TOP):
     cell = pcell("ptap1", w=um(2 * X_EDGE), l=um(RING))
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DCplxTrans(1, 0, False, -X_EDGE, y0)))
+    place(cell, -X_EDGE, y0)
 for x0 in (-X_EDGE, X_EDGE - RING):
     cell = pcell("ptap1", w=um(RING), l=um(Y_TOP - RING - 1.0))
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DCplxTrans(1, 0, False, x0, RING + 0.5)))
+    place(cell, x0, RING + 0.5)
     rect(1, x0 + 0.1, 0.1, x0 + RING - 0.1, Y_TOP + RING - 0.1)
 rect(1, -X_EDGE + 0.1, 0.1, X_EDGE - 0.1, RING - 0.1)
 rect(1, -X_EDGE + 0.1, Y_TOP + 0.1, X_EDGE - 0.1, Y_TOP + RING - 0.1)

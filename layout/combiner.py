@@ -2,14 +2,9 @@
 # combiner.py  drawn output combiner for IHP SG13G2
 # ============================================================================
 
-import os
 import sys
 
-KLAYOUT_PATH = os.environ.get("KLAYOUT_PATH") or os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
-sys.path[:0] = [KLAYOUT_PATH + "/python", KLAYOUT_PATH + "/python/pycell4klayout-api/source/python"]
-
-import pya  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401
+from sg13 import Drawing, pya, um
 
 # ---------------------------------------------------------------- device sizes
 # Emitter fingers (Nx), resistor and capacitor w x l in um, MOS finger w x l
@@ -25,137 +20,14 @@ SIZES = {
     "units":      24,
 }
 
-# ---------------------------------------------------------------- layers
-LAYER = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "tgo": (44, 0),
-         1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
-CUT = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
-TEXT = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25), 5: (67, 25), 6: (126, 25)}
-
+# ---------------------------------------------------------------- drawing
 TRACK = 0.8      # channel pitch
-WIRE = 0.4       # track and strap width
-PAD = 0.4        # intermediate via landing
 
-layout = pya.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("combiner")
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def rect(layer, x1, y1, x2, y2):
-    key = LAYER.get(layer, layer)
-    x1, y1, x2, y2 = map(snap, (x1, y1, x2, y2))
-    top.shapes(layout.layer(*key)).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def label(level, text, x, y):
-    top.shapes(layout.layer(*TEXT[level])).insert(pya.DText(text, snap(x), snap(y)))
-
-
-def via(x, y, low, high):
-    """Stacked vias at (x, y) from metal level low to high, with landings."""
-    x, y = snap(x), snap(y)
-    for level in range(low, high):
-        size = 0.42 if level == 5 else 0.19
-        top.shapes(layout.layer(*CUT[level])).insert(pya.DBox(x - size / 2, y - size / 2, x + size / 2, y + size / 2))
-    for level in range(low, high + 1):
-        half = {5: 0.35, 6: 0.82}.get(level, PAD / 2)
-        if level == 5 and high == 5:
-            half = PAD / 2
-        rect(level, x - half, y - half, x + half, y + half)
-
-
-def vwire(level, x, y1, y2, width=WIRE):
-    rect(level, x - width / 2, y1, x + width / 2, y2)
-
-
-def hwire(level, y, x1, x2, width=WIRE):
-    rect(level, x1, y - width / 2, x2, y + width / 2)
-
-
-def pcell(name, **params):
-    cell = layout.create_cell(name, "SG13_dev", params)
-    if cell is None:
-        raise SystemExit(f"no PCell {name}")
-    given = cell.pcell_parameters_by_name()
-    for key, value in params.items():
-        if str(given.get(key)) != str(value):
-            raise SystemExit(f"{name}: {key} reads back as {given.get(key)}, not {value}")
-    return cell
-
-
-def place(cell, x, y, rotation=0, mirror=False):
-    trans = pya.DCplxTrans(1, rotation, mirror, snap(x), snap(y))
-    top.insert(pya.DCellInstArray(cell.cell_index(), trans))
-    return trans
-
-
-def shapes_of(cell, trans, key):
-    boxes = []
-    iterator = cell.begin_shapes_rec(layout.layer(*key))
-    while not iterator.at_end():
-        boxes.append(iterator.shape().dbbox().transformed(trans * iterator.dtrans()))
-        iterator.next()
-    return boxes
-
-
-def um(value):
-    return f"{value:g}u"
-
-
-# ---------------------------------------------------------------- npn13G2
-class Npn:
-    """One npn13G2 placed with its bounding-box centre at (x, y)."""
-
-    def __init__(self, nx, x, y, rotation=0, mirror=False):
-        cell = pcell("npn13G2", Nx=nx)
-        trans = pya.DCplxTrans(1, rotation, mirror, 0, 0)
-        box = cell.dbbox().transformed(trans)
-        trans = place(cell, x - box.center().x, y - box.center().y, rotation, mirror)
-        self.box = cell.dbbox().transformed(trans)
-        pins = shapes_of(cell, trans, (8, 2))
-        # the collector strip lies above the base strip before the turn
-        upper = max(pins, key=lambda b: b.transformed(trans.inverted()).center().y)
-        lower = min(pins, key=lambda b: b.transformed(trans.inverted()).center().y)
-        self.c, self.b = upper, lower
-        self.e = shapes_of(cell, trans, (10, 0))[0]
-
-
-def column_device(nx, x, y_bottom, side):
-    """npn13G2 turned upright with its strips vertical, base towards the
-    centre line on both sides."""
-    rotation, mirror = (90, False) if side < 0 else (90, True)
-    height = 1.85 * (nx - 1) + 6.7
-    return Npn(nx, x, y_bottom + height / 2, rotation, mirror)
-
-
-# ---------------------------------------------------------------- nmosHV group
-def mos(x, y, finger_w, l, fingers, gate_top):
-    """Fingered nmosHV with its left edge at x and Activ from y. Returns the
-    S/D strip centres (source first) and the gate M1 bar's box."""
-    cell = pcell("nmosHV", w=um(finger_w * fingers), l=um(l), ng=str(fingers))
-    trans = place(cell, x, y)
-    strips = sorted((b for b in shapes_of(cell, trans, (8, 0))), key=lambda b: b.left)
-    gates = sorted(shapes_of(cell, trans, (5, 0)), key=lambda b: b.left)
-    edge = y + finger_w + 0.1 if gate_top else y - 0.1
-    far = edge + 0.64 if gate_top else edge - 0.64
-    rect("poly", gates[0].left, edge, gates[-1].right, far)
-    mid = (edge + far) / 2
-    for gate in gates:
-        cx = gate.center().x
-        rect("cont", cx - 0.08, mid - 0.08, cx + 0.08, mid + 0.08)
-    bar = pya.DBox(gates[0].left, mid - 0.14, gates[-1].right, mid + 0.14)
-    rect(1, bar.left, bar.bottom, bar.right, bar.top)
-    centres = [s.center().x for s in strips]
-    return centres[0::2], centres[1::2], bar
-
-
-def strip_pad(x, y):
-    rect(1, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-    via(x, y, 1, 2)
-
+kit = Drawing("combiner")
+layout = kit.layout
+rect, label, via, vwire, hwire = kit.rect, kit.label, kit.via, kit.vwire, kit.hwire
+pcell, place, shapes_of = kit.pcell, kit.place, kit.shapes_of
+mos, strip_pad, column_device, mim = kit.mos, kit.strip_pad, kit.column_device, kit.mim
 
 # ================================================================ floorplan
 # Bands from the bottom: two rows of tails, the degeneration capacitors and
@@ -311,12 +183,6 @@ for piece in pieces:
 # ---------------------------------------------------------------- degeneration
 # Two antiparallel MIM halves a side, so both tails see the same bottom
 # plate, with the rppd in the gap between them. Plates rise to channel P.
-
-
-def mim(w, l, x_left, y_bottom):
-    cell = pcell("cmim", w=um(w), l=um(l))
-    trans = place(cell, x_left + 0.6, y_bottom + 0.6)
-    return cell.dbbox().transformed(trans)
 
 
 CAP_INNER = 6.6

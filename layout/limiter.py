@@ -2,14 +2,9 @@
 # limiter.py  drawn five-stage CML output limiter for IHP SG13G2
 # ============================================================================
 
-import os
 import sys
 
-KLAYOUT_PATH = os.environ.get("KLAYOUT_PATH") or os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
-sys.path[:0] = [KLAYOUT_PATH + "/python", KLAYOUT_PATH + "/python/pycell4klayout-api/source/python"]
-
-import pya  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401
+from sg13 import LAYER, Drawing, pya, snap, um
 
 # ---------------------------------------------------------------- device sizes
 # Pair units a side (Nx=1 each), load w x l in um, tail fingers (the
@@ -31,121 +26,12 @@ SIZES = {
     "cascode":   (15.0, 1.5),
 }
 
-# ---------------------------------------------------------------- layers
-LAYER = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "tgo": (44, 0),
-         1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
-CUT = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
-TEXT = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25), 5: (67, 25), 6: (126, 25)}
-
-WIRE = 0.4       # track and strap width
-PAD = 0.4        # intermediate via landing
-
-layout = pya.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("limiter")
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def rect(layer, x1, y1, x2, y2):
-    key = LAYER.get(layer, layer)
-    x1, y1, x2, y2 = map(snap, (x1, y1, x2, y2))
-    top.shapes(layout.layer(*key)).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def label(level, text, x, y):
-    top.shapes(layout.layer(*TEXT[level])).insert(pya.DText(text, snap(x), snap(y)))
-
-
-def via(x, y, low, high):
-    """Stacked vias at (x, y) from metal level low to high, with landings."""
-    x, y = snap(x), snap(y)
-    for level in range(low, high):
-        size = 0.42 if level == 5 else 0.19
-        top.shapes(layout.layer(*CUT[level])).insert(pya.DBox(x - size / 2, y - size / 2, x + size / 2, y + size / 2))
-    for level in range(low, high + 1):
-        half = {5: 0.35, 6: 0.82}.get(level, PAD / 2)
-        if level == 5 and high == 5:
-            half = PAD / 2
-        rect(level, x - half, y - half, x + half, y + half)
-
-
-def vwire(level, x, y1, y2, width=WIRE):
-    rect(level, x - width / 2, y1, x + width / 2, y2)
-
-
-def hwire(level, y, x1, x2, width=WIRE):
-    rect(level, x1, y - width / 2, x2, y + width / 2)
-
-
-def pcell(name, **params):
-    cell = layout.create_cell(name, "SG13_dev", params)
-    if cell is None:
-        raise SystemExit(f"no PCell {name}")
-    given = cell.pcell_parameters_by_name()
-    for key, value in params.items():
-        if str(given.get(key)) != str(value):
-            raise SystemExit(f"{name}: {key} reads back as {given.get(key)}, not {value}")
-    return cell
-
-
-def shapes_of(cell, trans, key):
-    boxes = []
-    iterator = cell.begin_shapes_rec(layout.layer(*key))
-    while not iterator.at_end():
-        boxes.append(iterator.shape().dbbox().transformed(trans * iterator.dtrans()))
-        iterator.next()
-    return boxes
-
-
-def um(value):
-    return f"{value:g}u"
-
-
-# ---------------------------------------------------------------- npn13G2
-class Npn:
-    """One npn13G2 placed with its bounding-box centre at (x, y)."""
-
-    def __init__(self, nx, x, y):
-        cell = pcell("npn13G2", Nx=nx)
-        box = cell.dbbox()
-        trans = pya.DCplxTrans(1, 0, False, snap(x - box.center().x), snap(y - box.center().y))
-        top.insert(pya.DCellInstArray(cell.cell_index(), trans))
-        self.box = box.transformed(trans)
-        pins = shapes_of(cell, trans, (8, 2))
-        self.c = max(pins, key=lambda b: b.center().y)
-        self.b = min(pins, key=lambda b: b.center().y)
-        self.e = shapes_of(cell, trans, (10, 0))[0]
-
-
-# ---------------------------------------------------------------- nmosHV group
-def mos(x, y, finger_w, l, fingers, gate_top):
-    """Fingered nmosHV with its left edge at x and Activ from y. Returns the
-    S/D strip centres (source first) and the gate M1 bar's box."""
-    cell = pcell("nmosHV", w=um(finger_w * fingers), l=um(l), ng=str(fingers))
-    trans = pya.DCplxTrans(1, 0, False, snap(x), snap(y))
-    top.insert(pya.DCellInstArray(cell.cell_index(), trans))
-    strips = sorted((b for b in shapes_of(cell, trans, (8, 0))), key=lambda b: b.left)
-    gates = sorted(shapes_of(cell, trans, (5, 0)), key=lambda b: b.left)
-    edge = y + finger_w + 0.1 if gate_top else y - 0.1
-    far = edge + 0.64 if gate_top else edge - 0.64
-    rect("poly", gates[0].left, edge, gates[-1].right, far)
-    mid = (edge + far) / 2
-    for gate in gates:
-        cx = gate.center().x
-        rect("cont", cx - 0.08, mid - 0.08, cx + 0.08, mid + 0.08)
-    bar = pya.DBox(gates[0].left, mid - 0.14, gates[-1].right, mid + 0.14)
-    rect(1, bar.left, bar.bottom, bar.right, bar.top)
-    centres = [s.center().x for s in strips]
-    return centres[0::2], centres[1::2], bar
-
-
-def strip_pad(x, y):
-    rect(1, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-    via(x, y, 1, 2)
-
+# ---------------------------------------------------------------- drawing
+kit = Drawing("limiter")
+layout = kit.layout
+rect, label, via, vwire, hwire = kit.rect, kit.label, kit.via, kit.vwire, kit.hwire
+pcell, place, shapes_of = kit.pcell, kit.place, kit.shapes_of
+mos, strip_pad = kit.mos, kit.strip_pad
 
 # ---------------------------------------------------------------- passives
 def rppd(w, l, x, y_lower):
@@ -153,8 +39,7 @@ def rppd(w, l, x, y_lower):
     the lower and upper contact centres."""
     cell = pcell("rppd", w=um(w), l=um(l))
     lower, upper = sorted(shapes_of(cell, pya.DCplxTrans(), (8, 0)), key=lambda b: b.bottom)
-    trans = pya.DCplxTrans(1, 0, False, snap(x - w / 2), snap(y_lower - lower.center().y))
-    top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+    trans = place(cell, x - w / 2, y_lower - lower.center().y)
     return lower.transformed(trans).center().y, upper.transformed(trans).center().y
 
 
@@ -162,8 +47,7 @@ def mim(side, x_left, y_bottom):
     """cmim with its Metal5 plate's lower-left corner at (x_left, y_bottom).
     Returns the Metal5 and TopMetal1 plate boxes."""
     cell = pcell("cmim", w=um(side), l=um(side))
-    trans = pya.DCplxTrans(1, 0, False, snap(x_left + 0.6), snap(y_bottom + 0.6))
-    top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+    trans = place(cell, x_left + 0.6, y_bottom + 0.6)
     plate = max(shapes_of(cell, trans, LAYER[6]), key=lambda b: b.area())
     return cell.dbbox().transformed(trans), plate
 
@@ -284,7 +168,7 @@ def stage(k, x_left):
     units = []
     for index, half in enumerate(order):
         ux = x_left + (index + 0.5) * PITCH
-        unit = Npn(1, ux, Y_PAIR)
+        unit = kit.npn(1, ux, Y_PAIR)
         units.append(unit)
         cx = unit.c.center().x
         vwire(1, cx, unit.c.top - 0.1, CH1[coll[half][-1]], 0.3)
@@ -416,10 +300,10 @@ for net, y in (("vq", Y_VQ), ("vcc", Y_VCC)):
 # ptap1 bars on all four sides, joined on Metal1, tied to the tail source bar.
 for y0 in (0.0, Y_TOP):
     cell = pcell("ptap1", w=um(X_EDGE + RING), l=um(RING))
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DCplxTrans(1, 0, False, 0.0, y0)))
+    place(cell, 0.0, y0)
 for x0 in (0.0, X_EDGE):
     cell = pcell("ptap1", w=um(RING), l=um(Y_TOP - RING - 1.0))
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DCplxTrans(1, 0, False, x0, RING + 0.5)))
+    place(cell, x0, RING + 0.5)
     rect(1, x0 + 0.1, 0.1, x0 + RING - 0.1, Y_TOP + RING - 0.1)
 rect(1, 0.1, 0.1, X_EDGE + RING - 0.1, RING - 0.1)
 rect(1, 0.1, Y_TOP + 0.1, X_EDGE + RING - 0.1, Y_TOP + RING - 0.1)

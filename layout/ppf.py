@@ -2,14 +2,9 @@
 # ppf.py  drawn two-stage polyphase filter for IHP SG13G2
 # ============================================================================
 
-import os
 import sys
 
-KLAYOUT_PATH = os.environ.get("KLAYOUT_PATH") or os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
-sys.path[:0] = [KLAYOUT_PATH + "/python", KLAYOUT_PATH + "/python/pycell4klayout-api/source/python"]
-
-import pya  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401
+from sg13 import LAYER, WIRE, Drawing, pya, snap, um
 
 # ---------------------------------------------------------------- device sizes
 # Resistor and capacitor w x l in um, as in the schematic
@@ -22,88 +17,13 @@ SIZES = {
     "c_couple": {"w": 25.8, "l": 25.8},
 }
 
-# ---------------------------------------------------------------- layers
-LAYER = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
-CUT = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
-TEXT = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25), 5: (67, 25), 6: (126, 25)}
-
-WIRE = 0.4       # wires inside the core
+# ---------------------------------------------------------------- drawing
 ROUTE = 0.6      # output routes outside the core
-PAD = 0.4        # intermediate via landing
 
-layout = pya.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("ppf")
-
-# Every shape of a branch goes through FRAME: the core is drawn once, in the
-# first quadrant, and placed four times turned by 90 deg about the origin.
-FRAME = pya.DCplxTrans()
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def rect(layer, x1, y1, x2, y2):
-    key = LAYER.get(layer, layer)
-    x1, y1, x2, y2 = map(snap, (x1, y1, x2, y2))
-    box = pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)).transformed(FRAME)
-    top.shapes(layout.layer(*key)).insert(box)
-
-
-def label(level, text, x, y):
-    top.shapes(layout.layer(*TEXT[level])).insert(pya.DText(text, snap(x), snap(y)))
-
-
-def via(x, y, low, high):
-    """Stacked vias at (x, y) from metal level low to high, with landings."""
-    for level in range(low, high):
-        half = 0.21 if level == 5 else 0.095
-        rect(CUT[level], x - half, y - half, x + half, y + half)
-    for level in range(low, high + 1):
-        half = {5: 0.35, 6: 0.82}.get(level, PAD / 2)
-        if level == 5 and high == 5:
-            half = PAD / 2
-        rect(level, x - half, y - half, x + half, y + half)
-
-
-def vwire(level, x, y1, y2, width=WIRE):
-    rect(level, x - width / 2, y1, x + width / 2, y2)
-
-
-def hwire(level, y, x1, x2, width=WIRE):
-    rect(level, x1, y - width / 2, x2, y + width / 2)
-
-
-def pcell(name, **params):
-    cell = layout.create_cell(name, "SG13_dev", params)
-    if cell is None:
-        raise SystemExit(f"no PCell {name}")
-    given = cell.pcell_parameters_by_name()
-    for key, value in params.items():
-        if str(given.get(key)) != str(value):
-            raise SystemExit(f"{name}: {key} reads back as {given.get(key)}, not {value}")
-    return cell
-
-
-def place(cell, x, y, rotation=0):
-    """Instance with its origin at local (x, y); returns the local transform."""
-    trans = pya.DCplxTrans(1, rotation, False, snap(x), snap(y))
-    top.insert(pya.DCellInstArray(cell.cell_index(), FRAME * trans))
-    return trans
-
-
-def shapes_of(cell, trans, key):
-    boxes = []
-    iterator = cell.begin_shapes_rec(layout.layer(*key))
-    while not iterator.at_end():
-        boxes.append(iterator.shape().dbbox().transformed(trans * iterator.dtrans()))
-        iterator.next()
-    return boxes
-
-
-def um(value):
-    return f"{value:g}u"
+kit = Drawing("ppf")
+layout = kit.layout
+rect, label, via, vwire, hwire = kit.rect, kit.label, kit.via, kit.vwire, kit.hwire
+pcell, place, shapes_of = kit.pcell, kit.place, kit.shapes_of
 
 
 def resistor(size, x, y, rotation=0):
@@ -186,10 +106,13 @@ def branch():
     rect(5, c1_bottom.right - 0.9, IN_BAND, HALF, HALF)
 
 
+# Every shape of a branch goes through the frame, so the core is drawn once,
+# in the first quadrant, and placed four times turned by 90 deg about the
+# origin.
 for quarter in range(4):
-    FRAME = pya.DCplxTrans(1, 90 * quarter, False, 0, 0)
+    kit.frame = pya.DCplxTrans(1, 90 * quarter, False, 0, 0)
     branch()
-FRAME = pya.DCplxTrans()
+kit.frame = pya.DCplxTrans()
 
 # ================================================================ inputs
 # Coupling capacitors west of the core, mirror images about the x axis.
@@ -285,11 +208,11 @@ width = X_EAST - X_WEST
 height = Y_NORTH - Y_SOUTH
 for y0 in (Y_SOUTH - RING, Y_NORTH):
     cell = pcell("ptap1", w=um(snap(width + 2 * RING)), l=um(RING))
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DCplxTrans(1, 0, False, snap(X_WEST - RING), snap(y0))))
+    place(cell, X_WEST - RING, y0)
     rect(1, X_WEST - RING + 0.1, y0 + 0.1, X_EAST + RING - 0.1, y0 + RING - 0.1)
 for x0 in (X_WEST - RING, X_EAST):
     cell = pcell("ptap1", w=um(RING), l=um(snap(height - 1.0)))
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DCplxTrans(1, 0, False, snap(x0), snap(Y_SOUTH + 0.5))))
+    place(cell, x0, Y_SOUTH + 0.5)
     rect(1, x0 + 0.1, Y_SOUTH - RING + 0.1, x0 + RING - 0.1, Y_NORTH + RING - 0.1)
 for y in (Y_SOUTH - RING / 2, Y_NORTH + RING / 2):
     via(SHIELD_X, y, 1, 4)
