@@ -14,7 +14,7 @@ CARRIER = 7.5e9
 # Source EMF of each run, peak differential, behind the combiner's loads
 SOURCES = [0.012, 0.014, 0.016, 0.02, 0.026, 0.032, 0.04, 0.05, 0.065, 0.085, 0.11, 0.15, 0.2, 0.28, 0.4]
 # Smallest combiner output of any corner and crossed corner at 7 to 8 GHz
-# and -3 dBm, with margin: 10.7 mV at -3 dBm and 7.5 GHz at fast_hot
+# and -3 dBm, with margin: 11.9 mV at -3 dBm and 7.5 GHz at fast_hot
 # (model, carrier_m3dbm_mv), and 8 GHz reads 0.84 times 7.5 GHz there
 SMALLEST = 0.009
 RUN = 2.2e-9

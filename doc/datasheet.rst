@@ -223,8 +223,10 @@ three sign-off corners combine them as given in Section 5.
 
 The figures in the following table are the rows of the specification, each
 at every corner it is judged at, from the run named below the table. The
-source column says whether a figure comes from transistors with the drawn
-and extracted all-pass section in all four places, or from the model.
+source column says whether a figure comes from transistors, with the drawn
+and extracted polyphase filter, all-pass section (in all four places),
+combiner and limiter and every other block as its schematic, or from the
+model.
 
 .. list-table::
    :header-rows: 1
@@ -237,72 +239,72 @@ and extracted all-pass section in all four places, or from the model.
      - Source
    * - main_tone
      - at least 20 dB
-     - 51.87 dB (tt only)
+     - 50.64 dB (tt only)
      - yes
-     - transistors, drawn section
+     - transistors, four drawn blocks
    * - eight_states
      - above 0 deg
-     - 22.44 / 26.59 / 21.48 deg
+     - 22.23 / 26.07 / 21.20 deg
      - yes
-     - transistors, drawn section
+     - transistors, four drawn blocks
    * - eight_states_turn
      - exactly 1 turn
      - 1 / 1 / 1 turns
      - yes
-     - transistors, drawn section
+     - transistors, four drawn blocks
    * - hbt_vce
      - at most 1.5 V
-     - 1.267 / 1.377 / 1.142 V
+     - 1.272 / 1.382 / 1.144 V
      - yes
-     - transistors, drawn section
+     - transistors, four drawn blocks
    * - path_range
      - at least 100 deg
-     - 127.7 / 126.5 / 127.1 deg
+     - 128.2 / 126.9 / 127.4 deg
      - yes
-     - transistors, drawn section
+     - transistors, four drawn blocks
    * - gain_flatness
      - at most 0.6 dB
-     - 0.0058 / 0.0043 / 0.0074 dB
+     - 0.0072 / 0.0089 / 0.0087 dB
      - yes
-     - transistors, drawn section
+     - transistors, four drawn blocks
    * - gain_flatness_mismatch
      - at most 0.6 dB
-     - 0.012 to 0.137 dB over 10 samples at tt
+     - 0.019 to 0.280 dB over 10 samples at tt
      - yes
-     - transistors, drawn section
+     - transistors, four drawn blocks
    * - supply_phase
      - at most 0.5 deg
-     - 0.2783 / 0.3068 / 0.2562 deg
+     - 0.3212 / 0.3521 / 0.2849 deg
      - yes
-     - transistors, drawn section
+     - transistors, four drawn blocks
    * - supply_gain
      - at most 0.05 dB
-     - 0.00415 / 0.00452 / 0.00611 dB
+     - 0.00484 / 0.00508 / 0.00753 dB
      - yes
-     - transistors, drawn section
+     - transistors, four drawn blocks
    * - power
      - at most 65 mW
-     - 59.49 mW (tt only), the macro alone
+     - 59.50 mW (tt only), the macro alone
      - yes
-     - transistors, drawn section
+     - transistors, four drawn blocks
    * - pair_ratio
      - at most 0.5 %
      - 0.1051 / 0.09404 / 0.1844 %
      - yes
-     - transistors, drawn section
+     - transistors, four drawn blocks
    * - spur
      - at most -33 dBc
-     - -47.82 / -47.84 / -47.81 dBc
+     - -47.75 / -47.83 / -47.82 dBc
      - yes
      - model
    * - spur_stretch
      - at most -40 dBc (stretch)
-     - -47.82 / -47.84 / -47.81 dBc
+     - -47.75 / -47.83 / -47.82 dBc
      - yes (stretch)
      - model
    * - model_agreement
      - at most 1 deg rms
-     - 0.4989 / 0.3813 / 0.4922 deg
+     - 0.4908 / 0.3782 / 0.4914 deg
      - yes
      - model against transistors
    * - sequencer_bench
@@ -332,39 +334,42 @@ and extracted all-pass section in all four places, or from the model.
      - routed layout
    * - output_level (own row)
      - at least 250 mV
-     - 425.0 / 461.2 / 385.3 mV peak differential
+     - 439.2 / 477.4 / 397.3 mV peak differential
      - yes
-     - transistors, drawn section
+     - transistors, four drawn blocks
    * - limiter_input (own row)
      - at least 13 mV
-     - 23.9 / 33.9 / 14.5 mV peak differential
+     - 26.4 / 37.4 / 15.9 mV peak differential
      - yes
-     - transistors, drawn section
+     - transistors, four drawn blocks
    * - handover_spur (own row)
      - at most -33 dBc
-     - -65.3 / -62.7 / -70.4 dBc
+     - -65.9 / -63.7 / -71.5 dBc
      - yes
-     - transistors, drawn section
+     - transistors, four drawn blocks
    * - handover_spur_mismatch (own row)
      - at most -33 dBc
-     - -45.2 to -68.1 dBc over 10 samples at tt
+     - -46.5 to -65.7 dBc over 10 samples at tt
      - yes
-     - transistors, drawn section
+     - transistors, four drawn blocks
+   * - limiter_am_slope (own stretch row)
+     - at most 0.1
+     - 0.0049 / 0.0060 / 0.0809
+     - yes (stretch)
+     - transistors, drawn limiter alone
 
-The figures come from the whole `signoff run` of both configurations on a
-clean clone of commit 3911c68 through .ci/run. The four rows marked as own rows
-are the project's, beside the specification's. Over the ten fixed-seed
-mismatch samples at tt the gain flatness reads 0.0121, 0.0277, 0.0564,
-0.0187, 0.1368, 0.1271, 0.0731, 0.0997, 0.0869 and 0.0244 dB (samples 1 to
-10); before the limiter the same row read 0.351 to 0.912 dB, two samples
-over the limit (clean-clone run on b0bba91). The tone margin is the shifted
-tone at 7.51 GHz over the largest other tone within +/-500 MHz, from one
-100 ns period of the transistor run, with the staircase built from a law
-whose codes each start from their own operating point; its worst tone is
-the k = -3 tone 30 MHz below the carrier (-51.9 dBc), and the k = +5 tone
-reads -52.9 dBc. The output steps by 1.14 degrees and 0.021 dB across a
-handover in that run. The path range is judged twice on the same extracted
-netlist, by both configurations.
+The figures come from the whole `signoff run` of all five configurations
+on a clean clone of commit a921b8c through .ci/run. The rows marked as own
+rows are the project's, beside the specification's. Over the ten
+fixed-seed mismatch samples at tt the gain flatness reads
+0.0192, 0.0452, 0.0580, 0.0218, 0.2800, 0.1531, 0.1031, 0.1028, 0.1009 and 0.0249 dB (samples 1 to
+10). The tone margin is the shifted tone at 7.51 GHz over the largest other
+tone within +/-500 MHz, from one 100 ns period of the transistor run, with
+the staircase built from a law whose codes each start from their own
+operating point; its worst tone is the k = -3 tone 30 MHz below the
+carrier (-50.6 dBc), and the k = +3 tone reads -51.4 dBc. The output steps
+by 1.40 degrees and 0.007 dB across a handover in that run. The path range
+is judged twice, by the macro's configuration and by the section's own.
 
 The gain at each state over the circle and the spectrum of the serrodyne
 run at tt follow.
@@ -390,22 +395,58 @@ run at tt follow.
   Corner        Output, mV   Limiter       AM slope    AM-to-PM,
                              input, mV                 deg/dB
   ============  ===========  ============  ==========  ==============
-  tt            425.0        23.9          0.022       -0.25
-  slow_cold     461.2        33.9          0.005       -0.35
-  fast_hot      385.3        14.5          0.027       -0.11
-  cold_high     462.3        34.8          0.005       -0.32
-  hot_low       383.9        14.0          0.028       -0.11
-  fast_rc_slow  467.6        37.7          0.010       -0.28
-  slow_rc_fast  381.1        14.7          0.016       -0.13
+  tt            439.2        26.4          0.005       -0.44
+  slow_cold     477.4        37.4          0.006       -0.49
+  fast_hot      397.3        15.9          0.081       -0.27
+  cold_high     478.9        38.3          0.006       -0.46
+  hot_low       395.4        15.4          0.081       -0.28
+  fast_rc_slow  486.1        41.5          0.010       -0.49
+  slow_rc_fast  392.5        16.3          0.061       -0.24
   ============  ===========  ============  ==========  ==============
 
   The output and input levels of the sign-off corners come from the run of
   Section 5, and those of the crossed corners from `make crossed` (design
-  notes, Section 12.2). The limiter figures come from the limiter bench in
+  notes, Section 12.3). The limiter figures come from the limiter bench in
   the run of Section 5 and, for the crossed corners, from the same bench
   under sweeps/crossed.toml (signoff sim). At 8 GHz the limiter input is
   about 0.84 times its 7.5 GHz level, and at -3 dBm the combiner carrier at
-  fast_hot is 10.7 mV, so 9 mV covers the band and the input range.
+  fast_hot is 11.9 mV, so 9 mV covers the band and the input range.
+
+5.2 Drawn blocks alone
+  Each drawn block has its own configuration, in which its locked row is
+  judged with that block extracted and every other cell as its schematic.
+  The following table gives those rows from the same sign-off run.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Configuration
+       - Row
+       - Limit
+       - Figure (tt / slow_cold / fast_hot)
+     * - apf_section
+       - path_range
+       - at least 100 deg
+       - 128.0 / 126.8 / 127.6 deg
+     * - ppf
+       - eight_states
+       - above 0 deg
+       - 23.75 / 27.47 / 23.10 deg
+     * - combiner
+       - gain_flatness
+       - at most 0.6 dB
+       - 0.0348 / 0.0317 / 0.0405 dB
+     * - limiter
+       - supply_gain
+       - at most 0.05 dB
+       - 0.00473 / 0.00509 / 0.00742 dB
+
+  Every block configuration ends SIGNOFF PASS, with zero DRC errors and
+  matched LVS. The combiner's own gain flatness reads higher than the
+  macro's, where every other drawn block is extracted too; in the
+  combiner's configuration the four all-pass sections, the filter and the
+  limiter are schematics without wiring. Which of them makes the
+  difference was not traced.
 
 6 Error-and-noise model
 -----------------------
@@ -444,29 +485,29 @@ carrier read in a run at each input level.
      - slow_cold
      - fast_hot
    * - Worst spur, dBc
+     - -47.75
+     - -47.83
      - -47.82
-     - -47.84
-     - -47.81
    * - Offset of the worst spur, MHz
-     - 0.55
+     - -10
      - -0.55
      - 0.55
    * - Model against path sweep, deg rms
-     - 0.50
+     - 0.49
      - 0.38
      - 0.49
    * - Largest phase error, deg
      - 0.84
-     - 0.64
-     - 0.84
+     - 0.63
+     - 0.83
    * - Gain error, dB rms
      - 0.067
-     - 0.067
+     - 0.066
      - 0.059
    * - Calibrated law error, largest, deg (A / B)
      - 0.48 / 0.47
      - 0.73 / 0.72
-     - 0.36 / 0.35
+     - 0.35 / 0.35
    * - Share: gain over the tune (AM), dBc
      - -47.9
      - -47.9
@@ -480,50 +521,53 @@ carrier read in a run at each input level.
      - -47.9
      - -47.9
    * - Share: handover, dBc
-     - -47.9
+     - -47.2
      - -47.9
      - -47.9
    * - Share: tune settling, dBc
-     - -47.8
+     - -47.9
      - -47.9
      - -47.8
    * - Handover start and 10 to 90 % time, ns
-     - 0.04, 0.21
-     - 0.29, 0.22
-     - -0.01, 0.20
+     - 0.05, 0.23
+     - 0.30, 0.25
+     - -0.01, 0.22
    * - Handover phase step, deg
      - 0.22
-     - 0.44
+     - 0.43
      - 0.03
    * - Tone margin under the serrodyne bench's conditions, dB
-     - 49.2
-     - 48.4
-     - 48.0
+     - 49.4
+     - 48.3
+     - 47.9
    * - Combiner carrier at -3 / 0 / +3 dBm, mV peak differential
-     - 18.2 / 24.0 / 29.9
-     - 26.7 / 34.1 / 40.9
-     - 10.7 / 14.4 / 18.7
+     - 20.3 / 26.4 / 32.4
+     - 29.8 / 37.5 / 44.1
+     - 11.9 / 16.0 / 20.4
    * - Noise density at the combiner output, nV/rtHz (estimate)
-     - 14.7
-     - 16.7
-     - 12.7
+     - 15.2
+     - 17.3
+     - 13.0
    * - Noise floor at -3 / 0 / +3 dBm, dBc/Hz (estimate)
-     - -121.8 / -124.2 / -126.1
-     - -124.1 / -126.2 / -127.8
-     - -118.6 / -121.2 / -123.4
+     - -122.5 / -124.8 / -126.6
+     - -124.7 / -126.7 / -128.1
+     - -119.3 / -121.8 / -123.9
 
-The staircase's own images set the worst spur at every corner: with the
-limiter, every other effect alone stays at the staircase's level. The
-second all-pass section of the selected path gives 55 to 56 % of the noise
-power at every corner, then its followers (12 to 14 %), the combiner (10
-to 14 %) and the first section (8 to 14 %); the limiter adds 0.5 %. The
-floor misses the -130 dBc/Hz at 0 dBm that was aimed at (design review,
-Section 7.1). On the ten fixed-seed mismatch samples at tt the worst spur
-reads -46.3 to -47.8 dBc and the agreement 0.42 to 0.53 degrees rms
-(make model-samples, design notes, Section 1.15). A drift of each path
+The staircase's own images set the worst spur at slow_cold and fast_hot,
+where every other effect alone stays at the staircase's level. At tt the
+handover alone reads -47.2 dBc, 0.7 dB over the staircase, and the worst
+spur is -47.75 dBc, at the offset of -10 MHz. The second all-pass section
+of the selected path gives 55 to 56 % of the noise power at every corner,
+then its followers (12 to 14 %), the combiner (10 to 15 %) and the first
+section (8 to 14 %); the limiter adds 0.5 to 0.8 %. The floor misses the
+-130 dBc/Hz at 0 dBm that was aimed at (design review, Section 7.1). On
+nine of the ten fixed-seed mismatch samples at tt the worst spur reads
+-47.14 to -47.86 dBc and the agreement 0.42 to 0.49 degrees rms (make
+model-samples on dbae391); sample 7 lost the operating point of one law
+code and gave no figure (design notes, Section 1.15). A drift of each path
 while its code ramps, 1.5 to 2 degrees behind the wanted phase, is not in
-the model; the serrodyne run bounds it, with every tone under -51.8 dBc at
-tt (design notes, Section 14.11).
+the model; the serrodyne run bounds it, with every tone at -50.6 dBc or
+lower at tt (design notes, Section 14.11).
 
 .. image:: model_spur.png
    :width: 70 %
@@ -645,23 +689,23 @@ The layouts of the four blocks follow, in the order of the table.
 
 The items in the following list stand in signoff/pending, which CI prints.
 Every row of the specification is met; what stays open are planted cases
-that no longer fail their row and the blocks that are not drawn yet.
+that no longer fail their row and the on-chip tune DAC and its logic,
+which the specification leaves to later work.
 
-- The planted path-B combiner tail of 20 units a side in place of 24, and
-  the planted big-pair mirror ratio of 2.1, no longer fail the spur row:
-  the limiter removes the gain errors by which they moved it, and with
-  either patch the model reads the staircase's own level of about
-  -47.8 dBc at every corner (the faults' runs in the sign-off run of
-  Section 5). pair_ratio still catches the mirror slip. A quad-driver
-  line cap drawn a hundred times too large, which slows the sel_b edge
-  past the end of the outgoing path's range, fails the spur row in their
-  place.
-- The polyphase filter, the combiner and the limiter are not drawn, so
-  their locked rows on the extracted blocks have no configuration yet; the
-  macro simulates their schematics with estimated wire loads.
+- The planted path-B combiner tail of 20 units a side in place of 24
+  (drawn and in the schematic), and the planted big-pair mirror ratio of
+  2.1, no longer fail the spur row: the limiter removes the gain errors by
+  which they moved it, and with either patch the model reads the
+  staircase's own level of -47.6 to -47.8 dBc at every corner (the faults'
+  runs in the sign-off run of Section 5). pair_ratio still catches the
+  mirror slip. A quad-driver line cap drawn a hundred times too large,
+  which slows the sel_b edge past the end of the outgoing path's range,
+  fails the spur row in their place.
+- Every bench drives the four tune inputs from its own staircase, since
+  the tune DAC and the tune logic that would feed it are not built.
 
 Two figures fall short of what was aimed at without failing a row. The
-noise floor estimate at 0 dBm is -124.2 dBc/Hz at tt against the -130
-dBc/Hz aimed at (Section 6). The supply step moves the phase 0.26 to 0.31
-degrees at the seven corners, within the 0.5 degree limit but over the
+noise floor estimate at 0 dBm is -124.8 dBc/Hz at tt against the -130
+dBc/Hz aimed at (Section 6). The supply step moves the phase 0.28 to 0.35
+degrees at the sign-off corners, within the 0.5 degree limit but over the
 plan's 0.2 degree target, because the limiter's delay moves with the supply.

@@ -374,6 +374,16 @@ Design notes
   circuit or draw can bring the failure back; each bench then fails,
   since it checks that every operating point converged.
 
+  It came back with the filter, the combiner and the limiter drawn: in
+  `make model-samples` on dbae391 the law deck of sample 7 lost code
+  +0.225, where dynamic gmin, true gmin and source stepping all failed.
+  The other nine samples read a worst spur of -47.82, -47.14, -47.86,
+  -47.51, -47.53, -47.20, -47.76, -47.66 and -47.76 dBc (samples 1 to 6
+  and 8 to 10) against -47.75 dBc nominal, and an agreement of 0.42 to
+  0.49 degrees rms. The sign-off's own mismatch runs (gain_flat and
+  handover at tt with their ten samples) converged at every point. The
+  failing point was not studied further, and the sweep gates nothing.
+
 2 Bias
 ------
 
@@ -890,6 +900,37 @@ Design notes
   typical, where the specification bounds it, the macro reads 59.5 mW.
   The limiter input at hot_low, 14.0 mV, is the smallest of all seven
   corners and stays above the 13 mV of the limiter_input row.
+
+12.3 Sweep with the drawn blocks
+  The sweep was run again with the polyphase filter, the combiner and the
+  limiter drawn and extracted as well (`make crossed` on dbae391). Every
+  operating point converged, and every row of the sweep is met but the
+  power at cold_high, as before. The figures are given in the table
+  below.
+
+  ============================  =========  =========  ============  ============
+  Figure                        cold_high  hot_low    fast_rc_slow  slow_rc_fast
+  ============================  =========  =========  ============  ============
+  tune range, deg               126.64     127.62     125.78        130.51
+  gain flatness, dB             0.0075     0.0117     0.0067        0.0096
+  supply step, deg              0.317      0.335      0.363         0.303
+  supply step, dB               0.0044     0.0071     0.0043        0.0056
+  smallest advance, deg         26.45      20.94      26.56         19.48
+  largest VCE, V                1.386      1.138      1.314         1.227
+  quad level error, mV          27.9       8.7        19.6          13.9
+  power, mW                     65.04      53.81      59.70         59.22
+  pair ratio error, %           0.106      0.138      0.094         0.125
+  output level, mV              478.9      395.4      486.1         392.5
+  limiter input, mV             38.3       15.4       41.5          16.3
+  limiter AM slope, offsets     0.0060     0.0813     0.0099        0.0607
+  ============================  =========  =========  ============  ============
+
+  The supply step's phase rose by about 0.05 degrees at every crossing,
+  as at the sign-off corners (16.3), and stays under 0.37 degrees. The
+  limiter's AM slope rose at the hot crossings to 0.061 and 0.081, under
+  the 0.1 of its stretch row, as at fast_hot (16.5). The output level and
+  the limiter input rose at every crossing; the smallest limiter input is
+  now 15.4 mV at hot_low.
 
 13 Sequencer
 ------------
@@ -1419,8 +1460,8 @@ drawn.
   The following table gives the quadrature error and the I/Q gain balance
   at the filter's outputs in the macro, from an AC run of the whole macro
   at one static state (benches/ppf_quadrature.sp, `make quadrature`, run
-  at each corner on 8749dce), with the schematic's worst figure in
-  brackets.
+  at each corner on 8749dce and again on 9dfc3db with the same figures),
+  with the schematic's worst figure in brackets.
 
   .. list-table::
      :header-rows: 1
@@ -1613,3 +1654,53 @@ drawn.
   collector track runs about 9 um further, past the p capacitor. The
   combiner's tail nodes carry 12.7 fF between them, across the 1 pF of
   degeneration.
+
+16.5 Macro figures with the drawn blocks
+  With all four blocks drawn every row stays met at every corner. The
+  following table compares the figures that moved most between the last
+  sign-off with only the section drawn (clean-clone run on 657cf5a) and
+  the one with the filter, the combiner and the limiter drawn as well
+  (clean-clone run on a921b8c), both the whole macro with extracted
+  blocks.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Row
+       - Section drawn
+       - Four blocks drawn
+       - Limit
+     * - main_tone (tt)
+       - 51.87 dB
+       - 50.64 dB
+       - at least 20 dB
+     * - gain_flatness_mismatch (worst of 10)
+       - 0.137 dB
+       - 0.280 dB
+       - at most 0.6 dB
+     * - supply_phase (slow_cold)
+       - 0.307 deg
+       - 0.352 deg
+       - at most 0.5 deg
+     * - output_level (fast_hot)
+       - 385.3 mV
+       - 397.3 mV
+       - at least 250 mV
+     * - limiter_input (fast_hot)
+       - 14.5 mV
+       - 15.9 mV
+       - at least 13 mV
+     * - limiter_am_slope (fast_hot, stretch)
+       - 0.027
+       - 0.081
+       - at most 0.1
+
+  The drawn limiter carries less capacitance on its collector and output
+  nodes than the schematic estimated (16.4), the likely reason why its
+  output rose by about 12 mV; no run isolated it.
+  Its AM slope at the smallest input of 9 mV rose at fast_hot only, where
+  the slope stays positive (the output still grows with the input); at tt
+  and slow_cold it fell to 0.005 and 0.006. The cause at fast_hot was not
+  traced further, and the row is a stretch row that gates nothing. The
+  worst gain-flatness sample (sample 5) nearly doubled, still under half
+  the limit; the ten samples read 0.019 to 0.280 dB.

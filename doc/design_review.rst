@@ -804,3 +804,13 @@ table, with the run that covers each (design notes, Section 16).
      - The planted patch to the filter's script that exchanges the i_p
        and q_p routes, labels in place.
      - The faults check of the filter's configuration, caught by lvs.
+   * - 61
+     - With the limiter drawn, its AM slope at the smallest input of 9 mV
+       rose at fast_hot from 0.027 to 0.081, and to 0.061 and 0.081 at the
+       hot crossed corners, near the 0.1 of its stretch row.
+     - minor
+     - None yet: the row is met at every corner and gates nothing, and
+       the cause was not traced (design notes 16.5). At tt and slow_cold
+       the slope fell to 0.005 and 0.006.
+     - limiter_am_slope (stretch) at every corner; `make crossed` (design
+       notes 12.3).

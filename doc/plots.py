@@ -54,7 +54,8 @@ def path_law(run, folder):
     figure, axes = plt.subplots(figsize=SIZE)
     for corner, style in zip(CORNERS, ["-", "--", ":"]):
         place = {"folder": run / "spec/model" / corner, "vdig": 1.2}
-        _, names = bench_model.law_deck({**place, "header": Path("h"), "netlist": Path("n")})
+        _, names = bench_model.law_deck({**place, "header": place["folder"] / "header.spice",
+                                         "netlist": place["folder"] / "cells.spice"})
         law, _ = bench_model.read_law(place, names, range(len(bench_model.FIT_CODES)))
         for path, colour in (("a", "C0"), ("b", "C1")):
             phase = np.degrees(np.unwrap(np.angle(law["o" + path] / law["vin"])))

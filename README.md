@@ -28,35 +28,40 @@ rf_in --AC--|  ppf   |-I--| section  |----| ef |-AC-| section  |----| ef |-AC-| 
 
 ## 2 Results
 
-The table below gives each row's worst figure with its corner. Transistor figures come from the whole macro with the all-pass section as its extracted layout (capacitance only) in all four places and every other block as its schematic; no other block is drawn yet. The spur rows come from the error-and-noise model, whose parameters come from runs of the same macro at the same corner. The last four rows are the project's own, beside the specification's.
+The table below gives each row's worst figure with its corner, and which blocks the run simulated as extracted layout (capacitance only); every other block is its schematic. The spur rows come from the error-and-noise model, whose parameters come from runs of the same macro at the same corner. The own rows (output_level, limiter_input, handover_spur, handover_spur_mismatch and the stretch row limiter_am_slope) are the project's, beside the specification's, and the last four rows are the locked rows of the drawn blocks' own configurations.
 
-| Row                    | Limit                        | Figure     | Worst at                | Met                | Source                   |
-|------------------------|------------------------------|------------|-------------------------|--------------------|--------------------------|
-| main_tone              | at least 20 dB               | 51.9 dB    | tt (the only corner)    | yes                | transistors              |
-| eight_states           | smallest advance above 0 deg | 21.5 deg   | fast_hot                | yes                | transistors              |
-| eight_states_turn      | exactly 1 turn               | 1 turn     | every corner            | yes                | transistors              |
-| hbt_vce                | at most 1.5 V                | 1.38 V     | slow_cold               | yes                | transistors              |
-| path_range             | at least 100 deg             | 126.5 deg  | slow_cold               | yes                | transistors              |
-| gain_flatness          | at most 0.6 dB               | 0.0074 dB  | fast_hot                | yes                | transistors              |
-| gain_flatness_mismatch | at most 0.6 dB               | 0.137 dB   | tt, fixed-seed sample 5 | yes                | transistors              |
-| supply_phase           | at most 0.5 deg              | 0.31 deg   | slow_cold               | yes                | transistors              |
-| supply_gain            | at most 0.05 dB              | 0.0061 dB  | fast_hot                | yes                | transistors              |
-| power                  | at most 65 mW                | 59.5 mW    | tt (the only corner)    | yes                | transistors              |
-| pair_ratio             | at most 0.5 %                | 0.18 %     | fast_hot                | yes                | transistors              |
-| spur                   | at most -33 dBc              | -47.8 dBc  | fast_hot                | yes                | model                    |
-| spur_stretch           | at most -40 dBc (stretch)    | -47.8 dBc  | fast_hot                | yes                | model                    |
-| model_agreement        | at most 1 deg rms            | 0.50 deg   | tt                      | yes                | model against transistors|
-| sequencer_bench        | 0 errors                     | 0          | one run                 | yes                | RTL and gates            |
-| sequencer_reset        | 0 unknown outputs            | 0          | one run                 | yes                | RTL and gates            |
-| flow_violations        | 0                            | 0          | one run                 | yes                | routed layout            |
-| flow_slack_slow        | at least 0 ns                | 0.326 ns   | slow corner, hold       | yes                | routed layout            |
-| flow_slack_fast        | at least 0 ns                | 0.109 ns   | fast corner, hold       | yes                | routed layout            |
-| output_level           | at least 250 mV              | 385 mV     | fast_hot                | yes                | transistors              |
-| limiter_input          | at least 13 mV               | 14.5 mV    | fast_hot                | yes                | transistors              |
-| handover_spur          | at most -33 dBc              | -62.7 dBc  | slow_cold               | yes                | transistors              |
-| handover_spur_mismatch | at most -33 dBc              | -45.2 dBc  | tt, fixed-seed sample 10| yes                | transistors              |
+| Row | Limit | Figure | Worst at | Met | Source | Extracted blocks |
+|---|---|---|---|---|---|---|
+| main_tone | at least 20 dB | 50.6 dB | tt (the only corner) | yes | transistors | ppf, 4 x apf_section, combiner, limiter |
+| eight_states | smallest advance above 0 deg | 21.2 deg | fast_hot | yes | transistors | ppf, 4 x apf_section, combiner, limiter |
+| eight_states_turn | exactly 1 turn | 1 turn | every corner | yes | transistors | ppf, 4 x apf_section, combiner, limiter |
+| hbt_vce | at most 1.5 V | 1.38 V | slow_cold | yes | transistors | ppf, 4 x apf_section, combiner, limiter |
+| path_range | at least 100 deg | 126.9 deg | slow_cold | yes | transistors | ppf, 4 x apf_section, combiner, limiter |
+| gain_flatness | at most 0.6 dB | 0.0089 dB | slow_cold | yes | transistors | ppf, 4 x apf_section, combiner, limiter |
+| gain_flatness_mismatch | at most 0.6 dB | 0.280 dB | tt, fixed-seed sample 5 | yes | transistors | ppf, 4 x apf_section, combiner, limiter |
+| supply_phase | at most 0.5 deg | 0.35 deg | slow_cold | yes | transistors | ppf, 4 x apf_section, combiner, limiter |
+| supply_gain | at most 0.05 dB | 0.0075 dB | fast_hot | yes | transistors | ppf, 4 x apf_section, combiner, limiter |
+| power | at most 65 mW | 59.5 mW | tt (the only corner) | yes | transistors | ppf, 4 x apf_section, combiner, limiter |
+| pair_ratio | at most 0.5 % | 0.18 % | fast_hot | yes | transistors | ppf, 4 x apf_section, combiner, limiter |
+| spur | at most -33 dBc | -47.8 dBc | tt | yes | model | fitted to runs with ppf, 4 x apf_section, combiner, limiter |
+| spur_stretch | at most -40 dBc (stretch) | -47.8 dBc | tt | yes (stretch) | model | fitted to runs with ppf, 4 x apf_section, combiner, limiter |
+| model_agreement | at most 1 deg rms | 0.49 deg | fast_hot | yes | model against transistors | ppf, 4 x apf_section, combiner, limiter |
+| sequencer_bench | 0 errors | 0 | one run | yes | RTL and gates | none (logic) |
+| sequencer_reset | 0 unknown outputs | 0 | one run | yes | RTL and gates | none (logic) |
+| flow_violations | 0 | 0 | one run | yes | routed layout | the routed sequencer |
+| flow_slack_slow | at least 0 ns | 0.326 ns | slow corner, hold | yes | routed layout | the routed sequencer |
+| flow_slack_fast | at least 0 ns | 0.109 ns | fast corner, hold | yes | routed layout | the routed sequencer |
+| output_level | at least 250 mV | 397 mV | fast_hot | yes | transistors | ppf, 4 x apf_section, combiner, limiter |
+| limiter_input | at least 13 mV | 15.9 mV | fast_hot | yes | transistors | ppf, 4 x apf_section, combiner, limiter |
+| handover_spur | at most -33 dBc | -63.7 dBc | slow_cold | yes | transistors | ppf, 4 x apf_section, combiner, limiter |
+| handover_spur_mismatch | at most -33 dBc | -46.5 dBc | tt, fixed-seed sample 2 | yes | transistors | ppf, 4 x apf_section, combiner, limiter |
+| limiter_am_slope | at most 0.1 (stretch) | 0.081 | fast_hot | yes (stretch) | transistors | limiter alone |
+| path_range (apf_section configuration) | at least 100 deg | 126.8 deg | slow_cold | yes | transistors | apf_section alone |
+| eight_states (ppf configuration) | smallest advance above 0 deg | 23.1 deg | fast_hot | yes | transistors | ppf alone |
+| gain_flatness (combiner configuration) | at most 0.6 dB | 0.0405 dB | fast_hot | yes | transistors | combiner alone |
+| supply_gain (limiter configuration) | at most 0.05 dB | 0.0074 dB | fast_hot | yes | transistors | limiter alone |
 
-The figures come from the whole `signoff run` of both configurations on a clean clone of commit 3911c68 through .ci/run, which took 1171 s (19.5 minutes) on 8 cores, and a last run on 10414cf, which changed only comments, the combiner-tail patch's context and documents, took 1003 s with every figure the same; comet_shift ends SIGNOFF OPEN, with the two planted cases below as its only open items, and the drawn section SIGNOFF PASS. The datasheet gives every corner. Over the ten mismatch samples at tt the gain flatness reads 0.012 to 0.137 dB, and the model's worst spur -46.3 to -47.8 dBc (`make model-samples`, which gates nothing). The limiter's AM slope at its smallest input, printed as a stretch row that gates nothing, stays within 0.03 at every corner. The crossed corners of `make crossed` meet every row but power at 3.6 V and -20 C (65.03 mW, where the specification bounds power at typical alone), with the supply step's gain under 0.006 dB and the output at least 381 mV (design notes, Section 12.2). The planted combiner-tail and mirror-ratio cases no longer move the spur row, since the limiter removes the gain errors that they make, and stand on the list of open items as misses; a quad-driver line cap drawn a hundred times too large takes their place. The noise floor estimate at 0 dBm is -124.2 dBc/Hz at tt, short of the -130 dBc/Hz aimed at (design review, Section 7.1).
+The figures come from the whole `signoff run` of all five configurations on a clean clone of commit a921b8c through .ci/run, which took 1269 s (21.2 minutes) on 8 cores; comet_shift ends SIGNOFF OPEN, with the two planted cases below as its only open items, and each drawn block's configuration SIGNOFF PASS. The datasheet gives every corner. The limiter's AM slope at its smallest input, printed as a stretch row that gates nothing, reads 0.081 at fast_hot and under 0.01 at tt and slow_cold. The crossed corners of `make crossed` meet every row but power at 3.6 V and -20 C (65.04 mW, where the specification bounds power at typical alone), with the output at least 392 mV and the limiter input at least 15.4 mV (design notes, Section 12.3). The planted combiner-tail and mirror-ratio cases no longer move the spur row, since the limiter removes the gain errors that they make, and stand on the list of open items as misses; a quad-driver line cap drawn a hundred times too large takes their place. The noise floor estimate at 0 dBm is short of the -130 dBc/Hz aimed at (design review, Section 7.1).
 
 ## 3 Blocks
 
@@ -84,6 +89,7 @@ The leaf blocks of the macro are listed in the table below.
 | layout/apf_section.py | Layout of the all-pass section (klayout.db script)          |
 | layout/combiner.py    | Layout of the combiner (klayout.db script)                  |
 | layout/limiter.py     | Layout of the limiter (klayout.db script)                   |
+| layout/sg13.py        | Drawing primitives shared by the layout scripts             |
 
 The upper levels design/path.sp and design/comet_shift.sp contain these blocks and are included by the testbenches.
 
