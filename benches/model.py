@@ -17,6 +17,7 @@ from cometshift.model import (EFFECTS, Calibration, Handover, Limiter, Macro, Pa
                               device_noise, emitter_resistance, envelope_spectrum, fit_node_current, fit_section,
                               fit_step_settling, handover_share, node_current, noise_floor_dbc, noise_groups,
                               output_law, path_law, serrodyne_period, thermal_voltage, worst_spur)
+from cometshift.table import CANDIDATES, ENTRIES, calibration_table_error
 
 CARRIER = 7.5e9
 
@@ -551,6 +552,16 @@ def report(run, names, windows, noise_log, celsius):
     gains, phases = handover_jumps(model, production)
     print(f"handover_gain_db = {np.max(np.abs(gains)):.4f}")
     print(f"handover_phase_deg = {np.max(np.abs(phases)):.4f}")
+
+    # Calibration table of the tune logic, from the staircase's origin
+    origin = production.centre(("a", 0)) - 45.0
+    tables = {entries: calibration_table_error(production, entries, origin) for entries in CANDIDATES}
+    for entries, error in tables.items():
+        print(f"table_added_{entries}_deg = {error.added:.4f}")
+    print(f"table_entries = {ENTRIES}")
+    print(f"table_added_error_deg = {tables[ENTRIES].added:.4f}")
+    print(f"table_rounding_error_deg = {tables[ENTRIES].rounding:.4f}")
+    print(f"table_output_error_deg = {tables[ENTRIES].output:.4f}")
 
     # The serrodyne bench's conditions: +10 MHz, the nine-point law at the
     # path outputs, the inversion taken as 180 degrees

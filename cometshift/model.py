@@ -299,14 +299,15 @@ class Calibration:
 
     def __init__(self, law, codes):
         self.codes = np.asarray(codes, dtype=float)
-        self.curves, self.inverse = {}, {}
+        self.curves, self.cubics, self.inverse = {}, {}, {}
         dense = np.linspace(self.codes[0], self.codes[-1], 4001)
         for key, function in law.items():
             phases = np.degrees(np.unwrap(np.radians(function(self.codes))))
             if not (np.all(np.diff(phases) > 0) or np.all(np.diff(phases) < 0)):
                 raise ValueError(f"the law of {key} is not monotonic: {np.round(phases, 2)}")
             self.curves[key] = phases
-            curve = PchipInterpolator(self.codes, phases)(dense)
+            self.cubics[key] = PchipInterpolator(self.codes, phases)
+            curve = self.cubics[key](dense)
             order = np.argsort(curve)
             self.inverse[key] = (curve[order], dense[order])
 
@@ -323,6 +324,10 @@ class Calibration:
     def code(self, key, wanted):
         """Code of the staircase for a wanted phase, mapped into and clipped to the key's range."""
         return np.interp(self.target(key, wanted), *self.inverse[key])
+
+    def phase(self, key, code):
+        """Phase (deg) of the calibrated law at a code, held at the ends of the measured codes."""
+        return self.cubics[key](np.clip(np.asarray(code, dtype=float), self.codes[0], self.codes[-1]))
 
 
 def calibrated_miss(codes, phases, fit_codes):
