@@ -352,6 +352,11 @@ model.
      - -46.5 to -65.7 dBc over 10 samples at tt
      - yes
      - transistors, four drawn blocks
+   * - table_law_error (own row)
+     - at most 0.1 deg
+     - 0.0884 / 0.0888 / 0.0908 deg
+     - yes
+     - model
    * - limiter_am_slope (own stretch row)
      - at most 0.1
      - 0.0049 / 0.0060 / 0.0809
@@ -359,8 +364,10 @@ model.
      - transistors, drawn limiter alone
 
 The figures come from the whole `signoff run` of all five configurations
-on a clean clone of commit a921b8c through .ci/run. The rows marked as own
-rows are the project's, beside the specification's. Over the ten
+on a clean clone of commit a921b8c through .ci/run, and table_law_error
+from the same run on 466714f, which added it with every other figure the
+same. The rows marked as own rows are the project's, beside the
+specification's. Over the ten
 fixed-seed mismatch samples at tt the gain flatness reads
 0.0192, 0.0452, 0.0580, 0.0218, 0.2800, 0.1531, 0.1031, 0.1028, 0.1009 and 0.0249 dB (samples 1 to
 10). The tone margin is the shifted tone at 7.51 GHz over the largest other
@@ -569,6 +576,13 @@ while its code ramps, 1.5 to 2 degrees behind the wanted phase, is not in
 the model; the serrodyne run bounds it, with every tone at -50.6 dBc or
 lower at tt (design notes, Section 14.11).
 
+The model also sizes the tune logic's calibration table, which holds 33
+10-bit codes for each switch state over its 90 degrees with linear
+interpolation between them. The table adds at most 0.0884, 0.0888 and
+0.0908 degrees to the calibrated law error at tt, slow_cold and fast_hot
+(table_law_error, design notes, Section 17.1). The tune logic and the tune
+DAC that would use it are not part of the macro yet (Section 10).
+
 .. image:: model_spur.png
    :width: 70 %
 
@@ -702,7 +716,13 @@ which the specification leaves to later work.
   which slows the sel_b edge past the end of the outgoing path's range,
   fails the spur row in their place.
 - Every bench drives the four tune inputs from its own staircase, since
-  the tune DAC and the tune logic that would feed it are not built.
+  the tune DAC and the tune logic that would feed it are not part of the
+  macro. A first cut of the tune logic closed 250 MHz with 17 table
+  entries but drew 10.65 mW on its fast clock against a 0.9 mW budget,
+  and missed the slow corner with the 33 entries that the table needs;
+  a first placement of the DACs in the macro met an ngspice limit on the
+  macro's port count (design notes, Sections 17.2 and 17.3). Only the
+  calibration table's sizing is built.
 
 Two figures fall short of what was aimed at without failing a row. The
 noise floor estimate at 0 dBm is -124.8 dBc/Hz at tt against the -130

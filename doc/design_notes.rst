@@ -1704,3 +1704,79 @@ drawn.
   traced further, and the row is a stretch row that gates nothing. The
   worst gain-flatness sample (sample 5) nearly doubled, still under half
   the limit; the ten samples read 0.019 to 0.280 dB.
+
+17 Tune DAC and tune logic
+--------------------------
+
+17.1 Calibration table
+  The tune logic will hold, for each of the four switch states, a table of
+  10-bit DAC codes over that state's 90 degrees, addressed by the phase
+  accumulator's bits below the octant and interpolated linearly between
+  entries. cometshift/table.py builds the table from each corner's
+  calibrated law (the monotone cubic through the production test's nine
+  points) and reads, at every accumulator position, the phase of the
+  interpolated code against the phase of the exact inverse. The model
+  bench prints the result at every corner. The following table gives the
+  largest added error over the four states for each table size (model
+  bench at each corner, signoff sim on 466714f).
+
+  =======  =========  =========  =========
+  Entries  tt, deg    slow_cold  fast_hot
+  =======  =========  =========  =========
+  5        0.640      0.673      0.710
+  9        0.189      0.220      0.257
+  17       0.113      0.113      0.095
+  33       0.088      0.089      0.091
+  65       0.092      0.091      0.091
+  =======  =========  =========  =========
+
+  33 entries is the smallest size within 0.1 degree at every corner, and
+  the table_law_error row holds it there (0.0884, 0.0888 and 0.0908
+  degrees in the clean-clone run on 466714f). The margin is thin because
+  the entries' own rounding to 10 bits nearly fills it: the law's slope
+  runs from 0.12 to 0.19 degrees an LSB over a state's range, so half an
+  LSB at the steep end is about 0.095 degrees, and 65 entries do no
+  better than 33. Interpolation alone, with unrounded entries, adds 0.014
+  to 0.019 degrees at 33 entries. Entries of 12 bits would leave 0.026 to
+  0.029 degrees at 33 entries and 0.063 to 0.076 degrees at 17, in 816
+  bits in place of 1320; that format was not adopted, since the table is
+  specified in 10-bit codes. The 10-bit rounding of the interpolated code
+  itself, which is the DAC's share and not the table's, adds 0.095
+  degrees on its own.
+
+17.2 The DACs in the macro
+  A first cut of the two tune DACs was placed in a scratch copy of
+  design/comet_shift.sp, with their 84 logic bits and a mode line as
+  ports of the macro, 104 ports in all, and the fixture holding both DACs at mid code with their switches
+  open. tune_range then read a path range of 292 degrees at tt in place of
+  128. Every level shifter of the macro had both outputs high, because the
+  macro's vdig net inside the subcircuit had become a floating node: the
+  inverter PMOS of each shifter saw 0 V on its source and bulk. The same
+  deck with the DAC instances and the mode shifter removed but the 104
+  ports kept failed in the same way, and with 100 ports (80 bits, every
+  other line unchanged) the shifters were right again (scratch op runs of
+  the tune_range deck at tt). A small deck with a 104-port subcircuit
+  also lost the net that a child instance took from a port, but only when
+  the deck held a .param of the same name as that net (vdig, which
+  signoff sets at every corner); without the .param it was right. The
+  cause inside ngspice's parameter handling was not found. Neither the
+  DAC nor its placement is part of the macro yet; a later placement must keep the
+  macro at 100 ports or fewer, for example with each DAC's thermometer
+  decoding and complements inside a block of its own.
+
+17.3 First cut of the tune logic
+  A first cut of the tune logic (phase accumulator in two 12-bit stages,
+  the octant table shared with the sequencer, interpolation in five
+  pipeline stages, the table on a serial clock that runs only while it is
+  loaded) passed its self-checking bench and its reset test on the RTL and
+  on the gates, and closed 250 MHz with 17 entries: slack 0.174 ns at slow
+  and 0.047 ns at fast, no violation. Its 250 MHz part drew 10.65 mW at
+  typical in DAC mode at 10 MHz (power from the routed netlist's activity),
+  against the 0.9 mW that architecture Section 8 budgets. About 15 uW goes
+  to each of its 305 registers on the fast clock, and 4.2 mW to the
+  look-up multiplexers. With the 33 entries of 17.1 the slow corner missed
+  by 0.076 ns and the power rose to 15.6 mW, in a 499 x 503 um die (flow
+  bench on scratch copies). It is therefore not part of the macro yet: the
+  look-up must be rebuilt with far fewer registers and multiplexers on the
+  fast clock before it can meet the budget.
+

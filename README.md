@@ -28,7 +28,7 @@ rf_in --AC--|  ppf   |-I--| section  |----| ef |-AC-| section  |----| ef |-AC-| 
 
 ## 2 Results
 
-The table below gives each row's worst figure with its corner, and which blocks the run simulated as extracted layout (capacitance only); every other block is its schematic. The spur rows come from the error-and-noise model, whose parameters come from runs of the same macro at the same corner. The own rows (output_level, limiter_input, handover_spur, handover_spur_mismatch and the stretch row limiter_am_slope) are the project's, beside the specification's, and the last four rows are the locked rows of the drawn blocks' own configurations.
+The table below gives each row's worst figure with its corner, and which blocks the run simulated as extracted layout (capacitance only); every other block is its schematic. The spur rows come from the error-and-noise model, whose parameters come from runs of the same macro at the same corner. The own rows (output_level, limiter_input, handover_spur, handover_spur_mismatch, the stretch row limiter_am_slope and table_law_error, the error that the tune logic's calibration table adds) are the project's, beside the specification's, and the last four rows are the locked rows of the drawn blocks' own configurations.
 
 | Row | Limit | Figure | Worst at | Met | Source | Extracted blocks |
 |---|---|---|---|---|---|---|
@@ -56,12 +56,13 @@ The table below gives each row's worst figure with its corner, and which blocks 
 | handover_spur | at most -33 dBc | -63.7 dBc | slow_cold | yes | transistors | ppf, 4 x apf_section, combiner, limiter |
 | handover_spur_mismatch | at most -33 dBc | -46.5 dBc | tt, fixed-seed sample 2 | yes | transistors | ppf, 4 x apf_section, combiner, limiter |
 | limiter_am_slope | at most 0.1 (stretch) | 0.081 | fast_hot | yes (stretch) | transistors | limiter alone |
+| table_law_error | at most 0.1 deg | 0.091 deg | fast_hot | yes | model | fitted to runs with ppf, 4 x apf_section, combiner, limiter |
 | path_range (apf_section configuration) | at least 100 deg | 126.8 deg | slow_cold | yes | transistors | apf_section alone |
 | eight_states (ppf configuration) | smallest advance above 0 deg | 23.1 deg | fast_hot | yes | transistors | ppf alone |
 | gain_flatness (combiner configuration) | at most 0.6 dB | 0.0405 dB | fast_hot | yes | transistors | combiner alone |
 | supply_gain (limiter configuration) | at most 0.05 dB | 0.0074 dB | fast_hot | yes | transistors | limiter alone |
 
-The figures come from the whole `signoff run` of all five configurations on a clean clone of commit a921b8c through .ci/run, which took 1269 s (21.2 minutes) on 8 cores; comet_shift ends SIGNOFF OPEN, with the two planted cases below as its only open items, and each drawn block's configuration SIGNOFF PASS. The datasheet gives every corner. The limiter's AM slope at its smallest input, printed as a stretch row that gates nothing, reads 0.081 at fast_hot and under 0.01 at tt and slow_cold. The crossed corners of `make crossed` meet every row but power at 3.6 V and -20 C (65.04 mW, where the specification bounds power at typical alone), with the output at least 392 mV and the limiter input at least 15.4 mV (design notes, Section 12.3). The planted combiner-tail and mirror-ratio cases no longer move the spur row, since the limiter removes the gain errors that they make, and stand on the list of open items as misses; a quad-driver line cap drawn a hundred times too large takes their place. The noise floor estimate at 0 dBm is short of the -130 dBc/Hz aimed at (design review, Section 7.1).
+The figures come from the whole `signoff run` of all five configurations on a clean clone of commit a921b8c through .ci/run, which took 1269 s (21.2 minutes) on 8 cores, and table_law_error from the same run on 466714f, which added it with every other figure the same; comet_shift ends SIGNOFF OPEN, with the two planted cases below as its only open items, and each drawn block's configuration SIGNOFF PASS. The datasheet gives every corner. The limiter's AM slope at its smallest input, printed as a stretch row that gates nothing, reads 0.081 at fast_hot and under 0.01 at tt and slow_cold. The crossed corners of `make crossed` meet every row but power at 3.6 V and -20 C (65.04 mW, where the specification bounds power at typical alone), with the output at least 392 mV and the limiter input at least 15.4 mV (design notes, Section 12.3). The planted combiner-tail and mirror-ratio cases no longer move the spur row, since the limiter removes the gain errors that they make, and stand on the list of open items as misses; a quad-driver line cap drawn a hundred times too large takes their place. The noise floor estimate at 0 dBm is short of the -130 dBc/Hz aimed at (design review, Section 7.1).
 
 ## 3 Blocks
 
@@ -85,6 +86,7 @@ The leaf blocks of the macro are listed in the table below.
 | logic/tb_sequencer_reset.sv | Reset test of the sequencer                           |
 | flow/                 | Stock OpenROAD flow settings and per-corner timing check    |
 | cometshift/model.py   | Error-and-noise model                                       |
+| cometshift/table.py   | Calibration table of the tune logic, sized by the model     |
 | layout/ppf.py         | Layout of the polyphase filter (klayout.db script)          |
 | layout/apf_section.py | Layout of the all-pass section (klayout.db script)          |
 | layout/combiner.py    | Layout of the combiner (klayout.db script)                  |
