@@ -651,7 +651,8 @@ passes the kit's KLayout DRC with zero errors and matches its schematic
 in netgen, and its capacitance-only extraction, with every drawn unit
 device as its own instance and mismatch draw, is what the macro's
 configuration simulates. The following table gives each block's size,
-from signoff's area figure, and the matching it uses.
+from signoff's area figure in the run of Section 5, and the matching it
+uses.
 
 .. list-table::
    :header-rows: 1

@@ -1552,8 +1552,8 @@ drawn.
 16.4 Wiring capacitance against the estimates
   The following table gives, for the RF nodes of each drawn block, the
   extracted capacitance to ground and the total with every coupling
-  capacitor on the node (Magic, capacitance only, the final layout of
-  each block), against the schematic estimate that the extraction
+  capacitor on the node (Magic, capacitance only, the extraction of each
+  block's final layout on 8749dce, d291cc5 and eb51d06), against the schematic estimate that the extraction
   replaced. The filter's in_p and in_n estimate held the capacitor's
   bottom plate, which was pessimistic: a 27 um Metal5 plate extracts at
   about 7.5 fF.
