@@ -1,8 +1,8 @@
 * ============================================================================
 * apf_section.sp  first-order gm-C all-pass section with Cbe compensation
 * ============================================================================
-.subckt apf_section in_p in_n out_p out_n inv_p inv_n vq em_p em_n cmp
-+ rep_big rep_small vcc nbig nsmall nc gnd
+.subckt apf_section in_p in_n out_p out_n inv_p inv_n vq em_p em_n cmp_a cmp_b
++ cmp_c cmp_d rep_big rep_small vcc nbig nsmall nc gnd
 
 * ---------------------------------------------------------------- big pair
 * Two Nx=1 units a side, as drawn in the common-centroid row with the small
@@ -69,27 +69,22 @@ xc0b em_n em_p cap_cmim w=6.6u l=6.6u
 * complement, so cascode plus Q2 current per node stays near constant.
 * Each half returns through its own cascode to one output, so the Q2
 * signal cancels, the load current does not move with the tune, and Q2
-* sits near one VBE.
-xq2a c2a em_p e2a gnd npn13G2 Nx=4
-xq2b c2b em_p e2b gnd npn13G2 Nx=4
-xq2c c2c em_n e2c gnd npn13G2 Nx=4
-xq2d c2d em_n e2d gnd npn13G2 Nx=4
+* sits near one VBE. Each half's emitter is a port, cmp_a to cmp_d: the
+* V-to-I's complementary side sinks it through a unit of its own, which
+* sets the half's DC share.
+xq2a c2a em_p cmp_a gnd npn13G2 Nx=4
+xq2b c2b em_p cmp_b gnd npn13G2 Nx=4
+xq2c c2c em_n cmp_c gnd npn13G2 Nx=4
+xq2d c2d em_n cmp_d gnd npn13G2 Nx=4
 xq4a out_p vq c2a gnd npn13G2 Nx=4
 xq4b out_n vq c2b gnd npn13G2 Nx=4
 xq4c out_p vq c2c gnd npn13G2 Nx=4
 xq4d out_n vq c2d gnd npn13G2 Nx=4
 
-* A 1 kohm emitter resistor sets each half's DC share, which HBT area alone
-* set before (one mismatch sample returned 79 uA of differential DC into
-* the loads). The caps across the halves undo the degeneration at 7.5 GHz,
-* so the Cbe compensation still works: 0.5 pF between opposite halves acts
-* as 1 pF to the differential ground.
-xr2a e2a cmp gnd rppd w=1u l=3.62u
-xr2b e2b cmp gnd rppd w=1u l=3.62u
-xr2c e2c cmp gnd rppd w=1u l=3.62u
-xr2d e2d cmp gnd rppd w=1u l=3.62u
-xc2ac e2a e2c cap_cmim w=18.3u l=18.3u
-xc2bd e2b e2d cap_cmim w=18.3u l=18.3u
+* 0.5 pF between opposite halves ties them at 7.5 GHz, as 1 pF to the
+* differential ground, so the Cbe compensation works on the RF signal.
+xc2ac cmp_a cmp_c cap_cmim w=18.3u l=18.3u
+xc2bd cmp_b cmp_d cap_cmim w=18.3u l=18.3u
 
 * ---------------------------------------------------------------- loads
 * 436 ohm, 0.81 to 0.84 mA a side over the tune range, VCC - 0.35 to

@@ -15,7 +15,6 @@ SIZES = {
     "quad_small":  {"nx": 1},
     "comp":        {"nx": 4},
     "comp_casc":   {"nx": 4},
-    "r_comp":      {"w": 1.0, "l": 3.62},
     "r_degen":     {"w": 14.2, "l": 0.5},
     "r_load":      {"w": 2.0, "l": 3.1},
     "c0":          {"w": 6.6, "l": 6.6},
@@ -35,9 +34,8 @@ pcell, place, shapes_of = kit.pcell, kit.place, kit.shapes_of
 mos, strip_pad, column_device, mim = kit.mos, kit.strip_pad, kit.column_device, kit.mim
 
 # ================================================================ floorplan
-# Bands from the bottom: tails with the bypass caps, channel 0, pairs with
-# the compensation resistors, channel 1, quads with the compensation
-# stacks, channel 2, loads. Placement is mirror-symmetric about x = 0.
+# Bands from the bottom: tails with the bypass caps, channel 0, pairs,
+# channel 1, quads with the compensation stacks, channel 2, loads. Placement is mirror-symmetric about x = 0.
 RING = 1.0
 Y_TAIL = 3.0
 X_EDGE = 63.6
@@ -244,13 +242,13 @@ for side, column in columns.items():
         tap4(eu, ex, y1(eu, ex))
 
 # ---------------------------------------------------------------- compensation
-# Q2 with its cascode Q4 above and its emitter resistor below in the pair
-# band. a and b load em_p on the left, c and d em_n on the right, each side
-# the mirror image of the other.
+# Q2 with its cascode Q4 above. a and b load em_p on the left, c and d em_n
+# on the right, each side the mirror image of the other. Each Q2 emitter
+# drops into the pair band, where its bypass-cap riser leaves on Metal4,
+# and on to its own port stub on the cmp track of channel 0.
 Y_VCC = ch2["out_n"] + 7.6
 comp = [("a", "em_p", "out_p", -1, 5), ("b", "em_p", "out_n", -1, 6),
         ("c", "em_n", "out_p", 1, 6), ("d", "em_n", "out_n", 1, 5)]
-r_comp = SIZES["r_comp"]
 emitter_ends = {}
 for name, node, collector, side, k in comp:
     xc = side * (C0_HALF + COLUMN / 2 + k * COLUMN)
@@ -271,19 +269,17 @@ for name, node, collector, side, k in comp:
     bx = q4.b.center().x + side * -0.08
     vwire(1, bx, q4.b.top - 0.1, ch2["vq"], 0.3)
     tap("vq", bx, ch2["vq"], 1)
-    # emitter down across channel 1 to its resistor
+    # emitter down across channel 1 into the pair band, then to its port
     ex = q2.e.center().x
-    cell = pcell("rppd", w=um(r_comp["w"]), l=um(r_comp["l"]))
-    r_top = Y_PAIR + 2.0
-    trans = place(cell, ex - r_comp["w"] / 2, r_top - 4.05)
-    contacts = sorted(shapes_of(cell, trans, (8, 0)), key=lambda b: b.bottom)
-    upper, lower = contacts[-1], contacts[0]
-    vwire(2, ex, q2.e.bottom + 0.1, upper.center().y)
-    via(ex, upper.center().y, 1, 2)
-    vwire(1, ex, lower.center().y, ch0["cmp"])
-    tap("cmp", ex, ch0["cmp"], 1)
-    via(ex, upper.center().y, 2, 4)
-    emitter_ends[name] = (ex, upper.center().y)
+    y_end = Y_PAIR + 1.85
+    vwire(2, ex, q2.e.bottom + 0.1, y_end)
+    via(ex, y_end, 1, 2)
+    vwire(1, ex, y_end, ch0["cmp"])
+    tap("cmp_" + name, ex, ch0["cmp"], 1)
+    span("cmp_" + name, ex - 1.0)
+    span("cmp_" + name, ex + 1.0)
+    via(ex, y_end, 2, 4)
+    emitter_ends[name] = (ex, y_end)
 
 # ---------------------------------------------------------------- C0
 # Two antiparallel halves at the centre of the quad band: the left half has
@@ -371,7 +367,7 @@ via(-1.4, high, 2, 3)
 hwire(2, high, -1.4, 0.6)
 vwire(2, 0.6, low, high)
 via(0.6, low, 2, 3)
-tracks = {**ch0, **ch1, **ch2, "vcc": Y_VCC,
+tracks = {**ch0, **ch1, **ch2, "vcc": Y_VCC, **{"cmp_" + h: ch0["cmp"] for h in "abcd"},
           "em_p-": low, "em_p+": high, "em_n-": high, "em_n+": low}
 for net, (lo, hi) in spans.items():
     if net == "gnd":
@@ -379,7 +375,8 @@ for net, (lo, hi) in spans.items():
         via(lo, tracks[net], 1, 3)
         via(hi, tracks[net], 1, 3)
     hwire(3, tracks[net], lo - 0.2, hi + 0.2)
-    if net in ("in_p", "in_n", "em_p-", "em_n-", "cmp", "inv_p", "inv_n", "out_p", "out_n", "vq", "vcc"):
+    if net in ("in_p", "in_n", "em_p-", "em_n-", "cmp_a", "cmp_b", "cmp_c", "cmp_d", "inv_p", "inv_n",
+               "out_p", "out_n", "vq", "vcc"):
         label(3, net.rstrip("-"), (lo + hi) / 2, tracks[net])
 
 # ---------------------------------------------------------------- substrate ring

@@ -72,7 +72,7 @@ The leaf blocks of the macro are listed in the table below.
 |-----------------------|-------------------------------------------------------------|
 | design/ppf.sp         | Two-stage RC polyphase filter with poles at 6.1 and 9.0 GHz |
 | design/apf_section.sp | First-order all-pass section with Cbe compensation          |
-| design/vtoi.sp        | Degenerated tune V-to-I converter with folded complement    |
+| design/vtoi.sp        | Degenerated tune V-to-I converter, complement into Q2       |
 | design/follower.sp    | Interstage emitter followers                                |
 | design/combiner.sp    | Soft-switching output combiner                              |
 | design/limiter.sp     | Five-stage CML output limiter                               |
