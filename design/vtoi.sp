@@ -22,8 +22,8 @@
 * divider's Thevenin 7.5 kohm carries the pair's base current, at most
 * 1.5 uA at full scale; its 10 mV lands in the law, which the
 * calibration takes. The followers' collectors hang one PMOS VGS below
-* VCC, which holds their VCE within 0.5 to 1.0 V; from VCC itself it was
-* up to 1.9 V.
+* VCC, which holds their VCE within 0.46 to 0.80 V; from VCC itself it
+* was up to 1.9 V.
 xpf fc fc vcc vcc sg13_hv_pmos w=5u l=0.5u m=1
 xfp fc vt_p fep gnd npn13G2 Nx=1
 xfn fc vt_n fen gnd npn13G2 Nx=1

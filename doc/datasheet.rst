@@ -19,20 +19,24 @@ polyphase filter in rppd and cap_cmim makes the quadrature drive. Each path
 is two first-order gm-C all-pass sections on npn13G2 cascodes whose
 differential pairs have a 2:1 gain ratio, so each section tunes about 60
 degrees. A Cbe compensation pair in each section holds the emitter-node
-capacitance as the tune moves (Sawtooth phase shifter paper, Section III),
-and 14.1 ohm in each small-pair emitter trims the small path's gain against
-the big path's loss through the emitter node. The first section of each path inverts its path through a Gilbert quad,
-so path A covers two opposite quadrants and path B the other two. A slow
-soft-switching Gilbert combiner hands the output from one path to the other
-while both show the same phase; its pairs are capacitively degenerated, so
-their own offsets barely step at a handover. A five-stage CML limiter
-follows the combiner and drives rf_out. It removes the amplitude error left
-after the phase is set (the gain step between the paths, the AM over the
-tune, the gain's move with the supply), which the Sawtooth phase shifter
-paper (Section IV) names as the limit of the spur-free range, and its last
-tail and loads set the output level. A 1.2 V SystemVerilog sequencer sets the
-switch states through sg13_hv level shifters, and a test multiplexer brings
-each pair's tail replica to one DC pin for production test.
+capacitance as the tune moves (Sawtooth phase shifter paper, Section III):
+its current is the complementary side of the section's degenerated bipolar
+V-to-I converter, so cascode plus compensation current is the converter's
+tail at every code and the supply current does not move with the tune. A
+14.1 ohm resistor in each small-pair emitter trims the small path's gain
+against the big path's loss through the emitter node. The first section of
+each path inverts its path through a Gilbert quad, so path A covers two
+opposite quadrants and path B the other two. A slow soft-switching Gilbert
+combiner hands the output from one path to the other while both show the
+same phase; its pairs are capacitively degenerated, so their own offsets
+barely step at a handover. A five-stage CML limiter follows the combiner
+and drives rf_out. It removes the amplitude error left after the phase is
+set (the gain step between the paths, the AM over the tune, the gain's move
+with the supply), which the Sawtooth phase shifter paper (Section IV) names
+as the limit of the spur-free range, and its last tail and loads set the
+output level. A 1.2 V SystemVerilog sequencer sets the switch states
+through sg13_hv level shifters, and a test multiplexer brings each pair's
+tail replica to one DC pin for production test.
 
 The block diagram follows.
 
@@ -73,7 +77,8 @@ table.
    * - vtune_a_p/n, vtune_b_p/n
      - input
      - Differential, common mode VCC - 1.0 V, +/-0.3 V full scale, from
-       1 kohm with 1 ns edges
+       1 kohm with 1 ns edges; each pin draws 51 +/- 1 uA at tt into the
+       level shifts of its path's two V-to-I converters
    * - iref
      - input
      - 50 uA into the bias block
@@ -239,12 +244,12 @@ model.
      - Source
    * - main_tone
      - at least 20 dB
-     - 50.64 dB (tt only)
+     - 52.01 dB (tt only)
      - yes
      - transistors, four drawn blocks
    * - eight_states
      - above 0 deg
-     - 22.23 / 26.07 / 21.20 deg
+     - 23.84 / 28.14 / 22.09 deg
      - yes
      - transistors, four drawn blocks
    * - eight_states_turn
@@ -254,37 +259,37 @@ model.
      - transistors, four drawn blocks
    * - hbt_vce
      - at most 1.5 V
-     - 1.272 / 1.382 / 1.144 V
+     - 1.272 / 1.383 / 1.252 V
      - yes
      - transistors, four drawn blocks
    * - path_range
      - at least 100 deg
-     - 128.2 / 126.9 / 127.4 deg
+     - 128.3 / 127.0 / 128.0 deg
      - yes
      - transistors, four drawn blocks
    * - gain_flatness
      - at most 0.6 dB
-     - 0.0072 / 0.0089 / 0.0087 dB
+     - 0.0064 / 0.0080 / 0.0092 dB
      - yes
      - transistors, four drawn blocks
    * - gain_flatness_mismatch
      - at most 0.6 dB
-     - 0.019 to 0.280 dB over 10 samples at tt
+     - 0.014 to 0.207 dB over 10 samples at tt
      - yes
      - transistors, four drawn blocks
    * - supply_phase
      - at most 0.5 deg
-     - 0.3212 / 0.3521 / 0.2849 deg
+     - 0.3167 / 0.3645 / 0.2794 deg
      - yes
      - transistors, four drawn blocks
    * - supply_gain
      - at most 0.05 dB
-     - 0.00484 / 0.00508 / 0.00753 dB
+     - 0.00483 / 0.00489 / 0.00756 dB
      - yes
      - transistors, four drawn blocks
    * - power
      - at most 65 mW
-     - 59.50 mW (tt only), the macro alone
+     - 60.61 mW (tt only), the macro alone, mean over the nine calibration codes
      - yes
      - transistors, four drawn blocks
    * - pair_ratio
@@ -294,17 +299,17 @@ model.
      - transistors, four drawn blocks
    * - spur
      - at most -33 dBc
-     - -47.75 / -47.83 / -47.82 dBc
+     - -47.91 / -47.91 / -47.91 dBc
      - yes
      - model
    * - spur_stretch
      - at most -40 dBc (stretch)
-     - -47.75 / -47.83 / -47.82 dBc
+     - -47.91 / -47.91 / -47.91 dBc
      - yes (stretch)
      - model
    * - model_agreement
      - at most 1 deg rms
-     - 0.4908 / 0.3782 / 0.4914 deg
+     - 0.3181 / 0.4190 / 0.3615 deg
      - yes
      - model against transistors
    * - sequencer_bench
@@ -339,22 +344,22 @@ model.
      - transistors, four drawn blocks
    * - limiter_input (own row)
      - at least 13 mV
-     - 26.4 / 37.4 / 15.9 mV peak differential
+     - 26.3 / 37.3 / 15.8 mV peak differential
      - yes
      - transistors, four drawn blocks
    * - handover_spur (own row)
      - at most -33 dBc
-     - -65.9 / -63.7 / -71.5 dBc
+     - -66.8 / -63.7 / -73.4 dBc
      - yes
      - transistors, four drawn blocks
    * - handover_spur_mismatch (own row)
      - at most -33 dBc
-     - -46.5 to -65.7 dBc over 10 samples at tt
+     - -43.8 to -68.1 dBc over 10 samples at tt
      - yes
      - transistors, four drawn blocks
    * - table_law_error (own row)
      - at most 0.1 deg
-     - 0.0884 / 0.0888 / 0.0908 deg
+     - 0.0927 / 0.0864 / 0.0877 deg
      - yes
      - model
    * - limiter_am_slope (own stretch row)
@@ -363,20 +368,21 @@ model.
      - yes (stretch)
      - transistors, drawn limiter alone
 
-The figures come from the whole `signoff run` of all five configurations
-on a clean clone of commit a921b8c through .ci/run, and table_law_error
-from the same run on 466714f, which added it with every other figure the
-same. The rows marked as own rows are the project's, beside the
-specification's. Over the ten
-fixed-seed mismatch samples at tt the gain flatness reads
-0.0192, 0.0452, 0.0580, 0.0218, 0.2800, 0.1531, 0.1031, 0.1028, 0.1009 and 0.0249 dB (samples 1 to
-10). The tone margin is the shifted tone at 7.51 GHz over the largest other
-tone within +/-500 MHz, from one 100 ns period of the transistor run, with
-the staircase built from a law whose codes each start from their own
-operating point; its worst tone is the k = -3 tone 30 MHz below the
-carrier (-50.6 dBc), and the k = +3 tone reads -51.4 dBc. The output steps
-by 1.40 degrees and 0.007 dB across a handover in that run. The path range
-is judged twice, by the macro's configuration and by the section's own.
+The figures come from the whole `signoff run` of all five configurations on
+a clean clone of commit ac0898a through .ci/run. The rows marked as own
+rows are the project's, beside the specification's. The power row is the
+mean supply power over the nine calibration codes that each path sweeps,
+both paths stepped together up and down with the carrier on; over the codes
+it reads 60.51 to 60.76 mW. Over the ten fixed-seed mismatch samples at tt
+the gain flatness reads 0.0586, 0.0327, 0.0348, 0.0394, 0.0661, 0.1254,
+0.0139, 0.2068, 0.1509 and 0.0614 dB (samples 1 to 10). The tone margin is
+the shifted tone at 7.51 GHz over the largest other tone within +/-500 MHz,
+from one 100 ns period of the transistor run, with the staircase built from
+a law whose codes each start from their own operating point; its worst tone
+is the k = +3 tone 30 MHz above the carrier (-52.0 dBc), and the k = -3
+tone reads -52.7 dBc. The output steps by 1.12 degrees and 0.011 dB across
+a handover in that run. The path range is judged twice, by the macro's
+configuration and by the section's own.
 
 The gain at each state over the circle and the spectrum of the serrodyne
 run at tt follow.
@@ -402,18 +408,18 @@ run at tt follow.
   Corner        Output, mV   Limiter       AM slope    AM-to-PM,
                              input, mV                 deg/dB
   ============  ===========  ============  ==========  ==============
-  tt            439.2        26.4          0.005       -0.44
-  slow_cold     477.4        37.4          0.006       -0.49
-  fast_hot      397.3        15.9          0.081       -0.27
-  cold_high     478.9        38.3          0.006       -0.46
+  tt            439.2        26.3          0.005       -0.44
+  slow_cold     477.4        37.3          0.006       -0.49
+  fast_hot      397.3        15.8          0.081       -0.27
+  cold_high     478.9        38.2          0.006       -0.46
   hot_low       395.4        15.4          0.081       -0.28
-  fast_rc_slow  486.1        41.5          0.010       -0.49
-  slow_rc_fast  392.5        16.3          0.061       -0.24
+  fast_rc_slow  486.0        41.4          0.010       -0.49
+  slow_rc_fast  392.5        16.2          0.061       -0.24
   ============  ===========  ============  ==========  ==============
 
   The output and input levels of the sign-off corners come from the run of
   Section 5, and those of the crossed corners from `make crossed` (design
-  notes, Section 12.3). The limiter figures come from the limiter bench in
+  notes, Section 12.4). The limiter figures come from the limiter bench in
   the run of Section 5 and, for the crossed corners, from the same bench
   under sweeps/crossed.toml (signoff sim). At 8 GHz the limiter input is
   about 0.84 times its 7.5 GHz level, and at -3 dBm the combiner carrier at
@@ -434,19 +440,19 @@ run at tt follow.
      * - apf_section
        - path_range
        - at least 100 deg
-       - 128.0 / 126.8 / 127.6 deg
+       - 128.2 / 126.9 / 128.2 deg
      * - ppf
        - eight_states
        - above 0 deg
-       - 23.75 / 27.47 / 23.10 deg
+       - 25.45 / 29.59 / 24.22 deg
      * - combiner
        - gain_flatness
        - at most 0.6 dB
-       - 0.0348 / 0.0317 / 0.0405 dB
+       - 0.0296 / 0.0280 / 0.0367 dB
      * - limiter
        - supply_gain
        - at most 0.05 dB
-       - 0.00473 / 0.00509 / 0.00742 dB
+       - 0.00481 / 0.00491 / 0.00742 dB
 
   Every block configuration ends SIGNOFF PASS, with zero DRC errors and
   matched LVS. The combiner's own gain flatness reads higher than the
@@ -460,19 +466,19 @@ run at tt follow.
 
 The model (cometshift/model.py) takes its parameters from runs of the whole
 macro at the corner that it judges: the four switch states and the law of
-the sections and their V-to-I converters at nine codes and of both paths
-at the eight codes between them, each from its own operating point, a
-handover run with a 0.3 V tune step, the limiter block alone over its input
-level, three short runs of the carrier at -3, 0 and +3 dBm, and a .noise run
+the sections and their V-to-I converters at nine codes and of both paths at
+the eight codes between them, each from its own operating point, a handover
+run with a 0.3 V tune step, the limiter block alone over its input level,
+three short runs of the carrier at -3, 0 and +3 dBm, and a .noise run
 (design notes, Section 14). The limiter is carried as its static AM-to-AM
 and AM-to-PM curve, the handover as the share of path B against time that
 the handover run reads, and the law as the model plus its measured residual
 against the transistors at all seventeen codes. The one-pass calibration
 measures the output phase of each switch state at the nine codes, as a
-production test would, and inverts it into the 256-step staircase through
-a monotone cubic. The spur figures are taken from one period of the
-calibrated output at offsets of 5.5 kHz, 55 kHz, 550 kHz, 2.5 MHz, 5 MHz and
-10 MHz of either sign.
+production test would, and inverts it into the 256-step staircase through a
+monotone cubic. The spur figures are taken from one period of the
+calibrated output at offsets of 5.5 kHz, 55 kHz, 550 kHz, 2.5 MHz, 5 MHz
+and 10 MHz of either sign.
 
 The model's figures at each corner are given in the following table, from
 the run named in Section 5. The shares are the worst spur's level with one
@@ -492,29 +498,29 @@ carrier read in a run at each input level.
      - slow_cold
      - fast_hot
    * - Worst spur, dBc
-     - -47.75
-     - -47.83
-     - -47.82
+     - -47.91
+     - -47.91
+     - -47.91
    * - Offset of the worst spur, MHz
-     - -10
-     - -0.55
-     - 0.55
+     - 0.055
+     - 0.055
+     - 0.055
    * - Model against path sweep, deg rms
-     - 0.49
-     - 0.38
-     - 0.49
+     - 0.32
+     - 0.42
+     - 0.36
    * - Largest phase error, deg
-     - 0.84
-     - 0.63
-     - 0.83
+     - 0.58
+     - 0.73
+     - 0.68
    * - Gain error, dB rms
      - 0.067
      - 0.066
-     - 0.059
+     - 0.065
    * - Calibrated law error, largest, deg (A / B)
-     - 0.48 / 0.47
-     - 0.73 / 0.72
-     - 0.35 / 0.35
+     - 0.53 / 0.53
+     - 0.79 / 0.79
+     - 0.33 / 0.32
    * - Share: gain over the tune (AM), dBc
      - -47.9
      - -47.9
@@ -528,58 +534,59 @@ carrier read in a run at each input level.
      - -47.9
      - -47.9
    * - Share: handover, dBc
-     - -47.2
+     - -47.9
      - -47.9
      - -47.9
    * - Share: tune settling, dBc
      - -47.9
      - -47.9
-     - -47.8
+     - -47.9
    * - Handover start and 10 to 90 % time, ns
      - 0.05, 0.23
      - 0.30, 0.25
      - -0.01, 0.22
    * - Handover phase step, deg
-     - 0.22
-     - 0.43
-     - 0.03
+     - 0.28
+     - 0.45
+     - 0.08
    * - Tone margin under the serrodyne bench's conditions, dB
-     - 49.4
-     - 48.3
-     - 47.9
+     - 57.5
+     - 56.3
+     - 54.3
    * - Combiner carrier at -3 / 0 / +3 dBm, mV peak differential
-     - 20.3 / 26.4 / 32.4
-     - 29.8 / 37.5 / 44.1
-     - 11.9 / 16.0 / 20.4
+     - 20.3 / 26.3 / 32.2
+     - 29.7 / 37.4 / 43.9
+     - 11.9 / 15.9 / 20.3
    * - Noise density at the combiner output, nV/rtHz (estimate)
-     - 15.2
-     - 17.3
-     - 13.0
+     - 15.4
+     - 17.5
+     - 13.1
    * - Noise floor at -3 / 0 / +3 dBm, dBc/Hz (estimate)
-     - -122.5 / -124.8 / -126.6
-     - -124.7 / -126.7 / -128.1
-     - -119.3 / -121.8 / -123.9
+     - -122.4 / -124.7 / -126.4
+     - -124.6 / -126.6 / -128.0
+     - -119.2 / -121.7 / -123.8
 
-The staircase's own images set the worst spur at slow_cold and fast_hot,
-where every other effect alone stays at the staircase's level. At tt the
-handover alone reads -47.2 dBc, 0.7 dB over the staircase, and the worst
-spur is -47.75 dBc, at the offset of -10 MHz. The second all-pass section
-of the selected path gives 55 to 56 % of the noise power at every corner,
-then its followers (12 to 14 %), the combiner (10 to 15 %) and the first
-section (8 to 14 %); the limiter adds 0.5 to 0.8 %. The floor misses the
--130 dBc/Hz at 0 dBm that was aimed at (design review, Section 7.1). On
-nine of the ten fixed-seed mismatch samples at tt the worst spur reads
--47.14 to -47.86 dBc and the agreement 0.42 to 0.49 degrees rms (make
-model-samples on dbae391); sample 7 lost the operating point of one law
-code and gave no figure (design notes, Section 1.15). A drift of each path
-while its code ramps, 1.5 to 2 degrees behind the wanted phase, is not in
-the model; the serrodyne run bounds it, with every tone at -50.6 dBc or
-lower at tt (design notes, Section 14.11).
+The staircase's own images set the worst spur at every corner: with every
+other effect alone the model reads the staircase's level, -47.9 dBc, at the
+offset of 55 kHz. The second all-pass section of the selected path gives 50
+to 53 % of the noise power, then its followers (12 to 14 %), the combiner
+(10 to 15 %), the first section (7 to 13 %) and the second section's V-to-I
+converter (6 to 8 %), whose level-shift dividers add their resistor noise
+to the tune; the model lists the eight largest blocks, and the limiter is
+not among them at any corner. The floor misses the -130 dBc/Hz at 0 dBm
+that was aimed at (design review, Section 7.1). On nine of the ten
+fixed-seed mismatch samples at tt the worst spur reads -47.91 dBc and the
+agreement 0.28 to 0.53 degrees rms (make model-samples on ac0898a); sample
+3 lost the operating point of its .noise run and gave no figure (design
+notes, Sections 1.15 and 18.5). A drift of each path while its code ramps,
+1.5 to 2 degrees behind the wanted phase, is not in the model; the
+serrodyne run bounds it, with every tone at -52.0 dBc or lower at tt
+(design notes, Section 14.11).
 
 The model also sizes the tune logic's calibration table, which holds 33
 10-bit codes for each switch state over its 90 degrees with linear
-interpolation between them. The table adds at most 0.0884, 0.0888 and
-0.0908 degrees to the calibrated law error at tt, slow_cold and fast_hot
+interpolation between them. The table adds at most 0.0927, 0.0864 and
+0.0877 degrees to the calibrated law error at tt, slow_cold and fast_hot
 (table_law_error, design notes, Section 17.1). The tune logic and the tune
 DAC that would use it are not part of the macro yet (Section 10).
 
@@ -594,11 +601,11 @@ DAC that would use it are not part of the macro yet (Section 10).
 -----------------
 
 A production test first reads each path's pair ratio at dc_test in test
-mode (Section 4.2), which must lie within 0.5 % of 2:1. It then measures the
-output phase of each of the four switch states (path A, path B inverted,
-path A inverted, path B, each with the other path idle) at nine tune codes
-from -0.3 to +0.3 V at the carrier, and writes each state's staircase as
-the inverse of its nine-point law. The gain is not trimmed.
+mode (Section 4.2), which must lie within 0.5 % of 2:1. It then measures
+the output phase of each of the four switch states (path A, path B
+inverted, path A inverted, path B, each with the other path idle) at nine
+tune codes from -0.3 to +0.3 V at the carrier, and writes each state's
+staircase as the inverse of its nine-point law. The gain is not trimmed.
 
 8 Logic
 -------
@@ -711,7 +718,7 @@ which the specification leaves to later work.
   (drawn and in the schematic), and the planted big-pair mirror ratio of
   2.1, no longer fail the spur row: the limiter removes the gain errors by
   which they moved it, and with either patch the model reads the
-  staircase's own level of -47.6 to -47.8 dBc at every corner (the faults'
+  staircase's own level of -47.9 dBc at every corner (the faults'
   runs in the sign-off run of Section 5). pair_ratio still catches the
   mirror slip. A quad-driver line cap drawn a hundred times too large,
   which slows the sel_b edge past the end of the outgoing path's range,
@@ -726,7 +733,9 @@ which the specification leaves to later work.
   calibration table's sizing is built.
 
 Two figures fall short of what was aimed at without failing a row. The
-noise floor estimate at 0 dBm is -124.8 dBc/Hz at tt against the -130
-dBc/Hz aimed at (Section 6). The supply step moves the phase 0.28 to 0.35
+noise floor estimate at 0 dBm is -124.7 dBc/Hz at tt against the -130
+dBc/Hz aimed at (Section 6). The supply step moves the phase 0.28 to 0.36
 degrees at the sign-off corners, within the 0.5 degree limit but over the
-plan's 0.2 degree target, because the limiter's delay moves with the supply.
+plan's 0.2 degree target, because the limiter's delay moves with the supply;
+at slow_cold the V-to-I converters' tails add about 0.01 degree (design
+notes, Section 18.5).

@@ -932,6 +932,38 @@ Design notes
   the limiter input rose at every crossing; the smallest limiter input is
   now 15.4 mV at hot_low.
 
+12.4 Sweep with the V-to-I converter of Section 18
+  The sweep was run again after the V-to-I change (`make crossed` on
+  ac0898a); the power row is now the mean over the nine calibration codes.
+  Every operating point converged, and every row of the sweep is met but
+  the power at cold_high, 66.28 mW at 3.6 V, where the specification bounds
+  power at typical alone; `make crossed` exits with that miss. The
+  figures are given in the table below.
+
+  ============================  =========  =========  ============  ============
+  Figure                        cold_high  hot_low    fast_rc_slow  slow_rc_fast
+  ============================  =========  =========  ============  ============
+  tune range, deg               126.72     128.23     125.90        130.92
+  gain flatness, dB             0.0069     0.0115     0.0064        0.0088
+  supply step, deg              0.309      0.332      0.361         0.291
+  supply step, dB               0.0044     0.0071     0.0044        0.0055
+  smallest advance, deg         28.50      21.84      27.49         22.21
+  largest VCE, V                1.386      1.255      1.314         1.292
+  quad level error, mV          27.97      8.74       19.66         13.99
+  power, mW (mean of codes)     66.28      54.77      60.72         60.41
+  pair ratio error, %           0.106      0.138      0.094         0.125
+  output level, mV              478.9      395.4      486.0         392.5
+  limiter input, mV             38.2       15.4       41.4          16.2
+  limiter AM slope, offsets     0.0060     0.0813     0.0099        0.0607
+  ============================  =========  =========  ============  ============
+
+  Against 12.3 the tune range moved by at most 0.7 degree and the supply
+  step's phase by at most 0.026 degree, and the largest VCE at hot_low and
+  slow_rc_fast rose to 1.255 and 1.292 V (from 1.138 and 1.227 V). At
+  fast_hot in the sign-off run the largest VCE, 1.252 V, is that of the
+  V-to-I's injecting halves, which now stand on the shifted base (states
+  bench log); at the crossed corners the device was not read.
+
 13 Sequencer
 ------------
 
@@ -1780,3 +1812,131 @@ drawn.
   look-up must be rebuilt with far fewer registers and multiplexers on the
   fast clock before it can meet the budget.
 
+
+18 Supply power over the tune range
+-----------------------------------
+
+18.1 The fault
+  The power bench set both paths to +0.3 V, the top of the tune range, and
+  read 59.5 mW at tt. Each V-to-I converter then split its 0.9 mA tail
+  between the injecting side and a complementary side whose current was
+  drawn from VCC through an sg13_hv PMOS diode, mirrored 1:8 into an NMOS
+  diode and sunk again at full size from the Q2 common emitter, whose
+  current returns through the section loads. The supply current grew by
+  9/8 of the complementary share, from nothing at +0.3 V to about 1 mA a
+  converter at -0.3 V. Operating points of the macro at tt (both paths at
+  one code, carrier off) read 73.5, 66.9 and 59.5 mW at -0.3, 0 and +0.3 V:
+  +0.3 V is the one code at which the macro draws least, and in operation
+  each path sweeps its whole range every period. Cause: the fold drew the
+  complementary current from VCC a second time, and the bench read the
+  best code only. The plan's power budget had counted 0.1 mA for the fold.
+
+18.2 Bench
+  The power bench now steps both paths through the nine calibration
+  codes, -0.3 to +0.3 V in 75 mV, up and then down, with the carrier on,
+  each code held 1 ns and read over the last 0.5 ns of its hold; a code's
+  figure is the mean of its two readings, and the row's figure the mean
+  of the nine, with the largest and smallest printed beside it. On the
+  landed converter the supply current kept settling through each 1 ns
+  hold (about 1 mW behind the operating point after 1 ns on the way up),
+  which the two directions cancel: the bench read 66.72 mW (73.45 mW at
+  -0.3 V, 60.68 mW at +0.3 V) against 66.6 mW from the mean of the
+  operating points (signoff sim of power at tt on e4cee77).
+
+18.3 Fix
+  The complementary side is now four npn13G2 units, one a Q2 half, each
+  with its own 700 ohm emitter resistor, whose collectors are the Q2
+  emitters themselves. The Q2 current is then the complement without a
+  mirror, and the supply current no longer moves with the code. The
+  section's 1 kohm Q2 emitter resistors are gone and its four Q2 emitters
+  are ports (schematic and drawn section; DRC 0, LVS matched); each
+  half's DC share, which the resistors set before (9.2), is set by its
+  own unit. The Q2 emitters sit one VBE below the emitter nodes, 1.04 V at
+  slow_cold, so the pair's bases are shifted down by about half a VBE: a
+  25 uA npn13G2 follower a side and a divider from its base to its emitter
+  (about 15 kohm each side of the tap). The shift reads 0.41 / 0.38 / 0.35
+  V at slow_cold / tt / fast_hot; at full scale the complementary units
+  keep at least 0.22 V of VCE (an npn13G2 unit at 0.225 mA emitter
+  current holds its collector current within 0.01 % from 0.77 V down to
+  0.17 V VCE at -20 C, hbt_wcs, scratch DC sweep) and the tail at least
+  0.60 V; the injecting halves stand at most 1.22 V (scratch operating
+  points at -0.3, 0 and +0.3 V on ac0898a). The followers' collectors hang
+  one PMOS VGS below VCC, at 0.46 to 0.80 V of VCE.
+  Each tune pin now draws about 50 uA, the two dividers of its path.
+
+18.4 Cuts that failed
+  - A whole-VBE follower shift into the section's common node and its
+    1 kohm resistors: the tail sat at 0.27 to 0.31 V at slow_cold, its
+    cascode in triode, and the tail current fell 4 to 6 % with 2 % of
+    code dependence (scratch operating points). Cause: the 1 kohm drop and
+    a whole VBE left no room for the cascoded tail at 3.0 V and -20 C.
+    Fix: the Q2 emitters as ports, and a smaller shift.
+  - The divider at 0.62 of a VBE: power 60.65 mW at tt, flat within
+    0.17 mW over the codes, but supply_phase 0.505 deg at slow_cold and
+    hbt_vce 1.92 V (signoff run of the specification's rows on a scratch
+    tree). The tail at 0.51 V moved 0.28 % for a 100 mV supply step
+    (0.068 % on the landed converter); the followers' collectors on VCC
+    stood at up to 1.92 V. Fix: the divider at about half a VBE (tail 0.60
+    V, 0.138 %), the tail cascode 2 um long in place of 0.5 um (0.066 %),
+    and the followers' collectors on a PMOS diode. With the smaller shift
+    the injecting halves stand at most 1.22 V, so the npn13G2 cascodes that
+    the second cut had above them were dropped.
+  - In the same run one fixed-seed mismatch sample (tt sample 7) lost its
+    operating point in gain_flat and handover; with the PMOS diode under
+    the followers' collectors that sample's sixteen gain_flat operating
+    points converge (scratch rerun of its deck), as in the sign-off run.
+
+18.5 Figures
+  Power at tt is 60.61 mW, 60.51 to 60.76 mW over the nine codes, against
+  66.72 mW before. The other rows moved as in the following table (the
+  clean-clone run on ac0898a against the one on a921b8c, both the whole
+  macro with its four drawn blocks extracted), each still met at every
+  corner. With the two listed planted cases the model now reads -47.91
+  dBc at every corner, the staircase's own level, against -47.64 to -47.83
+  dBc before.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Row
+       - Before
+       - After
+       - Limit
+     * - power (tt, over the tune range)
+       - 66.72 mW
+       - 60.61 mW
+       - at most 65 mW
+     * - supply_phase (slow_cold)
+       - 0.352 deg
+       - 0.365 deg
+       - at most 0.5 deg
+     * - main_tone (tt)
+       - 50.64 dB
+       - 52.01 dB
+       - at least 20 dB
+     * - gain_flatness_mismatch (worst of 10)
+       - 0.280 dB
+       - 0.207 dB
+       - at most 0.6 dB
+     * - handover_spur_mismatch (worst of 10)
+       - -46.5 dBc
+       - -43.8 dBc
+       - at most -33 dBc
+     * - spur (worst corner, model)
+       - -47.75 dBc
+       - -47.91 dBc
+       - at most -33 dBc
+
+  The supply step moves the phase 0.012 deg more at slow_cold than before:
+  the converter's tail sat at 1.11 V there and now sits at 0.60 V, where
+  even the 2 um cascode lets the tail move a little more with the supply. The handover tone under mismatch moved by 2.7 dB in its worst
+  sample; the mismatch samples are new draws after the change of device
+  count (the kit draws per instance in order), so the two columns are not
+  the same samples.
+  The model on the ten mismatch samples at tt (make model-samples on
+  ac0898a, outside CI) reads -47.906 to -47.908 dBc of worst spur and 0.28
+  to 0.53 degrees rms of agreement on nine samples; sample 3 lost the
+  operating point of its .noise run ('Transient op failed, timestep too
+  small') and gave no figure, as sample 7 lost one law code's before
+  (1.15). Sample 7 now converges. Why one sample's operating point fails
+  was not traced further; the sweep gates nothing.

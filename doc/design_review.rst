@@ -43,8 +43,8 @@ each are listed in the following table.
        them.
      - serious
      - The complement is folded through sg13_hv PMOS and NMOS mirrors
-       (1:8 inside the fold) into the Q2 sink. The injecting side is two
-       matched halves, one per emitter node.
+       (1:8 inside the fold) into the Q2 sink (replaced by finding 62).
+       The injecting side is two matched halves, one per emitter node.
      - tune_range prints the cascode plus compensation current of one node
        at both tune extremes.
    * - 3
@@ -162,8 +162,8 @@ were found. The following table gives each with its fix and cover.
        which returned into the loads and passed DC-coupled into
        undegenerated pairs.
      - serious
-     - A 1 kohm emitter resistor on each Q2 half, bypassed across the halves
-       at 7.5 GHz; AC coupling after every follower; big quads and combiner
+     - A 1 kohm emitter resistor on each Q2 half (replaced by finding 62),
+       bypassed across the halves at 7.5 GHz; AC coupling after every follower; big quads and combiner
        pairs as unit devices with their own draws (design notes 9.2 to
        9.4). The row improved to 0.35 to 1.40 dB over the ten samples
        on the drawn section, four over the limit, and stays open after three
@@ -814,3 +814,9 @@ table, with the run that covers each (design notes, Section 16).
        the slope fell to 0.005 and 0.006.
      - limiter_am_slope (stretch) at every corner; `make crossed` (design
        notes 12.3).
+   * - 62
+     - The power bench read +0.3 V only, where the V-to-I fold draws
+       nothing; over the tune range the macro drew 66.7 mW at tt.
+     - moderate
+     - The complement sinks the Q2 emitters directly (design notes 18).
+     - power at tt, nine codes.
