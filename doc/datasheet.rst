@@ -301,12 +301,12 @@ model.
      - at most -33 dBc
      - -47.91 / -47.91 / -47.91 dBc
      - yes
-     - model
+     - model, calibrated at each corner
    * - spur_stretch
      - at most -40 dBc (stretch)
      - -47.91 / -47.91 / -47.91 dBc
      - yes (stretch)
-     - model
+     - model, calibrated at each corner
    * - model_agreement
      - at most 1 deg rms
      - 0.3181 / 0.4190 / 0.3615 deg
@@ -476,9 +476,11 @@ the handover run reads, and the law as the model plus its measured residual
 against the transistors at all seventeen codes. The one-pass calibration
 measures the output phase of each switch state at the nine codes, as a
 production test would, and inverts it into the 256-step staircase through a
-monotone cubic. The spur figures are taken from one period of the
-calibrated output at offsets of 5.5 kHz, 55 kHz, 550 kHz, 2.5 MHz, 5 MHz
-and 10 MHz of either sign.
+monotone cubic. The calibration is made at the temperature and supply of
+the corner that is judged. A staircase measured at one temperature or
+supply and used at another is not covered by the spur figures. The spur
+figures are taken from one period of the calibrated output at offsets of
+5.5 kHz, 55 kHz, 550 kHz, 2.5 MHz, 5 MHz and 10 MHz of either sign.
 
 The model's figures at each corner are given in the following table, from
 the run named in Section 5. The shares are the worst spur's level with one
@@ -605,7 +607,9 @@ mode (Section 4.2), which must lie within 0.5 % of 2:1. It then measures
 the output phase of each of the four switch states (path A, path B
 inverted, path A inverted, path B, each with the other path idle) at nine
 tune codes from -0.3 to +0.3 V at the carrier, and writes each state's
-staircase as the inverse of its nine-point law. The gain is not trimmed.
+staircase as the inverse of its nine-point law. The spur figures of
+Sections 5 and 6 hold only for a staircase measured at the temperature and
+supply of use. The gain is not trimmed.
 
 8 Logic
 -------

@@ -820,3 +820,10 @@ table, with the run that covers each (design notes, Section 16).
      - moderate
      - The complement sinks the Q2 emitters directly (design notes 18).
      - power at tt, nine codes.
+   * - 63
+     - The spur figures hold only for a staircase calibrated at the corner
+       judged; one calibrated once and held over temperature and supply is
+       not covered.
+     - minor
+     - The datasheet and README limit the claim.
+     - Documents only; no run.

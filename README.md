@@ -43,8 +43,8 @@ The table below gives each row's worst figure with its corner, and which blocks 
 | supply_gain | at most 0.05 dB | 0.0076 dB | fast_hot | yes | transistors | ppf, 4 x apf_section, combiner, limiter |
 | power | at most 65 mW | 60.6 mW, mean over the nine calibration codes | tt (the only corner) | yes | transistors | ppf, 4 x apf_section, combiner, limiter |
 | pair_ratio | at most 0.5 % | 0.18 % | fast_hot | yes | transistors | ppf, 4 x apf_section, combiner, limiter |
-| spur | at most -33 dBc | -47.9 dBc | tt | yes | model | fitted to runs with ppf, 4 x apf_section, combiner, limiter |
-| spur_stretch | at most -40 dBc (stretch) | -47.9 dBc | tt | yes (stretch) | model | fitted to runs with ppf, 4 x apf_section, combiner, limiter |
+| spur | at most -33 dBc | -47.9 dBc | tt | yes | model, calibrated at each corner | fitted to runs with ppf, 4 x apf_section, combiner, limiter |
+| spur_stretch | at most -40 dBc (stretch) | -47.9 dBc | tt | yes (stretch) | model, calibrated at each corner | fitted to runs with ppf, 4 x apf_section, combiner, limiter |
 | model_agreement | at most 1 deg rms | 0.42 deg | slow_cold | yes | model against transistors | ppf, 4 x apf_section, combiner, limiter |
 | sequencer_bench | 0 errors | 0 | one run | yes | RTL and gates | none (logic) |
 | sequencer_reset | 0 unknown outputs | 0 | one run | yes | RTL and gates | none (logic) |
