@@ -77,8 +77,9 @@ table.
    * - vtune_a_p/n, vtune_b_p/n
      - input
      - Differential, common mode VCC - 1.0 V, +/-0.3 V full scale, from
-       1 kohm with 1 ns edges; each pin draws 51 +/- 1 uA at tt into the
-       level shifts of its path's two V-to-I converters
+       1 kohm with 1 ns edges; each pin draws 51 to 52 uA at tt into the
+       level shifts of its path's two V-to-I converters (scratch operating
+       points at -0.3, 0 and +0.3 V on ac0898a)
    * - iref
      - input
      - 50 uA into the bias block

@@ -1825,7 +1825,8 @@ drawn.
   current returns through the section loads. The supply current grew by
   9/8 of the complementary share, from nothing at +0.3 V to about 1 mA a
   converter at -0.3 V. Operating points of the macro at tt (both paths at
-  one code, carrier off) read 73.5, 66.9 and 59.5 mW at -0.3, 0 and +0.3 V:
+  one code, carrier off; scratch operating points on 709204d) read 73.5,
+  66.9 and 59.5 mW at -0.3, 0 and +0.3 V:
   +0.3 V is the one code at which the macro draws least, and in operation
   each path sweeps its whole range every period. Cause: the fold drew the
   complementary current from VCC a second time, and the bench read the
@@ -1838,10 +1839,11 @@ drawn.
   figure is the mean of its two readings, and the row's figure the mean
   of the nine, with the largest and smallest printed beside it. On the
   landed converter the supply current kept settling through each 1 ns
-  hold (about 1 mW behind the operating point after 1 ns on the way up),
-  which the two directions cancel: the bench read 66.72 mW (73.45 mW at
-  -0.3 V, 60.68 mW at +0.3 V) against 66.6 mW from the mean of the
-  operating points (signoff sim of power at tt on e4cee77).
+  hold (up to 1.5 mW behind the operating point after 1 ns on the way up,
+  scratch transient of the bench's first staircase on 709204d),
+  which the two directions largely cancel: the bench read 66.72 mW (73.45
+  mW at -0.3 V, 60.68 mW at +0.3 V; signoff sim of power at tt on e4cee77)
+  against 66.63 mW from the mean of the three operating points above.
 
 18.3 Fix
   The complementary side is now four npn13G2 units, one a Q2 half, each
@@ -1862,7 +1864,8 @@ drawn.
   0.60 V; the injecting halves stand at most 1.22 V (scratch operating
   points at -0.3, 0 and +0.3 V on ac0898a). The followers' collectors hang
   one PMOS VGS below VCC, at 0.46 to 0.80 V of VCE.
-  Each tune pin now draws about 50 uA, the two dividers of its path.
+  Each tune pin now draws 51 to 52 uA at tt, mostly the two dividers of
+  its path (scratch operating points on ac0898a).
 
 18.4 Cuts that failed
   - A whole-VBE follower shift into the section's common node and its
