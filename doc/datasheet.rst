@@ -660,7 +660,12 @@ section (in all four places of the paths), the combiner and the limiter.
 So the RF path from rf_in to rf_out runs on extracted layout except for
 the followers and the interstage couplings of the paths. Each block
 passes the kit's KLayout DRC with zero errors and matches its schematic
-in netgen, and its capacitance-only extraction, with every drawn unit
+in netgen. Each script also measures every part of N+Activ outside NWell
+against the latch-up rule (LU.b, at most 20 um to a substrate tie), which
+the kit's deck checks only per polygon, and writes no GDS beyond it: the
+largest distances are 12 um in the all-pass section, 13 um in the
+combiner and 12.5 um in the limiter (`make layout`; design notes,
+Section 16.6). Each block's capacitance-only extraction, with every drawn unit
 device as its own instance and mismatch draw, is what the macro's
 configuration simulates. The following table gives each block's size,
 from signoff's area figure in the run of Section 5, and the matching it

@@ -1540,7 +1540,8 @@ drawn.
   landing sat 0.02 um from the outer pair unit's emitter strap (M2.b), so
   the resistor was moved off the centre of its gap. After the tails were
   split into halves, the upper row lay more than 20 um from any substrate
-  tie (LU.b), so a ptap bar was added under its source bar. The two halves
+  tie (LU.b), so a ptap bar was added under its source bar, and a second
+  one over the row (16.6). The two halves
   of each tail first had separate mid nodes and lvs counted 16 MOS groups
   against 8, so their mid bars are now joined across the rows on Metal4.
 
@@ -1736,6 +1737,32 @@ drawn.
   traced further, and the row is a stretch row that gates nothing. The
   worst gain-flatness sample (sample 5) nearly doubled, still under half
   the limit; the ten samples read 0.019 to 0.280 dB.
+
+16.6 Substrate ties
+  The kit's rule LU.b asks every part of N+Activ in PWell to lie within
+  20 um of a pSD tie in PWell. The kit's KLayout deck, which signoff's drc
+  runs, flags only an N+Activ polygon that no grown tie touches at all, so
+  a long device passes as long as one tie reaches some part of it. Each
+  layout script therefore measures every part before it writes the GDS
+  (Drawing.write in layout/sg13.py): it grows the ties in the deck's
+  0.5 um octagon steps until no N+Activ is left, prints that distance, and
+  stops without writing a GDS beyond 20 um. tests/test_layout_ties.py
+  runs the measure on drawn cases at known distances.
+
+  Every block has a ptap ring on its four sides. The combiner has two
+  bars more across its tails, one under the upper row's source bar and one
+  between the upper row's thick oxide and the degeneration capacitors,
+  both joined to the side rings on Metal1. The limiter has one bar over
+  its tails, from their thick oxide to the east ring. The largest
+  distances that `make layout` prints are 12 um in the all-pass section,
+  13 um in the combiner and 12.5 um in the limiter; the filter has no
+  N+Activ outside NWell.
+
+  Without the bars over the tails, the tops of the combiner's upper
+  cascodes lie up to 23.5 um from a tie and the limiter's cascode drain
+  ends between the pair groups up to 20.5 um, and the kit's deck passes
+  both, since each cascode's Activ is one polygon that a tie reaches
+  further down.
 
 17 Tune DAC and tune logic
 --------------------------

@@ -395,4 +395,4 @@ for k in range(int((tail_right - tail_left) / 1.0)):
     via(tail_left + 0.5 + k, 0.5, 1, 2)
 label(1, "gnd", -X_EDGE + 0.5, Y_TOP / 2)
 
-layout.write(sys.argv[1] if len(sys.argv) > 1 else "apf_section.gds")
+kit.write(sys.argv[1] if len(sys.argv) > 1 else "apf_section.gds")

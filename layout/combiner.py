@@ -102,6 +102,14 @@ place(cell, -TAIL_EDGE, gnd_bars[1] - RING / 2)
 for k in range(int(2 * TAIL_EDGE / 1.0)):
     via(-TAIL_EDGE + 0.5 + k, gnd_bars[1], 1, 2)
 
+# ptap bar over the upper row, between its thick-oxide edge and the
+# capacitors, joined to the side rings on Metal1: the bar under the row
+# leaves the cascodes' drain ends beyond 20 um
+Y_TIE = Y_TAILS_TOP + 0.2
+cell = pcell("ptap1", w=um(2 * (X_EDGE - RING)), l=um(RING))
+place(cell, -X_EDGE + RING, Y_TIE)
+rect(1, -X_EDGE + 0.1, Y_TIE + 0.2, X_EDGE - 0.1, Y_TIE + RING - 0.2)
+
 # mid nodes: the halves of a tail join across the rows, Metal4 up from each
 # mid bar to a Metal3 crossing between the rows
 CROSSINGS = {"tp": (14.0, 35.0, 1.1), "tn": (38.0, 10.0, 1.9)}
@@ -323,4 +331,4 @@ for y_gnd in gnd_bars:
         via(x, y_gnd, 1, 2)
 label(1, "gnd", -X_EDGE + 0.5, Y_TOP / 2)
 
-layout.write(sys.argv[1] if len(sys.argv) > 1 else "combiner.gds")
+kit.write(sys.argv[1] if len(sys.argv) > 1 else "combiner.gds")

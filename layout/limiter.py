@@ -311,4 +311,13 @@ for k in range(int((tail_right - tail_left) / 1.0)):
     via(tail_left + 0.5 + k, 0.5, 1, 2)
 label(1, "gnd", 0.5, Y_TOP / 2)
 
-layout.write(sys.argv[1] if len(sys.argv) > 1 else "limiter.gds")
+# ptap bar over the tails, from their thick-oxide edge to the east ring and
+# joined to it on Metal1: the bottom bar leaves the cascodes' drain ends
+# beyond 20 um between the pair groups
+Y_TIE = Y_DRAIN + 0.2
+x_tie = tail_left - 0.9
+cell = pcell("ptap1", w=um(snap(X_EDGE - x_tie)), l=um(RING))
+place(cell, x_tie, Y_TIE)
+rect(1, x_tie + 0.1, Y_TIE + 0.2, X_EDGE + RING - 0.1, Y_TIE + RING - 0.2)
+
+kit.write(sys.argv[1] if len(sys.argv) > 1 else "limiter.gds")

@@ -218,4 +218,4 @@ for y in (Y_SOUTH - RING / 2, Y_NORTH + RING / 2):
     via(SHIELD_X, y, 1, 4)
 label(1, "gnd", X_WEST - RING / 2, 0.0)
 
-layout.write(sys.argv[1] if len(sys.argv) > 1 else "ppf.gds")
+kit.write(sys.argv[1] if len(sys.argv) > 1 else "ppf.gds")

@@ -20,6 +20,12 @@ TEXT = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25), 5: (67, 25), 6: (126,
 WIRE = 0.4       # track and strap width
 PAD = 0.4        # intermediate via landing
 
+# Latch-up (the kit's rule LU.b): every part of N+Activ in PWell lies within
+# 20 um of a pSD tie in PWell. The kit's deck passes an N+Activ polygon that
+# any tie reaches, however long it is, so the scripts measure each part.
+TIE_REACH = 20.0
+TIE_STEP = 0.5   # the deck's growth step, octagon-limited
+
 
 def snap(value):
     return round(value / 0.005) * 0.005
@@ -53,6 +59,46 @@ class Drawing:
         x1, y1, x2, y2 = map(snap, (x1, y1, x2, y2))
         box = pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)).transformed(self.frame)
         self.top.shapes(self.layout.layer(*key)).insert(box)
+
+    def write(self, path):
+        """Writes the GDS once every part of N+Activ lies within TIE_REACH of
+        a substrate tie, and prints the largest distance found."""
+        reach, far = self.tie_reach()
+        if reach is None:
+            print(f"{self.top.name}: no N+Activ outside NWell")
+        else:
+            print(f"{self.top.name}: N+Activ within {reach:g} um of a substrate tie (LU.b: {TIE_REACH:g} um)")
+        if far:
+            places = ", ".join(f"({b.center().x:g}, {b.center().y:g})" for b in far)
+            raise SystemExit(f"{self.top.name}: N+Activ beyond {TIE_REACH:g} um of a substrate tie at {places}")
+        self.layout.write(path)
+
+    def tie_reach(self):
+        """The largest distance from a part of N+Activ outside NWell to a pSD
+        tie, in whole TIE_STEP growths of the ties, and the boxes of the parts
+        beyond TIE_REACH."""
+        def region(layer, datatype=0):
+            index = self.layout.find_layer(layer, datatype)
+            if index is None:
+                return pya.Region()
+            return pya.Region(self.top.begin_shapes_rec(index))
+
+        activ, psd = region(1), region(14)
+        pwell = pya.Region(self.top.bbox()) - region(46, 21) - region(31)
+        nact = (activ - psd - region(7, 21)) & pwell
+        ties = activ & psd & pwell
+        if nact.is_empty():
+            return None, []
+        step = round(TIE_STEP / self.layout.dbu)
+        grown, steps, far = ties.merged(), 0, []
+        while not (nact - grown).is_empty():
+            steps += 1
+            grown = grown.sized(step, step, 1)
+            if steps * TIE_STEP == TIE_REACH:
+                far = [p.bbox().to_dtype(self.layout.dbu) for p in (nact - grown).merged().each()]
+            if ties.is_empty() or steps * TIE_STEP > 10 * TIE_REACH:
+                raise SystemExit(f"{self.top.name}: no substrate tie reaches the N+Activ")
+        return steps * TIE_STEP, far
 
     def label(self, level, text, x, y):
         self.top.shapes(self.layout.layer(*TEXT[level])).insert(pya.DText(text, snap(x), snap(y)))

@@ -91,7 +91,7 @@ The leaf blocks of the macro are listed in the table below.
 | layout/apf_section.py | Layout of the all-pass section (klayout.db script)          |
 | layout/combiner.py    | Layout of the combiner (klayout.db script)                  |
 | layout/limiter.py     | Layout of the limiter (klayout.db script)                   |
-| layout/sg13.py        | Drawing primitives shared by the layout scripts             |
+| layout/sg13.py        | Drawing primitives shared by the layout scripts, and the latch-up measure (LU.b, every part of N+Activ within 20 um of a substrate tie) that each runs before it writes its GDS |
 
 The upper levels design/path.sp and design/comet_shift.sp contain these blocks and are included by the testbenches.
 
@@ -133,7 +133,7 @@ The limiter bench drives the limiter alone from the combiner's loads at fifteen 
 
 The model bench runs the four switch states and the law at the nine fit codes and the eight codes between them, each from its own operating point, a handover run with a tune step, the limiter bench's deck, and a .noise run of the whole macro at its corner, fits the model and prints the worst spur after a one-pass calibration for offsets from 5.5 kHz to 10 MHz of either sign, the model's agreement with the path sweep, the share of each effect and a noise floor estimate (design notes, Section 14). The sequencer bench runs the self-checking testbench and the reset test in Icarus on the RTL and on a Yosys gate netlist. The flow bench takes the sequencer through the stock OpenROAD flow and times the routed block at its slow and fast corners with a 5 % derate.
 
-The measurement code and the model are the Python package cometshift, which is tested with pytest.
+The measurement code and the model are the Python package cometshift, which is tested with pytest, as is the layout scripts' latch-up measure on drawn cases (tests/test_layout_ties.py).
 
 ## 6 Getting started
 
