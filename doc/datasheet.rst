@@ -250,7 +250,7 @@ model.
      - transistors, four drawn blocks
    * - eight_states
      - above 0 deg
-     - 23.84 / 28.14 / 22.09 deg
+     - 23.84 / 28.13 / 22.09 deg
      - yes
      - transistors, four drawn blocks
    * - eight_states_turn
@@ -270,22 +270,22 @@ model.
      - transistors, four drawn blocks
    * - gain_flatness
      - at most 0.6 dB
-     - 0.0064 / 0.0080 / 0.0092 dB
+     - 0.0066 / 0.0082 / 0.0095 dB
      - yes
      - transistors, four drawn blocks
    * - gain_flatness_mismatch
      - at most 0.6 dB
-     - 0.014 to 0.207 dB over 10 samples at tt
+     - 0.014 to 0.210 dB over 10 samples at tt
      - yes
      - transistors, four drawn blocks
    * - supply_phase
      - at most 0.5 deg
-     - 0.3167 / 0.3645 / 0.2794 deg
+     - 0.3140 / 0.3627 / 0.2770 deg
      - yes
      - transistors, four drawn blocks
    * - supply_gain
      - at most 0.05 dB
-     - 0.00483 / 0.00489 / 0.00756 dB
+     - 0.00483 / 0.00490 / 0.00761 dB
      - yes
      - transistors, four drawn blocks
    * - power
@@ -340,7 +340,7 @@ model.
      - routed layout
    * - output_level (own row)
      - at least 250 mV
-     - 439.2 / 477.4 / 397.3 mV peak differential
+     - 439.2 / 477.4 / 397.2 mV peak differential
      - yes
      - transistors, four drawn blocks
    * - limiter_input (own row)
@@ -360,28 +360,28 @@ model.
      - transistors, four drawn blocks
    * - table_law_error (own row)
      - at most 0.1 deg
-     - 0.0927 / 0.0864 / 0.0877 deg
+     - 0.0903 / 0.0864 / 0.0892 deg
      - yes
      - model
    * - limiter_am_slope (own stretch row)
      - at most 0.1
-     - 0.0049 / 0.0060 / 0.0809
+     - 0.0049 / 0.0060 / 0.0812
      - yes (stretch)
      - transistors, drawn limiter alone
 
 The figures come from the whole `signoff run` of all five configurations on
-a clean clone of commit ac0898a through .ci/run. The rows marked as own
+a clean clone of commit 5820015 through .ci/run. The rows marked as own
 rows are the project's, beside the specification's. The power row is the
 mean supply power over the nine calibration codes that each path sweeps,
 both paths stepped together up and down with the carrier on; over the codes
 it reads 60.51 to 60.76 mW. Over the ten fixed-seed mismatch samples at tt
-the gain flatness reads 0.0586, 0.0327, 0.0348, 0.0394, 0.0661, 0.1254,
-0.0139, 0.2068, 0.1509 and 0.0614 dB (samples 1 to 10). The tone margin is
+the gain flatness reads 0.0597, 0.0328, 0.0352, 0.0400, 0.0671, 0.1268,
+0.0141, 0.2099, 0.1533 and 0.0620 dB (samples 1 to 10). The tone margin is
 the shifted tone at 7.51 GHz over the largest other tone within +/-500 MHz,
 from one 100 ns period of the transistor run, with the staircase built from
 a law whose codes each start from their own operating point; its worst tone
 is the k = +3 tone 30 MHz above the carrier (-52.0 dBc), and the k = -3
-tone reads -52.7 dBc. The output steps by 1.12 degrees and 0.011 dB across
+tone reads -52.8 dBc. The output steps by 1.11 degrees and 0.011 dB across
 a handover in that run. The path range is judged twice, by the macro's
 configuration and by the section's own.
 
@@ -410,8 +410,8 @@ run at tt follow.
                              input, mV                 deg/dB
   ============  ===========  ============  ==========  ==============
   tt            439.2        26.3          0.005       -0.44
-  slow_cold     477.4        37.3          0.006       -0.49
-  fast_hot      397.3        15.8          0.081       -0.27
+  slow_cold     477.4        37.3          0.006       -0.50
+  fast_hot      397.2        15.8          0.081       -0.27
   cold_high     478.9        38.2          0.006       -0.46
   hot_low       395.4        15.4          0.081       -0.28
   fast_rc_slow  486.0        41.4          0.010       -0.49
@@ -419,12 +419,13 @@ run at tt follow.
   ============  ===========  ============  ==========  ==============
 
   The output and input levels of the sign-off corners come from the run of
-  Section 5, and those of the crossed corners from `make crossed` (design
-  notes, Section 12.4). The limiter figures come from the limiter bench in
-  the run of Section 5 and, for the crossed corners, from the same bench
-  under sweeps/crossed.toml (signoff sim). At 8 GHz the limiter input is
-  about 0.84 times its 7.5 GHz level, and at -3 dBm the combiner carrier at
-  fast_hot is 11.9 mV, so 9 mV covers the band and the input range.
+  Section 5, and those of the crossed corners from `make crossed` on
+  ac0898a (design notes, Section 12.4). The limiter figures come from the
+  limiter bench in the run of Section 5 and, for the crossed corners, from
+  the same bench under sweeps/crossed.toml in that run on ac0898a. At
+  8 GHz the limiter input is about 0.84 times its 7.5 GHz level, and at
+  -3 dBm the combiner carrier at fast_hot is 11.9 mV, so 9 mV covers the
+  band and the input range.
 
 5.2 Drawn blocks alone
   Each drawn block has its own configuration, in which its locked row is
@@ -449,11 +450,11 @@ run at tt follow.
      * - combiner
        - gain_flatness
        - at most 0.6 dB
-       - 0.0296 / 0.0280 / 0.0367 dB
+       - 0.0296 / 0.0281 / 0.0368 dB
      * - limiter
        - supply_gain
        - at most 0.05 dB
-       - 0.00481 / 0.00491 / 0.00742 dB
+       - 0.00480 / 0.00489 / 0.00746 dB
 
   Every block configuration ends SIGNOFF PASS, with zero DRC errors and
   matched LVS. The combiner's own gain flatness reads higher than the
@@ -588,8 +589,8 @@ serrodyne run bounds it, with every tone at -52.0 dBc or lower at tt
 
 The model also sizes the tune logic's calibration table, which holds 33
 10-bit codes for each switch state over its 90 degrees with linear
-interpolation between them. The table adds at most 0.0927, 0.0864 and
-0.0877 degrees to the calibrated law error at tt, slow_cold and fast_hot
+interpolation between them. The table adds at most 0.0903, 0.0864 and
+0.0892 degrees to the calibrated law error at tt, slow_cold and fast_hot
 (table_law_error, design notes, Section 17.1). The tune logic and the tune
 DAC that would use it are not part of the macro yet (Section 10).
 
@@ -664,8 +665,8 @@ in netgen. Each script also measures every part of N+Activ outside NWell
 against the latch-up rule (LU.b, at most 20 um to a substrate tie), which
 the kit's deck checks only per polygon, and writes no GDS beyond it: the
 largest distances are 12 um in the all-pass section, 13 um in the
-combiner and 12.5 um in the limiter (`make layout`; design notes,
-Section 16.6). Each block's capacitance-only extraction, with every drawn unit
+combiner and 12.5 um in the limiter (`make layout` in the run of
+Section 5; design notes, Section 16.6). Each block's capacitance-only extraction, with every drawn unit
 device as its own instance and mismatch draw, is what the macro's
 configuration simulates. The following table gives each block's size,
 from signoff's area figure in the run of Section 5, and the matching it

@@ -1754,9 +1754,14 @@ drawn.
   between the upper row's thick oxide and the degeneration capacitors,
   both joined to the side rings on Metal1. The limiter has one bar over
   its tails, from their thick oxide to the east ring. The largest
-  distances that `make layout` prints are 12 um in the all-pass section,
-  13 um in the combiner and 12.5 um in the limiter; the filter has no
-  N+Activ outside NWell.
+  distances that `make layout` prints (clean-clone CI run on 5820015) are
+  12 um in the all-pass section, 13 um in the combiner and 12.5 um in the
+  limiter; the filter has no N+Activ outside NWell. In the extraction the
+  combiner's bar adds about 0.9 fF from each tail node to ground. Between
+  the clean-clone runs on ac0898a and 5820015 the figures of the
+  datasheet's characteristics table moved by 3.3 % at most (gain_flatness
+  at fast_hot, 0.0092 to 0.0095 dB); supply_phase at tt went from 0.3167
+  to 0.3140 deg and table_law_error at tt from 0.0927 to 0.0903 deg.
 
   Without the bars over the tails, the tops of the combiner's upper
   cascodes lie up to 23.5 um from a tie and the limiter's cascode drain

@@ -37,8 +37,8 @@ The table below gives each row's worst figure with its corner, and which blocks 
 | eight_states_turn | exactly 1 turn | 1 turn | every corner | yes | transistors | ppf, 4 x apf_section, combiner, limiter |
 | hbt_vce | at most 1.5 V | 1.38 V | slow_cold | yes | transistors | ppf, 4 x apf_section, combiner, limiter |
 | path_range | at least 100 deg | 127.0 deg | slow_cold | yes | transistors | ppf, 4 x apf_section, combiner, limiter |
-| gain_flatness | at most 0.6 dB | 0.0092 dB | fast_hot | yes | transistors | ppf, 4 x apf_section, combiner, limiter |
-| gain_flatness_mismatch | at most 0.6 dB | 0.207 dB | tt, fixed-seed sample 8 | yes | transistors | ppf, 4 x apf_section, combiner, limiter |
+| gain_flatness | at most 0.6 dB | 0.0095 dB | fast_hot | yes | transistors | ppf, 4 x apf_section, combiner, limiter |
+| gain_flatness_mismatch | at most 0.6 dB | 0.210 dB | tt, fixed-seed sample 8 | yes | transistors | ppf, 4 x apf_section, combiner, limiter |
 | supply_phase | at most 0.5 deg | 0.36 deg | slow_cold | yes | transistors | ppf, 4 x apf_section, combiner, limiter |
 | supply_gain | at most 0.05 dB | 0.0076 dB | fast_hot | yes | transistors | ppf, 4 x apf_section, combiner, limiter |
 | power | at most 65 mW | 60.6 mW, mean over the nine calibration codes | tt (the only corner) | yes | transistors | ppf, 4 x apf_section, combiner, limiter |
@@ -56,13 +56,13 @@ The table below gives each row's worst figure with its corner, and which blocks 
 | handover_spur | at most -33 dBc | -63.7 dBc | slow_cold | yes | transistors | ppf, 4 x apf_section, combiner, limiter |
 | handover_spur_mismatch | at most -33 dBc | -43.8 dBc | tt, fixed-seed sample 2 | yes | transistors | ppf, 4 x apf_section, combiner, limiter |
 | limiter_am_slope | at most 0.1 (stretch) | 0.081 | fast_hot | yes (stretch) | transistors | limiter alone |
-| table_law_error | at most 0.1 deg | 0.093 deg | tt | yes | model | fitted to runs with ppf, 4 x apf_section, combiner, limiter |
+| table_law_error | at most 0.1 deg | 0.090 deg | tt | yes | model | fitted to runs with ppf, 4 x apf_section, combiner, limiter |
 | path_range (apf_section configuration) | at least 100 deg | 126.9 deg | slow_cold | yes | transistors | apf_section alone |
 | eight_states (ppf configuration) | smallest advance above 0 deg | 24.2 deg | fast_hot | yes | transistors | ppf alone |
-| gain_flatness (combiner configuration) | at most 0.6 dB | 0.0367 dB | fast_hot | yes | transistors | combiner alone |
-| supply_gain (limiter configuration) | at most 0.05 dB | 0.0074 dB | fast_hot | yes | transistors | limiter alone |
+| gain_flatness (combiner configuration) | at most 0.6 dB | 0.0368 dB | fast_hot | yes | transistors | combiner alone |
+| supply_gain (limiter configuration) | at most 0.05 dB | 0.0075 dB | fast_hot | yes | transistors | limiter alone |
 
-The figures come from the whole `signoff run` of all five configurations on a clean clone of commit ac0898a through .ci/run, which took 1436 s (23.9 minutes) on 8 cores; comet_shift ends SIGNOFF OPEN, with the two planted cases below as its only open items, and each drawn block's configuration SIGNOFF PASS. The datasheet gives every corner. The power row is the supply power averaged over the nine calibration codes that each path sweeps in operation (60.51 to 60.76 mW over the codes). The limiter's AM slope at its smallest input, printed as a stretch row that gates nothing, reads 0.081 at fast_hot and under 0.01 at tt and slow_cold. The crossed corners of `make crossed` meet every row but power at 3.6 V and -20 C (66.28 mW averaged over the codes, where the specification bounds power at typical alone), with the output at least 392 mV and the limiter input at least 15.4 mV (design notes, Section 12.4). The planted combiner-tail and mirror-ratio cases no longer move the spur row, since the limiter removes the gain errors that they make, and stand on the list of open items as misses; a quad-driver line cap drawn a hundred times too large takes their place. The noise floor estimate at 0 dBm is short of the -130 dBc/Hz aimed at (design review, Section 7.1).
+The figures come from the whole `signoff run` of all five configurations on a clean clone of commit 5820015 through .ci/run, which took 1666 s (27.8 minutes) on 8 cores; comet_shift ends SIGNOFF OPEN, with the two planted cases below as its only open items, and each drawn block's configuration SIGNOFF PASS. The datasheet gives every corner. The power row is the supply power averaged over the nine calibration codes that each path sweeps in operation (60.51 to 60.76 mW over the codes). The limiter's AM slope at its smallest input, printed as a stretch row that gates nothing, reads 0.081 at fast_hot and under 0.01 at tt and slow_cold. The crossed corners of `make crossed` on ac0898a meet every row but power at 3.6 V and -20 C (66.28 mW averaged over the codes, where the specification bounds power at typical alone), with the output at least 392 mV and the limiter input at least 15.4 mV (design notes, Section 12.4). The planted combiner-tail and mirror-ratio cases no longer move the spur row, since the limiter removes the gain errors that they make, and stand on the list of open items as misses; a quad-driver line cap drawn a hundred times too large takes their place. The noise floor estimate at 0 dBm is short of the -130 dBc/Hz aimed at (design review, Section 7.1).
 
 ## 3 Blocks
 
