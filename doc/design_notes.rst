@@ -1757,17 +1757,19 @@ drawn.
   distances that `make layout` prints (clean-clone CI run on 5820015) are
   12 um in the all-pass section, 13 um in the combiner and 12.5 um in the
   limiter; the filter has no N+Activ outside NWell. In the extraction the
-  combiner's bar adds about 0.9 fF from each tail node to ground. Between
+  combiner's bar adds about 0.9 fF from each tail node to ground (scratch
+  `make extract` of d1520ce and of 5820015, netlists compared). Between
   the clean-clone runs on ac0898a and 5820015 the figures of the
-  datasheet's characteristics table moved by 3.3 % at most (gain_flatness
-  at fast_hot, 0.0092 to 0.0095 dB); supply_phase at tt went from 0.3167
-  to 0.3140 deg and table_law_error at tt from 0.0927 to 0.0903 deg.
+  datasheet's characteristics table, as it prints them, moved by 3.3 % at
+  most (gain_flatness at fast_hot, 0.0092 to 0.0095 dB); supply_phase at
+  tt went from 0.3167 to 0.3140 deg and table_law_error at tt from 0.0927
+  to 0.0903 deg.
 
-  Without the bars over the tails, the tops of the combiner's upper
-  cascodes lie up to 23.5 um from a tie and the limiter's cascode drain
-  ends between the pair groups up to 20.5 um, and the kit's deck passes
-  both, since each cascode's Activ is one polygon that a tie reaches
-  further down.
+  Without the bars over the tails (the scripts' measure run on the
+  layouts of d1520ce), the tops of the combiner's upper cascodes lie up
+  to 23.5 um from a tie and the limiter's cascode drain ends between the
+  pair groups up to 20.5 um, and the kit's deck passes both, since each
+  cascode's Activ is one polygon that a tie reaches further down.
 
 17 Tune DAC and tune logic
 --------------------------

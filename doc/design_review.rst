@@ -830,15 +830,18 @@ table, with the run that covers each (design notes, Section 16).
    * - 64
      - combiner:drc:combiner/LU.b: four parts of N+Activ outside NWell,
        the tops of the upper cascodes, lay up to 23.5 um from a substrate
-       tie; the kit's deck checks per polygon and passed them.
+       tie (the scripts' measure on d1520ce); the kit's deck checks per
+       polygon and passed them.
      - moderate
-     - A ptap bar over the upper row, joined to the side rings: 13 um.
+     - A ptap bar over the upper row, joined to the side rings: 13 um
+       (clean-clone CI on 5820015).
      - `make layout` in CI (each script measures every part before it
        writes); the combiner's drc and lvs.
    * - 65
      - limiter:drc:limiter/LU.b: four parts of N+Activ outside NWell, the
        cascode drain ends between the pair groups, lay up to 20.5 um from
-       a substrate tie.
+       a substrate tie (the scripts' measure on d1520ce).
      - moderate
-     - A ptap bar over the tails, joined to the east ring: 12.5 um.
+     - A ptap bar over the tails, joined to the east ring: 12.5 um
+       (clean-clone CI on 5820015).
      - `make layout` in CI; the limiter's drc and lvs.
